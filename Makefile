@@ -1,0 +1,61 @@
+# wacsizer: build every view from source, test, sign off.
+# make demo and make test set everything up on a fresh machine (after .ci/run's installs).
+
+NAME      ?= lna_core
+PDK_ROOT  ?= /opt/pdk
+PYTHON    ?= $(or $(PYTHON_EXE),python3)
+TCLSH     ?= tclsh
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SIZING    := designs/$(NAME)/sizing.json
+
+# The environment of this machine sets PDK=sky130A; every tool here runs on IHP SG13G2.
+export PDK := ihp-sg13g2
+export PDK_ROOT
+export OMP_NUM_THREADS := 1
+
+.PHONY: all views schematic netlist layout guard-ring lock test test-tcl test-py signoff demo clean
+
+all: views
+
+views: schematic netlist layout
+
+# xschem schematic and symbol, drawn from sizing.json by lib/wacsizer/schematic.tcl
+schematic: xschem/$(NAME).sch xschem/$(NAME).sym
+xschem/$(NAME).sch xschem/$(NAME).sym: $(SIZING) lib/wacsizer/schematic.tcl lib/wacsizer/sizing.tcl scripts/make_schematic.tcl
+	$(TCLSH) scripts/make_schematic.tcl $(SIZING) xschem
+
+# SPICE netlist of the schematic, written by xschem -n (built, not committed)
+netlist: netlist/$(NAME).spice
+netlist/$(NAME).spice: xschem/$(NAME).sch xschem/$(NAME).sym
+	bash scripts/xschem_netlist.sh xschem/$(NAME).sch netlist
+
+# GDS from the KLayout Python layout with the kit's SG13_dev PCells (built, never committed)
+layout: build/gds/$(NAME).gds
+build/gds/$(NAME).gds: $(SIZING) layout/$(NAME).py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$(NAME).py
+
+# the layout check: a closed p-tap ring on Metal1 around the RF devices
+guard-ring: build/gds/$(NAME).gds
+	$(PYTHON) layout/guard_ring.py build/gds/$(NAME).gds $(SIZING)
+
+# the project's copies of the locked specification (CI never names the shared folder)
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+test: test-tcl test-py
+
+test-tcl:
+	$(TCLSH) tests/all.tcl
+
+test-py:
+	$(PYTHON) -m pytest -q tests/py
+
+signoff: views
+	signoff run signoff/$(NAME).toml
+
+demo: views guard-ring signoff
+
+clean:
+	rm -rf build netlist
