@@ -14,20 +14,26 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views schematic netlist layout guard-ring lock test test-tcl test-py signoff demo clean
+
+.PHONY: all views schematic benches netlist layout guard-ring lock test test-tcl test-py signoff demo clean
 
 all: views
 
-views: schematic netlist layout
+views: schematic benches netlist layout
 
 # xschem schematic and symbol, drawn from sizing.json by lib/wacsizer/schematic.tcl
 schematic: xschem/$(NAME).sch xschem/$(NAME).sym
-xschem/$(NAME).sch xschem/$(NAME).sym: $(SIZING) lib/wacsizer/schematic.tcl lib/wacsizer/sizing.tcl scripts/make_schematic.tcl
+xschem/$(NAME).sch xschem/$(NAME).sym &: $(SIZING) lib/wacsizer/schematic.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl scripts/make_schematic.tcl
 	$(TCLSH) scripts/make_schematic.tcl $(SIZING) xschem
+
+# the values that the benches take from the sizing (LG, LS, LD, RG, IBIAS); the decks are sources
+benches: benches/$(NAME)/values.spice
+benches/$(NAME)/values.spice: $(SIZING) lib/wacsizer/benches.tcl lib/wacsizer/sizing.tcl scripts/make_benches.tcl
+	$(TCLSH) scripts/make_benches.tcl $(SIZING) benches/$(NAME)
 
 # SPICE netlist of the schematic, written by xschem -n (built, not committed)
 netlist: netlist/$(NAME).spice
-netlist/$(NAME).spice: xschem/$(NAME).sch xschem/$(NAME).sym
+netlist/$(NAME).spice: xschem/$(NAME).sch xschem/$(NAME).sym scripts/xschem_netlist.sh
 	bash scripts/xschem_netlist.sh xschem/$(NAME).sch netlist
 
 # GDS from the KLayout Python layout with the kit's SG13_dev PCells (built, never committed)

@@ -1,0 +1,164 @@
+# wacsizer: the facts of the IHP SG13G2 kit that wacsizer uses, each with its source.
+# Documents cited:
+#   [PS] SG13G2 Process Specification, Rev. 1.2 (2023-12-20), IHP.
+#   [LR] SG13G2 Layout Rules, Rev. 0.4 (2024-12-19), IHP.
+#   [PC] the kit's KLayout PCell of sg13_lv_nmos (class nmos, sg13g2_pycell_lib, genLayout).
+#   [Y]  Yao et al., Algorithmic Design of CMOS LNAs and PAs for 60-GHz Radio, IEEE JSSC 2007.
+
+package require Tcl 8.6
+package provide wacsizer::kit 0.1
+
+namespace eval ::wac::kit {
+    namespace export fact corner_lib rg_eq1 require_kit
+
+    # The one kit wacsizer knows. Any other name is an error (tests use nokit).
+    variable kit ihp-sg13g2
+
+    variable facts [dict create]
+
+    # [PS] section 2.7 (Rsil: salicided, n-doped gate polysilicon): sheet resistance RSNRSIL,
+    # target 7.0 ohm/sq (min 6.2, max 7.8). The gate of sg13_lv_nmos is this layer.
+    dict set facts rgsq_ohm_sq 7.0
+
+    # [PS] section 2.14 (Contact & Via Resistances): RCM1NPLY, Metal1 to silicide on
+    # GatPoly (n+), target 15 ohm per contact (min 8, max 20).
+    dict set facts rcont_ohm 15.0
+
+    # [LR] section 5.8, rule Gat.a1: minimum GatPoly width for the channel length of a 1.2 V
+    # NFET, 0.13 um. The PCell's technology file gives nmos_minL = 0.13u too.
+    dict set facts lmin_lv_nmos_um 0.13
+
+    # l_access of equation (1): the GatPoly run of gate width l_g between the Activ edge and
+    # the gate contact. [PC] (genLayout) runs each finger's poly Gat_c past Activ at both
+    # ends and draws no contact on GatPoly; drawn in KLayout at w=20u l=0.13u ng=20 it
+    # gives 40 end caps of 0.13 x 0.18 um and no Cont on GatPoly (tests/kit.test,
+    # kit-fact-4). [LR] section 5.8, rule Gat.c: end cap 0.18 um. The gate contact sits
+    # on a poly head at the end of that end cap, 0.18 um from Activ, which meets [LR]
+    # section 5.14, rule Cnt.e (Cont on GatPoly to Activ, 0.14 um).
+    dict set facts gate_laccess_um 0.18
+
+    # Gate contacts per finger, gate contacted on one side. [PC] draws none. A poly head
+    # that holds one contact is Cnt.a + 2 Cnt.d = 0.16 + 2*0.07 = 0.30 um wide ([LR]
+    # section 5.14). [PC]'s finger pitch at l_g = 0.13 um is l_g + 2 Cnt_f + Cnt_a =
+    # 0.13 + 0.22 + 0.16 = 0.51 um (as drawn above: GatPoly from x = 0.34 to 10.16 um,
+    # 19 pitches of 0.51 um), so heads side by side are 0.21 um apart ([LR] section 5.8,
+    # Gat.b: 0.18 um),
+    # and two contacts across one finger would need 2*0.16 + 0.18 + 2*0.07 = 0.64 um.
+    # So one contact a finger, which the project's layout must draw.
+    dict set facts gate_ncont_per_finger 1
+
+    # Corner sections of the kit's ngspice model libraries (read in the .LIB lines of
+    # cornerMOSlv.lib, cornerCAP.lib and cornerRES.lib of libs.tech/ngspice/models).
+    variable corners [dict create \
+        mos [dict create file cornerMOSlv.lib sections {tt mos_tt ff mos_ff ss mos_ss}] \
+        cap [dict create file cornerCAP.lib   sections {typ cap_typ bcs cap_bcs wcs cap_wcs}] \
+        res [dict create file cornerRES.lib   sections {typ res_typ bcs res_bcs wcs res_wcs}]]
+}
+
+# Fails unless NAME is the kit wacsizer knows.
+proc ::wac::kit::require_kit {name} {
+    variable kit
+    if {$name ne $kit} {
+        return -code error -errorcode {WAC KIT} \
+            "unknown kit \"$name\": wacsizer knows only $kit"
+    }
+    return $name
+}
+
+# Returns the value of one kit fact by key (see the dict above).
+proc ::wac::kit::fact {key} {
+    variable facts
+    if {![dict exists $facts $key]} {
+        return -code error -errorcode {WAC KIT} \
+            "unknown kit fact \"$key\": expected one of [join [dict keys $facts] {, }]"
+    }
+    return [dict get $facts $key]
+}
+
+# Returns {FILE SECTION} for KIND (mos, cap, res) at CORNER (mos: tt ff ss; cap, res: typ bcs wcs).
+proc ::wac::kit::corner_lib {kind corner} {
+    variable corners
+    if {![dict exists $corners $kind]} {
+        return -code error -errorcode {WAC KIT} \
+            "unknown model kind \"$kind\": expected one of [join [dict keys $corners] {, }]"
+    }
+    set sections [dict get $corners $kind sections]
+    if {![dict exists $sections $corner]} {
+        return -code error -errorcode {WAC KIT} \
+            "unknown $kind corner \"$corner\": expected one of [join [dict keys $sections] {, }]"
+    }
+    return [list [dict get $corners $kind file] [dict get $sections $corner]]
+}
+
+# True when VALUE is a finite number (Tcl reads "Inf", "NaN" and 1e400 as doubles).
+proc ::wac::kit::IsFinite {value} {
+    if {![string is double -strict $value]} {return 0}
+    # Inf*0 and NaN*0 raise a domain error in expr
+    if {[catch {expr {$value * 0.0}} zero]} {return 0}
+    return [expr {$zero == 0.0}]
+}
+
+# Fails unless VALUE of OPTION is a finite number, above 0 (SENSE positive) or at or above 0
+# (SENSE nonnegative).
+proc ::wac::kit::CheckNumber {option value sense} {
+    if {![IsFinite $value]} {
+        return -code error -errorcode {WAC KIT} "$option \"$value\" is not a finite number"
+    }
+    if {$sense eq "positive" && !($value > 0)} {
+        return -code error -errorcode {WAC KIT} "$option $value must be above 0"
+    }
+    if {$sense eq "nonnegative" && $value < 0} {
+        return -code error -errorcode {WAC KIT} "$option $value must be 0 or above"
+    }
+}
+
+# Fails unless VALUE of OPTION is a whole number of 1 or more, written in decimal digits
+# (Tcl would read 010 as octal 8 and 0x10 as 16).
+proc ::wac::kit::CheckCount {option value} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        return -code error -errorcode {WAC KIT} \
+            "$option \"$value\" must be a whole number of 1 or more"
+    }
+}
+
+# Gate resistance of a multi-finger MOSFET, equation (1) of [Y], section III, gate contacted
+# on one side:
+#   RG = Rgsq*Wf/(3*Nf*lg) + Rcont/(Ncont*Nf) + Rgsq*laccess/(Nf*lg)
+# Lengths in um, result in ohm. -ncont and -laccess default to the kit facts above.
+# Usage: rg_eq1 -wf UM -nf N -lg UM ?-ncont N? ?-laccess UM?
+proc ::wac::kit::rg_eq1 {args} {
+    set opts [dict create -ncont [fact gate_ncont_per_finger] -laccess [fact gate_laccess_um]]
+    if {[llength $args] % 2} {
+        return -code error -errorcode {WAC KIT} \
+            "rg_eq1: options come in pairs: -wf UM -nf N -lg UM ?-ncont N? ?-laccess UM?"
+    }
+    foreach {key value} $args {
+        if {$key ni {-wf -nf -lg -ncont -laccess}} {
+            return -code error -errorcode {WAC KIT} \
+                "rg_eq1: unknown option \"$key\": expected -wf, -nf, -lg, -ncont or -laccess"
+        }
+        dict set opts $key $value
+    }
+    foreach key {-wf -nf -lg} {
+        if {![dict exists $opts $key]} {
+            return -code error -errorcode {WAC KIT} "rg_eq1: option $key is missing"
+        }
+    }
+    set wf [dict get $opts -wf]
+    set nf [dict get $opts -nf]
+    set lg [dict get $opts -lg]
+    set ncont [dict get $opts -ncont]
+    set laccess [dict get $opts -laccess]
+    CheckNumber "rg_eq1: -wf" $wf positive
+    CheckCount "rg_eq1: -nf" $nf
+    CheckNumber "rg_eq1: -lg" $lg positive
+    CheckCount "rg_eq1: -ncont" $ncont
+    CheckNumber "rg_eq1: -laccess" $laccess nonnegative
+    set rsq [fact rgsq_ohm_sq]
+    set rcont [fact rcont_ohm]
+    # distributed finger resistance: one third of the finger's end-to-end value
+    set r_finger [expr {$rsq * $wf / (3.0 * $nf * $lg)}]
+    set r_contact [expr {$rcont / double($ncont * $nf)}]
+    set r_access [expr {$rsq * $laccess / ($nf * $lg)}]
+    return [expr {$r_finger + $r_contact + $r_access}]
+}

@@ -1,0 +1,206 @@
+# Tests of lib/wacsizer/kit.tcl: the kit facts, the corner sections and equation (1).
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib wacsizer kit.tcl]
+
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit_dir [file join $pdk_root ihp-sg13g2]
+
+proc slurp {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+# True when A and B agree within a relative tolerance TOL.
+proc near {a b tol} {
+    expr {abs($a - $b) <= $tol * abs($b)}
+}
+
+# ---- equation (1) ----
+
+# Hand calculation, 20 fingers of Wf = 1 um at lg = 0.13 um, one gate contact a finger,
+# l_access = 0.18 um, Rgsq = 7.0 ohm/sq, Rcont = 15 ohm:
+#   finger:  7.0 * 1    / (3 * 20 * 0.13) = 7.0 / 7.8  = 0.897436 ohm
+#   contact: 15         / (1 * 20)        = 15 / 20    = 0.750000 ohm
+#   access:  7.0 * 0.18 / (20 * 0.13)     = 1.26 / 2.6 = 0.484615 ohm
+#   RG = 0.897436 + 0.750000 + 0.484615 = 2.132051 ohm
+# Doubling any one term moves RG by at least 0.48 ohm (23%); the tolerance is 0.1%.
+test kit-rg-1 {RG of 20 x 1 um at 0.13 um agrees with the hand calculation} -body {
+    set rg [::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0.13 -ncont 1 -laccess 0.18]
+    near $rg 2.132051 1e-3
+} -result 1
+
+test kit-rg-2 {the defaults of -ncont and -laccess are the kit facts} -body {
+    expr {[::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0.13]
+          == [::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0.13 -ncont 1 -laccess 0.18]}
+} -result 1
+
+# Each term alone: two contacts halve the contact term (0.375 ohm), l_access 0 drops the
+# access term, and twice the fingers halve the whole.
+test kit-rg-3 {two contacts a finger: 0.897436 + 0.375 + 0.484615 = 1.757051 ohm} -body {
+    near [::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0.13 -ncont 2 -laccess 0.18] 1.757051 1e-3
+} -result 1
+
+test kit-rg-4 {no access run: 0.897436 + 0.75 = 1.647436 ohm} -body {
+    near [::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0.13 -ncont 1 -laccess 0] 1.647436 1e-3
+} -result 1
+
+test kit-rg-5 {40 fingers give half the RG of 20} -body {
+    near [::wac::kit::rg_eq1 -wf 1.0 -nf 40 -lg 0.13] 1.066026 1e-3
+} -result 1
+
+test kit-rg-6 {a 2 um finger: 1.794872 + 0.75 + 0.484615 = 3.029487 ohm} -body {
+    near [::wac::kit::rg_eq1 -wf 2.0 -nf 20 -lg 0.13] 3.029487 1e-3
+} -result 1
+
+test kit-rg-bad-1 {zero fingers fail} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 0 -lg 0.13
+} -returnCodes error -match glob -result {*-nf "0" must be a whole number of 1 or more*}
+
+test kit-rg-bad-2 {a negative gate length fails} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg -0.13
+} -returnCodes error -match glob -result {*-lg -0.13 must be above 0*}
+
+test kit-rg-bad-3 {a gate length of 0 fails} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0
+} -returnCodes error -match glob -result {*-lg 0 must be above 0*}
+
+test kit-rg-bad-4 {a negative finger width fails} -body {
+    ::wac::kit::rg_eq1 -wf -1.0 -nf 20 -lg 0.13
+} -returnCodes error -match glob -result {*-wf -1.0 must be above 0*}
+
+test kit-rg-bad-5 {an access length just below 0 fails} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0.13 -laccess -1e-9
+} -returnCodes error -match glob -result {*-laccess -1e-9 must be 0 or above*}
+
+test kit-rg-bad-6 {zero contacts fail} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0.13 -ncont 0
+} -returnCodes error -match glob -result {*-ncont "0" must be a whole number*}
+
+test kit-rg-bad-7 {a fractional finger count fails} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 2.5 -lg 0.13
+} -returnCodes error -match glob -result {*-nf "2.5" must be a whole number*}
+
+test kit-rg-bad-8 {a finger width that is not a number fails} -body {
+    ::wac::kit::rg_eq1 -wf 1um -nf 20 -lg 0.13
+} -returnCodes error -match glob -result {*-wf "1um" is not a finite number*}
+
+test kit-rg-bad-9 {a missing gate length fails} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 20
+} -returnCodes error -match glob -result {*option -lg is missing*}
+
+test kit-rg-bad-10 {an unknown option fails} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg 0.13 -rsq 7
+} -returnCodes error -match glob -result {*unknown option "-rsq"*}
+
+test kit-rg-bad-11 {an option without a value fails} -body {
+    ::wac::kit::rg_eq1 -wf 1.0 -nf 20 -lg
+} -returnCodes error -match glob -result {*options come in pairs*}
+
+test kit-rg-bad-12 {an infinite width fails} -body {
+    ::wac::kit::rg_eq1 -wf Inf -nf 20 -lg 0.13
+} -returnCodes error -match glob -result {*-wf "Inf" is not a finite number*}
+
+# ---- facts ----
+
+test kit-fact-1 {sheet and contact resistance, minimum length} -body {
+    list [::wac::kit::fact rgsq_ohm_sq] [::wac::kit::fact rcont_ohm] \
+        [::wac::kit::fact lmin_lv_nmos_um] [::wac::kit::fact gate_ncont_per_finger]
+} -result {7.0 15.0 0.13 1}
+
+test kit-fact-2 {an unknown fact fails} -body {
+    ::wac::kit::fact rg_nokit
+} -returnCodes error -match glob -result {unknown kit fact "rg_nokit"*}
+
+test kit-fact-3 {l_access and the minimum length match the kit's PCell technology file} -body {
+    set text [slurp [file join $kit_dir libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]]
+    regexp {"Gat_c":\s*([0-9.]+)} $text -> gat_c
+    regexp {"nmos_minL":\s*"([0-9.]+)u"} $text -> minl
+    list [expr {$gat_c == [::wac::kit::fact gate_laccess_um]}] \
+        [expr {$minl == [::wac::kit::fact lmin_lv_nmos_um]}]
+} -result {1 1}
+
+# Draws sg13_lv_nmos (w=20u l=0.13u ng=20) with the kit's PCell in KLayout and measures
+# what equation (1) takes from it: the GatPoly beyond Activ (l_access, of width l_g) and
+# the contacts on GatPoly (none: the PCell leaves the gate contact to the layout).
+# Layers: Activ 1/0, GatPoly 5/0, Cont 6/0.
+test kit-fact-4 {the kit's nmos PCell as drawn: 0.18 um end caps, no gate contact} -body {
+    set dir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] wac_kit_test_[pid]]
+    file mkdir $dir
+    set script [file join $dir draw.py]
+    set chan [open $script w]
+    puts $chan {
+import pya
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+top = ly.create_cell("top")
+pc = ly.create_cell("nmos", "SG13_dev", {"w": "20u", "l": "0.13u", "ng": "20"})
+top.insert(pya.CellInstArray(pc.cell_index(), pya.Trans()))
+def region(layer):
+    li = ly.find_layer(layer, 0)
+    return pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li))
+activ, poly, cont = region(1), region(5), region(6)
+caps = sorted(set((round(p.bbox().width() * ly.dbu, 3), round(p.bbox().height() * ly.dbu, 3))
+                  for p in (poly - activ).each()))
+print("fingers = %d" % poly.count())
+print("end_caps = %d" % (poly - activ).count())
+print("end_cap_sizes = %s" % " ".join("%gx%g" % c for c in caps))
+print("cont_on_poly = %d" % (cont & poly).count())
+}
+    close $chan
+    set env(KLAYOUT_PATH) [file join $kit_dir libs.tech klayout]
+    set out [exec klayout -zz -r $script 2>@1]
+    file delete -force $dir
+    set result {}
+    foreach key {fingers end_caps end_cap_sizes cont_on_poly} {
+        set value "(not printed)"
+        regexp -line "^$key = (.*)\$" $out -> value
+        lappend result $key $value
+    }
+    set result
+} -result {fingers 20 end_caps 40 end_cap_sizes 0.13x0.18 cont_on_poly 0}
+
+# ---- kit and corners ----
+
+test kit-name-1 {the kit is ihp-sg13g2} -body {
+    ::wac::kit::require_kit ihp-sg13g2
+} -result ihp-sg13g2
+
+test kit-name-2 {an unknown kit fails} -body {
+    ::wac::kit::require_kit nokit
+} -returnCodes error -result {unknown kit "nokit": wacsizer knows only ihp-sg13g2}
+
+test kit-corner-1 {MOS, cap and res corner sections} -body {
+    list [::wac::kit::corner_lib mos tt] [::wac::kit::corner_lib mos ff] \
+        [::wac::kit::corner_lib mos ss] [::wac::kit::corner_lib cap bcs] \
+        [::wac::kit::corner_lib res wcs]
+} -result {{cornerMOSlv.lib mos_tt} {cornerMOSlv.lib mos_ff} {cornerMOSlv.lib mos_ss} {cornerCAP.lib cap_bcs} {cornerRES.lib res_wcs}}
+
+test kit-corner-2 {a MOS corner name on a cap fails} -body {
+    ::wac::kit::corner_lib cap ff
+} -returnCodes error -result {unknown cap corner "ff": expected one of typ, bcs, wcs}
+
+test kit-corner-3 {an unknown model kind fails} -body {
+    ::wac::kit::corner_lib hbt typ
+} -returnCodes error -match glob -result {unknown model kind "hbt"*}
+
+test kit-corner-4 {every corner section is a .LIB section of the kit's model files} -body {
+    set missing {}
+    foreach {kind corners} {mos {tt ff ss} cap {typ bcs wcs} res {typ bcs wcs}} {
+        foreach corner $corners {
+            lassign [::wac::kit::corner_lib $kind $corner] file section
+            set text [slurp [file join $kit_dir libs.tech ngspice models $file]]
+            if {![regexp -line -nocase "^\\.lib\\s+$section\\s*\$" $text]} {
+                lappend missing "$file $section"
+            }
+        }
+    }
+    set missing
+} -result {}
+
+cleanupTests
