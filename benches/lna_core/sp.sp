@@ -2,7 +2,8 @@
 * Question: does the core with its bench inductors give S21 >= 12 dB at 2.44 GHz, and S11 <= -10 dB
 * over 2.40-2.48 GHz? Port 1 drives the RF pad, port 2 loads RFOUT. EN high, IBIAS on.
 * Figures: s21_db at 2.44 GHz; s11_db and s12_db, the worst (greatest) point over 2.40-2.48 GHz;
-* s22_db at 2.44 GHz; all in dB. The grid puts 2.44 GHz on point 14 and 2.40-2.48 GHz on points
+* s22_db at 2.44 GHz; all in dB. f_pk_ghz, the frequency of the S21 peak on the grid, in GHz
+* (design review R11: the output tank resonates at f0 with Cdb, Cgd and Cout's reflected part). The grid puts 2.44 GHz on point 14 and 2.40-2.48 GHz on points
 * 10-18 (ngspice 45's meas does not work on an sp plot, so the figures come from indexing).
 .include values.spice
 .include network.spice
@@ -30,5 +31,16 @@ echo "s21_db = $&s21_db"
 echo "s11_db = $&s11_db"
 echo "s12_db = $&s12_db"
 echo "s22_db = $&s22_db"
+let s21_pk = vecmax(s21_all)
+let k = 0
+let k_pk = -1
+while k < length(s21_all)
+  if s21_all[k] >= s21_pk
+    let k_pk = k
+  end
+  let k = k + 1
+end
+let f_pk_ghz = frequency[k_pk] / 1e9
+echo "f_pk_ghz = $&f_pk_ghz"
 .endc
 .end

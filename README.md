@@ -1,0 +1,48 @@
+# wacsizer
+
+wacsizer sizes and signs off narrowband receiver front ends for duty-cycled 2.4 GHz sensor radios on
+IHP SG13G2. It carries the constant-current-density flow of *Algorithmic Design of CMOS LNAs and PAs
+for 60-GHz Radio* (Yao et al., IEEE JSSC 2007) to this kit, as a Tcl tool sourced in tclsh.
+
+The first block is `lna_core`, an inductively degenerated cascode LNA core at 2.44 GHz with its
+power-down. Its sizing file `designs/lna_core/sizing.json` is the one source of every view: the
+xschem schematic, the benches and the KLayout layout.
+
+## Set up and run
+
+On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
+
+    make demo      # builds the schematic, benches, netlist and layout, checks the guard ring, runs the sign-off
+    make test      # tcltest (tests/all.tcl) and pytest (tests/py)
+
+Other targets: `make schematic benches netlist layout` build one view each; `make guard-ring` runs
+the layout check of the guard ring; `make signoff` runs `signoff run signoff/lna_core.toml`.
+
+The commands `wac_char`, `wac_lna` and `wac_signoff` are not built yet; signoff/pending lists them.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the sign-off: DRC, LVS, extraction, the specification over corners and mismatch, the faults. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in signoff/pending. |
+| ngspice 45 | every bench; run with PDK=ihp-sg13g2 and `set num_threads=1` |
+| xschem 3.4.7 | the schematic and its netlist |
+| KLayout 0.30 | the layout, with the kit's SG13_dev PCells |
+| Magic, Netgen | extraction and LVS, run by `signoff` |
+| tclsh 8.6, tcllib 2.0 | the tool and its tests |
+| Python 3.11 with numpy, klayout, pytest | post scripts, the guard-ring check, tests/py |
+| the IHP SG13G2 kit under `$PDK_ROOT` | models, symbols, PCells, rule decks |
+
+## Layout of the tree
+
+| path | what |
+|---|---|
+| `designs/lna_core/sizing.json` | device sizes, nets and bench values |
+| `lib/wacsizer/` | the Tcl package: sizing reader, kit facts, schematic and bench writers |
+| `xschem/` | generated schematic and symbol (committed) |
+| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran; `network.spice` holds the bench inductors |
+| `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
+| `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
+| `scripts/` | post scripts and view builders |
+| `tests/` | tcltest, pytest, test cases and the deliberate fault patches |
+| `docs/` | the first-cut hand calculation, the review table, run figures |
