@@ -21,7 +21,7 @@ import numpy as np
 F0_HZ = 2.44e9          # carrier of the bench's tone
 SETTLE_DB = 1.0         # the specification's +-1 dB band
 OFF_DB = 20.0           # EN must hold the core at least this far below the reference
-REF_TAIL_S = 0.4e-6     # the reference envelope is the median over the last 0.4 us of its run
+REF_TAIL_S = 0.1e-6     # the reference envelope is the median over the last 0.1 us of its run
 
 
 class TenError(Exception):

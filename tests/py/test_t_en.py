@@ -13,20 +13,22 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SCRIPT = os.path.join(ROOT, "scripts", "t_en.py")
 F0 = 2.44e9
-EDGE = 0.1e-6
-STOP = 1.3e-6
+EDGE = 0.05e-6
+STOP = 1.1e-6
+REF_STOP = 0.3e-6
 WINDOW_US = (STOP - EDGE) * 1e6
 AMP = 0.02   # 20 mV settled output amplitude
 
 
 def write(folder, ref_env, step_env, en_rises=True):
     """ref_env, step_env: functions of time (s) giving the amplitude in V."""
+    ref_time = np.arange(0.0, REF_STOP, 20e-12)
+    with open(os.path.join(folder, "tran_reference.txt"), "w") as handle:
+        for t in ref_time:
+            handle.write(f" {t:.12e} {ref_env(t) * np.sin(2 * np.pi * F0 * t):.9e}\n")
     time = np.arange(0.0, STOP, 20e-12)
     tone = np.sin(2 * np.pi * F0 * time)
     en = np.where(time >= EDGE, 1.2, 0.0) if en_rises else np.full_like(time, 0.0)
-    with open(os.path.join(folder, "tran_reference.txt"), "w") as handle:
-        for t, s in zip(time, tone):
-            handle.write(f" {t:.12e} {ref_env(t) * s:.9e}\n")
     with open(os.path.join(folder, "tran_en_step.txt"), "w") as handle:
         for t, s, e in zip(time, tone, en):
             handle.write(f" {t:.12e} {step_env(t) * s:.9e} {t:.12e} {e:.6e}\n")
