@@ -87,8 +87,9 @@ lie far under the 1 us limit; the tran bench is the judge.
 
 ## Schematic figures of the first cut
 
-`signoff sim signoff/lna_core.toml BENCH --schematic` for each bench (not a sign-off; the rows are
-judged after extraction):
+`signoff sim signoff/lna_core.toml BENCH --schematic` for each bench, with the values tuned on the
+schematic (LG 12.9 nH, LS 0.68 nH, LD 15.7 nH); not a sign-off, the rows are judged after
+extraction:
 
 | row | typ | ff | ss | hot | limit |
 |---|---|---|---|---|---|
@@ -102,3 +103,20 @@ judged after extraction):
 | power-down current (uA) | | | | 0.116 | <= 5 |
 | S21 under mismatch, 30 samples (dB) | 17.54-17.84 | | | | >= 12 |
 | IDD under mismatch, 30 samples (mA) | 3.08-3.42 | | | | <= 4 |
+
+## After extraction: the inductors re-tuned, the layout unchanged
+
+Magic's extraction of the layout (`signoff extract signoff/lna_core.toml`, 256 fF of wiring
+capacitance in all; DRN-MID 33 fF, DRN-VCAS 19 fF, VSS-G1 26 fF) detuned the output: on the extracted
+core with the schematic's values, S21 at ss fell to 11.6 dB and its peak moved to the grid's lower
+end (2.30 GHz) (scratch run). As the paper's step 5 does after extraction, LG, LS and LD were tuned
+again on the extracted netlist for the best worst-case margin; they are bench elements, so the
+layout does not change. The MIMs keep their sizes.
+
+| element | schematic tuning | extracted tuning (sizing.json) |
+|---|---|---|
+| LG | 12.9 nH | 11.5 nH (R_LG 17.6 ohm) |
+| LS | 0.68 nH | 1.13 nH (R_LS 1.73 ohm) |
+| LD | 15.7 nH | 13.3 nH (R_LD 20.4 ohm) |
+
+The sign-off figures with these values are in docs/lna_core-signoff.md.
