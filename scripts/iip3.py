@@ -18,35 +18,14 @@ import sys
 
 import numpy as np
 
+from wrdata import WrdataError, read_wrdata
+
 F1_HZ, F2_HZ = 2.440e9, 2.450e9
 R_LOAD = 50.0
 WINDOW_S = 100e-9        # the bench's window: whole periods of every frequency above
 
 
-class Iip3Error(Exception):
-    pass
-
-
-def read(path):
-    if not os.path.isfile(path):
-        raise Iip3Error(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise Iip3Error(f"{path}:{number}: unparsed line: {line.strip()[:60]}")
-            if len(values) != 2 or not all(math.isfinite(v) for v in values):
-                raise Iip3Error(f"{path}:{number}: expected 2 numbers: {line.strip()[:60]}")
-            rows.append(values)
-    if len(rows) < 1000:
-        raise Iip3Error(f"{path}: {len(rows)} points, too short a window")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1]
+Iip3Error = WrdataError
 
 
 def amplitudes(time, volts, freqs, span=WINDOW_S):
@@ -104,7 +83,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         pin = args.pin_dbm if args.pin_dbm is not None else pin_from_log(os.path.join(args.dir, "run.log"))
-        time, volts = read(os.path.join(args.dir, "iip3_window.txt"))
+        time, (volts,) = read_wrdata(os.path.join(args.dir, "iip3_window.txt"), 1, 1000)
         value, p_fund, im3 = iip3(time, volts, pin)
     except Iip3Error as error:
         print(f"iip3: {error}", file=sys.stderr)

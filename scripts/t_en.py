@@ -12,11 +12,12 @@ The envelope is half the peak-to-peak output over each carrier period. Any missi
 run or unparsed line is an error (exit 1), never a figure.
 """
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
+
+from wrdata import WrdataError, read_wrdata
 
 F0_HZ = 2.44e9          # carrier of the bench's tone
 SETTLE_DB = 1.0         # the specification's +-1 dB band
@@ -24,34 +25,7 @@ OFF_DB = 20.0           # EN must hold the core at least this far below the refe
 REF_TAIL_S = 0.1e-6     # the reference envelope is the median over the last 0.1 us of its run
 
 
-class TenError(Exception):
-    pass
-
-
-def read_wrdata(path, columns):
-    """ngspice wrdata: pairs (x, y) per vector on each line. Returns time and the y columns."""
-    if not os.path.isfile(path):
-        raise TenError(f"{path}: missing")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise TenError(f"{path}:{number}: unparsed line: {line.strip()[:60]}")
-            if len(values) != 2 * columns or any(math.isnan(v) or math.isinf(v) for v in values):
-                raise TenError(f"{path}:{number}: expected {2 * columns} numbers, got: {line.strip()[:60]}")
-            rows.append(values)
-    if len(rows) < 100:
-        raise TenError(f"{path}: {len(rows)} points, too short a run")
-    data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise TenError(f"{path}: time is not increasing")
-    return time, [data[:, 2 * k + 1] for k in range(columns)]
+TenError = WrdataError
 
 
 def envelope(time, volts, f0=F0_HZ):
@@ -112,8 +86,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     args = parser.parse_args(argv)
     try:
-        ref_time, (ref_out,) = read_wrdata(os.path.join(args.dir, "tran_reference.txt"), 1)
-        time, (out, en) = read_wrdata(os.path.join(args.dir, "tran_en_step.txt"), 2)
+        ref_time, (ref_out,) = read_wrdata(os.path.join(args.dir, "tran_reference.txt"), 1, 100)
+        time, (out, en) = read_wrdata(os.path.join(args.dir, "tran_en_step.txt"), 2, 100)
         value = t_en_seconds(ref_time, ref_out, time, out, en)
     except TenError as error:
         print(f"t_en: {error}", file=sys.stderr)

@@ -16,7 +16,10 @@ On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
     make test      # tcltest (tests/all.tcl) and pytest (tests/py)
 
 Other targets: `make schematic benches netlist layout` build one view each; `make guard-ring` runs
-the layout check of the guard ring; `make signoff` runs `signoff run signoff/lna_core.toml`.
+the layout check of the guard ring; `make signoff` runs `signoff run signoff/lna_core.toml`; `make table` copies its specification table
+into docs/lna_core-signoff.md.
+
+`signoff`'s last line is the verdict. Only `SIGNOFF PASS` is signed off.
 
 The commands `wac_char`, `wac_lna` and `wac_signoff` are not built yet; signoff/pending lists them.
 
@@ -40,7 +43,7 @@ The commands `wac_char`, `wac_lna` and `wac_signoff` are not built yet; signoff/
 | `designs/lna_core/sizing.json` | device sizes, nets and bench values |
 | `lib/wacsizer/` | the Tcl package: sizing reader, kit facts, schematic and bench writers |
 | `xschem/` | generated schematic and symbol (committed) |
-| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran; `network.spice` holds the bench inductors |
+| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json |
 | `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
 | `scripts/` | post scripts and view builders |

@@ -81,7 +81,7 @@ at every corner (table below).
 | MNEN | nMOS 0.15 x 5 um, gate at VDD | weak pull-down: an open EN means off (R4) |
 | CDCAS, CDBIAS | MIM 25 x 25 um | decoupling of VCAS and of the mirror node |
 
-Start-up by hand: IBIAS (0.3 mA) charges CDBIAS (about 0.9 pF) to 0.8 V in about 2.5 ns; RB (about
+Start-up, hand calculation: IBIAS (0.3 mA) charges CDBIAS (about 0.9 pF) to 0.8 V in about 2.5 ns; RB (about
 10 kohm) with the gate node (Cex + Cin, about 1.5 pF) gives a time constant of about 15 ns. Both
 lie far under the 1 us limit; the tran bench is the judge.
 
@@ -106,17 +106,28 @@ extraction:
 
 ## After extraction: the inductors re-tuned, the layout unchanged
 
-Magic's extraction of the layout (`signoff extract signoff/lna_core.toml`, 256 fF of wiring
-capacitance in all; DRN-MID 33 fF, DRN-VCAS 19 fF, VSS-G1 26 fF) detuned the output: on the extracted
-core with the schematic's values, S21 at ss fell to 11.6 dB and its peak moved to the grid's lower
-end (2.30 GHz) (scratch run). As the paper's step 5 does after extraction, LG, LS and LD were tuned
-again on the extracted netlist for the best worst-case margin; they are bench elements, so the
-layout does not change. The MIMs keep their sizes.
+Magic's extraction of the layout (`signoff extract signoff/lna_core.toml`) adds 256 fF of wiring
+capacitance in all (`signoff run`, pex figure lna_core.wiring_fF); the largest pairs are DRN-MID
+33 fF, DRN-VCAS 19 fF and VSS-G1 26 fF. With wire resistance as well (`parasitics = "rc"`, the
+sign-off's setting), the gate and source wiring adds to RG and RS. On the extracted core with the
+schematic's values, S21 at ss fell to 11.6 dB and its peak moved to the grid's lower end (2.30 GHz)
+(scratch run, capacitance only). As the paper's step 5 does after extraction, LG, LS and LD were
+tuned again on the extracted netlist (with rc) for the best worst-case margin; they are bench
+elements, so the layout does not change. The MIMs keep their sizes.
 
 | element | schematic tuning | extracted tuning (sizing.json) |
 |---|---|---|
-| LG | 12.9 nH | 11.5 nH (R_LG 17.6 ohm) |
-| LS | 0.68 nH | 1.13 nH (R_LS 1.73 ohm) |
-| LD | 15.7 nH | 13.3 nH (R_LD 20.4 ohm) |
+| LG | 12.9 nH | 11.8 nH (R_LG 18.1 ohm) |
+| LS | 0.68 nH | 1.35 nH (R_LS 2.07 ohm) |
+| LD | 15.7 nH | 12.9 nH (R_LD 19.8 ohm) |
 
-The sign-off figures with these values are in docs/lna_core-signoff.md.
+The extraction with wire resistance moves the mirror: mirror_ratio reads 10.48 at typ (op bench,
+sign-off run) against 9.88 on the schematic, so IDD rises from 3.26 mA to 3.45 mA at typ. The
+sign-off figures with these values are in docs/lna_core-signoff.md.
+
+## Open after the first cut
+
+| item | figure | state |
+|---|---|---|
+| IIP3 (stretch row, >= -10 dBm) | -13.4 dBm at ff, -11.0 dBm at best (sign-off run) | missed; gates nothing; listed as misses:iip3 in signoff/pending. M1 runs at 0.074 mA/um, in moderate inversion, and DRN swings about 6 times the output voltage (Rp of LD about 2 kohm against 50 ohm); which of the two sets IM3 is not yet separated |
+| mirror ratio after extraction | 10.48 against 10 | IDD 3.47 mA at ff, 3.64 mA in the worst mismatch sample; within the 4 mA row |
