@@ -23,13 +23,13 @@ views: schematic benches netlist layout
 
 # xschem schematic and symbol, drawn from sizing.json by lib/wacsizer/schematic.tcl
 schematic: xschem/$(NAME).sch xschem/$(NAME).sym
-xschem/$(NAME).sch xschem/$(NAME).sym &: $(SIZING) lib/wacsizer/schematic.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl scripts/make_schematic.tcl
-	$(TCLSH) scripts/make_schematic.tcl $(SIZING) xschem
+xschem/$(NAME).sch xschem/$(NAME).sym &: $(SIZING) lib/wacsizer/schematic.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl scripts/make_view.tcl
+	$(TCLSH) scripts/make_view.tcl schematic $(SIZING) xschem
 
 # the values that the benches take from the sizing (LG, LS, LD, RG, IBIAS); the decks are sources
 benches: benches/$(NAME)/values.spice
-benches/$(NAME)/values.spice: $(SIZING) lib/wacsizer/benches.tcl lib/wacsizer/sizing.tcl scripts/make_benches.tcl
-	$(TCLSH) scripts/make_benches.tcl $(SIZING) benches/$(NAME)
+benches/$(NAME)/values.spice: $(SIZING) lib/wacsizer/benches.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl scripts/make_view.tcl
+	$(TCLSH) scripts/make_view.tcl benches $(SIZING) benches/$(NAME)
 
 # SPICE netlist of the schematic, written by xschem -n (built, not committed)
 netlist: netlist/$(NAME).spice

@@ -532,24 +532,24 @@ def build(sizing_path, out_path):
     rail_box = B(m3.port("rail")[0] - CNT_C, TAP_TOP - TAP_H, m3.bbox()[2] + ROW_GAP, TAP_TOP)
     rail = tap(w, rail_box, vss)
 
+    def jog_join(left, right, left_port, right_port, n):
+        """Metal2 from the left device's port, down or up a jog in the gap, into the right one's."""
+        a, b = left.port(left_port), right.port(right_port)
+        jog = B(left.bbox()[2] + MN_E, b[1], left.bbox()[2] + MN_E + JOG, a[3])
+        w.rect("Metal2", B(a[2] - GRID, a[1], jog[2], a[3]), n)
+        w.rect("Metal2", jog, n)
+        w.rect("Metal2", B(jog[0], b[1], b[0] + GRID, b[3]), n)
+
     # MID: M1's drain bus, a jog in the gap, M2's source strap
     mid = net("M1", "d")
-    d1, s2 = m1.port("D"), m2.port("S")
-    jog = B(m1.bbox()[2] + MN_E, s2[1], m1.bbox()[2] + MN_E + JOG, d1[3])
-    w.rect("Metal2", B(d1[2] - GRID, d1[1], jog[2], d1[3]), mid)
-    w.rect("Metal2", jog, mid)
-    w.rect("Metal2", B(jog[0], s2[1], s2[0] + GRID, s2[3]), mid)
+    jog_join(m1, m2, "D", "S", mid)
     # VCAS: M2's gate strap and M4's gate strap, joined in the gap
     vcas = net("M2", "g")
     g2, g4 = m2.port("G"), m4.port("G")
     vcas_join = w.rect("Metal2", B(g2[2] - GRID, min(g2[1], g4[1]), g4[0] + GRID, max(g2[3], g4[3])), vcas)
     # MIRD: M4's source strap, a jog in the gap, M3's drain bus
     mird = net("M3", "d")
-    s4, d3 = m4.port("S"), m3.port("D")
-    jog = B(m4.bbox()[2] + MN_E, s4[1], m4.bbox()[2] + MN_E + JOG, d3[3])
-    w.rect("Metal2", B(s4[2] - GRID, s4[1], jog[2], s4[3]), mird)
-    w.rect("Metal2", jog, mird)
-    w.rect("Metal2", B(jog[0], d3[1], d3[0] + GRID, d3[3]), mird)
+    jog_join(m4, m3, "S", "D", mird)
     # DRN: M2's drain bus stacked up to TopMetal1
     drn = net("M2", "d")
     dbus = m2.port("D")

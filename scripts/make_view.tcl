@@ -1,0 +1,30 @@
+# Writes one generated view of a block from its sizing file.
+#   tclsh scripts/make_view.tcl schematic designs/lna_core/sizing.json xschem           (make schematic)
+#   tclsh scripts/make_view.tcl benches designs/lna_core/sizing.json benches/lna_core   (make benches)
+# schematic: the xschem schematic and symbol; benches: values.spice, the values the benches take.
+# Exits 1 with a one-line error on bad input, 2 on a wrong call.
+
+set lib [file join [file dirname [file dirname [file normalize [info script]]]] lib wacsizer]
+source [file join $lib kit.tcl]
+source [file join $lib sizing.tcl]
+source [file join $lib schematic.tcl]
+source [file join $lib benches.tcl]
+
+if {[llength $argv] != 3 || [lindex $argv 0] ni {schematic benches}} {
+    puts stderr "usage: tclsh scripts/make_view.tcl schematic|benches SIZING_JSON OUTDIR"
+    exit 2
+}
+lassign $argv view sizing_path outdir
+if {[catch {
+    set sizing [::wac::sizing::read $sizing_path]
+    switch -- $view {
+        schematic {set written [::wac::schematic::write $sizing $outdir -source $sizing_path]}
+        benches   {set written [list [::wac::benches::write_values $sizing $outdir]]}
+    }
+} message]} {
+    puts stderr "make_view $view: $message"
+    exit 1
+}
+foreach path $written {
+    puts "wrote $path"
+}
