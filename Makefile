@@ -61,7 +61,7 @@ test-py:
 signoff: views
 	signoff run signoff/$(NAME).toml
 
-# the specification table of the last sign-off run, copied into docs/ with the run it came from
+# the specification table of the last sign-off run, copied into doc/ with the run it came from
 table:
 	python3 scripts/signoff_table.py $(NAME)
 

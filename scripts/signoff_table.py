@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Copies the specification table of the last sign-off run into docs/, with the run it came from.
+"""Copies the specification table of the last sign-off run into doc/, with the run it came from.
 
     python3 scripts/signoff_table.py lna_core      (make table)
 
 Reads build/signoff/NAME/report.json and build/signoff/NAME/spec/table.md, both written by
-`signoff run signoff/NAME.toml`; writes docs/NAME-signoff.md. Fails when either is missing."""
+`signoff run signoff/NAME.toml`; writes doc/NAME-signoff.md. Fails when either is missing."""
 import hashlib
 import json
 import subprocess
@@ -39,8 +39,8 @@ def main(name):
             f"# {name}: sign-off after extraction\n\n"
             f"Run: `signoff run signoff/{name}.toml` at {where}. Verdict: SIGNOFF {verdict}.\n\n"
             "## Checks\n\n" + "\n".join(checks) + "\n\n## Specification table\n\n" + table.read_text())
-    Path("docs", f"{name}-signoff.md").write_text(text)
-    print(f"wrote docs/{name}-signoff.md (SIGNOFF {verdict}, {where})")
+    Path("doc", f"{name}-signoff.md").write_text(text)
+    print(f"wrote doc/{name}-signoff.md (SIGNOFF {verdict}, {where})")
 
 
 if __name__ == "__main__":

@@ -16,8 +16,8 @@ On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
     make test      # tcltest (tests/all.tcl) and pytest (tests/py)
 
 Other targets: `make schematic benches netlist layout` build one view each; `make guard-ring` runs
-the layout check of the guard ring; `make signoff` runs `signoff run signoff/lna_core.toml`; `make table` copies its specification table
-into docs/lna_core-signoff.md.
+the layout check of the guard ring; `make signoff` runs `signoff run signoff/lna_core.toml`;
+`make table` copies its specification table into doc/lna_core-signoff.md.
 
 `signoff`'s last line is the verdict. Only `SIGNOFF PASS` is signed off.
 
@@ -48,4 +48,4 @@ The commands `wac_char`, `wac_lna` and `wac_signoff` are not built yet; signoff/
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
 | `scripts/` | post scripts and view builders |
 | `tests/` | tcltest, pytest, test cases and the deliberate fault patches |
-| `docs/` | the first-cut hand calculation, the review table, run figures |
+| `doc/` | the first-cut hand calculation, the design-review table (`design_review.rst`), the sign-off table and CI run times |

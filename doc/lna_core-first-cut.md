@@ -123,7 +123,7 @@ elements, so the layout does not change. The MIMs keep their sizes.
 
 The extraction with wire resistance moves the mirror: mirror_ratio reads 10.48 at typ (op bench,
 sign-off run) against 9.88 on the schematic, so IDD rises from 3.26 mA to 3.45 mA at typ. The
-sign-off figures with these values are in docs/lna_core-signoff.md.
+sign-off figures with these values are in doc/lna_core-signoff.md.
 
 ## Open after the first cut
 
