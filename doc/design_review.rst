@@ -73,8 +73,8 @@ brackets:
      - high
      - weak pull-down MNEN (open EN means off); t_en against the EN-high reference run; no
        settling or no 20 dB off-state prints the window length
-     - ``tests/py/test_t_en.py``: test_settles, test_never_settles,
-       test_on_before_en, test_just_inside_and_just_past_one_us and five more; fault ``en_open`` in ``signoff run``
+     - ``tests/py/test_t_en.py``: test_settles, test_never_settles, test_on_before_en,
+       test_just_inside_and_just_past_one_us and five more; fault ``en_open`` in ``signoff run``
      - built
    * - R5
      - a VGS sweep to VDD puts the fT peak at ss, 85 C (VGS 1.20 V) on its last point
