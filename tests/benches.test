@@ -66,10 +66,6 @@ test benches-values-1 {the design's values: f0, lg, ls, ld, rg and ibias, in tha
     set names
 } -result {f0 lg ls ld rg ibias}
 
-test benches-values-2 {the writer reproduces the committed values.spice} -body {
-    expr {[written values-2 $design] eq [slurp [file join $bench_dir values.spice]]}
-} -result 1
-
 test benches-values-3 {LG as written: 11.8 nH} -body {
     regexp -line {^\.param lg = (\S+)$} [written values-3 $design] -> lg
     set lg

@@ -23,12 +23,13 @@ regenerate the sizing from its own characterisation. Every figure below names it
 | current density | 0.074 mA/um | 2.97 mA / 40 um |
 | gm of M1 | 17.8 mS (typ), 15.5 mS (ss) | ngspice op on the schematic, PSP `gm` |
 
-The first-cut brief asked for M1 near 0.15 mA/um (the paper's J_OPT at 90 nm). At 20 um and 0.15 mA/um, with the
-passives re-tuned for the best worst-case margin, the schematic gave NF 3.65 dB at ss (limit 3.5 dB)
-and S21 12.8 dB at ss; at 40 um and 0.074 mA/um the same tuning gave NF 2.84 dB and S21 15.2 dB at
-ss (scratch runs). The committed values were then re-tuned to centre the S21 peak (R11). Under a fixed current, a wider device has more gm per mA, and with Cex in
-the input (below) its larger Cgs costs little. wac_char will measure J_OPT of sg13_lv_nmos at
-2.44 GHz; wac_lna then decides the width.
+The first-cut brief asked for M1 near 0.15 mA/um (the paper's J_OPT at 90 nm). At 20 um and
+0.15 mA/um, with the passives re-tuned for the best worst-case margin, the schematic gave NF 3.65 dB
+at ss (limit 3.5 dB) and S21 12.8 dB at ss; at 40 um and 0.074 mA/um the same tuning gave NF 2.84 dB
+and S21 15.2 dB at ss (scratch runs). The committed values were then re-tuned to centre the S21
+peak (R11). Under a fixed current, a wider device has more gm per mA, and with Cex in the input
+(below) its larger Cgs costs little. wac_char will measure J_OPT of sg13_lv_nmos at 2.44 GHz;
+wac_lna then decides the width.
 
 ## Cascode headroom (design review R3)
 
@@ -81,9 +82,9 @@ at every corner (table below).
 | MNEN | nMOS 0.15 x 5 um, gate at VDD | weak pull-down: an open EN means off (R4) |
 | CDCAS, CDBIAS | MIM 25 x 25 um | decoupling of VCAS and of the mirror node |
 
-Start-up, hand calculation: IBIAS (0.3 mA) charges CDBIAS (about 0.9 pF) to 0.8 V in about 2.5 ns; RB (about
-10 kohm) with the gate node (Cex + Cin, about 1.5 pF) gives a time constant of about 15 ns. Both
-lie far under the 1 us limit; the tran bench is the judge.
+Start-up, hand calculation: IBIAS (0.3 mA) charges CDBIAS (about 0.9 pF) to 0.8 V in about 2.5 ns;
+RB (about 10 kohm) with the gate node (Cex + Cin, about 1.5 pF) gives a time constant of about
+15 ns. Both lie far under the 1 us limit; the tran bench is the judge.
 
 ## Schematic figures of the first cut
 
