@@ -15,7 +15,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
 
-.PHONY: all views schematic benches netlist layout guard-ring lock test test-tcl test-py signoff table demo clean
+.PHONY: all views schematic benches netlist layout guard-ring char lock test test-tcl test-py signoff table demo clean
 
 all: views
 
@@ -45,6 +45,14 @@ build/gds/$(NAME).gds: $(SIZING) layout/$(NAME).py
 # the layout check: a closed p-tap ring on Metal1 around the RF devices
 guard-ring: build/gds/$(NAME).gds
 	$(PYTHON) layout/guard_ring.py build/gds/$(NAME).gds $(SIZING)
+
+# the committed characterisation of sg13_lv_nmos that wac_lna and the sizing cases read
+CHAR_FREQS := 1e9 2e9 2.44e9 3e9 4e9 5e9 6e9
+char: char/sg13_lv_nmos.json
+char/sg13_lv_nmos.json: lib/wacsizer/char.tcl lib/wacsizer/spice.tcl lib/wacsizer/noise.tcl lib/wacsizer/kit.tcl signoff/lna_core.limits.toml scripts/wac_char.tcl
+	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)"
+	mkdir -p doc/char
+	cp build/char/sg13_lv_nmos_typ.svg build/char/sg13_lv_nmos_ff.svg build/char/sg13_lv_nmos_ss.svg doc/char/
 
 # the project's copies of the locked specification (CI never names the shared folder)
 lock:

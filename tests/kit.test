@@ -203,4 +203,39 @@ test kit-corner-4 {every corner section is a .LIB section of the kit's model fil
     set missing
 } -result {}
 
+# ---- corners of the limits file and the devices wac_char knows ----
+
+test kit-corners-1 {the corners of the project's limits file, with their temperatures and supplies} -body {
+    set corners [::wac::kit::limits_corners [file join $root signoff lna_core.limits.toml]]
+    list [dict keys $corners] [dict get $corners typ] [dict get $corners ss temp] [dict get $corners ff vdd]
+} -result {{typ ff ss hot} {process tt vdd 1.2 temp 27} 85 1.26}
+
+test kit-corners-2 {a corner without a temperature fails, naming the key} -body {
+    catch {::wac::kit::limits_corners [file join $root tests cases limits_corner_no_temp.toml]} message
+    string match {*: the corner table before line * has no temp} $message
+} -result 1
+
+test kit-corners-3 {a garbled corner line fails, naming the line} -body {
+    catch {::wac::kit::limits_corners [file join $root tests cases limits_corner_garbled.toml]} message
+    string match {*, line 5: cannot read "vdd = 1.2 V" in a corner table} $message
+} -result 1
+
+test kit-corners-4 {a missing limits file fails} -body {
+    catch {::wac::kit::limits_corners [file join $root tests cases no_such.toml]} message
+    string match {limits file *no_such.toml: no such file} $message
+} -result 1
+
+test kit-device-1 {the device limits of sg13_lv_nmos; the made-up nokit is unknown} -body {
+    list [::wac::kit::device sg13_lv_nmos] [catch {::wac::kit::device nokit} message] $message
+} -result {{lmin_um 0.13 wmin_um 0.15 vgs_max_v 1.6 vds_max_v 1.6} 1 {unknown device "nokit": expected one of sg13_lv_nmos}}
+
+# The model card's own limits, read from the kit: VGS_MAX and VDS_MAX of 1.6 V and the
+# subcircuit's wmin of 0.15 um.
+test kit-device-2 {the device limits match the kit's model files} -body {
+    set parm [slurp [file join $kit_dir libs.tech ngspice models sg13g2_moslv_parm.lib]]
+    set mod [slurp [file join $kit_dir libs.tech ngspice models sg13g2_moslv_mod.lib]]
+    list [regexp {VGS_MAX = 1\.6 } $parm] [regexp {VDS_MAX = 1\.6 } $parm] \
+        [regexp {(?n)^\.subckt sg13_lv_nmos d g s b\s*\n\+ .*wmin=0\.15e-6} $mod]
+} -result {1 1 1}
+
 cleanupTests

@@ -162,3 +162,81 @@ proc ::wac::kit::rg_eq1 {args} {
     set r_access [expr {$rsq * $laccess / ($nf * $lg)}]
     return [expr {$r_finger + $r_contact + $r_access}]
 }
+
+# The devices that wac_char characterises and the model limits its options are checked
+# against: lmin_um is the fact lmin_lv_nmos_um above; wmin_um is the finger width below
+# which the sg13_lv_nmos subcircuit of sg13g2_moslv_mod.lib clamps its diffusion areas
+# (wmin=0.15e-6); vgs_max_v and vds_max_v are the VGS_MAX and VDS_MAX of the model card
+# in sg13g2_moslv_parm.lib.
+namespace eval ::wac::kit {
+    variable devices [dict create \
+        sg13_lv_nmos [dict create lmin_um [dict get $facts lmin_lv_nmos_um] wmin_um 0.15 \
+                          vgs_max_v 1.6 vds_max_v 1.6]]
+}
+
+proc ::wac::kit::name {} {
+    variable kit
+    return $kit
+}
+
+proc ::wac::kit::devices {} {
+    variable devices
+    return [dict keys $devices]
+}
+
+proc ::wac::kit::device {name} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        return -code error -errorcode {WAC KIT} \
+            "unknown device \"$name\": expected one of [join [dict keys $devices] {, }]"
+    }
+    return [dict get $devices $name]
+}
+
+# The [[corner]] tables of a limits file (TOML) as a dict: name -> dict of process, vdd,
+# temp, and res and cap where given. Reads only the corner tables; a line inside one that
+# is not `key = "text"` or `key = number` fails, and so does a corner without name,
+# process, vdd or temp.
+proc ::wac::kit::limits_corners {path} {
+    if {![file isfile $path]} {
+        return -code error -errorcode {WAC KIT} "limits file $path: no such file"
+    }
+    set in [open $path r]
+    set lines [split [read $in] \n]
+    close $in
+    set corners [dict create]
+    set in_corner 0
+    set current [dict create]
+    set lineno 0
+    # a table header closes the corner before it; "[end]" closes the last one
+    foreach line [concat $lines [list {[end]}]] {
+        incr lineno
+        set line [string trim [regsub {\s+#.*$} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[string index $line 0] eq "\["} {
+            if {$in_corner} {
+                foreach key {name process vdd temp} {
+                    if {![dict exists $current $key]} {
+                        return -code error -errorcode {WAC KIT} \
+                            "limits file $path: the corner table before line $lineno has no $key"
+                    }
+                }
+                dict set corners [dict get $current name] [dict remove $current name]
+            }
+            set in_corner [expr {$line eq {[[corner]]}}]
+            set current [dict create]
+            continue
+        }
+        if {!$in_corner} continue
+        if {![regexp {^([a-z_]+)\s*=\s*"([^"]*)"$} $line -> key value] &&
+            !([regexp {^([a-z_]+)\s*=\s*(\S+)$} $line -> key value] && [IsFinite $value])} {
+            return -code error -errorcode {WAC KIT} \
+                "limits file $path, line $lineno: cannot read \"$line\" in a corner table"
+        }
+        dict set current $key $value
+    }
+    if {[dict size $corners] == 0} {
+        return -code error -errorcode {WAC KIT} "limits file $path: no \[\[corner\]\] tables"
+    }
+    return $corners
+}

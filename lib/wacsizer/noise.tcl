@@ -1,0 +1,164 @@
+# wacsizer: noise factor and the four noise parameters of a two-port.
+#
+# ngspice's .noise gives the device noise referred to the source EMF, inoise (V/sqrt(Hz)),
+# when the source resistance has noisy=0 and the source reactance is an inductor. That
+# noise is a quadratic form in the source impedance Zs = R + jX:
+#   N = inoise^2 = Sv + Si*(R^2 + X^2) + 2*Cr*R + 2*Ci*X
+# (Sv, Si: the equivalent input voltage and current noise; Cr, Ci: their correlation).
+# Lane's method fits this form, linear in its four unknowns, to NF measured at four or
+# more impedances; NFmin, Rn, RSOPT and XSOPT follow in closed form. F is taken at
+# T0 = 290 K from a noiseless source (design review R6).
+
+package require Tcl 8.6
+package require math::linearalgebra
+package provide wacsizer::noise 0.1
+
+namespace eval ::wac::noise {
+    namespace export factor nf_db fit
+    variable k_boltzmann 1.380649e-23
+    variable t0 290.0
+}
+
+proc ::wac::noise::Fail {message} {
+    return -level 2 -code error -errorcode {WAC NOISE} $message
+}
+
+proc ::wac::noise::Finite {value} {
+    if {![string is double -strict $value]} {return 0}
+    if {[catch {expr {$value * 0.0}} zero]} {return 0}
+    return [expr {$zero == 0.0}]
+}
+
+# Noise factor from the input-referred noise INOISE (V/sqrt(Hz)) of a noiseless source
+# resistance RS (ohm): F = 1 + inoise^2 / (4 k T0 Rs).
+proc ::wac::noise::factor {inoise rs} {
+    variable k_boltzmann
+    variable t0
+    if {![Finite $inoise] || $inoise < 0} {
+        Fail "input noise \"$inoise\" is not a finite number at or above 0"
+    }
+    if {![Finite $rs] || $rs <= 0} {
+        Fail "source resistance \"$rs\" is not a finite number above 0"
+    }
+    return [expr {1.0 + $inoise * $inoise / (4.0 * $k_boltzmann * $t0 * $rs)}]
+}
+
+proc ::wac::noise::nf_db {factor} {
+    if {![Finite $factor] || $factor < 1.0} {
+        Fail "noise factor \"$factor\" is not a finite number at or above 1"
+    }
+    return [expr {10.0 * log10($factor)}]
+}
+
+# Fits the four noise parameters to POINTS, a list of {R X F}: source resistance and
+# reactance (ohm) and the noise factor measured there. Needs four or more points that
+# fix the form. Returns a dict:
+#   fmin nfmin_db rn rsopt xsopt   the noise parameters (ohm; XSOPT > 0 is inductive)
+#   rms_db                          the fit's rms residual in NF
+proc ::wac::noise::fit {points} {
+    variable k_boltzmann
+    variable t0
+    if {[llength $points] < 4} {
+        Fail "the noise fit needs 4 or more source impedances, got [llength $points]"
+    }
+    set kt4 [expr {4.0 * $k_boltzmann * $t0}]
+    set rows {}
+    set rhs {}
+    foreach point $points {
+        if {[llength $point] != 3} {
+            Fail "noise point \"$point\" is not {R X F}"
+        }
+        lassign $point r x f
+        foreach value [list $r $x $f] {
+            if {![Finite $value]} {Fail "noise point \"$point\" holds a value that is not a finite number"}
+        }
+        # doubles throughout: Tcl divides integers as integers
+        set r [expr {double($r)}]
+        set x [expr {double($x)}]
+        set f [expr {double($f)}]
+        if {$r <= 0} {Fail "noise point \"$point\": source resistance at or below 0"}
+        if {$f < 1.0} {Fail "noise point \"$point\": noise factor below 1"}
+        # one row of N = Sv + Si*|Z|^2 + 2 Cr R + 2 Ci X
+        lappend rows [list 1.0 [expr {$r * $r + $x * $x}] [expr {2.0 * $r}] [expr {2.0 * $x}]]
+        lappend rhs [expr {($f - 1.0) * $kt4 * $r}]
+    }
+
+    # Scale every column and the right-hand side to order 1: N is near 1e-18 V^2/Hz and
+    # |Z|^2 near 1e7 ohm^2, and math::linearalgebra's elimination has absolute tolerances.
+    set ncol 4
+    set scale {}
+    for {set c 0} {$c < $ncol} {incr c} {
+        set big 0.0
+        foreach row $rows {set big [expr {max($big, abs([lindex $row $c]))}]}
+        if {$big == 0.0} {Fail "the noise points do not fix the fit (one column is all zero)"}
+        lappend scale $big
+    }
+    set rhs_scale 0.0
+    foreach value $rhs {set rhs_scale [expr {max($rhs_scale, abs($value))}]}
+    if {$rhs_scale == 0.0} {set rhs_scale 1.0}
+    set scaled {}
+    foreach row $rows {
+        set out {}
+        foreach value $row s $scale {lappend out [expr {$value / $s}]}
+        lappend scaled $out
+    }
+    set scaled_rhs {}
+    foreach value $rhs {lappend scaled_rhs [expr {$value / $rhs_scale}]}
+    set ata [math::linearalgebra::matmul [math::linearalgebra::transpose $scaled] $scaled]
+    # det itself fails on an exactly singular matrix
+    if {[catch {math::linearalgebra::det $ata} det] || ![Finite $det] || abs($det) < 1e-12} {
+        Fail "the noise points do not fix the fit (the impedances are degenerate)"
+    }
+    set solution [math::linearalgebra::leastSquaresSVD $scaled $scaled_rhs]
+    lassign $solution sv si cr ci
+    set sv [expr {$sv * $rhs_scale / [lindex $scale 0]}]
+    set si [expr {$si * $rhs_scale / [lindex $scale 1]}]
+    set cr [expr {$cr * $rhs_scale / [lindex $scale 2]}]
+    set ci [expr {$ci * $rhs_scale / [lindex $scale 3]}]
+
+    if {!($si > 0) || !($sv > 0)} {
+        Fail "the noise fit gives a noise source at or below 0 (Sv $sv, Si $si)"
+    }
+    set xsopt [expr {-$ci / $si}]
+    set rsopt2 [expr {$sv / $si - $xsopt * $xsopt}]
+    if {!($rsopt2 > 0)} {
+        Fail "the noise fit gives no positive RSOPT (RSOPT^2 = $rsopt2 ohm^2)"
+    }
+    set rsopt [expr {sqrt($rsopt2)}]
+    set fmin [expr {1.0 + 2.0 * ($si * $rsopt + $cr) / $kt4}]
+    if {!($fmin >= 1.0)} {
+        Fail "the noise fit gives NFmin below 0 dB (Fmin $fmin)"
+    }
+
+    # residual in dB over the points
+    set sum 0.0
+    foreach point $points {
+        lassign $point r x f
+        set r [expr {double($r)}]
+        set x [expr {double($x)}]
+        set n [expr {$sv + $si * ($r * $r + $x * $x) + 2.0 * $cr * $r + 2.0 * $ci * $x}]
+        set f_fit [expr {1.0 + $n / ($kt4 * $r)}]
+        if {!($f_fit > 0)} {Fail "the noise fit predicts a noise factor at or below 0"}
+        set d [expr {10.0 * log10($f_fit / $f)}]
+        set sum [expr {$sum + $d * $d}]
+    }
+    return [dict create \
+        fmin $fmin nfmin_db [expr {10.0 * log10($fmin)}] \
+        rn [expr {$sv / $kt4}] rsopt $rsopt xsopt $xsopt \
+        rms_db [expr {sqrt($sum / [llength $points])}]]
+}
+
+# Noise factor at source impedance R + jX for noise parameters PARAMS (a dict with fmin,
+# rn, rsopt, xsopt): F = Fmin + Rn/Gs * |Ys - Yopt|^2.
+proc ::wac::noise::factor_at {params r x} {
+    dict with params {}
+    set r [expr {double($r)}]
+    set x [expr {double($x)}]
+    set ys_re [expr {$r / ($r * $r + $x * $x)}]
+    set ys_im [expr {-$x / ($r * $r + $x * $x)}]
+    set den [expr {$rsopt * $rsopt + $xsopt * $xsopt}]
+    set yo_re [expr {$rsopt / $den}]
+    set yo_im [expr {-$xsopt / $den}]
+    set d2 [expr {($ys_re - $yo_re) ** 2 + ($ys_im - $yo_im) ** 2}]
+    return [expr {$fmin + $rn / $ys_re * $d2}]
+}

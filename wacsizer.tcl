@@ -1,0 +1,18 @@
+# wacsizer: source this file in tclsh for the tool's commands.
+#   wac_char -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners {typ ff ss} ?-nf 10? ?-vds 0.45? ?-f {2.44e9}? ?-out DIR?
+# wac_lna and wac_signoff are not built yet (signoff/pending).
+
+package require Tcl 8.6
+namespace eval ::wac {}
+set ::wac::root [file dirname [file normalize [info script]]]
+foreach module {kit sizing spice noise char schematic benches} {
+    source [file join $::wac::root lib wacsizer $module.tcl]
+}
+
+# Measures the characteristic current densities of a kit device at each corner, prints
+# them beside the paper's figures and writes the table, plot and summary. Returns nothing;
+# a bad option or a failed run raises a one-line error.
+proc wac_char {args} {
+    set result [::wac::char::run {*}$args]
+    puts [::wac::char::Report $result]
+}

@@ -4,8 +4,9 @@ wacsizer sizes and signs off narrowband receiver front ends for duty-cycled 2.4 
 IHP SG13G2. It carries the constant-current-density flow of *Algorithmic Design of CMOS LNAs and PAs
 for 60-GHz Radio* (Yao et al., IEEE JSSC 2007) to this kit, as a Tcl tool sourced in tclsh.
 
-The first block is `lna_core`, an inductively degenerated cascode LNA core at 2.44 GHz with its
-power-down. Its sizing file `designs/lna_core/sizing.json` is the one source of every view: the
+The tool's first command, `wac_char`, measures the characteristic current densities of the kit's
+sg13_lv_nmos at each corner. The first block is `lna_core`, an inductively degenerated cascode
+LNA core at 2.44 GHz with its power-down. Its sizing file `designs/lna_core/sizing.json` is the one source of every view: the
 xschem schematic, the benches and the KLayout layout.
 
 ## Set up and run
@@ -15,13 +16,24 @@ On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
     make demo      # builds the schematic, benches, netlist and layout, checks the guard ring, runs the sign-off
     make test      # tcltest (tests/all.tcl) and pytest (tests/py)
 
-Other targets: `make schematic benches netlist layout` build one view each; `make guard-ring` runs
-the layout check of the guard ring; `make signoff` runs `signoff run signoff/lna_core.toml`;
-`make table` copies its specification table into doc/lna_core-signoff.md.
+Other targets: `make schematic benches netlist layout` build one view each; `make char` rewrites
+the committed characterisation `char/sg13_lv_nmos.json` and its plots in doc/char/; `make
+guard-ring` runs the layout check of the guard ring; `make signoff` runs `signoff run
+signoff/lna_core.toml`; `make table` copies its specification table into doc/lna_core-signoff.md.
+
+The tool runs in tclsh:
+
+    tclsh
+    % source wacsizer.tcl
+    % wac_char -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners {typ ff ss}
+
+It prints J at peak fT, peak fMAX and minimum NF at each corner with the per-um figures beside
+the paper's, and writes a table, a plot and a JSON summary (doc/char.md). `tclsh
+scripts/wac_char.tcl OPTIONS` does the same from the shell.
 
 `signoff`'s last line is the verdict. Only `SIGNOFF PASS` is signed off.
 
-The commands `wac_char`, `wac_lna` and `wac_signoff` are not built yet; signoff/pending lists them.
+The commands `wac_lna` and `wac_signoff` are not built yet; signoff/pending lists them.
 
 ## Tools the project needs
 
@@ -40,12 +52,14 @@ The commands `wac_char`, `wac_lna` and `wac_signoff` are not built yet; signoff/
 
 | path | what |
 |---|---|
+| `wacsizer.tcl` | source this in tclsh for the commands |
+| `lib/wacsizer/` | the Tcl package: kit facts, ngspice runs, characterisation and noise fit, sizing reader, schematic and bench writers |
+| `char/` | the committed characterisation of sg13_lv_nmos (`make char`) |
 | `designs/lna_core/sizing.json` | device sizes, nets and bench values |
-| `lib/wacsizer/` | the Tcl package: sizing reader, kit facts, schematic and bench writers |
 | `xschem/` | generated schematic and symbol (committed) |
 | `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json |
 | `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
-| `scripts/` | post scripts and view builders |
+| `scripts/` | post scripts, view builders, `wac_char.tcl` (the command from the shell) and `char_naive.tcl` (the one-process-a-point timing baseline) |
 | `tests/` | tcltest, pytest, test cases and the deliberate fault patches |
-| `doc/` | the first-cut hand calculation, the design-review table (`design_review.rst`), the sign-off table and CI run times |
+| `doc/` | the characterisation (`char.md`, plots in `char/`), the first-cut hand calculation, the design-review table (`design_review.rst`), the sign-off table and CI run times |

@@ -1,0 +1,152 @@
+# sg13_lv_nmos: the characteristic current densities
+
+`wac_char` measures the densities that the constant-current-density flow rests on: J at peak fT,
+J at peak fMAX and J at minimum NF (J_OPT), with the device's gm, capacitances and noise
+parameters per um of width. This page gives the method, the measured figures at typ, ff and ss
+beside the paper's 90 nm figures, the cross-checks and the run times. Every figure here comes from
+one run, `make char` at commit COMMIT_REF, whose summary is the committed `char/sg13_lv_nmos.json`
+(CI regenerates it and fails on any difference).
+
+## Using it
+
+    tclsh
+    % source wacsizer.tcl
+    % wac_char -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners {typ ff ss}
+
+| option | default | meaning |
+|---|---|---|
+| `-dev` | sg13_lv_nmos | the kit device; any other name is an error |
+| `-wf`, `-l` | 1.0, 0.13 um | finger width (0.15-10 um) and gate length (0.13-10 um) |
+| `-nf` | 10 | fingers of the test device |
+| `-vds` | 0.45 V | drain-source voltage: M1's VDS in the headroom budget at 1.2 V |
+| `-corners` | typ ff ss | corners of the locked limits file; their temperatures are its own |
+| `-f` | 2.44e9 | one or more frequencies, 0.5-10 GHz, for the noise parameters |
+| `-out` | char/ | folder of the summary |
+
+It prints, for each corner, the three densities with their distance to the ends of the sweep (in
+decades), gm, Cgs, Cgd and Csb per um at each, and Rn·W, RSOPT·W and XSOPT·W·f at J_OPT, with the
+paper's figure beside each. It writes a table (`build/char/<stem>_<corner>.csv`), a plot of fT,
+fMAX and NFmin against J (`.svg` beside it) and the summary `<out>/<stem>.json` with the per-J
+table that wac_lna interpolates (design review R14). The stem is the device name for the reference
+conditions of `make char` (10 x 1 um, 0.13 um, 0.45 V, typ ff ss, 1, 2, 2.44, 3, 4, 5 and 6 GHz)
+and carries every condition otherwise, so a run at another length or VDS never overwrites the file
+that sizes the core: the README command above, with its single frequency, writes
+`char/sg13_lv_nmos_l0.13_wf1_nf10_vds0.45_typ-ff-ss_f2.44.json`. Bad input stops with one line
+naming the option and writes nothing.
+
+## Method
+
+One ngspice process runs each corner, all corners side by side, each in its own folder with the
+kit's `.spiceinit` and `set num_threads=1` (design review R9). The deck loads `cornerMOSlv.lib`
+once and holds four copies of a 10 x 1 um device at the same bias:
+
+| copy | model | use |
+|---|---|---|
+| Xbias | rfmode=0 | a current source and a copy of the drain current meet on a high-impedance node that drives the gate, so VGS settles where the drain takes the set current |
+| Xy | rfmode=0 | Y parameters at 1 GHz, one terminal driven at a time: gm, Cgg, Cgd, Cgb, Cgs = Cgg - Cgd - Cgb, Csb, Cdb; fT = f·\|h21\| |
+| Xr | rfmode=1 | the kit's RF variant with gate and substrate resistance: fMAX = f·sqrt(U), Mason's U from the Y parameters |
+| Xn | rfmode=0 | NF behind a noiseless source resistance and reactance (`noisy=0`, an inductor), F = 1 + inoise²/(4·k·290 K·Rs) (design review R6) |
+
+The sweep runs over drain current density, 33 points on a log grid from 0.005 to 0.8 mA/um, with
+the gate driven where the current needs it (design review R5). The gate stops at the model card's
+VGS_MAX of 1.6 V, and at VDS 0.45 V it gets there before 0.8 mA/um, so the sweep ends at
+0.497 mA/um at typ, 0.683 at ff and 0.424 at ss. J is measured, not assumed; a point whose
+current strays more than 1% from its target fails the run. fT and fMAX are read at 1 GHz and read
+again at 2 GHz, where they must agree within 5% (a 20 dB/decade roll-off); over this sweep they
+agree within 0.3% (fT) and 1.3% (fMAX).
+
+Noise: at each density and frequency, four source impedances give the noise form in closed form,
+hence an estimate of ZSOPT; two more complete a six-point least-squares fit (Lane's method) of
+NFmin, Rn, RSOPT and XSOPT; then Rs is swept over 0.25-4 times the estimated RSOPT with the source
+reactance at the estimated XSOPT, which cancels the device's input reactance. The minimum of that
+sweep and the fit must agree on RSOPT within 10% at every point, or the run fails. XSOPT is
+inductive (positive) throughout.
+
+Each pick is the extreme of its column, refined by a parabola in log J through its neighbours. An
+extreme on the first or last point of the sweep is an error, not a figure.
+
+## Results
+
+Reference conditions: 10 fingers of 1.0 um at 0.13 um, VDS 0.45 V, VSB 0. The paper's figures
+(*Algorithmic Design of CMOS LNAs and PAs for 60-GHz Radio*, section II-A) are for 90 nm CMOS and
+stand here for comparison only; none is a pass mark.
+
+| figure | typ (tt, 27 C) | ff (ff, -40 C) | ss (ss, 85 C) | paper, 90 nm |
+|---|---|---|---|---|
+| J at peak fT, mA/um | 0.264 | 0.309 | 0.216 | 0.3-0.35 |
+| peak fT, GHz | 69.3 | 80.2 | 56.6 | |
+| J at peak fMAX (rfmode=1), mA/um | 0.121 | 0.146 | 0.095 | 0.2 |
+| peak fMAX, GHz | 67.7 | 69.6 | 63.8 | |
+| J_OPT at 2.44 GHz, mA/um | 0.122 | 0.159 | 0.086 | 0.15 |
+| NFmin at J_OPT, 2.44 GHz (no gate resistance), dB | 0.09 | 0.07 | 0.13 | |
+| distance of J_OPT to the sweep's ends, decades | 1.39 / 0.61 | 1.50 / 0.63 | 1.23 / 0.70 | |
+| distance of peak fT to the ends, decades | 1.72 / 0.27 | 1.79 / 0.34 | 1.64 / 0.29 | |
+
+Per-um figures at J_OPT (2.44 GHz):
+
+| figure | typ | ff | ss | paper, 90 nm |
+|---|---|---|---|---|
+| gm, mS/um | 0.551 | 0.691 | 0.413 | about 1 (extrinsic, at peak) |
+| Cgs, fF/um | 0.939 | 0.990 | 0.892 | about 1 |
+| Cgd, fF/um | 0.493 | 0.533 | 0.460 | about 0.5 |
+| Csb, fF/um | 0.312 | 0.282 | 0.344 | about 1.5 (source/drain to bulk) |
+| Rn·W, ohm·um | 1879 | 1163 | 2964 | 1880 (cascode, 0.15 mA/um) |
+| RSOPT·W, ohm·um | 13084 | 13487 | 12557 | 1200 at 60 GHz |
+| XSOPT·W·f, ohm·um·GHz | 112157 | 105462 | 118821 | 50000 |
+
+Over 1-6 GHz, J_OPT moves by less than 3% at each corner (0.121-0.122 mA/um at typ), RSOPT·W·f
+stays at 31700-32100 ohm·um·GHz at typ and XSOPT·W·f at 112100-112300 ohm·um·GHz, close to
+1/(2·pi·Cgg) for Cgg = 1.45 fF/um. NFmin at typ rises from 0.04 dB at 1 GHz to 0.23 dB at 6 GHz.
+These NFmin figures leave out the gate resistance: the sign-off benches add equation (1)'s RG in
+series at RFIN (design review R7), and wac_lna does the same in its sizing.
+
+What differs from the paper, and why it matters for sizing:
+- The densities sit lower than the paper's 0.3, 0.2 and 0.15 mA/um, most of all at ss, where
+  J_OPT is 0.086 mA/um. A core biased at the paper's 0.15 mA/um would sit near J_OPT at ff and 1.7
+  times above it at ss. The committed lna_core runs at 0.074 mA/um, below J_OPT at every corner.
+- Csb is a fifth of the paper's figure. Here it is mostly the source junction of the kit's model,
+  whose diffusion areas for 10 fingers share the inner diffusions (2.2 um² of source for 10 um).
+- Scaled to 60 GHz as 1/f, RSOPT·W is 532 ohm·um at typ, under half the paper's 1200.
+- The first-look figures of the plan (tt, VDS 0.6 V: fT 67 GHz at 0.14 mA/um and 78 GHz at
+  0.35 mA/um; Cgg 1.4-1.5 fF/um) were a scratch deck's at a higher VDS; at 0.45 V the peak fT is
+  69.3 GHz at 0.264 mA/um, and Cgg is 1.43 fF/um at 0.10 mA/um and 1.54 fF/um at 0.26 mA/um.
+
+The plots (generated by `make char`): [typ](char/sg13_lv_nmos_typ.svg),
+[ff](char/sg13_lv_nmos_ff.svg), [ss](char/sg13_lv_nmos_ss.svg).
+
+## Cross-checks
+
+Each kind of figure that wac_char reports is compared once with a second simulation or a hand
+calculation, in `tests/char.test` and `tests/noise.test` (part of `make test`):
+
+| figure | second opinion | agreement asked |
+|---|---|---|
+| gm, Cgg, Cgs, Cgd, Cgb, Csb, Cdb at one density | the model's operating point at the same VGS (PSP's intrinsic, overlap and junction parts) | 1% |
+| fT | gm/(2·pi·Cgg) from that operating point | 1% |
+| fMAX | U from the Y parameters of an `.sp` analysis of the rfmode=1 device, bias through ideal tees | 1% |
+| NFmin, Rn, RSOPT, XSOPT at J_OPT | ngspice's `.sp` noise output (NFmin, Rn, SOpt) | 3% for NFmin-1 and Rn after the scaling below, 5% for ZSOPT |
+| RSOPT | the minimum of the NF-versus-Rs sweep, at every density | 10% |
+| the noise factor at 290 K | a matched 3 dB attenuator at -40, 27 and 85 C against F = 1 + (L-1)·T/290 | 0.2% |
+| the picker | synthetic curves: extremes inside in both orders, on either end (fails), a parabola's vertex by hand | exact |
+| Lane's fit | synthetic NF data from known parameters; fewer than four points and degenerate points fail | 1e-9 |
+
+Two findings of these comparisons. First, ngspice's `.sp` noise output is normalised to the
+circuit temperature, not to 290 K: at typ its Rn and NFmin-1 read 0.9663 of ours, against
+290/300.15 = 0.9662, so the test scales by that ratio. Second, the 50 ohm ports of `.sp`
+carry their resistance in the DC path too: without bias tees the drain sits 60 mV low at 1.2 mA,
+and fMAX read 7% low.
+
+## Run time
+
+Whole-process figures, median of five runs after one warm-up, of
+`tclsh scripts/wac_char.tcl -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners 'typ ff ss'` (the README
+command, one frequency) and of the reference run (`-f` over seven frequencies), on this machine's
+8 cores and pinned to 2 with `taskset -c 0,1`, at commit COMMIT_REF. The naive way is
+`scripts/char_naive.tcl`: the same decks cut to one bias point each, one ngspice process per point
+(99 processes), as many at a time as there are cores.
+
+BENCH_TABLE
+
+The budget is 60 s on 8 cores and 120 s on 2. About 4.4 s of each reference run is the Tcl side
+(the fits and tables of about 640 density-frequency pairs), which runs after ngspice and on
+one core.
