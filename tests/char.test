@@ -83,6 +83,35 @@ test char-sweep-1 {the minimum of NF against Rs, symmetric in log Rs, lands on i
     near [::wac::char::SweepMinimum $sweep s] 1300.0 0.02
 } -result 1
 
+# Picks on a synthetic table of five densities: fT peaks at the third, fMAX at the second,
+# NFmin is least at the fourth.
+proc synthetic_rows {ft fmax nfmin} {
+    set rows {}
+    foreach j {0.01 0.03 0.1 0.3 1.0} a $ft b $fmax c $nfmin {
+        set row [dict create j_ma_um $j ft_ghz $a fmax_ghz $b vgs_v 0.5 gm_ms_um 0.1 \
+            cgs_ff_um 1.0 cgd_ff_um 0.5 csb_ff_um 0.3 cdb_ff_um 0.2]
+        dict set row noise 0 [dict create nfmin_db $c rn_w 2000.0 rsopt_w 10000.0 xsopt_wf 100000.0]
+        lappend rows $row
+    }
+    return $rows
+}
+set one_frequency [dict create freqs_hz {2.44e9}]
+
+test char-picks-1 {peak fT, peak fMAX and minimum NF each land on their own density} -body {
+    set picks [::wac::char::Picks $one_frequency [synthetic_rows {10 40 60 50 20} {30 70 60 40 10} {1.0 0.5 0.3 0.2 0.4}] typ]
+    list [expr {[dict get $picks ft j_ma_um] > 0.03 && [dict get $picks ft j_ma_um] < 0.3}] \
+        [expr {[dict get $picks fmax j_ma_um] > 0.01 && [dict get $picks fmax j_ma_um] < 0.1}] \
+        [expr {[dict get $picks nf,0 j_ma_um] > 0.1 && [dict get $picks nf,0 j_ma_um] < 1.0}]
+} -result {1 1 1}
+
+test char-picks-2 {fT still rising at the top of the sweep fails, naming the pick} -body {
+    error_of {::wac::char::Picks $one_frequency [synthetic_rows {10 20 30 40 50} {30 70 60 40 10} {1.0 0.5 0.3 0.2 0.4}] ss}
+} -result {wac_char: ss: peak ft: the maximum lies on the sweep's last point (1 mA/um); widen the sweep}
+
+test char-picks-3 {NF still falling at the top of the sweep fails, naming the frequency} -body {
+    error_of {::wac::char::Picks $one_frequency [synthetic_rows {10 40 60 50 20} {30 70 60 40 10} {1.0 0.5 0.3 0.2 0.1}] ss}
+} -result {wac_char: ss: minimum NF at 2.44e+09 Hz: the minimum lies on the sweep's last point (1 mA/um); widen the sweep}
+
 # ---- options: a one-line error naming the option, nothing written ----
 
 set bad_options {

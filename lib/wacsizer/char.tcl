@@ -44,13 +44,13 @@ namespace eval ::wac::char {
     variable f_ac {1e9 2e9}
     variable slope_tolerance 0.05
 
-    # The fit and the NF-versus-Rs sweep must agree on RSOPT within 10% (architecture,
-    # section 5). Sweep points are these multiples of the estimated RSOPT.
+    # The fit and the NF-versus-Rs sweep must agree on RSOPT within 10% (*wacsizer:
+    # architecture*, section 5). Sweep points are these multiples of the estimated RSOPT.
     variable rsopt_tolerance 0.10
     variable sweep_factors {0.25 0.4 0.63 1.0 1.6 2.5 4.0}
 
-    # The paper's 90 nm figures, printed for comparison only, never a pass mark. Yao et
-    # al., section II-A: peak fT at 0.3-0.35 mA/um, peak fMAX at 0.2, J_OPT at 0.15;
+    # The paper's 90 nm figures, printed for comparison only, never a pass mark.
+    # *Algorithmic Design of CMOS LNAs and PAs for 60-GHz Radio*, section II-A: peak fT at 0.3-0.35 mA/um, peak fMAX at 0.2, J_OPT at 0.15;
     # Cgs, Cgd and Csb about 1, 0.5 and 1.5 fF/um; extrinsic gm about 1 mS/um; noise
     # parameters of a cascode at 0.15 mA/um: Rn 1880 ohm*um, RSOPT 1200 ohm*um at 60 GHz,
     # XSOPT 50000 ohm*GHz*um.
@@ -522,15 +522,16 @@ proc ::wac::char::Div {a b} {
 proc ::wac::char::SweepMinimum {sweep label} {
     set xs [lmap point $sweep {expr {log10([lindex $point 0])}}]
     set ys [lmap point $sweep {lindex $point 1}]
-    set pick [Extreme $xs $ys min $label]
+    set pick [Extreme $xs $ys min $label {apply {{x} {format "%.4g ohm" [expr {pow(10.0, $x)}]}}}]
     return [expr {pow(10.0, [dict get $pick x])}]
 }
 
 # The extreme (SENSE max or min) of YS over XS (increasing), refined by the parabola
 # through it and its two neighbours. Returns a dict: x, y (the refined extreme), index
 # (the grid point), from_first and to_last (x distances to the ends). An extreme on the
-# first or last point fails: the true one may lie outside (design review R5).
-proc ::wac::char::Extreme {xs ys sense label} {
+# first or last point fails: the true one may lie outside (design review R5). SHOW, a
+# command prefix, words an x for that message.
+proc ::wac::char::Extreme {xs ys sense label {show ::wac::char::Num}} {
     set n [llength $xs]
     if {$n < 3 || [llength $ys] != $n} {
         Fail "$label: needs 3 or more points with one value each, got [llength $xs] and [llength $ys]"
@@ -559,7 +560,7 @@ proc ::wac::char::Extreme {xs ys sense label} {
     set word [expr {$sense eq "max" ? "maximum" : "minimum"}]
     if {$best == 0 || $best == $n - 1} {
         set end [expr {$best == 0 ? "first" : "last"}]
-        Fail "$label: the $word lies on the sweep's $end point ([Num [lindex $xs $best]]); widen the sweep"
+        Fail "$label: the $word lies on the sweep's $end point ([{*}$show [lindex $xs $best]]); widen the sweep"
     }
     lassign [lrange $xs [expr {$best - 1}] [expr {$best + 1}]] x0 x1 x2
     lassign [lrange $ys [expr {$best - 1}] [expr {$best + 1}]] y0 y1 y2
@@ -602,16 +603,17 @@ proc ::wac::char::Interp {xs ys x} {
 # frequency, each with the per-um figures at that density.
 proc ::wac::char::Picks {conditions rows label} {
     set logj [lmap row $rows {expr {log10([dict get $row j_ma_um])}}]
+    set show {apply {{x} {format "%.3g mA/um" [expr {pow(10.0, $x)}]}}}
     set picks [dict create]
     foreach {name column sense} {ft ft_ghz max fmax fmax_ghz max} {
         set values [lmap row $rows {dict get $row $column}]
-        set pick [Extreme $logj $values $sense "$label: peak $name"]
+        set pick [Extreme $logj $values $sense "$label: peak $name" $show]
         dict set picks $name [PickAt $rows $logj $pick $column]
     }
     set freqs [dict get $conditions freqs_hz]
     for {set f 0} {$f < [llength $freqs]} {incr f} {
         set values [lmap row $rows {dict get $row noise $f nfmin_db}]
-        set pick [Extreme $logj $values min "$label: minimum NF at [Num [lindex $freqs $f]] Hz"]
+        set pick [Extreme $logj $values min "$label: minimum NF at [Num [lindex $freqs $f]] Hz" $show]
         set at [PickAt $rows $logj $pick nfmin]
         foreach key {rn_w rsopt_w xsopt_wf} {
             dict set at $key [Interp $logj [lmap row $rows {dict get $row noise $f $key}] [dict get $pick x]]
@@ -892,7 +894,7 @@ proc ::wac::char::Report {result} {
     lappend lines [format "wac_char %s, %d x %g um, L %g um, VDS %g V, VSB 0; fT, capacitances and noise with the kit's default model (rfmode=0, no gate resistance), fMAX with rfmode=1" \
         [dict get $conditions dev] [dict get $conditions nf] [dict get $conditions wf_um] \
         [dict get $conditions l_um] [dict get $conditions vds_v]]
-    lappend lines "The paper's 90 nm figures (Yao et al., section II-A) stand beside, for comparison only."
+    lappend lines "Beside each, the 90 nm figure of Algorithmic Design of CMOS LNAs and PAs for 60-GHz Radio (section II-A), for comparison only."
     foreach corner [dict keys [dict get $result corners]] {
         set data [dict get $result corners $corner]
         set spec [dict get $conditions corners $corner]

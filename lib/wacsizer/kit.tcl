@@ -65,14 +65,19 @@ proc ::wac::kit::require_kit {name} {
     return $name
 }
 
+# The entry KEY of DICTIONARY; an unknown key fails, naming WHAT and the known keys.
+proc ::wac::kit::Lookup {dictionary key what} {
+    if {![dict exists $dictionary $key]} {
+        return -level 2 -code error -errorcode {WAC KIT} \
+            "unknown $what \"$key\": expected one of [join [dict keys $dictionary] {, }]"
+    }
+    return [dict get $dictionary $key]
+}
+
 # Returns the value of one kit fact by key (see the dict above).
 proc ::wac::kit::fact {key} {
     variable facts
-    if {![dict exists $facts $key]} {
-        return -code error -errorcode {WAC KIT} \
-            "unknown kit fact \"$key\": expected one of [join [dict keys $facts] {, }]"
-    }
-    return [dict get $facts $key]
+    return [Lookup $facts $key "kit fact"]
 }
 
 # Returns {FILE SECTION} for KIND (mos, cap, res) at CORNER (mos: tt ff ss; cap, res: typ bcs wcs).
@@ -186,11 +191,7 @@ proc ::wac::kit::devices {} {
 
 proc ::wac::kit::device {name} {
     variable devices
-    if {![dict exists $devices $name]} {
-        return -code error -errorcode {WAC KIT} \
-            "unknown device \"$name\": expected one of [join [dict keys $devices] {, }]"
-    }
-    return [dict get $devices $name]
+    return [Lookup $devices $name device]
 }
 
 # The [[corner]] tables of a limits file (TOML) as a dict: name -> dict of process, vdd,

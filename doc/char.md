@@ -127,7 +127,7 @@ calculation, in `tests/char.test` and `tests/noise.test` (part of `make test`):
 | NFmin, Rn, RSOPT, XSOPT at J_OPT | ngspice's `.sp` noise output (NFmin, Rn, SOpt) | 3% for NFmin-1 and Rn after the scaling below, 5% for ZSOPT |
 | RSOPT | the minimum of the NF-versus-Rs sweep, at every density | 10% |
 | the noise factor at 290 K | a matched 3 dB attenuator at -40, 27 and 85 C against F = 1 + (L-1)·T/290 | 0.2% |
-| the picker | synthetic curves: extremes inside in both orders, on either end (fails), a parabola's vertex by hand | exact |
+| the picker | synthetic curves: extremes inside in both orders, on either end (fails), a parabola's vertex worked out in the test's comment | exact |
 | Lane's fit | synthetic NF data from known parameters; fewer than four points and degenerate points fail | 1e-9 |
 
 Two findings of these comparisons. First, ngspice's `.sp` noise output is normalised to the
