@@ -256,9 +256,9 @@ set pi [expr {acos(-1.0)}]
 
 # The model's own operating point at the same VGS: Cgg = cgg + cgsol + cgdol, Cgd = cgd +
 # cgdol, Cgs = cgs + cgsol, Cgb = cgb, Csb = cbs + cjs, Cdb = cbd + cjd (intrinsic, overlap
-# and junction parts, as PSP reports them); fT = gm / (2 pi Cgg).
-test char-second-1 {gm, capacitances and fT of one density against the model's operating point} -body {
-    set names {gm cgg cgsol cgdol cgs cgd cgb cbs cjs cbd cjd}
+# and junction parts, as PSP reports them); fT = gm / (2 pi Cgg); gds is Re(y22) at 1 GHz.
+test char-second-1 {gm, gds, capacitances and fT of one density against the model's operating point} -body {
+    set names {gm gds cgg cgsol cgdol cgs cgd cgb cbs cjs cbd cjd}
     set lines [list "X1 d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=0" "VG g 0 $vgs" "VD d 0 0.45" ".control" "op"]
     foreach name $names {
         lappend lines "let v = @n.x1.nsg13_lv_nmos\[$name\]" "echo \"wac: $name = \$&v\""
@@ -269,6 +269,7 @@ test char-second-1 {gm, capacitances and fT of one density against the model's o
     set w 10.0
     set expected [dict create \
         gm_ms_um [expr {$gm / $w * 1e3}] \
+        gds_ms_um [expr {$gds / $w * 1e3}] \
         cgg_ff_um [expr {($cgg + $cgsol + $cgdol) / $w * 1e15}] \
         cgd_ff_um [expr {($cgd + $cgdol) / $w * 1e15}] \
         cgs_ff_um [expr {($cgs + $cgsol) / $w * 1e15}] \

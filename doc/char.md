@@ -4,7 +4,7 @@
 J at peak fMAX and J at minimum NF (J_OPT), with the device's gm, capacitances and noise
 parameters per um of width. This page gives the method, the measured figures at typ, ff and ss
 beside the paper's 90 nm figures, the cross-checks and the run times. Every figure here comes from
-one run, `make char` at commit COMMIT_REF, whose summary is the committed `char/sg13_lv_nmos.json`
+one run, `make char` at commit f9c6ced, whose summary is the committed `char/sg13_lv_nmos.json`
 (CI regenerates it and fails on any difference).
 
 ## Using it
@@ -141,12 +141,20 @@ and fMAX read 7% low.
 Whole-process figures, median of five runs after one warm-up, of
 `tclsh scripts/wac_char.tcl -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners 'typ ff ss'` (the README
 command, one frequency) and of the reference run (`-f` over seven frequencies), on this machine's
-8 cores and pinned to 2 with `taskset -c 0,1`, at commit COMMIT_REF. The naive way is
+8 cores and pinned to processors 0 and 1, on a clean clone of commit f9c6ced. The naive way is
 `scripts/char_naive.tcl`: the same decks cut to one bias point each, one ngspice process per point
 (99 processes), as many at a time as there are cores.
 
-BENCH_TABLE
+| run | cores | wac_char wall | wac_char CPU | naive wall | naive CPU | wall ratio | CPU ratio |
+|---|---|---|---|---|---|---|---|
+| README command (2.44 GHz) | 8 | 3.1 s | 7.3 s | 5.2 s | 29.9 s | 0.57 | 0.23 |
+| README command (2.44 GHz) | 2 | 4.2 s | 7.3 s | 17.1 s | 31.4 s | 0.24 | 0.23 |
+| reference (seven frequencies) | 8 | 12.8 s | 30.7 s | 9.1 s | 52.6 s | 1.40 | 0.58 |
+| reference (seven frequencies) | 2 | 18.5 s | 33.3 s | 31.9 s | 56.8 s | 0.58 | 0.58 |
 
-The budget is 60 s on 8 cores and 120 s on 2. About 4.4 s of each reference run is the Tcl side
-(the fits and tables of about 640 density-frequency pairs), which runs after ngspice and on
-one core.
+Both runs are well inside the budget of 60 s on 8 cores and 120 s on 2. One process a corner
+saves 96 of the naive way's 99 model loads, which is most of the gain at one frequency. With seven
+frequencies the per-point work dominates, and on 8 cores the naive way is faster in wall time:
+its 99 processes fill all 8 cores, while wac_char has three processes (one a corner, as the plan
+asks) and then about 3 s of Tcl on one core for the fits and tables of about 640
+density-frequency pairs, which the naive script does not do at all.
