@@ -158,8 +158,8 @@ proc ::wac::char::Stem {conditions} {
     variable reference
     set same 1
     foreach key {dev wf_um l_um nf vds_v} {
-        if {[dict get $reference $key] != [dict get $conditions $key] &&
-            [dict get $reference $key] ne [dict get $conditions $key]} {set same 0}
+        # expr's != compares numbers as numbers (1 and 1.0) and names as text
+        if {[dict get $reference $key] != [dict get $conditions $key]} {set same 0}
     }
     if {[dict keys [dict get $conditions corners]] ne [dict get $reference corners]} {set same 0}
     set freqs [dict get $conditions freqs_hz]

@@ -13,6 +13,10 @@ package require Tcl 8.6
 package require math::linearalgebra
 package provide wacsizer::noise 0.1
 
+if {[info commands ::wac::kit::IsFinite] eq ""} {
+    source [file join [file dirname [info script]] kit.tcl]
+}
+
 namespace eval ::wac::noise {
     namespace export factor nf_db fit
     variable k_boltzmann 1.380649e-23
@@ -23,28 +27,22 @@ proc ::wac::noise::Fail {message} {
     return -level 2 -code error -errorcode {WAC NOISE} $message
 }
 
-proc ::wac::noise::Finite {value} {
-    if {![string is double -strict $value]} {return 0}
-    if {[catch {expr {$value * 0.0}} zero]} {return 0}
-    return [expr {$zero == 0.0}]
-}
-
 # Noise factor from the input-referred noise INOISE (V/sqrt(Hz)) of a noiseless source
 # resistance RS (ohm): F = 1 + inoise^2 / (4 k T0 Rs).
 proc ::wac::noise::factor {inoise rs} {
     variable k_boltzmann
     variable t0
-    if {![Finite $inoise] || $inoise < 0} {
+    if {![::wac::kit::IsFinite $inoise] || $inoise < 0} {
         Fail "input noise \"$inoise\" is not a finite number at or above 0"
     }
-    if {![Finite $rs] || $rs <= 0} {
+    if {![::wac::kit::IsFinite $rs] || $rs <= 0} {
         Fail "source resistance \"$rs\" is not a finite number above 0"
     }
     return [expr {1.0 + $inoise * $inoise / (4.0 * $k_boltzmann * $t0 * $rs)}]
 }
 
 proc ::wac::noise::nf_db {factor} {
-    if {![Finite $factor] || $factor < 1.0} {
+    if {![::wac::kit::IsFinite $factor] || $factor < 1.0} {
         Fail "noise factor \"$factor\" is not a finite number at or above 1"
     }
     return [expr {10.0 * log10($factor)}]
@@ -70,7 +68,7 @@ proc ::wac::noise::fit {points} {
         }
         lassign $point r x f
         foreach value [list $r $x $f] {
-            if {![Finite $value]} {Fail "noise point \"$point\" holds a value that is not a finite number"}
+            if {![::wac::kit::IsFinite $value]} {Fail "noise point \"$point\" holds a value that is not a finite number"}
         }
         # doubles throughout: Tcl divides integers as integers
         set r [expr {double($r)}]
@@ -106,7 +104,7 @@ proc ::wac::noise::fit {points} {
     foreach value $rhs {lappend scaled_rhs [expr {$value / $rhs_scale}]}
     set ata [math::linearalgebra::matmul [math::linearalgebra::transpose $scaled] $scaled]
     # det itself fails on an exactly singular matrix
-    if {[catch {math::linearalgebra::det $ata} det] || ![Finite $det] || abs($det) < 1e-12} {
+    if {[catch {math::linearalgebra::det $ata} det] || ![::wac::kit::IsFinite $det] || abs($det) < 1e-12} {
         Fail "the noise points do not fix the fit (the impedances are degenerate)"
     }
     set solution [math::linearalgebra::leastSquaresSVD $scaled $scaled_rhs]

@@ -9,6 +9,10 @@
 package require Tcl 8.6
 package provide wacsizer::spice 0.1
 
+if {[info commands ::wac::kit::IsFinite] eq ""} {
+    source [file join [file dirname [info script]] kit.tcl]
+}
+
 namespace eval ::wac::spice {
     namespace export rundir run parse
     variable done
@@ -160,7 +164,7 @@ proc ::wac::spice::parse {output errors label} {
     }
     set figures [dict create]
     foreach {whole name value} $pairs {
-        if {![string is double -strict $value] || [catch {expr {$value * 0.0}} zero] || $zero != 0.0} {
+        if {![::wac::kit::IsFinite $value]} {
             Fail "$label: $name is \"$value\", not a finite number (line [LineOf $output $whole])"
         }
         if {[dict exists $figures $name]} {
