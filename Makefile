@@ -46,11 +46,17 @@ build/gds/$(NAME).gds: $(SIZING) layout/$(NAME).py
 guard-ring: build/gds/$(NAME).gds
 	$(PYTHON) layout/guard_ring.py build/gds/$(NAME).gds $(SIZING)
 
-# the committed characterisation of sg13_lv_nmos that wac_lna and the sizing cases read
+# The committed characterisations of sg13_lv_nmos that wac_lna and the sizing cases read: the
+# reference set (1 um fingers) and the same set at 2 um fingers for wac_lna's step 2, run side
+# by side. A request whose M1 sits at another VDS has wac_lna characterise it into build/char.
 CHAR_FREQS := 1e9 2e9 2.44e9 3e9 4e9 5e9 6e9
-char: char/sg13_lv_nmos.json
-char/sg13_lv_nmos.json: lib/wacsizer/char.tcl lib/wacsizer/spice.tcl lib/wacsizer/noise.tcl lib/wacsizer/kit.tcl signoff/lna_core.limits.toml scripts/wac_char.tcl
-	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)"
+CHAR_WF2   := char/sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json
+char: char/sg13_lv_nmos.json $(CHAR_WF2)
+char/sg13_lv_nmos.json $(CHAR_WF2) &: lib/wacsizer/char.tcl lib/wacsizer/spice.tcl lib/wacsizer/noise.tcl lib/wacsizer/kit.tcl signoff/lna_core.limits.toml scripts/wac_char.tcl
+	mkdir -p build
+	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 2.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)" >build/char_wf2.txt 2>&1 & wf2=$$!; \
+	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)"; wf1=$$?; \
+	wait $$wf2; status=$$?; cat build/char_wf2.txt; test $$wf1 -eq 0 -a $$status -eq 0
 	mkdir -p doc/char
 	cp build/char/sg13_lv_nmos_typ.svg build/char/sg13_lv_nmos_ff.svg build/char/sg13_lv_nmos_ss.svg doc/char/
 

@@ -1,11 +1,12 @@
 # wacsizer: source this file in tclsh for the tool's commands.
 #   wac_char -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners {typ ff ss} ?-nf 10? ?-vds 0.45? ?-f {2.44e9}? ?-out DIR?
-# wac_lna and wac_signoff are not built yet (signoff/pending).
+#   wac_lna -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50 ?-q 10? ?-corner typ? ?-name lna_core? ?-out DIR?
+# wac_lna builds steps 1-4 so far; wac_signoff is not built yet (signoff/pending).
 
 package require Tcl 8.6
 namespace eval ::wac {}
 set ::wac::root [file dirname [file normalize [info script]]]
-foreach module {kit sizing spice noise char schematic benches} {
+foreach module {kit sizing spice noise char lna schematic benches} {
     source [file join $::wac::root lib wacsizer $module.tcl]
 }
 
@@ -15,4 +16,11 @@ foreach module {kit sizing spice noise char schematic benches} {
 proc wac_char {args} {
     set result [::wac::char::run {*}$args]
     puts [::wac::char::Report $result]
+}
+
+# Sizes the LNA core for a request by the paper's steps 1-4 (steps 5-7 are not built yet),
+# prints each step and the three designs side by side, and writes sizing.json into -out.
+proc wac_lna {args} {
+    set result [::wac::lna::run {*}$args]
+    puts [::wac::lna::Report $result]
 }

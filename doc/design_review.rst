@@ -46,24 +46,29 @@ brackets:
      - high
      - Cex for the least NF of the whole input network at ss; step 5 solves
        wT·LS = Z0 - RS - RG - R_LG - R_LS; every bench carries the inductor losses at Q = 10
-     - ``benches/lna_core/network.spice``; rows nf and s11 at ss in ``signoff run``; the tool's
-       step 5: ``review:R1`` (steps 5-7 work)
-     - benches built; tool open
+     - ``benches/lna_core/network.spice``; rows nf and s11 at ss in ``signoff run``; wac_lna's
+       step 4 picks Cex for the least NF at ss on the bench network (``tests/lna.test``
+       lna-cex-1 to lna-cex-4, lna-run-7; the RSOPT = Z0 design of doc/lna_study.md reads 3.97 dB
+       at typ); the tool's step 5: ``review:R1`` (steps 5-7 work)
+     - benches and step 4 built; step 5 open
    * - R2
      - MIM at 0.9x and 1.1x with fixed inductors moves a high-Q input to 2.52 and 2.36 GHz:
        S11 -5.6 dB at 2.40 GHz (ff)
      - high
      - low-Q input (reactance under about 250 ohm); wac_lna checks S11 over the band at typ, ff
        and ss and adds Cex until it holds
-     - row s11 at ff (cap bcs) and ss (cap wcs) in ``signoff run``; the wac_lna test of a
-       high-Q request: ``review:R2`` (corner-check work)
-     - block built; tool open
+     - row s11 at ff (cap bcs) and ss (cap wcs) in ``signoff run``; wac_lna's step 4 keeps only
+       a Cex whose input holds S11 over the band at typ, ff (cap bcs) and ss (cap wcs)
+       (``tests/lna.test`` lna-cex-2, lna-run-7); the wac_lna test of a high-Q request:
+       ``review:R2`` (corner-check work)
+     - block and step 4 built; high-Q test open
    * - R3
      - equal M1 and M2, VCAS = VDD: M1's VDS 0.23 V at ss, S21 down about 3.9 dB
      - high
      - headroom first: VGS2 + VDSsat1 + 50 mV <= 1.14 V by a wider M2; replica-cascoded mirror
      - op bench prints vds_m1_v, vds_m3_v and mirror_ratio at each corner; rows idd and s21 at
-       ss; headroom table in doc/lna_core-first-cut.md
+       ss; headroom table in doc/lna_core-first-cut.md; wac_lna's step 4 widens M2 until it
+       holds at the lowest supply (``tests/lna.test`` lna-headroom-1, lna-headroom-2, lna-run-5)
      - built
    * - R4
      - an open EN floats to an operating point, the envelope equals its own final value, t_en
@@ -151,9 +156,11 @@ brackets:
      - medium
      - every condition stored, one file per condition set, reuse only when all match
      - ``tests/char.test`` char-stem-1 (a file named by its conditions), char-run-3 (device, L,
-       Wf, fingers, VDS, corners with their temperatures and frequencies stored); reuse only
-       when all match: ``wac_lna:*``
-     - wac_char built; wac_lna open
+       Wf, fingers, VDS, corners with their temperatures and frequencies stored); wac_lna reuses
+       one only when device, L, Wf, fingers, VDS, the corner's process and temperature match and
+       its frequencies cover f0, and runs wac_char otherwise (``tests/lna.test`` lna-char-1,
+       lna-run-10)
+     - built
    * - R12
      - the 50 fF at LG's gate end is in no equation: LG 15% long, f0 2.29 GHz, S11 -8.6 dB at
        2.48 GHz (typ)

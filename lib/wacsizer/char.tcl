@@ -213,15 +213,22 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
         ".lib $libfile $section" \
         ".temp [dict get $spec temp]" \
         "" \
-        "* Bias: the current into nbias settles where the drain takes it all; the table holds" \
-        "* the gate within the model's VGS_MAX of [Num $vgs_max] V, where the sweep ends." \
+        "* Bias: the current into nbias settles where the drain takes it all. The sweep ends at" \
+        "* the model's VGS_MAX of [Num $vgs_max] V: a target above Xtop's drain current there is" \
+        "* never asked of the loop. The table clamps the gate 0.4 V above VGS_MAX: a clamp at" \
+        "* VGS_MAX stopped the operating point from converging near it (seen at 10 x 2 um)." \
         "Xbias dbias gbias 0 0 $dev $inst rfmode=0" \
         "Vbias dbias 0 dc [Num $vds_v]" \
         "Ibias 0 nbias dc 1u" \
         "Fbias nbias 0 Vbias -1" \
         "Rbias nbias 0 1e9" \
-        "Ebias gbias 0 TABLE {V(nbias)} = (0,0) ([Num $vgs_max],[Num $vgs_max])" \
+        "Ebias gbias 0 TABLE {V(nbias)} = (0,0) ([Num [expr {$vgs_max + 0.4}]],[Num [expr {$vgs_max + 0.4}]])" \
         ".nodeset v(nbias)=0.6" \
+        "" \
+        "* the drain current at VGS_MAX" \
+        "Xtop dtop gtop 0 0 $dev $inst rfmode=0" \
+        "Vgtop gtop 0 dc [Num $vgs_max]" \
+        "Vdtop dtop 0 dc [Num $vds_v]" \
         "" \
         "* Y parameters, rfmode=0; one source driven at a time" \
         "Xy dy gy sy by $dev $inst rfmode=0" \
@@ -251,9 +258,17 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
         "let nfq = $nfreq" \
         "* registers: analysis plots are destroyed after each run, const keeps these" \
         "let reg = vector(16)" \
+        "op" \
+        "let reg\[3\] = -i(vdtop)" \
+        "setplot const" \
+        "destroy all" \
         "let kj = 0" \
         "while kj < nj" \
         "  let itarget = itargets\[kj\]" \
+        "  if itarget > reg\[3\]" \
+        "    echo \"wac: top = \$&kj\"" \
+        "    break" \
+        "  end" \
         "  alter ibias dc = \$&itarget" \
         "  alter rbias = 1e9" \
         "  op" \

@@ -47,6 +47,12 @@ namespace eval ::wac::kit {
     # So one contact a finger, which the project's layout must draw.
     dict set facts gate_ncont_per_finger 1
 
+    # cap_cmim of capacitors_mod.lib (model cmim_core): 1.5 fF/um^2 at cap_typ (cornerCAP.lib
+    # scales it by 0.9 at cap_bcs and 1.1 at cap_wcs), 40 aF/um of perimeter, 55 mohm in series.
+    dict set facts mim_carea_f_um2 1.5e-15
+    dict set facts mim_cperim_f_um 40e-18
+    dict set facts mim_rseries_ohm 0.055
+
     # Corner sections of the kit's ngspice model libraries (read in the .LIB lines of
     # cornerMOSlv.lib, cornerCAP.lib and cornerRES.lib of libs.tech/ngspice/models).
     variable corners [dict create \

@@ -5,9 +5,11 @@ IHP SG13G2. It carries the constant-current-density flow of *Algorithmic Design 
 for 60-GHz Radio* (Yao et al., IEEE JSSC 2007) to this kit, as a Tcl tool sourced in tclsh.
 
 The tool's first command, `wac_char`, measures the characteristic current densities of the kit's
-sg13_lv_nmos at each corner. The first block is `lna_core`, an inductively degenerated cascode
-LNA core at 2.44 GHz with its power-down. Its sizing file `designs/lna_core/sizing.json` is the one source of every view: the
-xschem schematic, the benches and the KLayout layout.
+sg13_lv_nmos at each corner; the second, `wac_lna`, sizes the LNA core by the paper's steps
+(steps 1-4 so far: bias, finger width, LM, and the devices under the current budget). The first
+block is `lna_core`, an inductively degenerated cascode LNA core at 2.44 GHz with its power-down.
+Its sizing file `designs/lna_core/sizing.json` is the one source of every view: the xschem
+schematic, the benches and the KLayout layout.
 
 ## Set up and run
 
@@ -17,7 +19,8 @@ On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
     make test      # tcltest (tests/all.tcl) and pytest (tests/py)
 
 Other targets: `make schematic benches netlist layout` build one view each; `make char` rewrites
-the committed characterisation `char/sg13_lv_nmos.json` and its plots in doc/char/; `make
+the committed characterisations of sg13_lv_nmos in char/ (1 um and 2 um fingers) and the plots
+in doc/char/; `make
 guard-ring` runs the layout check of the guard ring; `make signoff` runs `signoff run
 signoff/lna_core.toml`; `make table` copies its specification table into doc/lna_core-signoff.md.
 
@@ -31,9 +34,17 @@ It prints J at peak fT, peak fMAX and minimum NF at each corner with the per-um 
 the paper's, and writes a table, a plot and a JSON summary (doc/char.md). `tclsh
 scripts/wac_char.tcl OPTIONS` does the same from the shell.
 
+    % wac_lna -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
+
+prints steps 1-4 of the sizing, each with its figure and equation, and NF, S21, IDD and RSOPT of
+three designs side by side: the paper's, the one whose Cex brings RSOPT to Z0, and the chosen one
+(doc/lna_study.md). It writes the steps 1-4 fields to `build/lna/<name>/sizing.json` (or `-out
+DIR`); the committed `designs/lna_core/sizing.json` stays the hand core until the tool builds
+steps 5-7. `tclsh scripts/wac_lna.tcl OPTIONS` does the same from the shell.
+
 `signoff`'s last line is the verdict. Only `SIGNOFF PASS` is signed off.
 
-The commands `wac_lna` and `wac_signoff` are not built yet; signoff/pending lists them.
+The command `wac_signoff` and steps 5-7 of `wac_lna` are not built yet; signoff/pending lists them.
 
 ## Tools the project needs
 
@@ -53,13 +64,13 @@ The commands `wac_lna` and `wac_signoff` are not built yet; signoff/pending list
 | path | what |
 |---|---|
 | `wacsizer.tcl` | source this in tclsh for the commands |
-| `lib/wacsizer/` | the Tcl package: kit facts, ngspice runs, characterisation and noise fit, sizing reader, schematic and bench writers |
-| `char/` | the committed characterisation of sg13_lv_nmos (`make char`) |
+| `lib/wacsizer/` | the Tcl package: kit facts, ngspice runs, characterisation and noise fit, LNA sizing (`lna.tcl`), sizing reader, schematic and bench writers |
+| `char/` | the committed characterisations of sg13_lv_nmos, 1 um and 2 um fingers (`make char`) |
 | `designs/lna_core/sizing.json` | device sizes, nets and bench values |
 | `xschem/` | generated schematic and symbol (committed) |
 | `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json |
 | `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
-| `scripts/` | post scripts, view builders, `wac_char.tcl` (the command from the shell) and `char_naive.tcl` (the one-process-a-point timing baseline) |
+| `scripts/` | post scripts, view builders, `wac_char.tcl` and `wac_lna.tcl` (the commands from the shell) and `char_naive.tcl` (the one-process-a-point timing baseline) |
 | `tests/` | tcltest, pytest, test cases and the deliberate fault patches |
-| `doc/` | the characterisation (`char.md`, plots in `char/`), the first-cut hand calculation, the design-review table (`design_review.rst`), the sign-off table and CI run times |
+| `doc/` | the characterisation (`char.md`, plots in `char/`), the sizing study (`lna_study.md`), the first-cut hand calculation, the design-review table (`design_review.rst`), the sign-off table and CI run times |

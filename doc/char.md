@@ -5,7 +5,9 @@ J at peak fMAX and J at minimum NF (J_OPT), with the device's gm, capacitances a
 parameters per um of width. This page gives the method, the measured figures at typ, ff and ss
 beside the paper's 90 nm figures, the cross-checks and the run times. Every figure here comes from
 one run, `make char` at commit f9c6ced, whose summary is the committed `char/sg13_lv_nmos.json`
-(CI regenerates it and fails on any difference).
+(CI regenerates it and fails on any difference). `make char` also writes the same set at 2 um
+fingers (`char/sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json`), which
+wac_lna's step 2 compares with the 1 um set (doc/lna_study.md); this page covers the 1 um set.
 
 ## Using it
 
@@ -43,6 +45,7 @@ once and holds four copies of a 10 x 1 um device at the same bias:
 | copy | model | use |
 |---|---|---|
 | Xbias | rfmode=0 | a current source and a copy of the drain current meet on a high-impedance node that drives the gate, so VGS settles where the drain takes the set current |
+| Xtop | rfmode=0 | the drain current at VGS_MAX: a target above it ends the sweep before Xbias is asked for it |
 | Xy | rfmode=0 | Y parameters at 1 GHz, one terminal driven at a time: gm, Cgg, Cgd, Cgb, Cgs = Cgg - Cgd - Cgb, Csb, Cdb; fT = f·\|h21\| |
 | Xr | rfmode=1 | the kit's RF variant with gate and substrate resistance: fMAX = f·sqrt(U), Mason's U from the Y parameters |
 | Xn | rfmode=0 | NF behind a noiseless source resistance and reactance (`noisy=0`, an inductor), F = 1 + inoise²/(4·k·290 K·Rs) (design review R6) |
@@ -50,7 +53,12 @@ once and holds four copies of a 10 x 1 um device at the same bias:
 The sweep runs over drain current density, 33 points on a log grid from 0.005 to 0.8 mA/um, with
 the gate driven where the current needs it (design review R5). The gate stops at the model card's
 VGS_MAX of 1.6 V, and at VDS 0.45 V it gets there before 0.8 mA/um, so the sweep ends at
-0.497 mA/um at typ, 0.683 at ff and 0.424 at ss. J is measured, not assumed; a point whose
+0.497 mA/um at typ, 0.683 at ff and 0.424 at ss. Xbias's gate drive is clamped 0.4 V above
+VGS_MAX, not at it: at 10 x 2 um, a clamp at VGS_MAX stopped the operating point from converging
+at 0.58 mA/um, a density the device reaches below 1.6 V. That change came after f9c6ced, with the
+2 um set below; it moved the committed summary by at most 0.2% in two or three rows near the top of
+each corner's sweep and in none of this page's figures at their printed precision (make char before and
+after, compared row by row). J is measured, not assumed; a point whose
 current strays more than 1% from its target fails the run. fT and fMAX are read at 1 GHz and read
 again at 2 GHz, where they must agree within 5% (a 20 dB/decade roll-off); over this sweep they
 agree within 0.3% (fT) and 1.3% (fMAX).
