@@ -1264,7 +1264,7 @@ proc ::wac::lna::run {args} {
         if {$pass == 3} {
             Fail "M1's VDS does not settle: VDS1 [Num $vds1] V after three characterisations, the last at [Num $vds] V"
         }
-        lappend notes "pass $pass: M1's VDS at $corner is [format %.3f $vds1] V, not the characterisation's [Num $vds] V; characterising at [format %.2f $vds_next] V"
+        lappend notes "pass $pass: M1's VDS at $corner is [format %.3f $vds1] V, not the characterisation's [Num $vds] V; steps 1-4 again on a characterisation at [format %.2f $vds_next] V"
         set vds [expr {double([format %.2f $vds_next])}]
     }
     set data [LoadChar [dict get $s12 char]]

@@ -1,0 +1,159 @@
+# lna_core under a 3 mA budget: steps 1-4 of the sizing
+
+This study follows `wac_lna` through the first four of the paper's seven steps for the user's
+request, an inductively degenerated cascode core for 2.44 GHz from a 1.2 V supply and 3 mA, and
+shows why the paper's step 4 cannot be taken literally at this frequency and budget. Every figure
+below comes from one run unless it says otherwise:
+
+    tclsh scripts/wac_lna.tcl -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
+
+on a clean clone of commit a2ebb8d (the "study run"). Its printed report and the `sizing.json` it
+wrote are the sources; figures marked "hand" are worked out here from them.
+
+## What the tool simulates
+
+Each design of step 4 is simulated in ngspice on a schematic-level circuit: M1 and M2 of the kit's
+sg13_lv_nmos, Cin and Cex as the kit's cap_cmim, and around them the bench network of
+`benches/lna_core/network.spice` (100 fF at the pad, 50 fF at each inductor end, each inductor in
+series with w0·L/Q at Q = 10, RG of equation (1) in series at RFIN, noisy at the corner
+temperature). Two things differ from the sign-off benches: M1's gate is biased from an ideal
+source through 10 kohm, set by bisection at each corner so that M1 takes exactly the core current
+(the mirror comes with the corner-check work), and M2's gate sits at VDD directly.
+
+For each design the tool first measures the core's Y parameters at f0 between RFIN, SRC and DRN
+at typ, then solves LG and LS for ZIN = 50 ohm at the pad on that network, and LD and Cout for the
+L-match of DRN's tank to the load. It then simulates the whole circuit at typ, ff (cap bcs) and
+ss (cap wcs): S11 over f0·(1 ± 1.64%), S21 and NF at f0, NF from a noiseless source at 290 K.
+These LG, LS, LD and Cout serve the comparison; steps 5-7 (the next work) will size them for the
+core.
+
+## Steps 1-3
+
+| step | figure | value | how |
+|---|---|---|---|
+| 1 | M1's VDS at typ, first pass | 0.495 V | headroom run on the committed characterisation at 0.45 V |
+| 1 | characterisation VDS | 0.50 V | nearest 50 mV; the tool ran wac_char at 0.50 V, 2.44 GHz, typ, for 1 and 2 um fingers |
+| 1 | J_OPT at typ, 2.44 GHz | 0.1331 mA/um | least NFmin over the per-J table |
+| 1 | NFmin at J_OPT | 0.090 dB | kit's default model, no gate resistance |
+| 2 | fMAX at J_OPT, 1 um / 2 um fingers | 70.7 / 64.0 GHz | rfmode=1 |
+| 2 | NFmin at J_OPT, 1 um / 2 um | 0.090 / 0.087 dB | |
+| 2 | Wf | 1 um | the figures disagree, so the default stays |
+| 3 | cascode fT, LM = 0 | 35.7 GHz | two 10 x 1 um devices at J_OPT |
+| 3 | best LM·Nf, cascode fT there | 4 nH, 37.4 GHz | sweep 0-16 nH |
+| 3 | S21 change at f0 from that LM | +0.004 dB | \|y21\| of the cascode at f0 |
+| 3 | LM | omitted | under the 0.5 dB rule |
+
+At 2.44 GHz the cascode's fT is 15 times f0, so the paper's middle inductor, which resonates the
+middle node near fT, buys nothing at f0. The 2 um fingers lose 10% of fMAX to their longer gate
+fingers (the RF model's gate resistance) and gain 0.003 dB of NFmin, which does not see that
+resistance.
+
+## Headroom (design review R3)
+
+At the lowest supply of the locked corners (ss, 1.14 V, 85 C) the tool asks
+VGS2 + VDSsat1 + 50 mV <= VDD, with VCAS = VDD and M1 at the core current, and widens M2 until it
+holds. VDSsat1 is the model's own saturation voltage (PSP `vdss`).
+
+| M2/M1 | 1 | 1.5 | 2 | 2.5 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|---|
+| VGS2 + VDSsat1 + 50 mV at ss (V) | 1.421 | 1.306 | 1.253 | 1.215 | 1.190 | 1.153 | 1.127 | 1.107 |
+
+M2 is 105 x 1 um, five times M1. With that M2:
+
+| corner | VDD (V) | VGS2 (V) | VDSsat1 (V) | VDS1 (V) | margin (mV) |
+|---|---|---|---|---|---|
+| typ | 1.20 | 0.692 | 0.349 | 0.508 | 109 |
+| ff | 1.26 | 0.674 | 0.338 | 0.586 | 198 |
+| ss | 1.14 | 0.715 | 0.362 | 0.425 | 13 |
+
+M1 at 0.136 mA/um saturates at 0.36 V at ss, which is why M2 must be wide: the first cut's M2 of
+three times M1 held at 0.074 mA/um, where VDSsat1 was 0.295 V (*lna_core: the first cut*,
+Cascode headroom).
+
+## Why J_OPT and RSOPT = Z0 cannot both hold under the budget
+
+The paper's step 4 sizes M1 for RSOPT = Z0 at J_OPT. At 2.44 GHz RSOPT·W is 13526 ohm·um, so
+50 ohm needs 271 um, and at J_OPT that is a 36.1 mA core: twelve times the budget. At 60 GHz the
+paper's 90 nm device has 1200 ohm·um, so 50 ohm takes about 24 um (*Algorithmic Design of CMOS
+LNAs and PAs for 60-GHz Radio*, section II-A); RSOPT grows about as 1/f, and the same rule at
+2.44 GHz asks for about 25 times the width.
+
+Under the budget the core gets IDD·N/(N + 1) = 2.857 mA with a 1:20 mirror, so M1 is 21 x 1 um at
+0.136 mA/um, and its optimum source impedance is 643 + j2190 ohm (hand: the per-J table's
+RSOPT·W and XSOPT·W at 0.136 mA/um divided by 21 um). A noiseless Cex from gate to source leaves Gopt, Rn and
+NFmin alone and moves Bopt by -w0·Cex (*CMOS Low-Noise Amplifier Design Optimization Techniques*,
+Nguyen et al.); 74.6 fF brings RSOPT to 50 ohm, with XSOPT 635 ohm. That source needs about 41 nH
+of series inductance between pad and gate (hand: 635 ohm / w0), whose loss at Q = 10 is about
+63 ohm, more than Z0 itself. The tool finds no LG and LS that bring Re{ZIN} under 65 ohm for this
+Cex. This is the failing case of design review R1.
+
+The chosen design instead takes Cex for the least NF of the whole input network at ss, the
+inductor losses at the corner temperature included, among the Cex values whose input holds S11
+<= -10 dB over the band at typ, ff and ss. The device then sees a source far from its own optimum
+(RSOPT 6.7 ohm), but LG falls to 14.7 nH and its loss to 22.5 ohm (hand: w0·LG/Q), and that
+trade wins.
+
+## The three designs
+
+| | paper (RSOPT = Z0 by W) | RSOPT = Z0 by Cex | chosen |
+|---|---|---|---|
+| M1 | 271 x 1 um | 21 x 1 um | 21 x 1 um |
+| M2 | 1355 x 1 um | 105 x 1 um | 105 x 1 um |
+| J (mA/um) | 0.1331 | 0.1361 | 0.1361 |
+| Cex (fF) | none | 74.6 | 251.7 |
+| RSOPT (ohm, characterisation with the closed form) | 49.9 | 50.1 | 6.7 |
+| LG, LS (nH) | 9.79, 0.222 | 30.62, 0.440 (no match) | 14.66, 0.789 |
+| LD (nH), Cout (fF) | 2.71, 687.5 | 11.96, 236.5 | 12.40, 227.3 |
+| IDD at typ (mA) | 37.87 | 3.000 | 3.000 |
+| NF typ / ff / ss (dB) | 1.48 / 1.17 / 1.76 | 3.97 / 3.29 / 4.59 | 2.77 / 2.15 / 3.57 |
+| S21 typ / ff / ss (dB) | 25.08 / 25.57 / 24.32 | 19.66 / 20.55 / 17.65 | 16.28 / 17.14 / 14.16 |
+| S11 worst over the band, typ / ff / ss (dB) | -21.8 / -19.5 / -22.2 | -10.3 / -10.5 / -8.6 | -22.3 / -12.1 / -12.6 |
+
+For the RSOPT = Z0 Cex there is no match, so the tool takes LS from the lumped equation (5)
+without the losses, as the paper would (w_T·LS = Z0 - RG), and LG for Im{ZIN} = 0 on the bench
+network. Its NF of 3.97 dB at typ and S11 of -8.6 dB at ss match what design review R1 found
+with a scratch `.noise` deck for a 20 x 1 um device at 2.7-3 mA (3.97 dB at 27 C, S11 about
+-8.5 dB).
+
+The Cex grid runs from 25 fF to 1.6 pF in steps of 2^(1/3). Below 125.7 fF no LS brings Re{ZIN}
+to 50 ohm; the NF at ss has a flat minimum:
+
+| Cex (fF) | 125.7 | 159.2 | 200.2 | 251.7 | 317.7 | 401.1 | 505.3 |
+|---|---|---|---|---|---|---|---|
+| LG (nH) | 23.22 | 20.15 | 17.32 | 14.66 | 12.16 | 9.87 | 7.82 |
+| NF at ss (dB) | 3.95 | 3.75 | 3.61 | 3.57 | 3.63 | 3.83 | 4.17 |
+| S11 worst of typ, ff, ss (dB) | -10.3 | -10.8 | -11.4 | -12.1 | -12.9 | -13.7 | -14.4 |
+
+The total capacitance at the gate for the chosen Cex is about 0.28 pF (hand: 21 um at 1.45 fF/um
+of Cgg plus Cex), an input reactance of about 230 ohm at f0: just under the 0.3-0.6 pF that the
+plan expected, and inside its reactance of under about 250 ohm.
+
+## Where the chosen design sits
+
+Against the specification's rows at ss, the chosen design holds S21 (14.16 dB against 12) and S11
+(-12.6 dB; -12.1 dB at ff, the worst corner), and misses NF by 0.07 dB (3.57 dB against 3.5). With
+M1 at J_OPT and the whole 2.857 mA, no Cex of the grid brings NF at ss under 3.5 dB. The first
+cut's hand sizing went the other way, 40 x 1 um at 0.074 mA/um, and read 2.86 dB at ss with the
+sign-off's own benches on the schematic, though with a 1:10 mirror and 3.3 mA (*lna_core: the
+first cut*, Schematic figures). Under a fixed current a wider M1 gives more gm per mA, and with Cex
+in the input its larger Cgs costs little. The next step is the corner check's return to step 4
+with M1 wider at the same current, which the corner-check work builds; this study's figures are
+its starting point.
+
+## Run time
+
+Whole-process figures of the study command, median of five runs after one warm-up, on a clean
+clone of a2ebb8d, on this machine's 8 cores and pinned to processors 0 and 1. "First" runs
+begin with an empty `build/`, so the tool characterises sg13_lv_nmos at 0.50 V for both finger
+widths; "again" runs find those characterisations in `build/char`.
+
+| run | cores | wall | CPU |
+|---|---|---|---|
+| first | 8 | 13.7 s | 19.1 s |
+| again | 8 | 7.6 s | 12.4 s |
+| first | 2 | 12.9 s | 16.4 s |
+| again | 2 | 8.7 s | 12.5 s |
+
+The stages run one after another (characterisation, headroom and LM, Y parameters, bias, the
+check at three corners side by side), so two cores cost little. The plan's budget for a whole
+request on 2 cores is 45 s (design review R15); steps 5-7 and the corner check are still to come.
