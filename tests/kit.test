@@ -238,4 +238,17 @@ test kit-device-2 {the device limits match the kit's model files} -body {
         [regexp {(?n)^\.subckt sg13_lv_nmos d g s b\s*\n\+ .*wmin=0\.15e-6} $mod]
 } -result {1 1 1}
 
+test kit-options-1 {options: pairs over the defaults; an odd count or an unknown name fails} -body {
+    list [::wac::kit::Options cmd {-b 3} {-a 1 -b 2} "-a A -b B"] \
+        [catch {::wac::kit::Options cmd {-a} {-a 1} "-a A"} m1] $m1 \
+        [catch {::wac::kit::Options cmd {-c 1} {-a 1 -b 2} "-a A -b B"} m2] $m2
+} -result {{-a 1 -b 3} 1 {cmd: options come in pairs: -a A} 1 {cmd: unknown option "-c": expected one of -a, -b}}
+
+test kit-range-1 {a range check just inside and just past each limit, and a garbled value} -body {
+    lmap value {0.9 1.5 0.8999 1.5001 abc nan} {
+        catch {::wac::kit::CheckRange cmd -vdd $value 0.9 1.5 V} message
+        set message
+    }
+} -result {{} {} {cmd: -vdd "0.8999" is outside 0.9-1.5 V} {cmd: -vdd "1.5001" is outside 0.9-1.5 V} {cmd: -vdd "abc" is outside 0.9-1.5 V} {cmd: -vdd "nan" is outside 0.9-1.5 V}}
+
 cleanupTests

@@ -71,16 +71,8 @@ proc ::wac::char::Num {value} {
 proc ::wac::char::Options {arguments} {
     variable defaults
     variable root
-    if {[llength $arguments] % 2} {
-        Fail "options come in pairs: -dev DEV -wf UM -l UM -nf N -vds V -corners LIST -f HZ_LIST -out DIR"
-    }
-    set opts $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            Fail "unknown option \"$key\": expected one of [join [dict keys $defaults] {, }]"
-        }
-        dict set opts $key $value
-    }
+    set opts [::wac::kit::Options wac_char $arguments $defaults \
+        "-dev DEV -wf UM -l UM -nf N -vds V -corners LIST -f HZ_LIST -out DIR"]
     set dev [dict get $opts -dev]
     if {$dev ni [::wac::kit::devices]} {
         Fail "-dev \"$dev\" is not a device of [::wac::kit::name] that wac_char knows: expected [join [::wac::kit::devices] {, }]"
@@ -123,10 +115,7 @@ proc ::wac::char::Options {arguments} {
 }
 
 proc ::wac::char::CheckRange {option value low high unit} {
-    if {![::wac::kit::IsFinite $value] || $value < $low || $value > $high} {
-        return -level 2 -code error -errorcode {WAC CHAR} \
-            "wac_char: $option \"$value\" is outside $low-$high $unit"
-    }
+    ::wac::kit::CheckRange wac_char $option $value $low $high $unit
 }
 
 # Corners of the project's copy of the locked limits file.

@@ -109,6 +109,31 @@ proc ::wac::kit::IsFinite {value} {
     return [expr {$zero == 0.0}]
 }
 
+# Options of COMMAND (wac_char, wac_lna) from ARGUMENTS, name-value pairs, over DEFAULTS;
+# an odd count or an unknown name fails with a line that starts with COMMAND.
+proc ::wac::kit::Options {command arguments defaults usage} {
+    if {[llength $arguments] % 2} {
+        return -code error -errorcode {WAC OPTIONS} "$command: options come in pairs: $usage"
+    }
+    set opts $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            return -code error -errorcode {WAC OPTIONS} \
+                "$command: unknown option \"$key\": expected one of [join [dict keys $defaults] {, }]"
+        }
+        dict set opts $key $value
+    }
+    return $opts
+}
+
+# Fails, naming COMMAND, unless VALUE of OPTION is a finite number from LOW to HIGH.
+proc ::wac::kit::CheckRange {command option value low high unit} {
+    if {![IsFinite $value] || $value < $low || $value > $high} {
+        return -code error -errorcode {WAC OPTIONS} \
+            "$command: $option \"$value\" is outside [string trim "$low-$high $unit"]"
+    }
+}
+
 # Fails unless VALUE of OPTION is a finite number, above 0 (SENSE positive) or at or above 0
 # (SENSE nonnegative).
 proc ::wac::kit::CheckNumber {option value sense} {

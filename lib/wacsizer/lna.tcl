@@ -89,16 +89,8 @@ proc ::wac::lna::Num {value} {
 proc ::wac::lna::Options {arguments} {
     variable defaults
     variable build
-    if {[llength $arguments] % 2} {
-        Fail "options come in pairs: -f0 HZ -vdd V -idd A -z0 OHM -q Q -corner NAME -name CELL -dev DEV -kit KIT -out DIR"
-    }
-    set opts $defaults
-    foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
-            Fail "unknown option \"$key\": expected one of [join [dict keys $defaults] {, }]"
-        }
-        dict set opts $key $value
-    }
+    set opts [::wac::kit::Options wac_lna $arguments $defaults \
+        "-f0 HZ -vdd V -idd A -z0 OHM -q Q -corner NAME -name CELL -dev DEV -kit KIT -out DIR"]
     if {[catch {::wac::kit::require_kit [dict get $opts -kit]} message]} {
         Fail "-kit: $message"
     }
@@ -130,10 +122,7 @@ proc ::wac::lna::Options {arguments} {
 }
 
 proc ::wac::lna::CheckRange {option value low high unit} {
-    if {![::wac::kit::IsFinite $value] || $value < $low || $value > $high} {
-        return -level 2 -code error -errorcode {WAC LNA} \
-            "wac_lna: $option \"$value\" is outside [string trim "$low-$high $unit"]"
-    }
+    ::wac::kit::CheckRange wac_lna $option $value $low $high $unit
 }
 
 # The binding corners of the limits file (typ, ff, ss), each supply scaled with the
@@ -676,6 +665,12 @@ proc ::wac::lna::Head {title spec} {
         ".temp [dict get $spec temp]"]
 }
 
+# The deck's text: its lines, then the end mark that spice::parse asks for.
+proc ::wac::lna::Close {deck} {
+    lappend deck "echo \"wac: end = 1\"" ".endc" ".end"
+    return "[join $deck \n]\n"
+}
+
 # .param lines of the request and of the first design (each design sets its own later).
 proc ::wac::lna::Params {net first} {
     set lines [list ".param p_f0=[Num [dict get $net f0]] p_q=[Num [dict get $net q]] p_z0=[Num [dict get $net z0]] p_vdd=[Num [dict get $net vdd]]" \
@@ -786,8 +781,7 @@ proc ::wac::lna::BiasDeck {net spec designs dev} {
             "setplot const" "destroy all"
         incr d
     }
-    lappend deck "echo \"wac: end = 1\"" ".endc" ".end"
-    return "[join $deck \n]\n"
+    return [Close $deck]
 }
 
 # Gate feed and cascode gate of the decks that hold the core.
@@ -820,8 +814,7 @@ proc ::wac::lna::MatchDeck {net spec designs dev} {
         lappend deck "setplot const" "destroy all"
         incr d
     }
-    lappend deck "echo \"wac: end = 1\"" ".endc" ".end"
-    return "[join $deck \n]\n"
+    return [Close $deck]
 }
 
 # Phase B: each design with the bench network at one corner: S parameters over the sweep
@@ -868,8 +861,7 @@ proc ::wac::lna::CheckDeck {net spec designs dev} {
             "setplot const" "destroy all"
         incr d
     }
-    lappend deck "echo \"wac: end = 1\"" ".endc" ".end"
-    return "[join $deck \n]\n"
+    return [Close $deck]
 }
 
 # Headroom at one corner: M1 set to the core current, M2 at each width ratio with its gate
@@ -895,8 +887,7 @@ proc ::wac::lna::HeadroomDeck {net spec nf1 nf2s icore dev} {
             "setplot const" "destroy all"
         incr k
     }
-    lappend deck "echo \"wac: end = 1\"" ".endc" ".end"
-    return "[join $deck \n]\n"
+    return [Close $deck]
 }
 
 # Step 3: a cascode of two test devices at J_OPT with LM between them (none at 0), |h21|
@@ -933,8 +924,7 @@ proc ::wac::lna::LmDeck {net spec nf lms j dev} {
             "setplot const" "destroy all"
         incr d
     }
-    lappend deck "echo \"wac: end = 1\"" ".endc" ".end"
-    return "[join $deck \n]\n"
+    return [Close $deck]
 }
 
 # ---- runs ----
