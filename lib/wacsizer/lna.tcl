@@ -79,9 +79,7 @@ proc ::wac::lna::Fail {message} {
     return -level 2 -code error -errorcode {WAC LNA} "wac_lna: [regsub -all {\s*\n\s*} $message { }]"
 }
 
-proc ::wac::lna::Num {value} {
-    return [format %.6g $value]
-}
+interp alias {} ::wac::lna::Num {} ::wac::char::Num
 
 # ---- request ----
 
