@@ -190,8 +190,8 @@ brackets:
      - medium
      - one ngspice per corner for the sizing loop, a coarse J grid refined once, one shared
        sizing in the tests
-     - ``review:R15``: wac_lna timed under ``taskset -c 0,1`` (corner-check work); the cases'
-       time (cases work); ``.ci/run`` in doc/ci.md
+     - ``review:R15``: wac_lna timed under ``taskset -c 0,1`` (corner-check work; steps 1-4 alone
+       are timed in doc/lna_study.md); the cases' time (cases work); ``.ci/run`` in doc/ci.md
      - open
    * - R16
      - the bias branch counted in ``-idd 3e-3`` with a 1:10 mirror leaves a 2.73 mA core:

@@ -209,6 +209,12 @@ test lna-char-2 {the per-J table read at a row's own density and frequency gives
         [near [dict get $at xsopt_w] [expr {[dict get $noise xsopt_wf] / 2.44}] 1e-6]
 } -result {1 1 1 1}
 
+test lna-char-4 {a garbled characterisation or one without corners fails, naming the file} -body {
+    list [string match "wac_lna: characterisation */char_garbled.json: cannot read: *" \
+              [error_of {::wac::lna::LoadChar [file join $root tests cases char_garbled.json]}]] \
+        [error_of {::wac::lna::LoadChar [file join $root tests cases char_no_corners.json]}]
+} -result [list 1 "wac_lna: characterisation [file join $root tests cases char_no_corners.json]: no \"corners\""]
+
 test lna-char-3 {J_OPT halfway between two characterised frequencies is the mean of theirs} -body {
     set data [::wac::lna::LoadChar [file join $root char sg13_lv_nmos.json]]
     set a [dict get [::wac::lna::Jopt $data typ 3e9] j_ma_um]

@@ -159,7 +159,7 @@ proc ::wac::lna::CharConditions {dev wf vds corners freqs} {
     variable char_nf
     return [dict create dev $dev wf_um [expr {double($wf)}] \
         l_um [dict get [::wac::kit::device $dev] lmin_um] nf $char_nf vds_v [expr {double($vds)}] \
-        corners [lmap c $corners {list $c {}}] freqs_hz $freqs]
+        corners [concat {*}[lmap c $corners {list $c {}}]] freqs_hz $freqs]
 }
 
 # Path of the characterisation of DEV at finger width WF and VDS that holds CORNER at
@@ -174,7 +174,6 @@ proc ::wac::lna::FindChar {dev wf vds corner f0 corners} {
     foreach set $sets {
         lassign $set names freqs
         set conditions [CharConditions $dev $wf $vds $names $freqs]
-        dict set conditions corners [concat {*}[lmap c $names {list $c {}}]]
         foreach dir [list $char_dir $cache_dir] {
             set path [file join $dir [::wac::char::Stem $conditions].json]
             if {![file isfile $path]} continue
