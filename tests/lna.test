@@ -327,6 +327,18 @@ test lna-run-9 {step 3: the cascode's fT without LM against a hand calculation, 
     list [near $sim $hand 0.1] [expr {$sim < [dict get $at ft_ghz]}]
 } -result {1 1}
 
+# Second simulations of two more kinds of figure: S21 from the noise copy's AC gain
+# (2 v(RFOUT)/v(EMF), no sp analysis) against the sp analysis, and M1's VDS in the whole
+# circuit at ss (LS and LD's DC drops, the bias found again) against the headroom deck's.
+test lna-run-11 {S21 from an AC run against the sp analysis, and M1's VDS against the headroom deck} -body {
+    set chosen [dict get $result chosen]
+    set out {}
+    foreach c {typ ff ss} {
+        lappend out [expr {abs([dict get $chosen check $c s21_db] - [dict get $chosen check $c s21_ac_db]) < 0.05}]
+    }
+    lappend out [expr {abs([dict get $chosen check ss vds1] - [dict get $result headroom corners ss vds1]) < 0.03}]
+} -result {1 1 1 1}
+
 test lna-run-10 {the step-1 characterisation at M1's VDS was run into the cache, not the committed folder} -body {
     list [string match "$::wac::lna::cache_dir/*" [dict get $result step12 char]] \
         [string match "*_vds0.5_typ_f2.44.json" [dict get $result step12 char]]

@@ -668,9 +668,10 @@ proc ::wac::lna::Close {deck} {
     return "[join $deck \n]\n"
 }
 
-# .param lines of the request and of the first design (each design sets its own later).
-proc ::wac::lna::Params {net first} {
-    set lines [list ".param p_f0=[Num [dict get $net f0]] p_q=[Num [dict get $net q]] p_z0=[Num [dict get $net z0]] p_vdd=[Num [dict get $net vdd]]" \
+# .param lines of the request at one corner (SPEC gives the supply) and of the first design
+# (each design sets its own later).
+proc ::wac::lna::Params {net spec first} {
+    set lines [list ".param p_f0=[Num [dict get $net f0]] p_q=[Num [dict get $net q]] p_z0=[Num [dict get $net z0]] p_vdd=[Num [dict get $spec vdd]]" \
         ".param p_wf=[Num [dict get $net wf]] p_lch=[Num [dict get $net l]] p_rb=[Num [dict get $net rb]] p_cpad=[Num [dict get $net c_pad]] p_cend=[Num [dict get $net c_end]]"]
     set pairs {}
     foreach {key value} [DesignParams $first] {lappend pairs "$key=$value"}
@@ -761,7 +762,7 @@ proc ::wac::lna::EdgeCheck {vg center label} {
 proc ::wac::lna::BiasDeck {net spec designs dev} {
     set m "l={p_lch*1e-6}"
     set deck [Head "wac_lna: gate bias of each design" $spec]
-    lappend deck {*}[Params $net [lindex $designs 0]] \
+    lappend deck {*}[Params $net $spec [lindex $designs 0]] \
         "XRM1 RMID RGB RSRC 0 $dev w={p_nf1*p_wf*1e-6} $m ng={p_nf1}" \
         "XRM2 RDRN RVDD RMID 0 $dev w={p_nf2*p_wf*1e-6} $m ng={p_nf2}" \
         "RRLS RSRC 0 {r_ls}" \
@@ -789,7 +790,7 @@ proc ::wac::lna::Supplies {} {
 # Phase A: the core's Y parameters at f0 between RFIN, SRC and DRN, each design in turn.
 proc ::wac::lna::MatchDeck {net spec designs dev} {
     set deck [Head "wac_lna: Y parameters of the core at f0" $spec]
-    lappend deck {*}[Params $net [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies] \
+    lappend deck {*}[Params $net $spec [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies] \
         "XC RFIN SRC DRN GB VCAS wac_core" \
         "VP1 RFIN 0 dc 0 ac 0" "VP2 SRC 0 dc 0 ac 0" "VP3 DRN 0 dc {p_vdd} ac 0" \
         ".control"
@@ -822,7 +823,7 @@ proc ::wac::lna::CheckDeck {net spec designs dev} {
     variable sweep_center
     variable band_half
     set deck [Head "wac_lna: S parameters and NF of the designs with the bench network" $spec]
-    lappend deck {*}[Params $net [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies]
+    lappend deck {*}[Params $net $spec [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies]
     foreach x {S N} {
         lappend deck \
             "* copy $x" \
@@ -846,6 +847,7 @@ proc ::wac::lna::CheckDeck {net spec designs dev} {
     foreach design $designs {
         lappend deck {*}[Alter $design] "op" \
             "let v = -i(vdd_s)" "echo \"wac: id\[$d\] = \$&v\"" \
+            "let v = v(xc_s.mid) - v(src_s)" "echo \"wac: vds1\[$d\] = \$&v\"" \
             "sp lin $sweep_points $fa $fb" \
             "let v = real(frequency\[$sweep_center\])" "echo \"wac: f0\[$d\] = \$&v\"" \
             "let s11 = db(S_1_1)" "let s21 = db(S_2_1)"
@@ -855,6 +857,10 @@ proc ::wac::lna::CheckDeck {net spec designs dev} {
         lappend deck "let v = s21\[$sweep_center\]" "echo \"wac: s21\[$d\] = \$&v\"" \
             "noise v(rfout_n) vs lin 1 [Num $f0] [Num $f0]" \
             "let v = inoise_spectrum" "echo \"wac: nz\[$d\] = \$&v\"" \
+            "setplot const" "destroy all" \
+            "* S21 again from copy N: 2 v(RFOUT)/v(EMF) between equal terminations" \
+            "ac lin 1 [Num $f0] [Num $f0]" \
+            "let v = db(2 * v(rfout_n))" "echo \"wac: s21ac\[$d\] = \$&v\"" \
             "setplot const" "destroy all"
         incr d
     }
@@ -1196,7 +1202,8 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
             set id [Get $f "id\[$d\]" $label]
             dict set design check $c [dict create \
                 s11_db [lindex $s11 [Greatest $s11]] s11_f0_db [lindex $s11 $::wac::lna::band_half] \
-                s21_db [Get $f "s21\[$d\]" $label] \
+                s21_db [Get $f "s21\[$d\]" $label] s21_ac_db [Get $f "s21ac\[$d\]" $label] \
+                vds1 [Get $f "vds1\[$d\]" $label] \
                 nf_db [::wac::noise::nf_db $factor] \
                 idd_a [expr {$id * (1.0 + 1.0 / $::wac::lna::mirror_ratio)}]]
         }
@@ -1238,7 +1245,7 @@ proc ::wac::lna::run {args} {
         set wf [dict get $s12 wf]
         set net [dict create f0 $f0 w [expr {2 * acos(-1.0) * $f0}] w0 [expr {2 * acos(-1.0) * $f0}] \
             q [expr {double([dict get $opts -q])}] z0 [expr {double([dict get $opts -z0])}] \
-            vdd [dict get $corners $corner vdd] wf $wf l [dict get [::wac::kit::device $dev] lmin_um] \
+            wf $wf l [dict get [::wac::kit::device $dev] lmin_um] \
             rb $rb c_pad $c_pad c_end $c_end rg 0 corner $corner]
         set jopt [dict get $s12 jopt]
         # the bias loops start from the gate voltage at J_OPT
