@@ -7,7 +7,7 @@ below comes from one run unless it says otherwise:
 
     tclsh scripts/wac_lna.tcl -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
 
-on a clean clone of commit a2ebb8d (the "study run"). Its printed report and the `sizing.json` it
+on a clean clone of commit c88fc11 (the "study run"). Its printed report and the `sizing.json` it
 wrote are the sources; figures marked "hand" are worked out here from them.
 
 ## What the tool simulates
@@ -105,9 +105,9 @@ trade wins.
 | LG, LS (nH) | 9.79, 0.222 | 30.62, 0.440 (no match) | 14.66, 0.789 |
 | LD (nH), Cout (fF) | 2.71, 687.5 | 11.96, 236.5 | 12.40, 227.3 |
 | IDD at typ (mA) | 37.87 | 3.000 | 3.000 |
-| NF typ / ff / ss (dB) | 1.48 / 1.17 / 1.76 | 3.97 / 3.29 / 4.59 | 2.77 / 2.15 / 3.57 |
-| S21 typ / ff / ss (dB) | 25.08 / 25.57 / 24.32 | 19.66 / 20.55 / 17.65 | 16.28 / 17.14 / 14.16 |
-| S11 worst over the band, typ / ff / ss (dB) | -21.8 / -19.5 / -22.2 | -10.3 / -10.5 / -8.6 | -22.3 / -12.1 / -12.6 |
+| NF typ / ff / ss (dB) | 1.48 / 1.17 / 1.77 | 3.97 / 3.28 / 4.63 | 2.77 / 2.13 / 3.65 |
+| S21 typ / ff / ss (dB) | 25.08 / 25.73 / 23.97 | 19.66 / 20.70 / 17.31 | 16.28 / 17.27 / 13.84 |
+| S11 worst over the band, typ / ff / ss (dB) | -21.8 / -19.7 / -21.3 | -10.3 / -10.4 / -8.6 | -22.3 / -12.1 / -12.4 |
 
 For the RSOPT = Z0 Cex there is no match, so the tool takes LS from the lumped equation (5)
 without the losses, as the paper would (w_T·LS = Z0 - RG), and LG for Im{ZIN} = 0 on the bench
@@ -121,8 +121,8 @@ to 50 ohm; the NF at ss has a flat minimum:
 | Cex (fF) | 125.7 | 159.2 | 200.2 | 251.7 | 317.7 | 401.1 | 505.3 |
 |---|---|---|---|---|---|---|---|
 | LG (nH) | 23.22 | 20.15 | 17.32 | 14.66 | 12.16 | 9.87 | 7.82 |
-| NF at ss (dB) | 3.95 | 3.75 | 3.61 | 3.57 | 3.63 | 3.83 | 4.17 |
-| S11 worst of typ, ff, ss (dB) | -10.3 | -10.8 | -11.4 | -12.1 | -12.9 | -13.7 | -14.4 |
+| NF at ss (dB) | 4.00 | 3.81 | 3.69 | 3.65 | 3.73 | 3.95 | 4.30 |
+| S11 worst of typ, ff, ss (dB) | -10.2 | -10.8 | -11.4 | -12.1 | -12.8 | -13.6 | -14.3 |
 
 The total capacitance at the gate for the chosen Cex is about 0.28 pF (hand: 21 um at 1.45 fF/um
 of Cgg plus Cex), an input reactance of about 230 ohm at f0: just under the 0.3-0.6 pF that the
@@ -130,8 +130,8 @@ plan expected, and inside its reactance of under about 250 ohm.
 
 ## Where the chosen design sits
 
-Against the specification's rows at ss, the chosen design holds S21 (14.16 dB against 12) and S11
-(-12.6 dB; -12.1 dB at ff, the worst corner), and misses NF by 0.07 dB (3.57 dB against 3.5). With
+Against the specification's rows at ss, the chosen design holds S21 (13.84 dB against 12) and S11
+(-12.4 dB; -12.1 dB at ff, the worst corner), and misses NF by 0.15 dB (3.65 dB against 3.5). With
 M1 at J_OPT and the whole 2.857 mA, no Cex of the grid brings NF at ss under 3.5 dB. The first
 cut's hand sizing went the other way, 40 x 1 um at 0.074 mA/um, and read 2.86 dB at ss with the
 sign-off's own benches on the schematic, though with a 1:10 mirror and 3.3 mA (*lna_core: the
@@ -143,16 +143,16 @@ its starting point.
 ## Run time
 
 Whole-process figures of the study command, median of five runs after one warm-up, on a clean
-clone of a2ebb8d, on this machine's 8 cores and pinned to processors 0 and 1. "First" runs
+clone of c88fc11, on this machine's 8 cores and pinned to processors 0 and 1. "First" runs
 begin with an empty `build/`, so the tool characterises sg13_lv_nmos at 0.50 V for both finger
 widths; "again" runs find those characterisations in `build/char`.
 
 | run | cores | wall | CPU |
 |---|---|---|---|
-| first | 8 | 13.7 s | 19.1 s |
-| again | 8 | 7.6 s | 12.4 s |
-| first | 2 | 12.9 s | 16.4 s |
-| again | 2 | 8.7 s | 12.5 s |
+| first | 8 | 12.2 s | 17.0 s |
+| again | 8 | 7.1 s | 12.3 s |
+| first | 2 | 13.8 s | 17.8 s |
+| again | 2 | 8.5 s | 12.3 s |
 
 The stages run one after another (characterisation, headroom and LM, Y parameters, bias, the
 check at three corners side by side), so two cores cost little. The plan's budget for a whole
