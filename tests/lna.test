@@ -307,25 +307,41 @@ test lna-run-8 {the matched input simulates to S11 <= -20 dB at f0 at the sizing
     expr {[dict get $result chosen check typ s11_f0_db] <= -20.0}
 } -result {1}
 
-# Hand calculation of the cascode's fT at LM = 0, both devices alike at J_OPT, per-um figures
-# from the characterisation that step 1 read. The gate sees Cgg plus Cgd once more (Miller:
-# the gain from gate to the middle node is -gm1/gm2 = -1), so the input alone gives
-# f1 = gm/(2 pi (Cgg + Cgd)); the middle node divides the current between M2's gm and
-# C_mid = Cgs2 + Csb2 + Cdb1 + Cgd1, a pole at f_mid = gm/(2 pi C_mid). |h21| = 1 where
-# x^2 (1 + x^2/f_mid^2) = f1^2.
-test lna-run-9 {step 3: the cascode's fT without LM against a hand calculation, within 10%} -body {
+# Hand calculation of the cascode's fT at LM = 0 from the small-signal model, per um of M1
+# at J_OPT, with M2 r times as wide at J_OPT/r (r, the core's M2/M1), each device's figures
+# from the characterisation that step 1 read. Middle node: gm1 vg + jw Cgd1 (vm - vg) +
+# (gm2 + jw (Cgs2 + Csb2 + Cdb1)) vm = 0; input current jw (Cgg1 vg - Cgd1 vm); output
+# current gm2 vm. fT where |h21| = 1, by bisection on f. M2's body effect (gmb2, not in the
+# per-J table) and both devices' gds are left out; gmb2 adds to gm2 at the middle node and
+# raises the true fT, so the simulated fT must lie above the hand figure, within 20%.
+test lna-run-9 {step 3: the cascode's fT without LM against a hand calculation} -body {
     set data [::wac::lna::LoadChar [dict get $result step12 char]]
-    set at [::wac::lna::At $data typ 2.44e9 [dict get $result jopt]]
-    set gm [expr {[dict get $at gm_ms_um] * 1e-3}]
-    set twopi [expr {2 * acos(-1.0)}]
-    set f1 [expr {$gm / ($twopi * ([dict get $at cgg_ff_um] + [dict get $at cgd_ff_um]) * 1e-15) / 1e9}]
-    set cmid [expr {[dict get $at cgs_ff_um] + [dict get $at csb_ff_um] + [dict get $at cdb_ff_um] + [dict get $at cgd_ff_um]}]
-    set fmid [expr {$gm / ($twopi * $cmid * 1e-15) / 1e9}]
-    set y [expr {(-$fmid * $fmid + sqrt(pow($fmid, 4) + 4 * $fmid * $fmid * $f1 * $f1)) / 2}]
-    set hand [expr {sqrt($y)}]
+    set j [dict get $result jopt]
+    set r [expr {double([dict get $result step3 nf2]) / $::wac::lna::char_nf}]
+    set a [::wac::lna::At $data typ 2.44e9 $j]
+    set b [::wac::lna::At $data typ 2.44e9 [expr {$j / $r}]]
+    set gm1 [expr {[dict get $a gm_ms_um] * 1e-3}]
+    set gm2 [expr {$r * [dict get $b gm_ms_um] * 1e-3}]
+    set cgg1 [expr {[dict get $a cgg_ff_um] * 1e-15}]
+    set cgd1 [expr {[dict get $a cgd_ff_um] * 1e-15}]
+    set cmid [expr {($r * ([dict get $b cgs_ff_um] + [dict get $b csb_ff_um]) + [dict get $a cdb_ff_um] + [dict get $a cgd_ff_um]) * 1e-15}]
+    set h21 [list apply {{f gm1 gm2 cgg1 cgd1 cmid} {
+        set w [expr {2 * acos(-1.0) * $f}]
+        set vm [::wac::lna::Div [::wac::lna::Cx [expr {-$gm1}] [expr {$w * $cgd1}]] [::wac::lna::Cx $gm2 [expr {$w * $cmid}]]]
+        set iin [::wac::lna::Mul [::wac::lna::Cx 0 $w] [::wac::lna::Sub [::wac::lna::Cx $cgg1] [::wac::lna::Mul [::wac::lna::Cx $cgd1] $vm]]]
+        set iout [::wac::lna::Mul [::wac::lna::Cx $gm2] $vm]
+        ::math::complexnumbers::mod [::wac::lna::Div $iout $iin]
+    }}]
+    set lo 1e9
+    set hi 4e11
+    for {set i 0} {$i < 60} {incr i} {
+        set m [expr {sqrt($lo * $hi)}]
+        if {[{*}$h21 $m $gm1 $gm2 $cgg1 $cgd1 $cmid] > 1.0} {set lo $m} else {set hi $m}
+    }
+    set hand [expr {$lo / 1e9}]
     set sim [dict get [lindex [dict get $result step3 rows] 0] ft_ghz]
-    list [near $sim $hand 0.1] [expr {$sim < [dict get $at ft_ghz]}]
-} -result {1 1}
+    list [expr {$sim > $hand}] [near $sim $hand 0.2] [expr {$sim < [dict get $a ft_ghz]}]
+} -result {1 1 1}
 
 # Second simulations of two more kinds of figure: S21 from the noise copy's AC gain
 # (2 v(RFOUT)/v(EMF), no sp analysis) against the sp analysis, and M1's VDS in the whole
@@ -338,6 +354,15 @@ test lna-run-11 {S21 from an AC run against the sp analysis, and M1's VDS agains
     }
     lappend out [expr {abs([dict get $chosen check ss vds1] - [dict get $result headroom corners ss vds1]) < 0.03}]
 } -result {1 1 1 1}
+
+# Step 3's rule reads S21 at f0 of the chosen design with and without LM from the sp
+# analysis; the AC run of the same decks gives it again (2 v(RFOUT)/v(EMF)).
+test lna-run-12 {step 3's S21 change with LM from sp against the AC run; LM omitted} -body {
+    set s3 [dict get $result step3]
+    list [expr {abs([dict get $s3 ds21_db] - [dict get $s3 ds21_ac_db]) < 0.002}] \
+        [expr {[dict get $s3 ds21_db] != 0.0}] [dict get $s3 keep] \
+        [expr {[dict get $s3 lm_core_h] > 0}]
+} -result {1 1 0 1}
 
 test lna-run-10 {the step-1 characterisation at M1's VDS was run into the cache, not the committed folder} -body {
     list [string match "$::wac::lna::cache_dir/*" [dict get $result step12 char]] \

@@ -684,8 +684,9 @@ proc ::wac::lna::Params {net spec first} {
 # The parameters of one design as deck values.
 proc ::wac::lna::DesignParams {design} {
     set out {}
-    foreach {key param} {nf1 p_nf1 nf2 p_nf2 cex_s p_cex_s cin_s p_cin_s cout_s p_cout_s lg p_lg ls p_ls ld p_ld icore p_icore rg p_rg vg p_vg} {
+    foreach {key param} {nf1 p_nf1 nf2 p_nf2 cex_s p_cex_s cin_s p_cin_s cout_s p_cout_s lg p_lg ls p_ls ld p_ld icore p_icore rg p_rg vg p_vg lm p_lm} {
         set value [expr {[dict exists $design $key] ? [dict get $design $key] : 1e-9}]
+        if {$key eq "lm" && ![dict exists $design $key]} {set value 0}
         if {$key eq "cout_s" && ![dict exists $design $key]} {set value 10}
         if {$key eq "vg" && ![dict exists $design $key]} {set value 0.8}
         lappend out $param [Num $value]
@@ -700,14 +701,15 @@ proc ::wac::lna::Alter {design} {
     return $lines
 }
 
-# The core as the exploration decks hold it: M1, M2 (gate at VCAS), Cin, Cex (none when
-# its side is 0) and the gate feed from the bias node GB. The later issues draw the mirror
+# The core as the exploration decks hold it: M1, LM (a short when p_lm is 0), M2 (gate at
+# VCAS), Cin, Cex (none when its side is 0) and the gate feed from the bias node GB. The later issues draw the mirror
 # and the enable switches; here the bias is ideal.
 proc ::wac::lna::CoreSubckt {dev} {
     set m "l={p_lch*1e-6}"
     return [list \
         ".subckt wac_core RFIN SRC DRN GB VCAS" \
-        "XM1 MID G1 SRC 0 $dev w={p_nf1*p_wf*1e-6} $m ng={p_nf1}" \
+        "XM1 D1 G1 SRC 0 $dev w={p_nf1*p_wf*1e-6} $m ng={p_nf1}" \
+        ".if (p_lm > 0)" "LM D1 MID {p_lm}" ".else" "VLM D1 MID dc 0" ".endif" \
         "XM2 DRN VCAS MID 0 $dev w={p_nf2*p_wf*1e-6} $m ng={p_nf2}" \
         "XCIN RFIN G1 cap_cmim w={p_cin_s*1e-6} l={p_cin_s*1e-6}" \
         ".if (p_cex_s > 0)" \
@@ -893,19 +895,20 @@ proc ::wac::lna::HeadroomDeck {net spec nf1 nf2s icore dev} {
     return [Close $deck]
 }
 
-# Step 3: a cascode of two test devices at J_OPT with LM between them (none at 0), |h21|
-# from 1 GHz to 400 GHz and |y21| at f0, for each LM. The gate voltage is found once
-# without LM (LM carries no DC) and kept across the resets.
-proc ::wac::lna::LmDeck {net spec nf lms j dev} {
+# Step 3: a cascode of the test device at J_OPT and an M2 of NF2 fingers (the core's width
+# ratio) with LM between them (none at 0), |h21| from 1 GHz to 400 GHz for each LM. The gate
+# voltage is found once without LM (LM carries no DC) and kept across the resets.
+proc ::wac::lna::LmDeck {net spec nf nf2 lms j dev} {
     set wf [dict get $net wf]
     set w [Num [expr {$nf * $wf}]]
+    set w2 [Num [expr {$nf2 * $wf}]]
     set m "l=[Num [dict get $net l]]u"
     set deck [Head "wac_lna: cascode fT against LM" $spec]
     lappend deck \
         ".param p_lm=0" \
         "XL1 D1 GIN 0 0 $dev w=${w}u $m ng=$nf" \
         ".if (p_lm > 0)" "LM D1 MID {p_lm}" ".else" "VLM D1 MID dc 0" ".endif" \
-        "XL2 DOUT VCAS MID 0 $dev w=${w}u $m ng=$nf" \
+        "XL2 DOUT VCAS MID 0 $dev w=${w2}u $m ng=$nf2" \
         "VIN GIN 0 dc [Num [dict get $net vg_est]] ac 1" \
         "VOUT DOUT 0 dc [Num [dict get $spec vdd]]" \
         "VCAS VCAS 0 dc [Num [dict get $spec vdd]]" \
@@ -922,8 +925,6 @@ proc ::wac::lna::LmDeck {net spec nf lms j dev} {
             "  let v = real(frequency\[k\])" "  echo \"wac: fh\[$d,\$&k\] = \$&v\"" \
             "  let k = k + 1" "end" \
             "let v = length(h)" "echo \"wac: nh\[$d\] = \$&v\"" \
-            "setplot const" "destroy all" \
-            "ac lin 1 $f0 $f0" "let v = abs(i(vout))" "echo \"wac: y21\[$d\] = \$&v\"" \
             "setplot const" "destroy all"
         incr d
     }
@@ -1062,19 +1063,18 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
         nf2 [lindex $nf2s $pick] vds1 [dict get $at $corner vds1] corners $at]
 }
 
-# Step 3: the LM sweep and the rule. Returns dict rows (lm_nf_nh lm_h ft_ghz ds21_db), best,
-# keep, reason.
-proc ::wac::lna::Step3 {opts corners net j base} {
+# Step 3: the LM sweep. Returns dict rows (lm_nf_nh lm_h ft_ghz), best (the index of the
+# greatest fT), nf2; LmRule applies the rule once step 4 has a design.
+proc ::wac::lna::Step3 {opts corners net j ratio base} {
     variable lm_nf_nh
     variable char_nf
-    variable lm_keep_db
     set corner [dict get $opts -corner]
     set lms [lmap x $lm_nf_nh {expr {$x * 1e-9 / $char_nf}}]
-    set figures [Simulate $base [list [list lm [LmDeck $net [dict get $corners $corner] $char_nf $lms $j [dict get $opts -dev]]]]]
+    set nf2 [expr {int(round($ratio * $char_nf))}]
+    set figures [Simulate $base [list [list lm [LmDeck $net [dict get $corners $corner] $char_nf $nf2 $lms $j [dict get $opts -dev]]]]]
     set f [dict get $figures lm]
     EdgeCheck [Get $f "vg\[0\]" "LM sweep"] [dict get $net vg_est] "LM sweep"
     set rows {}
-    set y0 ""
     for {set d 0} {$d < [llength $lms]} {incr d} {
         set n [expr {int([Get $f "nh\[$d\]" "LM sweep"])}]
         set freqs {}
@@ -1084,23 +1084,41 @@ proc ::wac::lna::Step3 {opts corners net j base} {
             lappend mags [Get $f "h\[$d,$k\]" "LM sweep"]
         }
         set ft [CrossingFt $freqs $mags "LM sweep, LM*Nf [lindex $lm_nf_nh $d] nH"]
-        set y21 [Get $f "y21\[$d\]" "LM sweep"]
-        if {$d == 0} {set y0 $y21}
-        lappend rows [dict create lm_nf_nh [lindex $lm_nf_nh $d] lm_h [lindex $lms $d] \
-            ft_ghz [expr {$ft / 1e9}] ds21_db [expr {20.0 * log10($y21 / $y0)}]]
+        lappend rows [dict create lm_nf_nh [lindex $lm_nf_nh $d] lm_h [lindex $lms $d] ft_ghz [expr {$ft / 1e9}]]
     }
     set best [Greatest [lmap r $rows {dict get $r ft_ghz}]]
-    set row [lindex $rows $best]
-    set delta [dict get $row ds21_db]
-    set keep [KeepLm $delta]
+    return [dict create rows $rows best $best nf2 $nf2]
+}
+
+# Step 3's rule, once step 4 has a design: the best LM, scaled to M1's fingers, put into
+# DESIGN's core and simulated with the bench network at the sizing corner beside the design
+# without it. S21 at f0 from the sp analysis decides; the AC run's S21 is kept as a second
+# reading. Returns STEP3 with lm_core_h, ds21_db, ds21_ac_db, keep and reason.
+proc ::wac::lna::LmRule {opts corners net step3 design data base} {
+    variable char_nf
+    variable lm_keep_db
+    set best [dict get $step3 best]
     if {$best == 0} {
-        set reason "no LM raises the cascode's fT; LM is omitted"
-    } elseif {$keep} {
-        set reason "the best LM changes S21 at f0 by [format %.2f $delta] dB, at least $lm_keep_db dB: LM is kept"
-    } else {
-        set reason "the best LM changes S21 at f0 by [format %.3f $delta] dB, under $lm_keep_db dB: LM is omitted and the core joins M1's drain to M2's source"
+        return [dict replace $step3 lm_core_h 0.0 ds21_db 0.0 ds21_ac_db 0.0 keep 0 \
+            reason "no LM raises the cascode's fT; LM is omitted"]
     }
-    return [dict create rows $rows best $best keep $keep reason $reason]
+    set corner [dict get $opts -corner]
+    set lm [expr {[dict get [lindex [dict get $step3 rows] $best] lm_h] * $char_nf / [dict get $design nf1]}]
+    set designs [list [dict replace $design lm 0.0] [dict replace $design lm $lm]]
+    set designs [Bias $net $corners [list $corner] $designs [dict get $opts -dev] $data [dict get $net f0] $base lm]
+    set designs [lmap d $designs {dict set d vg [dict get $d vg,$corner]}]
+    set deck [CheckDeck $net [dict get $corners $corner] $designs [dict get $opts -dev]]
+    set f [dict get [Simulate $base [list [list lm_rule $deck]]] lm_rule]
+    set delta [expr {[Get $f "s21\[1\]" "LM rule"] - [Get $f "s21\[0\]" "LM rule"]}]
+    set delta_ac [expr {[Get $f "s21ac\[1\]" "LM rule"] - [Get $f "s21ac\[0\]" "LM rule"]}]
+    set keep [KeepLm $delta]
+    set words "LM [format %.0f [expr {$lm * 1e12}]] pH in the chosen core changes S21 at f0 by [format %+.3f $delta] dB at $corner"
+    if {$keep} {
+        set reason "$words, at least $lm_keep_db dB: LM is kept"
+    } else {
+        set reason "$words, under $lm_keep_db dB: LM is omitted and the core joins M1's drain to M2's source"
+    }
+    return [dict replace $step3 lm_core_h $lm ds21_db $delta ds21_ac_db $delta_ac keep $keep reason $reason]
 }
 
 # A design of step 4 from M1's fingers, the core current and Cex (F).
@@ -1264,7 +1282,7 @@ proc ::wac::lna::run {args} {
     set data [LoadChar [dict get $s12 char]]
 
     # Step 3
-    set step3 [Step3 $opts $corners $net $jopt $base]
+    set step3 [Step3 $opts $corners $net $jopt [dict get $headroom ratio] $base]
 
     # Step 4: the paper's, the RSOPT = Z0 and the Cex grid designs
     set ratio [dict get $headroom ratio]
@@ -1287,6 +1305,7 @@ proc ::wac::lna::run {args} {
     set pick [PickCex $rows]
     set chosen [lindex $grid $pick]
     dict set chosen label chosen
+    set step3 [LmRule $opts $corners $net $step3 $chosen $data $base]
 
     set result [dict create opts $opts corners $corners net $net notes $notes vds $vds \
         icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
@@ -1326,13 +1345,15 @@ proc ::wac::lna::Report {result} {
     }
     lappend lines "  Wf = [Num $wf] um: [dict get $s12 reason]"
 
-    lappend lines "" "Step 3. LM: fT of a cascode of two $::wac::lna::char_nf x [Num $wf] um devices at J_OPT, LM scaled as 1/Nf" \
-        [format "  %-12s %-10s %-9s %s" "LM*Nf (nH)" "LM (pH)" "fT (GHz)" "S21 change at f0 (dB)"]
+    lappend lines "" "Step 3. LM: fT of a cascode of $::wac::lna::char_nf x [Num $wf] um at J_OPT under [dict get $s3 nf2] x [Num $wf] um (the core's M2/M1 of step 4), LM scaled as 1/Nf" \
+        [format "  %-12s %-10s %s" "LM*Nf (nH)" "LM (pH)" "fT (GHz)"]
     foreach row [dict get $s3 rows] {
-        lappend lines [format "  %-12g %-10.1f %-9.1f %+.3f" [dict get $row lm_nf_nh] [expr {[dict get $row lm_h] * 1e12}] [dict get $row ft_ghz] [dict get $row ds21_db]]
+        lappend lines [format "  %-12g %-10.1f %.1f" [dict get $row lm_nf_nh] [expr {[dict get $row lm_h] * 1e12}] [dict get $row ft_ghz]]
     }
     set best [lindex [dict get $s3 rows] [dict get $s3 best]]
-    lappend lines "  best LM*Nf = [Num [dict get $best lm_nf_nh]] nH (fT [format %.1f [dict get $best ft_ghz]] GHz); [dict get $s3 reason]"
+    lappend lines "  best LM*Nf = [Num [dict get $best lm_nf_nh]] nH (fT [format %.1f [dict get $best ft_ghz]] GHz)" \
+        "  rule, checked on step 4's chosen design: LM is kept when it changes S21 at f0 by $::wac::lna::lm_keep_db dB or more" \
+        "  [dict get $s3 reason]"
 
     set n $::wac::lna::mirror_ratio
     lappend lines "" "Step 4. Devices under the current budget" \
@@ -1449,10 +1470,11 @@ proc ::wac::lna::WriteSizing {path result} {
     set best [lindex [dict get $s3 rows] [dict get $s3 best]]
     set step3 [json::write object \
         kept [expr {[dict get $s3 keep] ? "true" : "false"}] \
-        lm_h [JsonNum [expr {[dict get $s3 keep] ? [dict get $best lm_h] * $::wac::lna::char_nf / [dict get $result nf1] : 0}]] \
-        best_lm_nf_nh [JsonNum [dict get $best lm_nf_nh]] reason [json::write string [dict get $s3 reason]] \
+        lm_h [JsonNum [expr {[dict get $s3 keep] ? [dict get $s3 lm_core_h] : 0}]] \
+        best_lm_nf_nh [JsonNum [dict get $best lm_nf_nh]] m2_nf [dict get $s3 nf2] \
+        ds21_db [JsonNum [dict get $s3 ds21_db]] reason [json::write string [dict get $s3 reason]] \
         sweep [json::write array {*}[lmap r [dict get $s3 rows] {
-            json::write object lm_nf_nh [JsonNum [dict get $r lm_nf_nh]] ft_ghz [JsonNum [dict get $r ft_ghz]] ds21_db [JsonNum [dict get $r ds21_db]]}]]]
+            json::write object lm_nf_nh [JsonNum [dict get $r lm_nf_nh]] ft_ghz [JsonNum [dict get $r ft_ghz]]}]]]
     set headroom [json::write object \
         corner [json::write string [dict get $h corner]] vdd_v [JsonNum [dict get $h vdd]] \
         m2_ratio [JsonNum [dict get $h ratio]] vds1_v [JsonNum [dict get $h vds1]] \
