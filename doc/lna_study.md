@@ -7,7 +7,7 @@ below comes from one run unless it says otherwise:
 
     tclsh scripts/wac_lna.tcl -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
 
-on a clean clone of commit c88fc11 (the "study run"). Its printed report and the `sizing.json` it
+on a clean clone of commit e345615 (the "study run"). Its printed report and the `sizing.json` it
 wrote are the sources; figures marked "hand" are worked out here from them.
 
 ## What the tool simulates
@@ -38,13 +38,18 @@ core.
 | 2 | fMAX at J_OPT, 1 um / 2 um fingers | 70.7 / 64.0 GHz | rfmode=1 |
 | 2 | NFmin at J_OPT, 1 um / 2 um | 0.090 / 0.087 dB | |
 | 2 | Wf | 1 um | the figures disagree, so the default stays |
-| 3 | cascode fT, LM = 0 | 35.7 GHz | two 10 x 1 um devices at J_OPT |
-| 3 | best LM·Nf, cascode fT there | 4 nH, 37.4 GHz | sweep 0-16 nH |
-| 3 | S21 change at f0 from that LM | +0.004 dB | \|y21\| of the cascode at f0 |
+| 3 | cascode fT, LM = 0 | 43.9 GHz | 10 x 1 um at J_OPT under 50 x 1 um (the core's M2/M1 of step 4) |
+| 3 | best LM·Nf, cascode fT there | 8 nH, 48.9 GHz | sweep 0-16 nH |
+| 3 | S21 change at f0 from that LM | +0.035 dB | 381 pH in the chosen design of step 4, bench network, typ |
 | 3 | LM | omitted | under the 0.5 dB rule |
 
-At 2.44 GHz the cascode's fT is 15 times f0, so the paper's middle inductor, which resonates the
-middle node near fT, buys nothing at f0. The 2 um fingers lose 10% of fMAX to their longer gate
+At 2.44 GHz the cascode's fT is 18 times f0, so the paper's middle inductor, which resonates the
+middle node near fT, buys nothing at f0: it raises the cascode's fT by 11% and S21 at f0 by
+0.035 dB. The rule is read on the whole circuit, not on the cascode alone. While this was built,
+a rule read on the cascode's |y21| at f0, drain shorted, gave about a third of the whole
+circuit's change (0.021 dB against 0.070 dB at LM·Nf = 16 nH, working-tree runs of the test that
+became lna-run-12, before e345615). Which part of the circuit adds the rest is not separated; in
+the circuit LM also sits between M1's drain and the input's Cgd1 path. The 2 um fingers lose 10% of fMAX to their longer gate
 fingers (the RF model's gate resistance) and gain 0.003 dB of NFmin, which does not see that
 resistance.
 
@@ -143,17 +148,18 @@ its starting point.
 ## Run time
 
 Whole-process figures of the study command, median of five runs after one warm-up, on a clean
-clone of c88fc11, on this machine's 8 cores and pinned to processors 0 and 1. "First" runs
+clone of e345615, on this machine's 8 cores and pinned to processors 0 and 1. "First" runs
 begin with an empty `build/`, so the tool characterises sg13_lv_nmos at 0.50 V for both finger
 widths; "again" runs find those characterisations in `build/char`.
 
 | run | cores | wall | CPU |
 |---|---|---|---|
-| first | 8 | 12.2 s | 17.0 s |
-| again | 8 | 7.1 s | 12.3 s |
-| first | 2 | 13.8 s | 17.8 s |
-| again | 2 | 8.5 s | 12.3 s |
+| first | 8 | 12.6 s | 17.7 s |
+| again | 8 | 8.1 s | 13.2 s |
+| first | 2 | 14.1 s | 17.7 s |
+| again | 2 | 9.3 s | 13.3 s |
 
-The stages run one after another (characterisation, headroom and LM, Y parameters, bias, the
-check at three corners side by side), so two cores cost little. The plan's budget for a whole
+The stages run one after another (the characterisation, the headroom at three corners side by
+side, the LM sweep, the Y parameters, the bias and the check at three corners side by side, the
+LM rule), so two cores cost little. The plan's budget for a whole
 request on 2 cores is 45 s (design review R15); steps 5-7 and the corner check are still to come.
