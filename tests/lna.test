@@ -364,6 +364,27 @@ test lna-run-12 {step 3's S21 change with LM from sp against the AC run; LM omit
         [expr {[dict get $s3 lm_core_h] > 0}]
 } -result {1 1 0 1}
 
+# Second simulation of the designs' NF: the sp analysis's own noise figure of the chosen
+# design at typ (its two-port noise parameters at the 50 ohm source), against the .noise
+# figure from a noiseless source at 290 K. The sp figure is normalised to the circuit
+# temperature (tests/char.test, char-second-3), so F - 1 is compared after the factor
+# 290/300.15.
+test lna-run-13 {NF of the chosen design at typ against the sp analysis's noise figure} -body {
+    set chosen [dict get $result chosen]
+    set net [dict get $result net]
+    set corners [dict get $result corners]
+    set data [::wac::lna::LoadChar [dict get $result step12 char]]
+    set base [file join $tmp nf_check]
+    set designs [::wac::lna::Bias $net $corners {typ} [list $chosen] sg13_lv_nmos $data 2.44e9 $base nf]
+    set designs [lmap d $designs {dict set d vg [dict get $d vg,typ]}]
+    set deck [::wac::lna::CheckDeck $net [dict get $corners typ] $designs sg13_lv_nmos 1]
+    set f [dict get [::wac::lna::Simulate $base [list [list check $deck]]] check]
+    set f_sp [expr {pow(10.0, [dict get $f "nfsp\[0\]"] / 10.0)}]
+    set f_ours [expr {pow(10.0, [dict get $chosen check typ nf_db] / 10.0)}]
+    list [near [expr {$f_sp - 1.0}] [expr {($f_ours - 1.0) * 290.0 / 300.15}] 0.03] \
+        [expr {abs([::wac::noise::nf_db [::wac::noise::factor [dict get $f "nz\[0\]"] 50.0]] - [dict get $chosen check typ nf_db]) < 0.01}]
+} -result {1 1}
+
 test lna-run-10 {the step-1 characterisation at M1's VDS was run into the cache, not the committed folder} -body {
     list [string match "$::wac::lna::cache_dir/*" [dict get $result step12 char]] \
         [string match "*_vds0.5_typ_f2.44.json" [dict get $result step12 char]]

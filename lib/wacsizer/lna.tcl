@@ -818,8 +818,10 @@ proc ::wac::lna::MatchDeck {net spec designs dev} {
 }
 
 # Phase B: each design with the bench network at one corner: S parameters over the sweep
-# (copy S, 50 ohm ports) and NF at f0 from a noiseless source (copy N).
-proc ::wac::lna::CheckDeck {net spec designs dev} {
+# (copy S, 50 ohm ports) and NF at f0 from a noiseless source (copy N). SP_NOISE adds the sp
+# analysis's own noise figure at f0 (normalised to the circuit temperature, not 290 K).
+proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
+    set sp_noise [expr {$sp_noise ? 1 : 0}]
     variable sweep_step
     variable sweep_points
     variable sweep_center
@@ -850,9 +852,12 @@ proc ::wac::lna::CheckDeck {net spec designs dev} {
         lappend deck {*}[Alter $design] "op" \
             "let v = -i(vdd_s)" "echo \"wac: id\[$d\] = \$&v\"" \
             "let v = v(xc_s.mid) - v(src_s)" "echo \"wac: vds1\[$d\] = \$&v\"" \
-            "sp lin $sweep_points $fa $fb" \
+            "sp lin $sweep_points $fa $fb $sp_noise" \
             "let v = real(frequency\[$sweep_center\])" "echo \"wac: f0\[$d\] = \$&v\"" \
             "let s11 = db(S_1_1)" "let s21 = db(S_2_1)"
+        if {$sp_noise} {
+            lappend deck "let v = real(nf\[$sweep_center\])" "echo \"wac: nfsp\[$d\] = \$&v\""
+        }
         for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
             lappend deck "let v = s11\[$k\]" "echo \"wac: s11\[$d,$k\] = \$&v\""
         }
