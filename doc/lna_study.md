@@ -145,6 +145,26 @@ in the input its larger Cgs costs little. The next step is the corner check's re
 with M1 wider at the same current, which the corner-check work builds; this study's figures are
 its starting point.
 
+## Cross-checks
+
+Each kind of figure that wac_lna reports is compared once with a second simulation or a hand
+calculation in `tests/lna.test` (part of `make test`), most of them on the test's own run of the
+user's request:
+
+| figure | second opinion | agreement asked |
+|---|---|---|
+| RSOPT and XSOPT with Cex (closed form) | a `.noise` fit of a 21 x 1 um device with an ideal 250 fF Cex | 3%; Rn 2%, NFmin 0.01 dB |
+| Cex for RSOPT = Z0 | RSOPT with that Cex, back through the closed form; a hand value at 644 + j2190 ohm | 1e-6 ohm; 74.8 fF |
+| per-um figures and J_OPT between grid points | a table row read at its own density; J_OPT halfway between two frequencies | 1e-9 |
+| cascode fT (step 3) | the cascode's small-signal model from the per-J table | above the model, within 20% |
+| S21 change with LM (step 3) | the AC run of the same decks | 0.002 dB |
+| M1's VDS at ss (headroom) | the whole circuit's operating point, with the DC drops of LS and LD | 30 mV |
+| LG and LS of the matched input | S11 at f0 at typ in the whole circuit's sp analysis | -20 dB or less |
+| S21 of the designs | 2 v(RFOUT)/v(EMF) from an AC run of the noise copy | 0.05 dB at typ, ff and ss |
+| NF of the designs | the sp analysis's own noise figure, referred to 290 K | 3% in F - 1 |
+| IDD | the request, IDD = core current·(N + 1)/N | 0.5% |
+| the pickers (Wf, Cex, the narrowest M2, the greatest) | unequal values in both orders; the least NF on either end of the Cex grid fails | exact |
+
 ## Run time
 
 Whole-process figures of the study command, median of five runs after one warm-up, on a clean
