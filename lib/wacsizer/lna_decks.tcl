@@ -1,0 +1,344 @@
+# wacsizer: wac_lna's ngspice decks and their runs. Every deck holds the core as the
+# exploration sees it (an ideal gate bias, M2's gate at VDD) and prints "wac: NAME = VALUE" lines.
+
+# ---- decks ----
+
+# The title, model sections and temperature of a deck at CORNER (spec from Corners).
+proc ::wac::lna::Head {title spec} {
+    lassign [::wac::kit::corner_lib mos [dict get $spec process]] mosfile mossection
+    lassign [::wac::kit::corner_lib cap [dict get $spec cap]] capfile capsection
+    return [list \
+        "* $title" \
+        "* Written by wac_lna (lib/wacsizer/lna.tcl); data lines start with \"wac: \"." \
+        ".lib $mosfile $mossection" \
+        ".lib $capfile $capsection" \
+        ".temp [dict get $spec temp]"]
+}
+
+# The deck's text: its lines, then the end mark that spice::parse asks for.
+proc ::wac::lna::Close {deck} {
+    lappend deck "echo \"wac: end = 1\"" ".endc" ".end"
+    return "[join $deck \n]\n"
+}
+
+# .param lines of the request at one corner (SPEC gives the supply) and of the first design
+# (each design sets its own later).
+proc ::wac::lna::Params {net spec first} {
+    set lines [list ".param p_f0=[Num [dict get $net f0]] p_q=[Num [dict get $net q]] p_z0=[Num [dict get $net z0]] p_vdd=[Num [dict get $spec vdd]]" \
+        ".param p_wf=[Num [dict get $net wf]] p_lch=[Num [dict get $net l]] p_rb=[Num [dict get $net rb]] p_cpad=[Num [dict get $net c_pad]] p_cend=[Num [dict get $net c_end]]"]
+    set pairs {}
+    foreach {key value} [DesignParams $first] {lappend pairs "$key=$value"}
+    lappend lines ".param [join $pairs { }]" \
+        ".param r_lg={6.283185307179586*p_f0*p_lg/p_q}" ".param r_ls={6.283185307179586*p_f0*p_ls/p_q}" \
+        ".param r_ld={6.283185307179586*p_f0*p_ld/p_q}"
+    return $lines
+}
+
+# The parameters of one design as deck values.
+proc ::wac::lna::DesignParams {design} {
+    set out {}
+    foreach {key param} {nf1 p_nf1 nf2 p_nf2 cex_s p_cex_s cin_s p_cin_s cout_s p_cout_s lg p_lg ls p_ls ld p_ld icore p_icore rg p_rg vg p_vg lm p_lm} {
+        set value [expr {[dict exists $design $key] ? [dict get $design $key] : 1e-9}]
+        if {$key eq "lm" && ![dict exists $design $key]} {set value 0}
+        if {$key eq "cout_s" && ![dict exists $design $key]} {set value 10}
+        if {$key eq "vg" && ![dict exists $design $key]} {set value 0.8}
+        lappend out $param [Num $value]
+    }
+    return $out
+}
+
+proc ::wac::lna::Alter {design} {
+    set lines {}
+    foreach {key value} [DesignParams $design] {lappend lines "alterparam $key=$value"}
+    lappend lines "reset"
+    return $lines
+}
+
+# The core as the exploration decks hold it: M1, LM (a short when p_lm is 0), M2 (gate at
+# VCAS), Cin, Cex (none when its side is 0) and the gate feed from the bias node GB. The later issues draw the mirror
+# and the enable switches; here the bias is ideal.
+proc ::wac::lna::CoreSubckt {dev} {
+    set m "l={p_lch*1e-6}"
+    return [list \
+        ".subckt wac_core RFIN SRC DRN GB VCAS" \
+        "XM1 D1 G1 SRC 0 $dev w={p_nf1*p_wf*1e-6} $m ng={p_nf1}" \
+        ".if (p_lm > 0)" "LM D1 MID {p_lm}" ".else" "VLM D1 MID dc 0" ".endif" \
+        "XM2 DRN VCAS MID 0 $dev w={p_nf2*p_wf*1e-6} $m ng={p_nf2}" \
+        "XCIN RFIN G1 cap_cmim w={p_cin_s*1e-6} l={p_cin_s*1e-6}" \
+        ".if (p_cex_s > 0)" \
+        "XCEX G1 SRC cap_cmim w={p_cex_s*1e-6} l={p_cex_s*1e-6}" \
+        ".endif" \
+        "RB G1 GB {p_rb}" \
+        ".ends"]
+}
+
+# Control lines that find the gate voltage of SOURCE at which CURRENT (an expression read
+# after op) equals TARGET (A): bisection over CENTER +- 0.3 V, 20 operating points, each
+# with fixed sources. A current loop (F source into a high resistance) did not converge at
+# some widths; bisection always does. Leaves SOURCE at the result and prints wac: vg[D];
+# the caller checks that it lies inside the bracket (EdgeCheck).
+proc ::wac::lna::BisectLines {source current target center d} {
+    return [list \
+        "setplot const" \
+        "let reg = vector(4)" \
+        "let reg\[0\] = [Num [expr {$center - 0.3}]]" \
+        "let reg\[1\] = [Num [expr {$center + 0.3}]]" \
+        "let kb = 0" \
+        "while kb < 20" \
+        "  let reg\[2\] = (reg\[0\] + reg\[1\]) / 2" \
+        "  let vm = reg\[2\]" \
+        "  alter $source dc = \$&vm" \
+        "  op" \
+        "  let im = $current" \
+        "  if im > [Num $target]" \
+        "    let reg\[1\] = reg\[2\]" \
+        "  else" \
+        "    let reg\[0\] = reg\[2\]" \
+        "  end" \
+        "  setplot const" \
+        "  destroy all" \
+        "  let kb = kb + 1" \
+        "end" \
+        "let vm = (reg\[0\] + reg\[1\]) / 2" \
+        "alter $source dc = \$&vm" \
+        "echo \"wac: vg\[$d\] = \$&vm\""]
+}
+
+# A bisection's result VG at the end of its bracket around CENTER means the current lies
+# outside it: fail.
+proc ::wac::lna::EdgeCheck {vg center label} {
+    if {abs($vg - $center) > 0.299} {
+        Fail "$label: no gate voltage within 0.3 V of [Num $center] V gives the current; the bisection ends at [Num $vg] V"
+    }
+}
+
+# Gate voltages of the designs at one corner: a copy of M1 and M2 with the DC drops of LS
+# and LD, M2's gate at VDD, the gate set for each design's core current.
+proc ::wac::lna::BiasDeck {net spec designs dev} {
+    set m "l={p_lch*1e-6}"
+    set deck [Head "wac_lna: gate bias of each design" $spec]
+    lappend deck {*}[Params $net $spec [lindex $designs 0]] \
+        "XRM1 RMID RGB RSRC 0 $dev w={p_nf1*p_wf*1e-6} $m ng={p_nf1}" \
+        "XRM2 RDRN RVDD RMID 0 $dev w={p_nf2*p_wf*1e-6} $m ng={p_nf2}" \
+        "RRLS RSRC 0 {r_ls}" \
+        "RRLD RVDD RDRN {r_ld}" \
+        "VREP RVDD 0 dc {p_vdd}" \
+        "VRG RGB 0 dc [Num [dict get $net vg_est]]" \
+        ".control"
+    set d 0
+    foreach design $designs {
+        lappend deck {*}[Alter $design] \
+            {*}[BisectLines vrg -i(vrep) [dict get $design icore] [dict get $design vg_est] $d] \
+            "op" "let v = -i(vrep)" "echo \"wac: id\[$d\] = \$&v\"" \
+            "let v = v(rmid) - v(rsrc)" "echo \"wac: vds1\[$d\] = \$&v\"" \
+            "setplot const" "destroy all"
+        incr d
+    }
+    return [Close $deck]
+}
+
+# Gate feed and cascode gate of the decks that hold the core.
+proc ::wac::lna::Supplies {} {
+    return [list "VGB GB 0 dc {p_vg}" "VCAS VCAS 0 dc {p_vdd}"]
+}
+
+# Phase A: the core's Y parameters at f0 between RFIN, SRC and DRN, each design in turn.
+proc ::wac::lna::MatchDeck {net spec designs dev} {
+    set deck [Head "wac_lna: Y parameters of the core at f0" $spec]
+    lappend deck {*}[Params $net $spec [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies] \
+        "XC RFIN SRC DRN GB VCAS wac_core" \
+        "VP1 RFIN 0 dc 0 ac 0" "VP2 SRC 0 dc 0 ac 0" "VP3 DRN 0 dc {p_vdd} ac 0" \
+        ".control"
+    set f0 [Num [dict get $net f0]]
+    set d 0
+    foreach design $designs {
+        lappend deck {*}[Alter $design] "op" \
+            "let v = @n.xc.xm1.n$dev\[gm\]" "echo \"wac: gm\[$d\] = \$&v\"" \
+            "let v = -i(vp3)" "echo \"wac: id\[$d\] = \$&v\""
+        foreach j {1 2 3} {
+            lappend deck "alter vp$j acmag = 1" "ac lin 1 $f0 $f0"
+            foreach i {1 2 3} {
+                lappend deck "let t = -i(vp$i)" \
+                    "let v = real(t)" "echo \"wac: y_re\[$d,$i,$j\] = \$&v\"" \
+                    "let v = imag(t)" "echo \"wac: y_im\[$d,$i,$j\] = \$&v\""
+            }
+            lappend deck "alter vp$j acmag = 0"
+        }
+        lappend deck "setplot const" "destroy all"
+        incr d
+    }
+    return [Close $deck]
+}
+
+# Phase B: each design with the bench network at one corner: S parameters over the sweep
+# (copy S, 50 ohm ports) and NF at f0 from a noiseless source (copy N). SP_NOISE adds the sp
+# analysis's own noise figure at f0 (normalised to the circuit temperature, not 290 K).
+proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
+    set sp_noise [expr {$sp_noise ? 1 : 0}]
+    variable sweep_step
+    variable sweep_points
+    variable sweep_center
+    variable band_half
+    set deck [Head "wac_lna: S parameters and NF of the designs with the bench network" $spec]
+    lappend deck {*}[Params $net $spec [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies]
+    foreach x {S N} {
+        lappend deck \
+            "* copy $x" \
+            "CPAD_$x PAD_$x 0 {p_cpad}" "CLGA_$x PAD_$x 0 {p_cend}" \
+            "LG_$x PAD_$x LGR_$x {p_lg}" "RLG_$x LGR_$x LGB_$x {r_lg}" "CLGB_$x LGB_$x 0 {p_cend}" \
+            "RG_$x LGB_$x RFIN_$x {p_rg}" \
+            "XC_$x RFIN_$x SRC_$x DRN_$x GB VCAS wac_core" \
+            "CLS_$x SRC_$x 0 {p_cend}" "LS_$x SRC_$x LSR_$x {p_ls}" "RLS_$x LSR_$x 0 {r_ls}" \
+            "VDD_$x VDD_$x 0 dc {p_vdd}" \
+            "LD_$x VDD_$x LDR_$x {p_ld}" "RLD_$x LDR_$x DRN_$x {r_ld}" "CLDB_$x DRN_$x 0 {p_cend}" \
+            "XCOUT_$x DRN_$x RFOUT_$x cap_cmim w={p_cout_s*1e-6} l={p_cout_s*1e-6}"
+    }
+    lappend deck \
+        "VP1 PAD_S 0 dc 0 ac 1 portnum 1 z0 {p_z0}" "VP2 RFOUT_S 0 dc 0 ac 0 portnum 2 z0 {p_z0}" \
+        "VS EMF 0 dc 0 ac 1" "RSRC EMF PAD_N {p_z0} noisy=0" "RLOAD RFOUT_N 0 {p_z0} noisy=0" \
+        ".control"
+    set f0 [dict get $net f0]
+    set fa [Num [expr {$f0 * (1 - $sweep_center * $sweep_step)}]]
+    set fb [Num [expr {$f0 * (1 + ($sweep_points - 1 - $sweep_center) * $sweep_step)}]]
+    set d 0
+    foreach design $designs {
+        lappend deck {*}[Alter $design] "op" \
+            "let v = -i(vdd_s)" "echo \"wac: id\[$d\] = \$&v\"" \
+            "let v = v(xc_s.mid) - v(src_s)" "echo \"wac: vds1\[$d\] = \$&v\"" \
+            "sp lin $sweep_points $fa $fb $sp_noise" \
+            "let v = real(frequency\[$sweep_center\])" "echo \"wac: f0\[$d\] = \$&v\"" \
+            "let s11 = db(S_1_1)" "let s21 = db(S_2_1)"
+        if {$sp_noise} {
+            lappend deck "let v = real(nf\[$sweep_center\])" "echo \"wac: nfsp\[$d\] = \$&v\""
+        }
+        for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
+            lappend deck "let v = s11\[$k\]" "echo \"wac: s11\[$d,$k\] = \$&v\""
+        }
+        lappend deck "let v = s21\[$sweep_center\]" "echo \"wac: s21\[$d\] = \$&v\"" \
+            "noise v(rfout_n) vs lin 1 [Num $f0] [Num $f0]" \
+            "let v = inoise_spectrum" "echo \"wac: nz\[$d\] = \$&v\"" \
+            "setplot const" "destroy all" \
+            "* S21 again from copy N: 2 v(RFOUT)/v(EMF) between equal terminations" \
+            "ac lin 1 [Num $f0] [Num $f0]" \
+            "let v = db(2 * v(rfout_n))" "echo \"wac: s21ac\[$d\] = \$&v\"" \
+            "setplot const" "destroy all"
+        incr d
+    }
+    return [Close $deck]
+}
+
+# Headroom at one corner: M1 set to the core current, M2 at each width ratio with its gate
+# and drain at VDD; prints V(MID) and M1's VDSsat (PSP vdss).
+proc ::wac::lna::HeadroomDeck {net spec nf1 nf2s icore dev} {
+    set deck [Head "wac_lna: cascode headroom" $spec]
+    set m "l=[Num [dict get $net l]]u"
+    set wf [dict get $net wf]
+    lappend deck \
+        ".param p_nf2=[lindex $nf2s 0]" \
+        "XM1 MID G 0 0 $dev w=[Num [expr {$nf1 * $wf}]]u $m ng=$nf1" \
+        "XM2 VD VD MID 0 $dev w={p_nf2*[Num $wf]*1e-6} $m ng={p_nf2}" \
+        "VD VD 0 dc [Num [dict get $spec vdd]]" \
+        "VG G 0 dc [Num [dict get $net vg_est]]" \
+        ".control"
+    set k 0
+    foreach nf2 $nf2s {
+        lappend deck "alterparam p_nf2=$nf2" "reset" \
+            {*}[BisectLines vg -i(vd) $icore [dict get $net vg_est] $k] "op" \
+            "let v = v(mid)" "echo \"wac: vmid\[$k\] = \$&v\"" \
+            "let v = @n.xm1.n$dev\[vdss\]" "echo \"wac: vdsat1\[$k\] = \$&v\"" \
+            "let v = -i(vd)" "echo \"wac: id\[$k\] = \$&v\"" \
+            "setplot const" "destroy all"
+        incr k
+    }
+    return [Close $deck]
+}
+
+# Step 3: a cascode of the test device at J_OPT and an M2 of NF2 fingers (the core's width
+# ratio) with LM between them (none at 0), |h21| from 1 GHz to 400 GHz for each LM. The gate
+# voltage is found once without LM (LM carries no DC) and kept across the resets.
+proc ::wac::lna::LmDeck {net spec nf nf2 lms j dev} {
+    set wf [dict get $net wf]
+    set w [Num [expr {$nf * $wf}]]
+    set w2 [Num [expr {$nf2 * $wf}]]
+    set m "l=[Num [dict get $net l]]u"
+    set deck [Head "wac_lna: cascode fT against LM" $spec]
+    lappend deck \
+        ".param p_lm=0" \
+        "XL1 D1 GIN 0 0 $dev w=${w}u $m ng=$nf" \
+        ".if (p_lm > 0)" "LM D1 MID {p_lm}" ".else" "VLM D1 MID dc 0" ".endif" \
+        "XL2 DOUT VCAS MID 0 $dev w=${w2}u $m ng=$nf2" \
+        "VIN GIN 0 dc [Num [dict get $net vg_est]] ac 1" \
+        "VOUT DOUT 0 dc [Num [dict get $spec vdd]]" \
+        "VCAS VCAS 0 dc [Num [dict get $spec vdd]]" \
+        ".control" \
+        {*}[BisectLines vin -i(vout) [expr {$j * $nf * $wf * 1e-3}] [dict get $net vg_est] 0] \
+        "let reg\[3\] = vm"
+    set f0 [Num [dict get $net f0]]
+    set d 0
+    foreach lm $lms {
+        lappend deck "alterparam p_lm=[Num $lm]" "reset" "let vm = reg\[3\]" "alter vin dc = \$&vm" \
+            "ac dec 20 1e9 4e11" "let h = abs(i(vout)/i(vin))" "let k = 0" \
+            "while k < length(h)" \
+            "  let v = h\[k\]" "  echo \"wac: h\[$d,\$&k\] = \$&v\"" \
+            "  let v = real(frequency\[k\])" "  echo \"wac: fh\[$d,\$&k\] = \$&v\"" \
+            "  let k = k + 1" "end" \
+            "let v = length(h)" "echo \"wac: nh\[$d\] = \$&v\"" \
+            "setplot const" "destroy all"
+        incr d
+    }
+    return [Close $deck]
+}
+
+# ---- runs ----
+
+# Runs decks side by side; JOBS is a list of {name deck}. Returns name -> figures.
+proc ::wac::lna::Simulate {base jobs} {
+    set list {}
+    foreach job $jobs {
+        lassign $job name deck
+        set dir [::wac::spice::rundir [file join $base $name]]
+        set out [open [file join $dir deck.sp] w]
+        puts -nonewline $out $deck
+        close $out
+        lappend list [list $dir deck.sp]
+    }
+    set runs [::wac::spice::run $list]
+    set figures [dict create]
+    foreach job $jobs run $runs {
+        set name [lindex $job 0]
+        set label "$name ([dict get $run dir])"
+        if {[dict get $run status] != 0} {
+            Fail "$label: ngspice exits with status [dict get $run status]; see [file join [dict get $run dir] ngspice.out]"
+        }
+        if {[catch {::wac::spice::parse [dict get $run output] [dict get $run errors] "wac_lna $label"} parsed]} {
+            Fail $parsed
+        }
+        dict set figures $name $parsed
+    }
+    return $figures
+}
+
+proc ::wac::lna::Get {figures name label} {
+    if {![dict exists $figures $name]} {
+        Fail "$label: the run printed no $name"
+    }
+    return [dict get $figures $name]
+}
+
+# fT of the first downward crossing of |h21| = 1 (log-log between grid points).
+proc ::wac::lna::CrossingFt {freqs mags label} {
+    if {[lindex $mags 0] <= 1.0} {
+        Fail "$label: |h21| is at or below 1 at the sweep's first point"
+    }
+    for {set k 1} {$k < [llength $mags]} {incr k} {
+        set b [lindex $mags $k]
+        if {$b <= 1.0} {
+            set a [lindex $mags [expr {$k - 1}]]
+            set fa [lindex $freqs [expr {$k - 1}]]
+            set fb [lindex $freqs $k]
+            set t [expr {log($a) / (log($a) - log($b))}]
+            return [expr {$fa * pow($fb / $fa, $t)}]
+        }
+    }
+    Fail "$label: |h21| stays above 1 up to [Num [lindex $freqs end]] Hz"
+}

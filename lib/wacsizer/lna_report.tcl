@@ -1,0 +1,190 @@
+# wacsizer: wac_lna's printed report and the sizing.json it writes.
+
+package require json::write
+
+# ---- report ----
+
+proc ::wac::lna::Report {result} {
+    set opts [dict get $result opts]
+    set net [dict get $result net]
+    set corner [dict get $opts -corner]
+    set s12 [dict get $result step12]
+    set h [dict get $result headroom]
+    set s3 [dict get $result step3]
+    set f0 [dict get $net f0]
+    set wf [dict get $net wf]
+    set ghz [format %g [expr {$f0 / 1e9}]]
+    set lines [list "wac_lna [dict get $opts -name]: f0 $ghz GHz, VDD [Num [dict get $opts -vdd]] V, IDD [Num [expr {[dict get $opts -idd] * 1e3}]] mA, Z0 [Num [dict get $opts -z0]] ohm, Q [Num [dict get $opts -q]], sized at $corner"]
+    foreach note [dict get $result notes] {lappend lines "  note: $note"}
+
+    lappend lines "" "Step 1. Bias at J_OPT, the density of least NFmin at f0 ($corner)" \
+        [format "  J_OPT = %.4f mA/um, NFmin %.3f dB (%s, VDS %.2f V, L %s um, kit's default model)" \
+            [dict get $result jopt] [dict get $s12 nfmin] [file tail [dict get $s12 char]] [dict get $result vds] [Num [dict get $net l]]]
+
+    lappend lines "" "Step 2. Finger width: the Wf with the greatest fMAX (rfmode=1) and the least NFmin at its J_OPT" \
+        [format "  %-8s %-14s %-11s %s" "Wf (um)" "J_OPT (mA/um)" "fMAX (GHz)" "NFmin (dB)"]
+    foreach row [dict get $s12 rows] {
+        lappend lines [format "  %-8.2f %-14.4f %-11.1f %.3f" [dict get $row wf_um] [dict get $row j_ma_um] [dict get $row fmax_ghz] [dict get $row nfmin_db]]
+    }
+    lappend lines "  Wf = [Num $wf] um: [dict get $s12 reason]"
+
+    lappend lines "" "Step 3. LM: fT of a cascode of $::wac::lna::char_nf x [Num $wf] um at J_OPT under [dict get $s3 nf2] x [Num $wf] um (the core's M2/M1 of step 4), LM scaled as 1/Nf" \
+        [format "  %-12s %-10s %s" "LM*Nf (nH)" "LM (pH)" "fT (GHz)"]
+    foreach row [dict get $s3 rows] {
+        lappend lines [format "  %-12g %-10.1f %.1f" [dict get $row lm_nf_nh] [expr {[dict get $row lm_h] * 1e12}] [dict get $row ft_ghz]]
+    }
+    set best [lindex [dict get $s3 rows] [dict get $s3 best]]
+    lappend lines "  best LM*Nf = [Num [dict get $best lm_nf_nh]] nH (fT [format %.1f [dict get $best ft_ghz]] GHz)" \
+        "  rule, checked on step 4's chosen design: LM is kept when it changes S21 at f0 by $::wac::lna::lm_keep_db dB or more" \
+        "  [dict get $s3 reason]"
+
+    set n $::wac::lna::mirror_ratio
+    lappend lines "" "Step 4. Devices under the current budget" \
+        [format "  core current = IDD*N/(N + 1) = %.3f mA (mirror 1:%d; the bias branch takes IDD/(N + 1))" [expr {[dict get $result icore] * 1e3}] $n] \
+        [format "  W1 = I_core/J_OPT = %.2f um: M1 %d x %s um, J = %.4f mA/um" [expr {[dict get $result icore] / ([dict get $result jopt] * 1e-3)}] [dict get $result nf1] [Num $wf] [dict get [dict get $result chosen] j_ma_um]] \
+        "  headroom at [dict get $h corner] ([Num [dict get $h vdd]] V): VGS2 + VDSsat1 + 50 mV <= VDD, M2 widened (design review R3)" \
+        [format "  %-7s %-6s %-9s %-12s %-9s %s" "M2/M1" "M2 Nf" "VGS2 (V)" "VDSsat1 (V)" "sum (V)" "holds"]
+    foreach row [dict get $h rows] {
+        lappend lines [format "  %-7s %-6d %-9.3f %-12.3f %-9.3f %s" [dict get $row ratio] [dict get $row nf2] [dict get $row vgs2] [dict get $row vdsat1] [expr {[dict get $row vgs2] + [dict get $row vdsat1] + $::wac::lna::headroom_margin}] [expr {[dict get $row holds] ? "yes" : "no"}]]
+    }
+    lappend lines [format "  M2 = %d x %s um (%s x M1); at each corner:" [dict get $h nf2] [Num $wf] [dict get $h ratio]] \
+        [format "  %-7s %-8s %-9s %-12s %-9s %s" corner "VDD (V)" "VGS2 (V)" "VDSsat1 (V)" "VDS1 (V)" "margin (mV)"]
+    dict for {c row} [dict get $h corners] {
+        lappend lines [format "  %-7s %-8.3f %-9.3f %-12.3f %-9.3f %.0f" $c [dict get $row vdd] [dict get $row vgs2] [dict get $row vdsat1] [dict get $row vds1] [expr {[dict get $row margin] * 1e3}]]
+    }
+    lappend lines [format "  M1's VDS at %s is %.3f V; characterised at %.2f V (the nearest 50 mV)" $corner [dict get $h vds1] [dict get $result vds]]
+
+    set paper [dict get $result paper]
+    lappend lines "" "  The paper's step 4: Nf for RSOPT = Z0 at J_OPT" \
+        [format "    W = RSOPT*W / Z0 = %.0f ohm*um / %s ohm = %.0f um: %d fingers, core current J_OPT*W = %.2f mA" \
+            [expr {[dict get $result w_paper] * [dict get $net z0]}] [Num [dict get $net z0]] [dict get $result w_paper] [dict get $paper nf1] [expr {[dict get $paper icore] * 1e3}]]
+    set rsopt [dict get $result rsopt]
+    lappend lines "  RSOPT = Z0 by Cex at W1: Bopt' = Bopt - w0*Cex = -sqrt(Gopt/Z0 - Gopt^2)" \
+        [format "    Cex = %.1f fF (MIM %.2f um square)" [expr {[dict get $rsopt cex] * 1e15}] [dict get $rsopt cex_s]] \
+        "  Chosen Cex: least NF at ss with S11 <= -10 dB over f0*(1 +- 1.64%) at typ, ff (cap bcs) and ss (cap wcs)" \
+        [format "  %-9s %-8s %-8s %-8s %-9s %-10s %-10s %-10s %s" "Cex (fF)" "LG (nH)" "LS (nH)" "RSOPT" "NF ss" "S11 typ" "S11 ff" "S11 ss" "S11 holds"]
+    set k 0
+    foreach d [dict get $result grid] {
+        set mark [expr {$k == [dict get $result pick] ? " <-" : ""}]
+        lappend lines [format "  %-9.1f %-8.2f %-8.2f %-8.1f %-9.2f %-10.1f %-10.1f %-10.1f %s%s" \
+            [expr {[dict get $d cex] * 1e15}] [expr {[dict get $d lg] * 1e9}] [expr {[dict get $d ls] * 1e9}] [dict get $d rsopt] \
+            [dict get $d check ss nf_db] [dict get $d check typ s11_db] [dict get $d check ff s11_db] [dict get $d check ss s11_db] \
+            [expr {[dict get $d pass] ? "yes" : "no"}][expr {[dict get $d match status] eq "match" ? "" : " (no match)"}] $mark]
+        incr k
+    }
+
+    lappend lines "" "  Three designs, each simulated in ngspice with the bench network (Q [Num [dict get $net q]], pad and end caps, RG of equation (1))"
+    set designs [list $paper $rsopt [dict get $result chosen]]
+    set head [format "  %-34s" ""]
+    foreach title {"paper (RSOPT = Z0 by W)" "RSOPT = Z0 by Cex" "chosen"} {append head [format "%-26s" $title]}
+    lappend lines $head
+    set table {
+        "M1"                         {format "%d x %s um" [dict get $d nf1] [Num $wf]}
+        "J (mA/um)"                  {format %.4f [dict get $d j_ma_um]}
+        "Cex (fF)"                   {format %.1f [expr {[dict get $d cex] * 1e15}]}
+        "RSOPT (ohm, char. data)"    {format %.1f [dict get $d rsopt]}
+        "LG, LS (nH)"                {format "%.2f, %.3f%s" [expr {[dict get $d lg] * 1e9}] [expr {[dict get $d ls] * 1e9}] [expr {[dict get $d match lumped] ? " (no match)" : ""}]}
+        "LD (nH), Cout (fF)"         {format "%.2f, %.1f" [expr {[dict get $d ld] * 1e9}] [expr {[dict get $d cout] * 1e15}]}
+        "IDD at typ (mA)"            {format %.3f [expr {[dict get $d check typ idd_a] * 1e3}]}
+        "NF typ / ss (dB)"           {format "%.2f / %.2f" [dict get $d check typ nf_db] [dict get $d check ss nf_db]}
+        "S21 typ / ss (dB)"          {format "%.2f / %.2f" [dict get $d check typ s21_db] [dict get $d check ss s21_db]}
+        "S11 worst typ / ff / ss"    {format "%.1f / %.1f / %.1f" [dict get $d check typ s11_db] [dict get $d check ff s11_db] [dict get $d check ss s11_db]}
+    }
+    foreach {title script} $table {
+        set line [format "  %-34s" $title]
+        foreach d $designs {append line [format "%-26s" [eval $script]]}
+        lappend lines $line
+    }
+    foreach d $designs {
+        if {[dict get $d match status] ne "match"} {
+            set how [expr {[dict get $d match lumped_lg] ? "LG and LS from the lumped equation (5)" : "LS from the lumped equation (5), LG tuning out Im{ZIN}"}]
+            lappend lines "  [dict get $d label]: no match on the bench's input network ([dict get $d match reason]); $how, without the losses, as the paper sizes them"
+        }
+    }
+    lappend lines "" "Steps 5-7 are not built yet: LG, LS, LD and Cout above serve the comparison only." \
+        "sizing.json (steps 1-4): [dict get $result sizing]" \
+        [format "wac_lna took %.1f s" [dict get $result wall_s]]
+    return [join $lines \n]
+}
+
+# ---- sizing.json ----
+
+proc ::wac::lna::JsonNum {value} {
+    return [format %.6g $value]
+}
+
+proc ::wac::lna::DesignJson {d} {
+    set pairs [list label [json::write string [dict get $d label]]]
+    foreach key {nf1 nf2} {lappend pairs $key [dict get $d $key]}
+    foreach {key name} {j_ma_um j_ma_um icore icore_a cex cex_f cex_s cex_side_um cin cin_f cin_s cin_side_um rg rg_ohm rsopt rsopt_ohm xsopt xsopt_ohm lg lg_h ls ls_h ld ld_h cout cout_f cout_s cout_side_um} {
+        lappend pairs $name [JsonNum [dict get $d $key]]
+    }
+    lappend pairs match [json::write string [dict get $d match status]]
+    set checks {}
+    dict for {c figures} [dict get $d check] {
+        lappend checks $c [json::write object {*}[concat {*}[lmap k {s11_db s21_db nf_db idd_a} {list $k [JsonNum [dict get $figures $k]]}]]]
+    }
+    lappend pairs check [json::write object {*}$checks] s11_holds [expr {[dict get $d pass] ? "true" : "false"}]
+    return [json::write object {*}$pairs]
+}
+
+proc ::wac::lna::WriteSizing {path result} {
+    set opts [dict get $result opts]
+    set net [dict get $result net]
+    set s12 [dict get $result step12]
+    set h [dict get $result headroom]
+    set s3 [dict get $result step3]
+    set chosen [dict get $result chosen]
+    json::write indented 1
+    set request [json::write object \
+        f0_hz [JsonNum [dict get $opts -f0]] vdd_v [JsonNum [dict get $opts -vdd]] \
+        idd_a [JsonNum [dict get $opts -idd]] z0_ohm [JsonNum [dict get $opts -z0]] \
+        q [JsonNum [dict get $opts -q]] corner [json::write string [dict get $opts -corner]] \
+        dev [json::write string [dict get $opts -dev]]]
+    set step1 [json::write object \
+        characterisation [json::write string [file tail [dict get $s12 char]]] \
+        vds_v [JsonNum [dict get $result vds]] j_opt_ma_um [JsonNum [dict get $result jopt]] \
+        nfmin_db [JsonNum [dict get $s12 nfmin]]]
+    set step2 [json::write object \
+        wf_um [JsonNum [dict get $net wf]] reason [json::write string [dict get $s12 reason]] \
+        candidates [json::write array {*}[lmap r [dict get $s12 rows] {
+            json::write object wf_um [JsonNum [dict get $r wf_um]] j_opt_ma_um [JsonNum [dict get $r j_ma_um]] \
+                fmax_ghz [JsonNum [dict get $r fmax_ghz]] nfmin_db [JsonNum [dict get $r nfmin_db]]}]]]
+    set best [lindex [dict get $s3 rows] [dict get $s3 best]]
+    set step3 [json::write object \
+        kept [expr {[dict get $s3 keep] ? "true" : "false"}] \
+        lm_h [JsonNum [expr {[dict get $s3 keep] ? [dict get $s3 lm_core_h] : 0}]] \
+        best_lm_nf_nh [JsonNum [dict get $best lm_nf_nh]] m2_nf [dict get $s3 nf2] \
+        ds21_db [JsonNum [dict get $s3 ds21_db]] reason [json::write string [dict get $s3 reason]] \
+        sweep [json::write array {*}[lmap r [dict get $s3 rows] {
+            json::write object lm_nf_nh [JsonNum [dict get $r lm_nf_nh]] ft_ghz [JsonNum [dict get $r ft_ghz]]}]]]
+    set headroom [json::write object \
+        corner [json::write string [dict get $h corner]] vdd_v [JsonNum [dict get $h vdd]] \
+        m2_ratio [JsonNum [dict get $h ratio]] vds1_v [JsonNum [dict get $h vds1]] \
+        corners [json::write object {*}[concat {*}[lmap c [dict keys [dict get $h corners]] {
+            list $c [json::write object {*}[concat {*}[lmap k {vdd vgs2 vdsat1 vds1 margin} {
+                list ${k}_v [JsonNum [dict get $h corners $c $k]]}]]]}]]] \
+        sweep [json::write array {*}[lmap r [dict get $h rows] {
+            json::write object ratio [JsonNum [dict get $r ratio]] nf2 [dict get $r nf2] vgs2_v [JsonNum [dict get $r vgs2]] \
+                vdsat1_v [JsonNum [dict get $r vdsat1]] holds [expr {[dict get $r holds] ? "true" : "false"}]}]]]
+    set step4 [json::write object \
+        mirror_ratio $::wac::lna::mirror_ratio icore_a [JsonNum [dict get $result icore]] \
+        headroom $headroom \
+        m1 [json::write object nf [dict get $chosen nf1] wf_um [JsonNum [dict get $net wf]] l_um [JsonNum [dict get $net l]] j_ma_um [JsonNum [dict get $chosen j_ma_um]]] \
+        m2 [json::write object nf [dict get $chosen nf2] wf_um [JsonNum [dict get $net wf]] l_um [JsonNum [dict get $net l]]] \
+        cex [json::write object c_f [JsonNum [dict get $chosen cex]] side_um [JsonNum [dict get $chosen cex_s]]] \
+        cin [json::write object c_f [JsonNum [dict get $chosen cin]] side_um [JsonNum [dict get $chosen cin_s]]] \
+        rg_ohm [JsonNum [dict get $chosen rg]] \
+        designs [json::write object \
+            paper [DesignJson [dict get $result paper]] rsopt [DesignJson [dict get $result rsopt]] \
+            chosen [DesignJson $chosen]] \
+        cex_grid [json::write array {*}[lmap d [dict get $result grid] {DesignJson $d}]]]
+    set text [json::write object \
+        about [json::write string "generated by wac_lna (lib/wacsizer/lna.tcl), steps 1-4 of the request below; do not edit. LG, LS, LD and Cout of the designs are those of the step-4 comparison; steps 5-7 write the final ones."] \
+        generator [json::write string wac_lna] steps [json::write array 1 2 3 4] \
+        name [json::write string [dict get $opts -name]] kit [json::write string [::wac::kit::name]] \
+        request $request step1 $step1 step2 $step2 step3 $step3 step4 $step4]
+    set chan [open $path w]
+    puts $chan $text
+    close $chan
+}
