@@ -48,17 +48,19 @@ guard-ring: build/gds/$(NAME).gds
 
 # The committed characterisations of sg13_lv_nmos that wac_lna and the sizing cases read: the
 # reference set (1 um fingers) and the same set at 2 um fingers for wac_lna's step 2, run side
-# by side. A request whose M1 sits at another VDS has wac_lna characterise it into build/char.
+# by side into build/char and copied into char/ and doc/char/. Only this target writes char/.
 CHAR_FREQS := 1e9 2e9 2.44e9 3e9 4e9 5e9 6e9
-CHAR_WF2   := char/sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json
-char: char/sg13_lv_nmos.json $(CHAR_WF2)
-char/sg13_lv_nmos.json $(CHAR_WF2) &: lib/wacsizer/char.tcl lib/wacsizer/spice.tcl lib/wacsizer/noise.tcl lib/wacsizer/kit.tcl signoff/lna_core.limits.toml scripts/wac_char.tcl
-	mkdir -p build
-	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 2.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)" >build/char_wf2.txt 2>&1 & wf2=$$!; \
-	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)"; wf1=$$?; \
-	wait $$wf2; status=$$?; cat build/char_wf2.txt; test $$wf1 -eq 0 -a $$status -eq 0
+CHAR_WF2   := sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json
+char: char/sg13_lv_nmos.json char/$(CHAR_WF2)
+char/sg13_lv_nmos.json char/$(CHAR_WF2) &: lib/wacsizer/char.tcl lib/wacsizer/spice.tcl lib/wacsizer/noise.tcl lib/wacsizer/kit.tcl signoff/lna_core.limits.toml scripts/wac_char.tcl
+	rm -rf build/char/wf1 build/char/wf2
+	mkdir -p build/char
+	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 2.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)" -out build/char/wf2 >build/char/wf2.txt 2>&1 & wf2=$$!; \
+	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)" -out build/char/wf1; wf1=$$?; \
+	wait $$wf2; status=$$?; cat build/char/wf2.txt; test $$wf1 -eq 0 -a $$status -eq 0
+	cp build/char/wf1/sg13_lv_nmos.json build/char/wf2/$(CHAR_WF2) char/
 	mkdir -p doc/char
-	cp build/char/sg13_lv_nmos_typ.svg build/char/sg13_lv_nmos_ff.svg build/char/sg13_lv_nmos_ss.svg doc/char/
+	cp build/char/wf1/sg13_lv_nmos_typ.svg build/char/wf1/sg13_lv_nmos_ff.svg build/char/wf1/sg13_lv_nmos_ss.svg doc/char/
 
 # the project's copies of the locked specification (CI never names the shared folder)
 lock:

@@ -1,5 +1,6 @@
-# Tests of lib/wacsizer/char.tcl: the pickers, the options, and one wac_char run at typ and ss
-# checked against second simulations of the kit's model.
+# Tests of lib/wacsizer/char.tcl: the pickers, the options, the project's own limits on a saved
+# run, and the README's wac_char command run once from a fresh folder, checked against second
+# simulations of the kit's model.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -10,8 +11,6 @@ source [file join $root wacsizer.tcl]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] wac_char_test_[pid]]
 file delete -force $tmp
 file mkdir $tmp
-# run folders, tables and plots of this file's runs go under tmp, not build/char
-set ::wac::char::build [file join $tmp build]
 
 proc near {a b tol} {
     expr {abs($a - $b) <= $tol * abs($b)}
@@ -163,15 +162,43 @@ test char-grid-1 {the density grid runs 0.005-0.8 mA/um on a log scale} -body {
 
 # ---- one run at typ and ss, shared by the tests below ----
 
-set out [file join $tmp char]
-set run_error ""
-if {[catch {::wac::char::run -corners {typ ss} -f 2.44e9 -out $out} result]} {
-    set run_error $result
+# The README's command (wac_char is ::wac::char::run and its report), run from a fresh
+# folder: its results land there (design review R19).
+proc git_status {} {
+    global root
+    return [exec git -C $root status --porcelain --untracked-files=all]
 }
+set status_before [git_status]
+set out [file join $tmp fresh]
+file mkdir $out
+set here [pwd]
+cd $out
+set run_error ""
+if {[catch {
+    set result [::wac::char::run -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners {typ ff ss}]
+    set report [::wac::char::Report $result]
+} message]} {
+    set run_error $message
+}
+cd $here
+set status_after [git_status]
 
-test char-run-1 {wac_char runs at typ and ss} -body {
+test char-run-1 {the README's wac_char command runs at typ, ff and ss} -body {
     set run_error
 } -result {}
+
+test char-out-1 {from a fresh folder, wac_char writes there and leaves the checkout as it was (R19)} -body {
+    set stem sg13_lv_nmos_l0.13_wf1_nf10_vds0.45_typ-ff-ss_f2.44
+    list [file isfile [file join $out $stem.json]] [file isfile [file join $out ${stem}_ff.svg]] \
+        [file isfile [file join $out ${stem}_ss.csv]] [glob -nocomplain -directory $out run.*] \
+        [expr {$status_after eq $status_before}] [string match "*summary $out/$stem.json*" $report]
+} -result {1 1 1 {} 1 1}
+
+test char-report-1 {the report counts one corner as one corner} -body {
+    set one [dict replace $result corners [dict create typ [dict get $result corners typ]]]
+    list [string match "* s wall for 1 corner" [::wac::char::Report $one]] \
+        [string match "* s wall for 3 corners side by side" [::wac::char::Report $result]]
+} -result {1 1}
 
 test char-run-2 {ss at 85 C finds its fT peak inside the sweep (design review R5)} -body {
     set pick [dict get $result corners ss picks ft]
@@ -185,7 +212,7 @@ test char-run-3 {the summary stores every condition of the run (second review, c
     list [file tail [dict get $result json]] [dict get $c kit] [dict get $c dev] [dict get $c l_um] \
         [dict get $c wf_um] [dict get $c nf] [dict get $c vds_v] [dict get $c corners] [dict get $c freqs_hz] \
         [dict get $data corners typ temp_c] [dict get $data corners ss temp_c] [dict get $data corners ss process]
-} -result {sg13_lv_nmos_l0.13_wf1_nf10_vds0.45_typ-ss_f2.44.json ihp-sg13g2 sg13_lv_nmos 0.13 1 10 0.45 {typ ss} 2.44e+09 27 85 ss}
+} -result {sg13_lv_nmos_l0.13_wf1_nf10_vds0.45_typ-ff-ss_f2.44.json ihp-sg13g2 sg13_lv_nmos 0.13 1 10 0.45 {typ ff ss} 2.44e+09 27 85 ss}
 
 test char-run-4 {the summary holds the per-J table with noise parameters (design review R14)} -body {
     set data [::json::json2dict [slurp [dict get $result json]]]
@@ -196,23 +223,23 @@ test char-run-4 {the summary holds the per-J table with noise parameters (design
 } -result {1 {cdb_ff_um cgb_ff_um cgd_ff_um cgg_ff_um cgs_ff_um csb_ff_um fmax_ghz ft_ghz gds_ms_um gm_ms_um j_ma_um noise vgs_v} {nfmin_db rn_w rsopt_w xsopt_wf}}
 
 test char-run-5 {a CSV table and an SVG plot for each corner} -body {
-    lmap corner {typ ss} {
+    lmap corner {typ ff ss} {
         set csv [split [string trim [slurp [dict get $result corners $corner csv]]] \n]
         set svg [slurp [dict get $result corners $corner svg]]
         list [expr {[llength $csv] - 2 == [llength [dict get $result corners $corner rows]]}] \
             [string match {<?xml*<svg*</svg>*} $svg]
     }
-} -result {{1 1} {1 1}}
+} -result {{1 1} {1 1} {1 1}}
 
 test char-run-6 {the report prints each corner's picks beside the paper's} -body {
     set report [::wac::char::Report $result]
     list [regexp -all {(?n)^  peak fT } $report] [regexp -all {(?n)^  NFmin [0-9.]+ dB @ 2.44 GHz} $report] \
         [regexp -all {(?n)^  at J_OPT, 2.44 GHz: Rn\*W \d+ ohm\*um \(paper 1880\)} $report]
-} -result {2 2 2}
+} -result {3 3 3}
 
 test char-run-7 {the fit and the NF-versus-Rs sweep agree on RSOPT within 10% at every density} -body {
     set worst 0.0
-    foreach corner {typ ss} {
+    foreach corner {typ ff ss} {
         foreach row [dict get $result corners $corner rows] {
             set n [dict get $row noise 0]
             set worst [expr {max($worst, abs([dict get $n rsopt_sweep_w] / [dict get $n rsopt_w] - 1.0))}]
@@ -328,6 +355,179 @@ test char-second-3 {NFmin, Rn and ZSOPT at J_OPT against the .sp noise analysis}
         [near [expr {[dict get $at xsopt_wf] / $w / 2.44}] $xsopt 0.05]
 } -result {1 1 1 1}
 
+# ---- the project's own limits, just inside and just outside ----
+
+# tests/cases/char_run_typ.out holds the data lines of wac_char's typ deck at 2.44 GHz for the
+# grid's first six densities (tests/cases/char_run_typ.tcl writes it). Its bias loop never
+# reaches VGS_MAX, so each case adds a "top" line; each limit is then met by editing point 3.
+set saved_conditions [::wac::char::Conditions [::wac::char::Options {-corners typ -f 2.44e9}]]
+set saved_text [slurp [file join $root tests cases char_run_typ.out]]
+
+# The saved output with EDITS, NAME VALUE pairs: a figure it holds takes the new value, any
+# other name is added as a line. Values are written with every digit (%.17g), so a ratio
+# set here reaches Table unrounded.
+proc saved_output {edits} {
+    set text $::saved_text
+    dict for {name value} $edits {
+        set line "wac: $name = [format %.17g $value]"
+        set at [string first "\nwac: $name = " $text]
+        if {$at < 0} {
+            append text $line\n
+        } else {
+            set end [string first \n $text [expr {$at + 1}]]
+            set text [string replace $text [expr {$at + 1}] [expr {$end - 1}] $line]
+        }
+    }
+    return $text
+}
+
+# Table on the saved output with EDITS: "N rows" when it passes, its error otherwise.
+proc saved_table {edits} {
+    set figures [::wac::spice::parse [saved_output $edits] "" typ]
+    if {[catch {::wac::char::Table $::saved_conditions $figures typ} rows]} {
+        return $rows
+    }
+    return "[llength $rows] rows"
+}
+
+set saved_figures [::wac::spice::parse [saved_output {top 6}] "" typ]
+set saved_rows [::wac::char::Table $saved_conditions $saved_figures typ]
+
+proc saved {name} {
+    dict get $::saved_figures $name
+}
+
+# Figure NAME of point 3 at ac point F (0: 1 GHz, 1: 2 GHz) as {re im}
+proc saved_y {name f} {
+    list [saved ${name}_re\[3,$f\]] [saved ${name}_im\[3,$f\]]
+}
+
+# Edits that scale figure NAME of point 3 at ac point F, both parts, by SCALE
+proc scaled_y {name f scale} {
+    lassign [saved_y $name $f] re im
+    dict create ${name}_re\[3,$f\] [expr {$re * $scale}] ${name}_im\[3,$f\] [expr {$im * $scale}]
+}
+
+# Drain current of point 3 for J/target = RATIO (10 um wide)
+proc drain_current {ratio} {
+    expr {[lindex [::wac::char::Grid] 3] * $ratio * 10.0 * 1e-3}
+}
+
+# fT of point 3 at ac point F: f |ydg / ygg|
+proc saved_ft {f} {
+    lassign [saved_y ydg $f] dr di
+    lassign [saved_y ygg $f] gr gi
+    expr {($f + 1) * 1e9 * hypot($dr, $di) / hypot($gr, $gi)}
+}
+
+# Mason's U of point 3 at ac point F: {|y21 - y12|^2  4 (g11 g22 - g12 g21)} of rfmode=1
+proc saved_mason {f} {
+    lassign [saved_y r11 $f] g11
+    lassign [saved_y r12 $f] g12 b12
+    lassign [saved_y r21 $f] g21 b21
+    lassign [saved_y r22 $f] g22
+    list [expr {($g21 - $g12) ** 2 + ($b21 - $b12) ** 2}] [expr {4.0 * ($g11 * $g22 - $g12 * $g21)}]
+}
+
+# Edits of point 3's r22 at ac point F, both parts scaled, that make Mason's denominator DEN
+proc mason_denominator {f den} {
+    lassign [saved_y r11 $f] g11
+    lassign [saved_y r12 $f] g12
+    lassign [saved_y r21 $f] g21
+    lassign [saved_y r22 $f] g22
+    scaled_y r22 $f [expr {($den / 4.0 + $g12 * $g21) / $g11 / $g22}]
+}
+
+# Edits of point 3's r22 at 2 GHz for fMAX(2 GHz) / fMAX(1 GHz) = RATIO. From
+# fMAX = f sqrt(U), U = num / den: den(2 GHz) = 4 num(2 GHz) den(1 GHz) / (RATIO^2 num(1 GHz)).
+proc fmax_rolloff {ratio} {
+    lassign [saved_mason 0] num1 den1
+    lassign [saved_mason 1] num2
+    mason_denominator 1 [expr {4.0 * $num2 * $den1 / ($ratio ** 2 * $num1)}]
+}
+
+# Edits of point 3's NF-versus-Rs sweep at 2.44 GHz (noise points 6-12) for rsweep / rsopt =
+# RATIO: Rs times s and inoise times sqrt(s) keep each NF and move the sweep's minimum to s Rs.
+proc rsopt_sweep {ratio} {
+    set noise [dict get [lindex $::saved_rows 3] noise 0]
+    set s [expr {$ratio * [dict get $noise rsopt_w] / [dict get $noise rsopt_sweep_w]}]
+    set edits [dict create top 6]
+    for {set p 6} {$p <= 12} {incr p} {
+        dict set edits nz_r\[3,0,$p\] [expr {[saved nz_r\[3,0,$p\]] * $s}]
+        dict set edits nz_in\[3,0,$p\] [expr {[saved nz_in\[3,0,$p\]] * sqrt($s)}]
+    }
+    return $edits
+}
+
+test char-limit-1 {the saved output, its top added, passes the table at every point} -body {
+    list [llength $saved_rows] [saved_table {top 6}]
+} -result {6 {6 rows}}
+
+test char-limit-2 {five points of the sweep pass; four fail} -body {
+    list [saved_table {top 5}] [saved_table {top 4}]
+} -result {{5 rows} {wac_char: typ: the gate reaches VGS_MAX at 0.00942942 mA/um, leaving 4 points of the sweep}}
+
+test char-limit-3 {a point drawing 0.99% above its target passes; 1.01% fails} -body {
+    list [saved_table [list top 6 id\[3\] [drain_current 1.0099]]] \
+        [saved_table [list top 6 id\[3\] [drain_current 1.0101]]]
+} -result {{6 rows} {wac_char: typ: point 3 draws 0.00812776 mA/um against 0.00804649 asked; the bias loop did not settle}}
+
+test char-limit-4 {a point drawing 0.99% below its target passes; 1.01% fails} -body {
+    list [saved_table [list top 6 id\[3\] [drain_current 0.9901]]] \
+        [saved_table [list top 6 id\[3\] [drain_current 0.9899]]]
+} -result {{6 rows} {wac_char: typ: point 3 draws 0.00796522 mA/um against 0.00804649 asked; the bias loop did not settle}}
+
+test char-limit-5 {fT 4.99% up from 1 to 2 GHz passes; 5.01% fails} -body {
+    set ratio [expr {[saved_ft 1] / [saved_ft 0]}]
+    list [saved_table [dict merge {top 6} [scaled_y ydg 1 [expr {1.0499 / $ratio}]]]] \
+        [saved_table [dict merge {top 6} [scaled_y ydg 1 [expr {1.0501 / $ratio}]]]]
+} -result {{6 rows} {wac_char: typ: point 3 (0.00804644 mA/um): ft reads 1.43103e+10 Hz at 1 GHz and 1.50273e+10 Hz at 2 GHz, not a 20 dB/decade roll-off}}
+
+test char-limit-6 {fT 4.99% down from 1 to 2 GHz passes; 5.01% fails} -body {
+    set ratio [expr {[saved_ft 1] / [saved_ft 0]}]
+    list [saved_table [dict merge {top 6} [scaled_y ydg 1 [expr {0.9501 / $ratio}]]]] \
+        [saved_table [dict merge {top 6} [scaled_y ydg 1 [expr {0.9499 / $ratio}]]]]
+} -result {{6 rows} {wac_char: typ: point 3 (0.00804644 mA/um): ft reads 1.43103e+10 Hz at 1 GHz and 1.35934e+10 Hz at 2 GHz, not a 20 dB/decade roll-off}}
+
+test char-limit-7 {fMAX 4.99% up from 1 to 2 GHz passes; 5.01% fails} -body {
+    list [saved_table [dict merge {top 6} [fmax_rolloff 1.0499]]] \
+        [saved_table [dict merge {top 6} [fmax_rolloff 1.0501]]]
+} -result {{6 rows} {wac_char: typ: point 3 (0.00804644 mA/um): fmax reads 4.05211e+10 Hz at 1 GHz and 4.25512e+10 Hz at 2 GHz, not a 20 dB/decade roll-off}}
+
+test char-limit-8 {fMAX 4.99% down from 1 to 2 GHz passes; 5.01% fails} -body {
+    list [saved_table [dict merge {top 6} [fmax_rolloff 0.9501]]] \
+        [saved_table [dict merge {top 6} [fmax_rolloff 0.9499]]]
+} -result {{6 rows} {wac_char: typ: point 3 (0.00804644 mA/um): fmax reads 4.05211e+10 Hz at 1 GHz and 3.8491e+10 Hz at 2 GHz, not a 20 dB/decade roll-off}}
+
+# g12 and g22 at 0 make the denominator exactly 0; a g22 solved for 0 would leave a
+# rounding residue of either sign.
+test char-limit-9 {Mason's U with a denominator of 0 or just below fails} -body {
+    set den [lindex [saved_mason 0] 1]
+    list [saved_table {top 6 r12_re[3,0] 0 r22_re[3,0] 0}] \
+        [saved_table [dict merge {top 6} [mason_denominator 0 [expr {-1e-6 * $den}]]]]
+} -result {{wac_char: typ: point 3, 1e+09 Hz: Mason's U has a denominator at or below 0} {wac_char: typ: point 3, 1e+09 Hz: Mason's U has a denominator at or below 0}}
+
+# A millionth of each frequency's own denominator: fMAX rises a thousandfold and keeps its
+# roll-off, so the whole table passes.
+test char-limit-10 {Mason's U with a small positive denominator passes the table} -body {
+    set edits [dict create top 6]
+    foreach f {0 1} {
+        set den [lindex [saved_mason $f] 1]
+        set edits [dict merge $edits [mason_denominator $f [expr {1e-6 * $den}]]]
+    }
+    set rows [::wac::char::Table $saved_conditions [::wac::spice::parse [saved_output $edits] "" typ] typ]
+    set fmax [dict get [lindex $rows 3] fmax_ghz]
+    list [llength $rows] [format %.6f [expr {$fmax / [dict get [lindex $saved_rows 3] fmax_ghz]}]]
+} -result {6 1000.000000}
+
+test char-limit-11 {the sweep's RSOPT 9.99% above the fit's passes; 10.01% fails} -body {
+    list [saved_table [rsopt_sweep 1.0999]] [saved_table [rsopt_sweep 1.1001]]
+} -result {{6 rows} {wac_char: typ: point 3 (0.00804644 mA/um), 2.44e+09 Hz: RSOPT from the fit (860.065 ohm) and from the NF-versus-Rs sweep (946.157 ohm) differ by more than 10%}}
+
+test char-limit-12 {the sweep's RSOPT 9.99% below the fit's passes; 10.01% fails} -body {
+    list [saved_table [rsopt_sweep 0.9001]] [saved_table [rsopt_sweep 0.8999]]
+} -result {{6 rows} {wac_char: typ: point 3 (0.00804644 mA/um), 2.44e+09 Hz: RSOPT from the fit (860.065 ohm) and from the NF-versus-Rs sweep (773.972 ohm) differ by more than 10%}}
+
 # ---- failures of the run itself ----
 
 test char-fail-1 {a kit folder without models fails the run, names the corner, writes no summary} -body {
@@ -340,22 +540,24 @@ test char-fail-1 {a kit folder without models fails the run, names the corner, w
     set env(PDK_ROOT) $fake
     set status [catch {::wac::char::run -corners typ -f 2.44e9 -out [file join $tmp fail1]} message]
     set env(PDK_ROOT) $saved
-    list $status [string match "wac_char: typ *" $message] [file exists [file join $tmp fail1]]
-} -result {1 1 0}
+    # the failed run's folder stays for its logs, and the message points into it
+    set logs [glob -nocomplain -directory [file join $tmp fail1] run.*]
+    list $status [string match "wac_char: typ *" $message] [glob -nocomplain -directory [file join $tmp fail1] *.json] \
+        [llength $logs] [string match "*[lindex $logs 0]*" $message]
+} -result {1 1 {} 1 1}
 
 test char-fail-2 {a figure missing from a run fails the table, naming it} -body {
-    set text [slurp [file join $::wac::char::build run sg13_lv_nmos_l0.13_wf1_nf10_vds0.45_typ-ss_f2.44_typ ngspice.out]]
+    set text [saved_output {top 6}]
     regsub {(?n)^wac: ydg_im\[4,1\] = .*$} $text {} text
-    set conditions [::wac::char::Conditions [::wac::char::Options {-corners {typ ss} -f 2.44e9}]]
     set figures [::wac::spice::parse $text "" typ]
-    error_of {::wac::char::Table $conditions $figures typ}
+    error_of {::wac::char::Table $saved_conditions $figures typ}
 } -result {wac_char: typ: the run printed no ydg_im[4,1]}
 
 test char-fail-3 {a garbled figure fails the parser, naming the line} -body {
-    set text [slurp [file join $::wac::char::build run sg13_lv_nmos_l0.13_wf1_nf10_vds0.45_typ-ss_f2.44_typ ngspice.out]]
+    set text $saved_text
     regsub {(?n)^(wac: ygg_re\[2,0\] = ).*$} $text {\1-nan} text
     error_of {::wac::spice::parse $text "" typ}
-} -match glob -result {typ: ygg_re\[2,0\] is "-nan", not a finite number (line *)}
+} -result {typ: ygg_re[2,0] is "-nan", not a finite number (line 193)}
 
 file delete -force $tmp
 cleanupTests

@@ -11,10 +11,6 @@ source [file join $root wacsizer.tcl]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] wac_lna_test_[pid]]
 file delete -force $tmp
 file mkdir $tmp
-# run folders and characterisations that wac_lna runs go under tmp; the committed ones are read
-set ::wac::lna::build [file join $tmp build]
-set ::wac::lna::cache_dir [file join $tmp char]
-set ::wac::char::build [file join $tmp build char]
 
 proc near {a b tol} {
     expr {abs($a - $b) <= $tol * abs($b)}
@@ -59,9 +55,86 @@ test lna-headroom-1 {headroom: a case just inside and just outside VGS2 + VDSsat
     list [::wac::lna::HeadroomHolds 0.70 0.39 1.1401] [::wac::lna::HeadroomHolds 0.70 0.39 1.1399]
 } -result {1 0}
 
-test lna-headroom-2 {headroom: the narrowest M2 that holds; none fails in the caller} -body {
-    list [::wac::lna::FirstHolding {0 0 1 1}] [::wac::lna::FirstHolding {0 1 0 1}] [::wac::lna::FirstHolding {0 0 0}]
-} -result {2 1 -1}
+test lna-headroom-2 {headroom: the narrowest M2 that holds, the first one too; none fails in the caller} -body {
+    list [::wac::lna::FirstHolding {0 0 1 1}] [::wac::lna::FirstHolding {0 1 0 1}] [::wac::lna::FirstHolding {0 0 0}] \
+        [::wac::lna::FirstHolding {1 0 1}] [::wac::lna::FirstHolding {1 1}]
+} -result {2 1 -1 0 0}
+
+test lna-s11-1 {the S11 rule alone: -10.01 dB holds, -9.99 dB does not, at any corner} -body {
+    list [::wac::lna::S11Holds {-10.01}] [::wac::lna::S11Holds {-9.99}] [::wac::lna::S11Holds {-10.0}] \
+        [::wac::lna::S11Holds {-20 -10.01 -15}] [::wac::lna::S11Holds {-20 -9.99 -15}] [::wac::lna::S11Holds {-9.99 -20 -15}] \
+        [::wac::lna::S11Holds {-20 -15 -9.99}] [::wac::lna::S11Holds {-20 nan -15}]
+} -result {1 0 1 1 0 0 0 0}
+
+test lna-edge-1 {a bisection 0.2989 V from its centre passes, 0.2991 V fails, on either side} -body {
+    list [error_of {::wac::lna::EdgeCheck 1.1989 0.9 t}] [error_of {::wac::lna::EdgeCheck 0.6011 0.9 t}] \
+        [error_of {::wac::lna::EdgeCheck 1.1991 0.9 t}] [error_of {::wac::lna::EdgeCheck 0.6009 0.9 t}]
+} -result {{no error} {no error} {wac_lna: t: no gate voltage within 0.3 V of 0.9 V gives the current; the bisection ends at 1.1991 V} {wac_lna: t: no gate voltage within 0.3 V of 0.9 V gives the current; the bisection ends at 0.6009 V}}
+
+# The refusal of R17. At the tool's own widening limit (four times) even a 0.9 V request,
+# the lowest that wac_lna takes, is sized at 3 mA (doc/lna_study.md), so this test narrows
+# the limit to 1.25 times: the 0.9 V request is then refused, naming the least supply X for
+# the core current; a request 5 mV above X holds, one 5 mV below is refused. Steps 1-4 run
+# once each on the committed characterisation at 0.45 V.
+proc headroom_at {vdd} {
+    global tmp
+    set opts [::wac::lna::Options [list -vdd $vdd -out [file join $tmp refuse]]]
+    file mkdir [file join $tmp refuse]
+    set base [::wac::spice::scratch [file join $tmp refuse]]
+    set state [::wac::lna::Pass $opts [::wac::lna::Corners $vdd] [expr {3e-3 * 20 / 21.0}] \
+        [file join $tmp refuse char] $base 0.45]
+    return [dict get $state headroom]
+}
+
+test lna-headroom-3 {a request past the widening limit is refused, naming the least supply; 5 mV above it holds} -body {
+    set saved $::wac::lna::m1_widths
+    set ::wac::lna::m1_widths {1.25}
+    try {
+        set message [error_of {headroom_at 0.9}]
+        set named ""
+        regexp {fits from a supply of about ([0-9.]+) V up} $message -> named
+        set above [headroom_at [expr {$named + 0.005}]]
+        set below [error_of {headroom_at [expr {$named - 0.005}]}]
+    } finally {
+        set ::wac::lna::m1_widths $saved
+    }
+    list [string match "wac_lna: step 4: no M1 up to 1.25 times its width at J_OPT *" $message] \
+        [expr {$named > 0.9 && $named < 1.2}] [llength [dict get $above widened]] \
+        [dict get [lindex [dict get $above widened] end] holds] [string match "*fits from a supply of about*" $below]
+} -result {1 1 1 1 1}
+
+# ---- M1's VDS loop (design review R18) ----
+
+# A stand-in for one pass of steps 1-4: M1's VDS in the circuit sized on the characterisation
+# at VDS, read from the table MEASURED (characterisation VDS -> vds1).
+proc vds_pass {measured vds} {
+    set key [format %.2f $vds]
+    if {![dict exists $measured $key]} {error "no pass at $key V"}
+    return [dict create vds1 [dict get $measured $key] tag $key]
+}
+
+test lna-vds-1 {the loop moves to the nearest 50 mV point and ends where it stands} -body {
+    set loop [::wac::lna::SettleVds 0.45 [list vds_pass {0.45 0.512 0.50 0.508}]]
+    list [dict get $loop vds] [dict get $loop state tag] [llength [dict get $loop notes]]
+} -result {0.5 0.50 1}
+
+test lna-vds-2 {a two-cycle ends on the point nearer the mean of its two VDS, in both orders} -body {
+    # 0.526 at 0.50 V and 0.519 at 0.55 V: mean 0.5225, nearer 0.50 V
+    set a [::wac::lna::SettleVds 0.50 [list vds_pass {0.50 0.526 0.55 0.519}]]
+    set b [::wac::lna::SettleVds 0.55 [list vds_pass {0.50 0.526 0.55 0.519}]]
+    # 0.531 at 0.50 V and 0.528 at 0.55 V: mean 0.5295, nearer 0.55 V
+    set c [::wac::lna::SettleVds 0.50 [list vds_pass {0.50 0.531 0.55 0.528}]]
+    set d [::wac::lna::SettleVds 0.55 [list vds_pass {0.50 0.531 0.55 0.528}]]
+    list [dict get $a vds] [dict get $b vds] [dict get $c vds] [dict get $d vds] \
+        [dict get $a state tag] [dict get $c state tag] \
+        [string match "*cycles between the characterisations at 0.50 and 0.55 V*kept 0.50 V*" [lindex [dict get $a notes] end]]
+} -result {0.5 0.5 0.55 0.55 0.50 0.55 1}
+
+test lna-vds-3 {settling on the fourth pass ends; a walk that needs a fifth fails} -body {
+    set ok [::wac::lna::SettleVds 0.45 [list vds_pass {0.45 0.49 0.50 0.54 0.55 0.59 0.60 0.61}]]
+    list [dict get $ok vds] \
+        [error_of {::wac::lna::SettleVds 0.45 [list vds_pass {0.45 0.49 0.50 0.54 0.55 0.59 0.60 0.64}]}]
+} -result {0.6 {wac_lna: M1's VDS does not settle: VDS1 0.64 V after 4 characterisations at 0.45, 0.50, 0.55, 0.60 V, with no cycle}}
 
 proc cex_rows {nfs {passes ""}} {
     set rows {}
@@ -126,25 +199,26 @@ test lna-yback-1 {the source side of the bench network, reduced to a hand case} 
 
 # ---- the noise match with Cex ----
 
-# The closed form (a noiseless shunt Cex moves Bopt by -w*Cex and leaves Gopt, Rn and NFmin)
-# against a .noise fit of the device with an ideal Cex from gate to source: 21 x 1 um, VGS
-# 0.9 V, VDS 0.5 V, tt, 27 C, 2.44 GHz, Cex 250 fF. Six source impedances each, around each
-# configuration's optimum.
-proc noise_deck {} {
+# Noise parameters at 2.44 GHz, tt, 27 C, by a .noise fit of each device of DEVICES, a dict
+# TAG -> dict w_um nf vgs vds cex points: the device with an ideal capacitance CEX (F, 0 for
+# none) from gate to source, driven from six noiseless source impedances POINTS {R X} (X > 0,
+# by an inductor). Returns TAG -> the fit of ::wac::noise::fit.
+proc noise_fit {label devices} {
+    global tmp
     set f 2.44e9
-    set lines [list "* wac_lna test: noise parameters of a device with and without Cex" \
+    set lines [list "* wac_lna test: noise parameters by a .noise fit ($label)" \
         ".lib cornerMOSlv.lib mos_tt" ".temp 27"]
-    foreach tag {a b} {
-        lappend lines "X$tag d$tag g$tag 0 0 sg13_lv_nmos w=21u l=0.13u ng=21" \
-            "Vsig$tag s$tag 0 dc 0.9 ac 1" "Rsig$tag s$tag x$tag 100 noisy=0" "Lsig$tag x$tag g$tag 10n" \
-            "Vd$tag d$tag 0 dc 0.5" "H$tag out$tag 0 Vd$tag 1"
+    dict for {tag d} $devices {
+        dict with d {}
+        lappend lines "X$tag d$tag g$tag 0 0 sg13_lv_nmos w=${w_um}u l=0.13u ng=$nf" \
+            "Vsig$tag s$tag 0 dc $vgs ac 1" "Rsig$tag s$tag x$tag 100 noisy=0" "Lsig$tag x$tag g$tag 10n" \
+            "Vd$tag d$tag 0 dc $vds" "H$tag out$tag 0 Vd$tag 1"
+        if {$cex > 0} {lappend lines "Cex$tag g$tag 0 $cex"}
     }
-    lappend lines "Cex gb 0 250f" ".control"
-    set points [dict create a {{644 2190} {1288 2190} {322 2190} {644 1500} {644 2900} {1288 2900}} \
-                            b {{7 235} {14 235} {3.5 235} {7 165} {7 305} {14 305}}]
-    dict for {tag list} $points {
+    lappend lines ".control"
+    dict for {tag d} $devices {
         set k 0
-        foreach point $list {
+        foreach point [dict get $d points] {
             lassign $point r x
             lappend lines "alter rsig$tag = $r" "alter lsig$tag = [expr {$x / (2 * acos(-1.0) * $f)}]" \
                 "noise v(out$tag) vsig$tag lin 1 $f $f" "let v = inoise_spectrum" \
@@ -153,32 +227,42 @@ proc noise_deck {} {
         }
     }
     lappend lines "echo \"wac: end = 1\"" ".endc" ".end"
-    return [list [join $lines \n] $points]
-}
-
-test lna-cex-noise-1 {RSOPT and XSOPT with Cex: the closed form against a .noise fit (one point)} -body {
-    lassign [noise_deck] deck points
-    set dir [::wac::spice::rundir [file join $tmp noise_cex]]
+    set dir [::wac::spice::rundir [file join $tmp $label]]
     set chan [open [file join $dir deck.sp] w]
-    puts $chan $deck
+    puts $chan [join $lines \n]
     close $chan
     set run [lindex [::wac::spice::run [list [list $dir deck.sp]]] 0]
-    set figures [::wac::spice::parse [dict get $run output] [dict get $run errors] noise_cex]
-    foreach tag {a b} {
+    set figures [::wac::spice::parse [dict get $run output] [dict get $run errors] $label]
+    set fits [dict create]
+    dict for {tag d} $devices {
         set fit_points {}
         set k 0
-        foreach point [dict get $points $tag] {
+        foreach point [dict get $d points] {
             lassign $point r x
             lappend fit_points [list $r $x [::wac::noise::factor [dict get $figures "in_$tag\[$k\]"] $r]]
             incr k
         }
-        set fit($tag) [::wac::noise::fit $fit_points]
+        dict set fits $tag [::wac::noise::fit $fit_points]
     }
-    lassign [::wac::lna::ZoptWithCex [dict get $fit(a) rsopt] [dict get $fit(a) xsopt] 2.44e9 250e-15] r x
-    list [near $r [dict get $fit(b) rsopt] 0.03] [near $x [dict get $fit(b) xsopt] 0.03] \
-        [near [dict get $fit(b) rn] [dict get $fit(a) rn] 0.02] \
-        [expr {abs([dict get $fit(b) nfmin_db] - [dict get $fit(a) nfmin_db]) < 0.01}] \
-        [expr {$r < 0.05 * [dict get $fit(a) rsopt]}]
+    return $fits
+}
+
+# The closed form (a noiseless shunt Cex moves Bopt by -w*Cex and leaves Gopt, Rn and NFmin)
+# against a .noise fit of the device with an ideal Cex from gate to source: 21 x 1 um, VGS
+# 0.9 V, VDS 0.5 V, tt, 27 C, 2.44 GHz, Cex 250 fF. Six source impedances each, around each
+# configuration's optimum.
+test lna-cex-noise-1 {RSOPT and XSOPT with Cex: the closed form against a .noise fit (one point)} -body {
+    set device [dict create w_um 21 nf 21 vgs 0.9 vds 0.5]
+    set fits [noise_fit noise_cex [dict create \
+        a [dict replace $device cex 0 points {{644 2190} {1288 2190} {322 2190} {644 1500} {644 2900} {1288 2900}}] \
+        b [dict replace $device cex 250e-15 points {{7 235} {14 235} {3.5 235} {7 165} {7 305} {14 305}}]]]
+    set a [dict get $fits a]
+    set b [dict get $fits b]
+    lassign [::wac::lna::ZoptWithCex [dict get $a rsopt] [dict get $a xsopt] 2.44e9 250e-15] r x
+    list [near $r [dict get $b rsopt] 0.03] [near $x [dict get $b xsopt] 0.03] \
+        [near [dict get $b rn] [dict get $a rn] 0.02] \
+        [expr {abs([dict get $b nfmin_db] - [dict get $a nfmin_db]) < 0.01}] \
+        [expr {$r < 0.05 * [dict get $a rsopt]}]
 } -result {1 1 1 1 1}
 
 test lna-cex-noise-2 {the Cex for RSOPT = Z0 gives RSOPT = Z0 back; a device already below Z0 fails} -body {
@@ -187,6 +271,17 @@ test lna-cex-noise-2 {the Cex for RSOPT = Z0 gives RSOPT = Z0 back; a device alr
     list [format %.1f [expr {$cex * 1e15}]] [format %.6f $r] \
         [error_of {::wac::lna::CexForRsopt 30.0 10.0 2.44e9 50.0}]
 } -result {74.8 50.000000 {wac_lna: RSOPT = Z0 by Cex: Gopt 0.03 S is at or above 1/Z0; a shunt capacitance cannot raise RSOPT}}
+
+# Gopt 10 mS at Z0 = 50 ohm: the Bopt that RSOPT = Z0 asks for is -sqrt(Gopt/Z0 - Gopt^2) =
+# -10 mS. A device whose Bopt lies 1 nS above that needs Cex = 1 nS/w0 > 0; 1 nS below, a
+# negative Cex, which the closed form refuses.
+test lna-cex-noise-3 {the Cex for RSOPT = Z0 just above 0 passes; just below 0 fails} -body {
+    set zopt [list apply {{g b} {list [expr {$g / ($g * $g + $b * $b)}] [expr {-$b / ($g * $g + $b * $b)}]}}]
+    lassign [{*}$zopt 0.01 [expr {-0.01 + 1e-9}]] r1 x1
+    lassign [{*}$zopt 0.01 [expr {-0.01 - 1e-9}]] r2 x2
+    set cex [::wac::lna::CexForRsopt $r1 $x1 2.44e9 50.0]
+    list [expr {$cex > 0 && $cex < 1e-19}] [error_of {::wac::lna::CexForRsopt $r2 $x2 2.44e9 50.0}]
+} -result {1 {wac_lna: RSOPT = Z0 by Cex: the device's RSOPT already lies below Z0 at its Bopt; Cex would be negative}}
 
 # ---- the characterisation that step 1 reads ----
 
@@ -198,16 +293,40 @@ test lna-char-1 {the committed characterisation is found for the reference condi
         [::wac::lna::FindChar sg13_lv_nmos 1.0 0.45 typ 8e9 $corners]
 } -result {sg13_lv_nmos.json sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json {} {}}
 
-test lna-char-2 {the per-J table read at a row's own density and frequency gives that row} -body {
+# The table read at a row's own density and a characterised frequency gives that row; read
+# at the geometric mean of two rows it gives their mean (log J interpolation: a linear one
+# would weight the upper row 0.46 there, the nearest row 1); read at 3.25 GHz it weights the
+# 3 and 4 GHz columns 0.75 and 0.25, RSOPT and XSOPT scaled as 1/f (RSOPT*W*f and XSOPT*W*f
+# are what is interpolated). The swapped frequency weights must miss.
+test lna-char-2 {the per-J table at a row, between two rows, and between two frequencies} -body {
     set data [::wac::lna::LoadChar [file join $root char sg13_lv_nmos.json]]
-    set row [lindex [dict get $data corners typ table] 12]
-    set at [::wac::lna::At $data typ 2.44e9 [dict get $row j_ma_um]]
-    set noise [lindex [dict get $row noise] 2]
-    list [near [dict get $at gm_ms_um] [dict get $row gm_ms_um] 1e-9] \
-        [near [dict get $at fmax_ghz] [dict get $row fmax_ghz] 1e-9] \
-        [near [dict get $at rsopt_w] [dict get $noise rsopt_w] 1e-6] \
-        [near [dict get $at xsopt_w] [expr {[dict get $noise xsopt_wf] / 2.44}] 1e-6]
-} -result {1 1 1 1}
+    set table [dict get $data corners typ table]
+    set a [lindex $table 12]
+    set b [lindex $table 13]
+    set mid [expr {sqrt([dict get $a j_ma_um] * [dict get $b j_ma_um])}]
+    set at_row [::wac::lna::At $data typ 2.44e9 [dict get $a j_ma_um]]
+    set at_mid [::wac::lna::At $data typ 2.44e9 $mid]
+    set at_f [::wac::lna::At $data typ 3.25e9 [dict get $a j_ma_um]]
+    set both [::wac::lna::At $data typ 3.25e9 $mid]
+    set n3 [lindex [dict get $a noise] 3]
+    set n4 [lindex [dict get $a noise] 4]
+    set m3 [lindex [dict get $b noise] 3]
+    set m4 [lindex [dict get $b noise] 4]
+    set rsopt_f [expr {(0.75 * 3.0 * [dict get $n3 rsopt_w] + 0.25 * 4.0 * [dict get $n4 rsopt_w]) / 3.25}]
+    set xsopt_f [expr {(0.75 * [dict get $n3 xsopt_wf] + 0.25 * [dict get $n4 xsopt_wf]) / 3.25}]
+    set nfmin_f [expr {0.75 * [dict get $n3 nfmin_db] + 0.25 * [dict get $n4 nfmin_db]}]
+    set rn_both [expr {0.5 * (0.75 * [dict get $n3 rn_w] + 0.25 * [dict get $n4 rn_w]) \
+                     + 0.5 * (0.75 * [dict get $m3 rn_w] + 0.25 * [dict get $m4 rn_w])}]
+    list [near [dict get $at_row gm_ms_um] [dict get $a gm_ms_um] 1e-9] \
+        [near [dict get $at_row rsopt_w] [dict get [lindex [dict get $a noise] 2] rsopt_w] 1e-6] \
+        [near [dict get $at_mid gm_ms_um] [expr {([dict get $a gm_ms_um] + [dict get $b gm_ms_um]) / 2}] 1e-9] \
+        [near [dict get $at_mid cgs_ff_um] [expr {([dict get $a cgs_ff_um] + [dict get $b cgs_ff_um]) / 2}] 1e-9] \
+        [near [dict get $at_f rsopt_w] $rsopt_f 1e-9] [near [dict get $at_f xsopt_w] $xsopt_f 1e-9] \
+        [near [dict get $at_f nfmin_db] $nfmin_f 1e-9] [near [dict get $both rn_w] $rn_both 1e-9] \
+        [expr {abs([dict get $b gm_ms_um] / [dict get $a gm_ms_um] - 1) > 0.05}] \
+        [near [dict get $at_f rsopt_w] [expr {(0.25 * 3.0 * [dict get $n3 rsopt_w] + 0.75 * 4.0 * [dict get $n4 rsopt_w]) / 3.25}] 1e-6] \
+        [near [dict get $at_f nfmin_db] [expr {0.25 * [dict get $n3 nfmin_db] + 0.75 * [dict get $n4 nfmin_db]}] 1e-6]
+} -result {1 1 1 1 1 1 1 1 1 0 0}
 
 test lna-char-4 {a garbled characterisation or one without corners fails, naming the file} -body {
     list [string match "wac_lna: characterisation */char_garbled.json: cannot read: *" \
@@ -215,13 +334,18 @@ test lna-char-4 {a garbled characterisation or one without corners fails, naming
         [error_of {::wac::lna::LoadChar [file join $root tests cases char_no_corners.json]}]
 } -result [list 1 "wac_lna: characterisation [file join $root tests cases char_no_corners.json]: no \"corners\""]
 
-test lna-char-3 {J_OPT halfway between two characterised frequencies is the mean of theirs} -body {
+# The swapped weights (0.25 and 0.75) must miss, or the test could not tell them apart.
+test lna-char-3 {J_OPT at 3.25 GHz weights the 3 and 4 GHz picks 0.75 and 0.25} -body {
     set data [::wac::lna::LoadChar [file join $root char sg13_lv_nmos.json]]
-    set a [dict get [::wac::lna::Jopt $data typ 3e9] j_ma_um]
-    set b [dict get [::wac::lna::Jopt $data typ 4e9] j_ma_um]
-    set m [dict get [::wac::lna::Jopt $data typ 3.5e9] j_ma_um]
-    list [near $m [expr {($a + $b) / 2}] 1e-9] [error_of {::wac::lna::Jopt $data typ 7e9}]
-} -result {1 {wac_lna: frequency 7e+09 Hz lies outside the characterisation's 1e+09-6e+09 Hz}}
+    set a [::wac::lna::Jopt $data typ 3e9]
+    set b [::wac::lna::Jopt $data typ 4e9]
+    set m [::wac::lna::Jopt $data typ 3.25e9]
+    list [near [dict get $m j_ma_um] [expr {0.75 * [dict get $a j_ma_um] + 0.25 * [dict get $b j_ma_um]}] 1e-9] \
+        [near [dict get $m nfmin_db] [expr {0.75 * [dict get $a nfmin_db] + 0.25 * [dict get $b nfmin_db]}] 1e-9] \
+        [near [dict get $m j_ma_um] [expr {0.25 * [dict get $a j_ma_um] + 0.75 * [dict get $b j_ma_um]}] 1e-6] \
+        [near [dict get $m nfmin_db] [expr {0.25 * [dict get $a nfmin_db] + 0.75 * [dict get $b nfmin_db]}] 1e-6] \
+        [error_of {::wac::lna::Jopt $data typ 7e9}]
+} -result {1 1 0 0 {wac_lna: frequency 7e+09 Hz lies outside the characterisation's 1e+09-6e+09 Hz}}
 
 # ---- bad requests: one line, nothing written ----
 
@@ -237,21 +361,74 @@ foreach {name options message} {
     test lna-request-$name "a bad request ($options) fails in one line and writes nothing" -body {
         set out [file join $tmp bad_$name]
         set message [error_of {wac_lna -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50 {*}$options -out $out}]
-        list $message [llength [split $message \n]] [file exists $out] [file exists [file join $::wac::lna::build run]]
-    } -result [list $message 1 0 0]
+        list $message [llength [split $message \n]] [file exists $out]
+    } -result [list $message 1 0]
 }
 
 # ---- the user's request, run once and shared by the tests below ----
 
-set out [file join $tmp lna_core]
+# Three runs start at once. The README's command runs here from a fresh folder, writing into
+# its default -out there; a second process runs the same command from the same folder, so
+# both write the same sizing.json and characterise the same VDS into one folder (design
+# review R19); a third sizes the low-supply case of tests/cases (R17).
+proc git_status {} {
+    global root
+    return [exec git -C $root status --porcelain --untracked-files=all]
+}
+set status_before [git_status]
+set fresh [file join $tmp fresh]
+file mkdir $fresh
+set here [pwd]
+cd $fresh
+set tclsh [info nameofexecutable]
+set script [file join $root scripts wac_lna.tcl]
+set twin [open |[list $tclsh $script -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50 >& [file join $tmp twin.txt]] w]
+set case [::json::json2dict [slurp [file join $root tests cases lna_low_supply.json]]]
+set request [dict get $case request]
+set low_out [file join $tmp low]
+set low [open |[list $tclsh $script -f0 [dict get $request f0_hz] -vdd [dict get $request vdd_v] \
+    -idd [dict get $request idd_a] -z0 [dict get $request z0_ohm] -out $low_out >& [file join $tmp low.txt]] w]
 set run_error ""
-if {[catch {::wac::lna::run -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50 -out $out} result]} {
+if {[catch {::wac::lna::run -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50} result]} {
     set run_error $result
 }
+set twin_error [expr {[catch {close $twin} message] ? $message : ""}]
+set low_error [expr {[catch {close $low} message] ? $message : ""}]
+cd $here
+set out [file join $fresh lna_core]
+set status_after [git_status]
 
 test lna-run-1 {wac_lna runs the user's request} -body {
     set run_error
 } -result {}
+
+test lna-out-1 {run from a fresh folder, wac_lna writes there and leaves the checkout as it was (R19)} -body {
+    list [file isfile [file join $out sizing.json]] [glob -nocomplain -directory $out run.*] \
+        [expr {$status_after eq $status_before}] [string match "$out/char/*" [dict get $result step12 char]]
+} -result {1 {} 1 1}
+
+test lna-out-2 {two runs started at once from one folder both finish (R19)} -body {
+    set text [slurp [file join $tmp twin.txt]]
+    list $twin_error [string match "*sizing.json (steps 1-4): $out/sizing.json*wac_lna took*" $text] \
+        [dict get [::json::json2dict [slurp [file join $out sizing.json]]] generator]
+} -result {{} 1 wac_lna}
+
+test lna-low-1 {the low-supply case of tests/cases meets its expected step-4 outcome (R17)} -body {
+    set expected [dict get $case expected_step4]
+    set sized [expr {$low_error eq "" && [file isfile [file join $low_out sizing.json]]}]
+    set h {}
+    if {$sized} {
+        set h [dict get [::json::json2dict [slurp [file join $low_out sizing.json]]] step4 headroom]
+    }
+    set outcome [dict create sized $sized]
+    if {$sized} {
+        set at [dict get $h corners [dict get $expected headroom_holds_at]]
+        dict set outcome m1_widened [dict get $h m1_widened]
+        dict set outcome within_widest [expr {[dict get $h m1_nf] <= [dict get $expected m1_widest_times_jopt] * [dict get $h m1_nf_at_jopt]}]
+        dict set outcome holds [expr {[dict get $at margin_v] >= 0 && [dict get $at vds1_v] - [dict get $at vdsat1_v] >= 0.05}]
+    }
+    list $low_error $outcome
+} -result {{} {sized 1 m1_widened true within_widest 1 holds 1}}
 
 test lna-run-2 {the report prints steps 1-4, each with its figure and equation, and the three designs} -body {
     set text [::wac::lna::Report $result]
@@ -286,19 +463,47 @@ test lna-run-5 {headroom: the picked M2 holds at ss, the next narrower does not}
         [expr {[dict get $result vds] == round([dict get $h vds1] / 0.05) * 0.05}]
 } -result {ss 1 1 1}
 
-test lna-run-6 {the paper's design and the RSOPT = Z0 Cex both put RSOPT at Z0} -body {
-    list [near [dict get $result paper rsopt] 50.0 0.02] [near [dict get $result rsopt rsopt] 50.0 0.01] \
+# A second opinion on RSOPT = Z0, apart from the characterisation and the closed form: a
+# .noise fit of M1 of the paper's design (no Cex) and of the RSOPT = Z0 design (its Cex as an
+# ideal capacitance) at their gate and drain voltages in the whole circuit at typ (the gate
+# less LS's DC drop), six source impedances around 50 ohm and each design's XSOPT.
+test lna-run-6 {the paper's design and the RSOPT = Z0 Cex both put RSOPT at Z0 in a .noise fit} -body {
+    set net [dict get $result net]
+    set devices [dict create]
+    foreach tag {paper rsopt} {
+        set d [dict get $result $tag]
+        set id [expr {[dict get $d check typ idd_a] / (1.0 + 1.0 / $::wac::lna::mirror_ratio)}]
+        set vsrc [expr {$id * [::wac::lna::Rind [dict get $d ls] $net]}]
+        set x [dict get $d xsopt]
+        dict set devices $tag [dict create w_um [dict get $d nf1] nf [dict get $d nf1] \
+            vgs [expr {[dict get $d vg,typ] - $vsrc}] vds [dict get $d check typ vds1] cex [dict get $d cex] \
+            points [list [list 50 $x] [list 100 $x] [list 25 $x] [list 50 [expr {0.7 * $x}]] \
+                         [list 50 [expr {1.3 * $x}]] [list 100 [expr {1.3 * $x}]]]]
+    }
+    set fits [noise_fit rsopt_check $devices]
+    list [near [dict get $fits paper rsopt] 50.0 0.05] [near [dict get $fits rsopt rsopt] 50.0 0.05] \
         [expr {[dict get $result paper cex] == 0.0}]
 } -result {1 1 1}
 
+# The rule recomputed from the S11 stored for every grid design at typ, ff and ss: the worst
+# point of each band, then -10 dB at every corner; the chosen design is the least NF at ss of
+# those that hold.
 test lna-run-7 {the chosen Cex holds S11 at every corner and has the least NF at ss of those that do} -body {
+    set holding {}
+    set flags {}
+    foreach d [dict get $result grid] {
+        set holds 1
+        foreach c {typ ff ss} {
+            set worst [tcl::mathfunc::max {*}[dict get $d check $c s11_band_db]]
+            if {$worst != [dict get $d check $c s11_db]} {lappend flags "worst of band at $c"}
+            if {$worst > -10.0} {set holds 0}
+        }
+        if {$holds != [dict get $d pass]} {lappend flags "pass flag at [dict get $d cex]"}
+        if {$holds} {lappend holding [dict get $d check ss nf_db]}
+    }
     set chosen [dict get $result chosen]
-    set best [tcl::mathfunc::min {*}[lmap d [dict get $result grid] {
-        if {![dict get $d pass]} continue
-        dict get $d check ss nf_db
-    }]]
-    list [dict get $chosen pass] [expr {[dict get $chosen check ss nf_db] == $best}]
-} -result {1 1}
+    list $flags [llength $holding] [expr {[dict get $chosen check ss nf_db] == [tcl::mathfunc::min {*}$holding]}]
+} -result [list {} [llength [lmap d [dict get $result grid] {if {![dict get $d pass]} continue; set d}]] 1]
 
 # Second simulation of the input match: the network algebra predicts ZIN = Z0 at f0 from
 # phase A's Y parameters; phase B simulates the whole circuit. |S11| <= -20 dB means ZIN
@@ -346,14 +551,18 @@ test lna-run-9 {step 3: the cascode's fT without LM against a hand calculation} 
 # Second simulations of two more kinds of figure: S21 from the noise copy's AC gain
 # (2 v(RFOUT)/v(EMF), no sp analysis) against the sp analysis, and M1's VDS in the whole
 # circuit at ss (LS and LD's DC drops, the bias found again) against the headroom deck's.
+# The VDS check allows 10 mV (the DC drops of LS and LD are about 4 mV), under the 13 mV of
+# margin that the headroom leaves at ss, and the whole circuit must keep M1 50 mV out of
+# saturation's edge there.
 test lna-run-11 {S21 from an AC run against the sp analysis, and M1's VDS against the headroom deck} -body {
     set chosen [dict get $result chosen]
-    set out {}
+    set agree {}
     foreach c {typ ff ss} {
-        lappend out [expr {abs([dict get $chosen check $c s21_db] - [dict get $chosen check $c s21_ac_db]) < 0.05}]
+        lappend agree [expr {abs([dict get $chosen check $c s21_db] - [dict get $chosen check $c s21_ac_db]) < 0.05}]
     }
-    lappend out [expr {abs([dict get $chosen check ss vds1] - [dict get $result headroom corners ss vds1]) < 0.03}]
-} -result {1 1 1 1}
+    lappend agree [expr {abs([dict get $chosen check ss vds1] - [dict get $result headroom corners ss vds1]) < 0.010}] \
+        [expr {[dict get $chosen check ss vds1] - [dict get $chosen check ss vdsat1] >= 0.05}]
+} -result {1 1 1 1 1}
 
 # Step 3's rule reads S21 at f0 of the chosen design with and without LM from the sp
 # analysis; the AC run of the same decks gives it again (2 v(RFOUT)/v(EMF)).
@@ -369,24 +578,38 @@ test lna-run-12 {step 3's S21 change with LM from sp against the AC run; LM omit
 # figure from a noiseless source at 290 K. The sp figure is normalised to the circuit
 # temperature (tests/char.test, char-second-3), so F - 1 is compared after the factor
 # 290/300.15.
+set check_base [file join $tmp nf_check]
 test lna-run-13 {NF of the chosen design at typ against the sp analysis's noise figure} -body {
     set chosen [dict get $result chosen]
     set net [dict get $result net]
     set corners [dict get $result corners]
     set data [::wac::lna::LoadChar [dict get $result step12 char]]
-    set base [file join $tmp nf_check]
-    set designs [::wac::lna::Bias $net $corners {typ} [list $chosen] sg13_lv_nmos $data 2.44e9 $base nf]
+    set designs [::wac::lna::Bias $net $corners {typ} [list $chosen] sg13_lv_nmos $data 2.44e9 $check_base nf]
     set designs [lmap d $designs {dict set d vg [dict get $d vg,typ]}]
     set deck [::wac::lna::CheckDeck $net [dict get $corners typ] $designs sg13_lv_nmos 1]
-    set f [dict get [::wac::lna::Simulate $base [list [list check $deck]]] check]
+    set f [dict get [::wac::lna::Simulate $check_base [list [list check $deck]]] check]
     set f_sp [expr {pow(10.0, [dict get $f "nfsp\[0\]"] / 10.0)}]
     set f_ours [expr {pow(10.0, [dict get $chosen check typ nf_db] / 10.0)}]
     list [near [expr {$f_sp - 1.0}] [expr {($f_ours - 1.0) * 290.0 / 300.15}] 0.03] \
         [expr {abs([::wac::noise::nf_db [::wac::noise::factor [dict get $f "nz\[0\]"] 50.0]] - [dict get $chosen check typ nf_db]) < 0.01}]
 } -result {1 1}
 
-test lna-run-10 {the step-1 characterisation at M1's VDS was run into the cache, not the committed folder} -body {
-    list [string match "$::wac::lna::cache_dir/*" [dict get $result step12 char]] \
+# The check deck's output of lna-run-13, saved in its run folder, edited so that the sweep's
+# middle point lies 0.99 and 1.01 ppm from f0.
+test lna-f0-1 {a check run whose middle point is f0 to 0.99 ppm passes, 1.01 ppm fails} -body {
+    set text [slurp [file join $check_base check ngspice.out]]
+    set net [dict get $result net]
+    set outcome {}
+    foreach ppm {0.99 -0.99 1.01 -1.01} {
+        regsub {(?n)^wac: f0\[0\] = .*$} $text "wac: f0\[0\] = [format %.17g [expr {2.44e9 * (1 + $ppm * 1e-6)}]]" edited
+        set f [::wac::spice::parse $edited "" check]
+        lappend outcome [error_of {::wac::lna::CheckFigures $f 0 $net edited}]
+    }
+    lmap o $outcome {expr {[string match "wac_lna: *" $o] ? $o : "pass"}}
+} -result {pass pass {wac_lna: edited: the sweep's point 15 is not f0} {wac_lna: edited: the sweep's point 15 is not f0}}
+
+test lna-run-10 {the step-1 characterisation at M1's VDS was run into -out, not the committed folder} -body {
+    list [string match "$out/char/*" [dict get $result step12 char]] \
         [string match "*_vds0.5_typ_f2.44.json" [dict get $result step12 char]]
 } -result {1 1}
 

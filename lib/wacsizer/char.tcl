@@ -6,7 +6,7 @@
 # and NF at six noiseless source impedances at each frequency asked for. This file turns
 # those figures into the per-J table, picks J at peak fT, peak fMAX and minimum NF, prints
 # them beside the paper's 90 nm figures, and writes a CSV table and an SVG plot per corner
-# and one JSON summary per condition set (char/<stem>.json), which wac_lna reads.
+# and one JSON summary per condition set (<stem>.json in -out), which wac_lna reads.
 
 package require Tcl 8.6
 package require json
@@ -23,8 +23,6 @@ foreach module {kit spice noise} {
 namespace eval ::wac::char {
     namespace export run
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # run folders, tables and plots (never committed)
-    variable build [file join $root build char]
 
     variable defaults [dict create \
         -dev sg13_lv_nmos -wf 1.0 -l 0.13 -nf 10 -vds 0.45 -corners {typ ff ss} \
@@ -70,7 +68,6 @@ proc ::wac::char::Num {value} {
 # Options of wac_char, checked; returns the option dict with every default filled in.
 proc ::wac::char::Options {arguments} {
     variable defaults
-    variable root
     set opts [::wac::kit::Options wac_char $arguments $defaults \
         "-dev DEV -wf UM -l UM -nf N -vds V -corners LIST -f HZ_LIST -out DIR"]
     set dev [dict get $opts -dev]
@@ -108,9 +105,11 @@ proc ::wac::char::Options {arguments} {
     if {[llength [lsort -unique $corners]] != [llength $corners]} {
         Fail "-corners \"$corners\" names a corner twice"
     }
+    # results go where the caller works, never into the checkout (design review R19)
     if {[dict get $opts -out] eq ""} {
-        dict set opts -out [file join $root char]
+        dict set opts -out [pwd]
     }
+    dict set opts -out [file normalize [dict get $opts -out]]
     return $opts
 }
 
@@ -640,18 +639,21 @@ proc ::wac::char::PickAt {rows logj pick column} {
 }
 
 # Runs wac_char; returns a dict: conditions, stem, json (path), corners (name -> dict of
-# rows, picks, csv, svg, cpu_s, wall_s), wall_s.
+# rows, picks, csv, svg, cpu_s, wall_s), wall_s. The summary, tables and plots go into -out;
+# the run folders go into a folder of their own there, removed once the run has succeeded.
 proc ::wac::char::run {args} {
-    variable build
     set opts [Options $args]
     set conditions [Conditions $opts]
     set stem [Stem $conditions]
+    set out [dict get $opts -out]
+    file mkdir $out
+    set scratch [::wac::spice::scratch $out]
     set jobs {}
     foreach corner [dict keys [dict get $conditions corners]] {
-        set dir [::wac::spice::rundir [file join $build run ${stem}_$corner]]
-        set out [open [file join $dir char.sp] w]
-        puts -nonewline $out [Deck $conditions $corner]
-        close $out
+        set dir [::wac::spice::rundir [file join $scratch ${stem}_$corner]]
+        set chan [open [file join $dir char.sp] w]
+        puts -nonewline $chan [Deck $conditions $corner]
+        close $chan
         lappend jobs [list $dir char.sp]
     }
     set start [clock milliseconds]
@@ -671,21 +673,19 @@ proc ::wac::char::run {args} {
             cpu_s [dict get $run cpu_s] wall_s [dict get $run wall_s]]
     }
 
-    file mkdir $build
     foreach corner [dict keys [dict get $result corners]] {
         set data [dict get $result corners $corner]
-        set csv [file join $build ${stem}_$corner.csv]
-        set svg [file join $build ${stem}_$corner.svg]
+        set csv [file join $out ${stem}_$corner.csv]
+        set svg [file join $out ${stem}_$corner.svg]
         WriteCsv $csv $conditions [dict get $data rows]
         WriteSvg $svg $conditions $corner [dict get $data rows] [dict get $data picks]
         dict set result corners $corner csv $csv
         dict set result corners $corner svg $svg
     }
-    set out [dict get $opts -out]
-    file mkdir $out
     set json [file join $out $stem.json]
     WriteJson $json $result
     dict set result json $json
+    file delete -force $scratch
     return $result
 }
 
@@ -713,8 +713,10 @@ proc ::wac::char::WriteCsv {path conditions rows} {
     WriteText $path "[join $lines \n]\n"
 }
 
+# Writes TEXT to PATH through a file of this process's own, renamed into place, so that a
+# reader, or a second run writing the same file at once, never sees half of it.
 proc ::wac::char::WriteText {path text} {
-    set tmp $path.tmp
+    set tmp $path.[pid].tmp
     set out [open $tmp w]
     puts -nonewline $out $text
     close $out
@@ -935,6 +937,8 @@ proc ::wac::char::Report {result} {
         }
         lappend lines "  table [dict get $data csv], plot [dict get $data svg]"
     }
-    lappend lines "" "summary [dict get $result json]; [format %.1f [dict get $result wall_s]] s wall for [dict size [dict get $result corners]] corners side by side"
+    set count [dict size [dict get $result corners]]
+    set corners [expr {$count == 1 ? "1 corner" : "$count corners side by side"}]
+    lappend lines "" "summary [dict get $result json]; [format %.1f [dict get $result wall_s]] s wall for $corners"
     return [join $lines \n]
 }

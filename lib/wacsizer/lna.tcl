@@ -21,11 +21,8 @@ foreach module {kit spice noise char} {
 namespace eval ::wac::lna {
     namespace export run
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # run folders (never committed)
-    variable build [file join $root build lna]
-    # where characterisations are looked for: the committed ones, then those that wac_lna ran
+    # the committed characterisations, read only; those that wac_lna runs go into -out/char
     variable char_dir [file join $root char]
-    variable cache_dir [file join $root build char]
 
     variable defaults [dict create \
         -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50 -q 10 -corner typ -name lna_core \
@@ -44,8 +41,11 @@ namespace eval ::wac::lna {
     # budget in the core (design review R16); the corner-check issue makes N a sizing choice.
     variable mirror_ratio 20
     # Headroom (design review R3): VGS2 + VDSsat1 + 50 mV <= VDD, M2 widened by these ratios
+    # of M1; where none holds, M1 widened by these factors at the same current (R17), the
+    # last being the widest the tool tries before it refuses the request
     variable headroom_margin 0.05
     variable m2_ratios {1 1.5 2 2.5 3 4 5 6}
+    variable m1_widths {1.25 1.5 2 2.5 3 4}
 
     # Step 3: LM*Nf of the sweep in nH (LM scales as 1/Nf), and the rule's threshold
     variable lm_nf_nh {0 0.25 0.5 1 2 4 8 16}
@@ -89,7 +89,6 @@ foreach part {lna_network lna_decks lna_report} {
 # Options of wac_lna, checked; returns the option dict with every default filled in.
 proc ::wac::lna::Options {arguments} {
     variable defaults
-    variable build
     set opts [::wac::kit::Options wac_lna $arguments $defaults \
         "-f0 HZ -vdd V -idd A -z0 OHM -q Q -corner NAME -name CELL -dev DEV -kit KIT -out DIR"]
     if {[catch {::wac::kit::require_kit [dict get $opts -kit]} message]} {
@@ -116,9 +115,11 @@ proc ::wac::lna::Options {arguments} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         Fail "-name \"$name\" is not a cell name (letters, digits, _)"
     }
+    # results go where the caller works, never into the checkout (design review R19)
     if {[dict get $opts -out] eq ""} {
-        dict set opts -out [file join $build $name]
+        dict set opts -out [file join [pwd] $name]
     }
+    dict set opts -out [file normalize [dict get $opts -out]]
     return $opts
 }
 
@@ -166,18 +167,18 @@ proc ::wac::lna::CharConditions {dev wf vds corners freqs} {
 }
 
 # Path of the characterisation of DEV at finger width WF and VDS that holds CORNER at
-# frequency F0 with the limits file's process and temperature, or "" when none is found.
-# The reference frequency set serves any F0 inside it.
-proc ::wac::lna::FindChar {dev wf vds corner f0 corners} {
+# frequency F0 with the limits file's process and temperature, or "" when none is found:
+# first among the committed ones, then in CACHE (those that wac_lna ran) when given. The
+# reference frequency set serves any F0 inside it.
+proc ::wac::lna::FindChar {dev wf vds corner f0 corners {cache ""}} {
     variable char_dir
-    variable cache_dir
     variable char_freqs
     set sets [list \
         [list {typ ff ss} $char_freqs] [list {typ ff ss} [list $f0]] [list [list $corner] [list $f0]]]
     foreach set $sets {
         lassign $set names freqs
         set conditions [CharConditions $dev $wf $vds $names $freqs]
-        foreach dir [list $char_dir $cache_dir] {
+        foreach dir [concat [list $char_dir] $cache] {
             set path [file join $dir [::wac::char::Stem $conditions].json]
             if {![file isfile $path]} continue
             set data [LoadChar $path]
@@ -226,14 +227,13 @@ proc ::wac::lna::LoadChar {path} {
     return $data
 }
 
-# A characterisation that matches, run when none does. Returns {path note}.
-proc ::wac::lna::Characterisation {dev wf vds corner f0 corners} {
-    variable cache_dir
+# A characterisation that matches, run into CACHE when none does. Returns {path note}.
+proc ::wac::lna::Characterisation {dev wf vds corner f0 corners cache} {
     variable char_nf
-    set path [FindChar $dev $wf $vds $corner $f0 $corners]
+    set path [FindChar $dev $wf $vds $corner $f0 $corners $cache]
     if {$path ne ""} {return [list $path ""]}
     set args [list -dev $dev -wf $wf -l [dict get [::wac::kit::device $dev] lmin_um] \
-        -nf $char_nf -vds $vds -corners [list $corner] -f [list $f0] -out $cache_dir]
+        -nf $char_nf -vds $vds -corners [list $corner] -f [list $f0] -out $cache]
     if {[catch {::wac::char::run {*}$args} result]} {
         Fail "running wac_char [join $args { }]: $result"
     }
@@ -414,7 +414,7 @@ proc ::wac::lna::PickCex {rows} {
 
 # Steps 1 and 2 at VDS: J_OPT of each finger width and the pick. Returns dict notes,
 # rows (wf_um char j_ma_um nfmin_db fmax_ghz), wf, reason, char (path), jopt, nfmin.
-proc ::wac::lna::Steps12 {opts corners vds} {
+proc ::wac::lna::Steps12 {opts corners vds cache} {
     variable wf_candidates
     set dev [dict get $opts -dev]
     set corner [dict get $opts -corner]
@@ -422,7 +422,7 @@ proc ::wac::lna::Steps12 {opts corners vds} {
     set notes {}
     set rows {}
     foreach wf $wf_candidates {
-        lassign [Characterisation $dev $wf $vds $corner $f0 $corners] path note
+        lassign [Characterisation $dev $wf $vds $corner $f0 $corners $cache] path note
         if {$note ne ""} {lappend notes $note}
         set data [LoadChar $path]
         set opt [Jopt $data $corner $f0]
@@ -436,56 +436,148 @@ proc ::wac::lna::Steps12 {opts corners vds} {
         jopt [dict get $row j_ma_um] nfmin [dict get $row nfmin_db]]
 }
 
-# Step 4's headroom: M2 widened until it holds at the lowest supply; each corner run with
-# every ratio. Returns dict corner and vdd (the lowest supply), rows (one a ratio there),
-# ratio, nf2, vds1 (M1's VDS at the sizing corner), corners (the picked M2 at each corner).
+# Step 4's headroom (design review R3 and R17): VGS2 + VDSsat1 + 50 mV <= VDD at the lowest
+# supply, M2 widened first. Where no M2 up to the last ratio holds with M1 of NF1 fingers, M1
+# is widened at the same current (lower J, lower VDSsat1) and M2 widened again at each width;
+# past the last width the request is refused, naming the least supply for this current.
+# Returns dict corner and vdd (the lowest supply), rows (one an M2 ratio, at the final M1),
+# rows_jopt (the same at NF1), widened (one a wider M1 tried: nf1, j_ma_um, least_v, holds;
+# empty when NF1 holds), nf1_jopt (NF1), nf1 (M1's final fingers), ratio, nf2, vds1 (M1's
+# VDS at the sizing corner) and corners (the picked pair at every corner).
 proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
     variable m2_ratios
-    set dev [dict get $opts -dev]
+    variable m1_widths
+    variable headroom_margin
     set low [LowestSupply $corners]
-    set corner [dict get $opts -corner]
-    set nf2s [lmap r $m2_ratios {expr {max($nf1, int(round($r * $nf1)))}}]
-    set jobs {}
-    set centres [dict create]
-    foreach c [dict keys $corners] {
-        set source [expr {[dict exists $data corners $c] ? $c : $corner}]
-        dict set centres $c [dict get [At $data $source [dict get $net f0] [expr {$icore / ($nf1 * [dict get $net wf]) * 1e3}]] vgs_v]
-        lappend jobs [list headroom_$c [HeadroomDeck [dict set net vg_est [dict get $centres $c]] [dict get $corners $c] $nf1 $nf2s $icore $dev]]
-    }
-    set figures [Simulate $base $jobs]
     set vdd [dict get $corners $low vdd]
-    set rows {}
-    foreach c [dict keys $centres] {
-        for {set k 0} {$k < [llength $nf2s]} {incr k} {
-            EdgeCheck [Get [dict get $figures headroom_$c] "vg\[$k\]" "headroom at $c"] [dict get $centres $c] "headroom at $c, M2 of $k fingers"
+    set wf [dict get $net wf]
+    set nf1_jopt $nf1
+
+    # M2 widened, M1 at NF1
+    set figures [HeadroomRun $opts $corners $net [list $nf1] $icore $data $base m1]
+    set rows [dict get $figures $low $nf1]
+    set rows_jopt $rows
+    set pick [FirstHolding [lmap r $rows {dict get $r holds}]]
+
+    # M1 widened at the same current
+    set widened {}
+    if {$pick < 0} {
+        set nf1s {}
+        foreach factor $m1_widths {
+            set n [expr {int(round($factor * $nf1))}]
+            if {$n > $nf1 && $n ni $nf1s} {lappend nf1s $n}
+        }
+        set wider [HeadroomRun $opts $corners $net $nf1s $icore $data $base m1wide]
+        foreach n $nf1s {
+            set candidate [dict get $wider $low $n]
+            set p [FirstHolding [lmap r $candidate {dict get $r holds}]]
+            set sums [lmap r $candidate {
+                if {[dict get $r starved]} continue
+                expr {[dict get $r vgs2] + [dict get $r vdsat1] + $headroom_margin}
+            }]
+            set least [expr {[llength $sums] ? [tcl::mathfunc::min {*}$sums] : "Inf"}]
+            lappend widened [dict create nf1 $n j_ma_um [expr {$icore / ($n * $wf) * 1e3}] \
+                least_v $least holds [expr {$p >= 0}]]
+            if {$p >= 0} {
+                set nf1 $n
+                set rows $candidate
+                set pick $p
+                set figures $wider
+                break
+            }
         }
     }
-    set f [dict get $figures headroom_$low]
-    for {set k 0} {$k < [llength $nf2s]} {incr k} {
-        set vmid [Get $f "vmid\[$k\]" "headroom at $low"]
-        set vdsat [Get $f "vdsat1\[$k\]" "headroom at $low"]
-        set vgs2 [expr {$vdd - $vmid}]
-        set holds [HeadroomHolds $vgs2 $vdsat $vdd]
-        lappend rows [dict create ratio [lindex $m2_ratios $k] nf2 [lindex $nf2s $k] vgs2 $vgs2 \
-            vdsat1 $vdsat vmid $vmid holds $holds \
-            margin [expr {$vdd - $vgs2 - $vdsat - [set ::wac::lna::headroom_margin]}]]
-    }
-    set pick [FirstHolding [lmap r $rows {dict get $r holds}]]
     if {$pick < 0} {
-        Fail "step 4: no M2 up to [lindex $m2_ratios end] times M1's width gives VGS2 + VDSsat1 + 50 mV <= [Num $vdd] V at $low; the supply is too low for a cascode at this current"
+        set least [tcl::mathfunc::min {*}[lmap w $widened {dict get $w least_v}]]
+        set widest [lindex $widened end]
+        set words "step 4: no M1 up to [lindex $m1_widths end] times its width at J_OPT ([dict get $widest nf1] x [Num $wf] um,
+            [format %.4f [dict get $widest j_ma_um]] mA/um) with an M2 up to [lindex $m2_ratios end] times M1's width
+            gives VGS2 + VDSsat1 + 50 mV <= [Num $vdd] V at $low"
+        if {$least == Inf} {
+            Fail "$words; no pair leaves M1 the VDS to take a core current of [format %.3f [expr {$icore * 1e3}]] mA"
+        }
+        # VGS2 grows with the supply through M2's body effect: the widest M1 is run again at
+        # each estimate, up to five times, until the least sum moves by under 1 mV
+        for {set k 0} {$k < 5} {incr k} {
+            set spec [dict replace [dict get $corners $low] vdd $least]
+            set rows [dict get [HeadroomRun $opts [dict create $low $spec] $net \
+                [list [dict get $widest nf1]] $icore $data $base refuse$k] $low [dict get $widest nf1]]
+            set sums [lmap r $rows {
+                if {[dict get $r starved]} continue
+                expr {[dict get $r vgs2] + [dict get $r vdsat1] + $headroom_margin}
+            }]
+            if {![llength $sums]} break
+            set next [tcl::mathfunc::min {*}$sums]
+            set moved [expr {abs($next - $least)}]
+            set least $next
+            if {$moved < 1e-3} break
+        }
+        set request [expr {$least * [dict get $opts -vdd] / $vdd}]
+        Fail "$words; a core current of [format %.3f [expr {$icore * 1e3}]] mA fits from a supply of about
+            [format %.3f $request] V up ([format %.3f $least] V at $low)"
     }
-    # the picked M2 at every corner: M1's VDS and the budget's margin
+
+    # the picked pair at every corner: M1's VDS and the budget's margin
     set at [dict create]
     foreach c [dict keys $corners] {
-        set f [dict get $figures headroom_$c]
-        set cvdd [dict get $corners $c vdd]
-        set vmid [Get $f "vmid\[$pick\]" "headroom at $c"]
-        set vdsat [Get $f "vdsat1\[$pick\]" "headroom at $c"]
-        dict set at $c [dict create vdd $cvdd vgs2 [expr {$cvdd - $vmid}] vdsat1 $vdsat vds1 $vmid \
-            margin [expr {$vmid - $vdsat - $::wac::lna::headroom_margin}]]
+        set row [lindex [dict get $figures $c $nf1] $pick]
+        dict set at $c [dict create vdd [dict get $corners $c vdd] vgs2 [dict get $row vgs2] \
+            vdsat1 [dict get $row vdsat1] vds1 [dict get $row vmid] \
+            margin [expr {[dict get $row vmid] - [dict get $row vdsat1] - $headroom_margin}]]
     }
-    return [dict create corner $low vdd $vdd rows $rows ratio [lindex $m2_ratios $pick] \
-        nf2 [lindex $nf2s $pick] vds1 [dict get $at $corner vds1] corners $at]
+    return [dict create corner $low vdd $vdd rows $rows rows_jopt $rows_jopt widened $widened \
+        nf1_jopt $nf1_jopt nf1 $nf1 ratio [dict get [lindex $rows $pick] ratio] nf2 [dict get [lindex $rows $pick] nf2] \
+        vds1 [dict get $at [dict get $opts -corner] vds1] corners $at]
+}
+
+# The headroom decks, one a corner side by side, for M1 of each of NF1S fingers under M2 at
+# each ratio. Returns corner -> nf1 -> rows (ratio nf2 vgs2 vdsat1 vmid holds margin), each
+# judged against that corner's supply.
+proc ::wac::lna::HeadroomRun {opts corners net nf1s icore data base tag} {
+    variable m2_ratios
+    variable headroom_margin
+    set corner [dict get $opts -corner]
+    set wf [dict get $net wf]
+    set jobs {}
+    set pairs [dict create]
+    foreach c [dict keys $corners] {
+        set source [expr {[dict exists $data corners $c] ? $c : $corner}]
+        set list {}
+        foreach nf1 $nf1s {
+            set centre [dict get [At $data $source [dict get $net f0] [expr {$icore / ($nf1 * $wf) * 1e3}]] vgs_v]
+            foreach r $m2_ratios {
+                lappend list [list $nf1 [expr {max($nf1, int(round($r * $nf1)))}] $centre $r]
+            }
+        }
+        dict set pairs $c $list
+        lappend jobs [list ${tag}_$c [HeadroomDeck $net [dict get $corners $c] $list $icore [dict get $opts -dev]]]
+    }
+    set figures [Simulate $base $jobs]
+    set out [dict create]
+    foreach c [dict keys $corners] {
+        set f [dict get $figures ${tag}_$c]
+        set cvdd [dict get $corners $c vdd]
+        set by_width [dict create]
+        set k 0
+        foreach pair [dict get $pairs $c] {
+            lassign $pair nf1 nf2 centre ratio
+            set label "headroom at $c, M1 of $nf1 and M2 of $nf2 fingers"
+            # a gate at the bracket's top means M2 leaves M1 too little VDS to take the
+            # current: that pair cannot hold, and its voltages are no measure of the budget
+            set vg [Get $f "vg\[$k\]" $label]
+            set starved [expr {$vg - $centre > 0.299}]
+            if {!$starved} {EdgeCheck $vg $centre $label}
+            set vmid [Get $f "vmid\[$k\]" $label]
+            set vdsat [Get $f "vdsat1\[$k\]" $label]
+            set vgs2 [expr {$cvdd - $vmid}]
+            dict lappend by_width $nf1 [dict create ratio $ratio nf2 $nf2 vgs2 $vgs2 vdsat1 $vdsat \
+                vmid $vmid starved $starved holds [expr {!$starved && [HeadroomHolds $vgs2 $vdsat $cvdd]}] \
+                margin [expr {$cvdd - $vgs2 - $vdsat - $headroom_margin}]]
+            incr k
+        }
+        dict set out $c $by_width
+    }
+    return $out
 }
 
 # Step 3: the LM sweep. Returns dict rows (lm_nf_nh lm_h ft_ghz), best (the index of the
@@ -632,82 +724,85 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
     set d 0
     foreach design $out {
         foreach c [dict keys $corners] {
-            set f [dict get $figures check_${tag}_$c]
-            set label "phase B at $c"
-            if {abs([Get $f "f0\[$d\]" $label] / $f0 - 1.0) > 1e-6} {
-                Fail "$label: the sweep's point $::wac::lna::sweep_center is not f0"
-            }
-            set s11 {}
-            for {set k [expr {$::wac::lna::sweep_center - $::wac::lna::band_half}]} {$k <= $::wac::lna::sweep_center + $::wac::lna::band_half} {incr k} {
-                lappend s11 [Get $f "s11\[$d,$k\]" $label]
-            }
-            set factor [::wac::noise::factor [Get $f "nz\[$d\]" $label] [dict get $net z0]]
-            set id [Get $f "id\[$d\]" $label]
-            dict set design check $c [dict create \
-                s11_db [lindex $s11 [Greatest $s11]] s11_f0_db [lindex $s11 $::wac::lna::band_half] \
-                s21_db [Get $f "s21\[$d\]" $label] s21_ac_db [Get $f "s21ac\[$d\]" $label] \
-                vds1 [Get $f "vds1\[$d\]" $label] \
-                nf_db [::wac::noise::nf_db $factor] \
-                idd_a [expr {$id * (1.0 + 1.0 / $::wac::lna::mirror_ratio)}]]
+            dict set design check $c [CheckFigures [dict get $figures check_${tag}_$c] $d $net "phase B at $c"]
         }
-        set pass 1
-        foreach c [dict keys $corners] {
-            if {[dict get $design check $c s11_db] > $::wac::lna::s11_max_db} {set pass 0}
-        }
-        dict set design pass $pass
+        dict set design pass [S11Holds [lmap c [dict keys $corners] {dict get $design check $c s11_db}]]
         lappend checked $design
         incr d
     }
     return $checked
 }
 
+# The figures of design D in the figures F of a check deck: S11 over the band (s11_band_db)
+# and its worst point, S21 from the sp and the AC runs, NF from the noiseless source at
+# 290 K, M1's VDS and VDSsat, and IDD with the bias branch. The sweep's middle point must
+# be f0 to within 1 ppm.
+proc ::wac::lna::CheckFigures {f d net label} {
+    variable sweep_center
+    variable band_half
+    variable mirror_ratio
+    set f0 [dict get $net f0]
+    if {abs([Get $f "f0\[$d\]" $label] / $f0 - 1.0) > 1e-6} {
+        Fail "$label: the sweep's point $sweep_center is not f0"
+    }
+    set s11 {}
+    for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
+        lappend s11 [Get $f "s11\[$d,$k\]" $label]
+    }
+    set factor [::wac::noise::factor [Get $f "nz\[$d\]" $label] [dict get $net z0]]
+    set id [Get $f "id\[$d\]" $label]
+    return [dict create \
+        s11_db [lindex $s11 [Greatest $s11]] s11_f0_db [lindex $s11 $band_half] s11_band_db $s11 \
+        s21_db [Get $f "s21\[$d\]" $label] s21_ac_db [Get $f "s21ac\[$d\]" $label] \
+        vds1 [Get $f "vds1\[$d\]" $label] vdsat1 [Get $f "vdsat1\[$d\]" $label] \
+        nf_db [::wac::noise::nf_db $factor] \
+        idd_a [expr {$id * (1.0 + 1.0 / $mirror_ratio)}]]
+}
+
+# The S11 rule of step 4: every worst-of-band S11 of S11S (dB, one a corner) at or below
+# the specification's -10 dB.
+proc ::wac::lna::S11Holds {s11s} {
+    variable s11_max_db
+    foreach s11 $s11s {
+        if {!($s11 <= $s11_max_db)} {return 0}
+    }
+    return 1
+}
+
 # Runs wac_lna steps 1-4; returns the result dict (see Report and WriteSizing).
 proc ::wac::lna::run {args} {
-    variable vds_step
     variable mirror_ratio
     variable cex_grid
-    variable c_pad
-    variable c_end
-    variable rb
     set opts [Options $args]
     set start [clock milliseconds]
     set corners [Corners [dict get $opts -vdd]]
     set corner [dict get $opts -corner]
     set f0 [expr {double([dict get $opts -f0])}]
     set dev [dict get $opts -dev]
-    set base [file join $::wac::lna::build run [dict get $opts -name]]
     set idd [expr {double([dict get $opts -idd])}]
     set icore [expr {$idd * $mirror_ratio / ($mirror_ratio + 1.0)}]
+    set out [dict get $opts -out]
+    file mkdir $out
+    set base [::wac::spice::scratch $out]
 
     # Steps 1 and 2, the budget and the headroom, until M1's VDS matches the characterisation's
-    set vds [dict get $::wac::char::reference vds_v]
-    set notes {}
-    for {set pass 1} {1} {incr pass} {
-        set s12 [Steps12 $opts $corners $vds]
-        lappend notes {*}[dict get $s12 notes]
-        set wf [dict get $s12 wf]
-        set net [dict create f0 $f0 w [expr {2 * acos(-1.0) * $f0}] w0 [expr {2 * acos(-1.0) * $f0}] \
-            q [expr {double([dict get $opts -q])}] z0 [expr {double([dict get $opts -z0])}] \
-            wf $wf l [dict get [::wac::kit::device $dev] lmin_um] \
-            rb $rb c_pad $c_pad c_end $c_end rg 0 corner $corner]
-        set jopt [dict get $s12 jopt]
-        # the bias loops start from the gate voltage at J_OPT
-        dict set net vg_est [dict get [At [LoadChar [dict get $s12 char]] $corner $f0 $jopt] vgs_v]
-        set nf1 [expr {max(1, int(round($icore / ($jopt * 1e-3) / $wf)))}]
-        set headroom [Headroom $opts $corners $net $nf1 $icore [LoadChar [dict get $s12 char]] $base]
-        set vds1 [dict get $headroom vds1]
-        set vds_next [expr {round($vds1 / $vds_step) * $vds_step}]
-        if {abs($vds_next - $vds) < 1e-9} break
-        if {$pass == 3} {
-            Fail "M1's VDS does not settle: VDS1 [Num $vds1] V after three characterisations, the last at [Num $vds] V"
-        }
-        lappend notes "pass $pass: M1's VDS at $corner is [format %.3f $vds1] V, not the characterisation's [Num $vds] V; steps 1-4 again on a characterisation at [format %.2f $vds_next] V"
-        set vds [expr {double([format %.2f $vds_next])}]
+    set measure [list ::wac::lna::Pass $opts $corners $icore [file join $out char] $base]
+    set loop [SettleVds [dict get $::wac::char::reference vds_v] $measure]
+    set vds [dict get $loop vds]
+    set notes [dict get $loop notes]
+    foreach key {s12 net jopt nf1 headroom} {
+        set $key [dict get $loop state $key]
     }
+    set wf [dict get $s12 wf]
     set data [LoadChar [dict get $s12 char]]
 
-    # Step 3
-    set step3 [Step3 $opts $corners $net $jopt [dict get $headroom ratio] $base]
+    # Step 3, at J_OPT or, where the headroom widened M1, at M1's lower density (R17)
+    set j_m1 $jopt
+    if {[llength [dict get $headroom widened]]} {
+        set j_m1 [expr {$icore / ($nf1 * $wf) * 1e3}]
+    }
+    set centre [dict replace $net vg_est [dict get [At $data $corner $f0 $j_m1] vgs_v]]
+    set step3 [Step3 $opts $corners $centre $j_m1 [dict get $headroom ratio] $base]
 
     # Step 4: the paper's, the RSOPT = Z0 and the Cex grid designs
     set ratio [dict get $headroom ratio]
@@ -736,10 +831,74 @@ proc ::wac::lna::run {args} {
         icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
         paper [lindex $designs 0] rsopt [lindex $designs 1] grid $grid pick $pick chosen $chosen \
         w_paper $w_paper wall_s [expr {([clock milliseconds] - $start) / 1000.0}]]
-    set out [dict get $opts -out]
-    file mkdir $out
     set path [file join $out sizing.json]
     WriteSizing $path $result
     dict set result sizing $path
+    file delete -force $base
     return $result
+}
+
+# One pass of steps 1 and 2, the budget and the headroom on a characterisation at VDS.
+# Returns dict vds1 (M1's VDS at the sizing corner), notes, s12, net, jopt, nf1, headroom.
+proc ::wac::lna::Pass {opts corners icore cache base vds} {
+    variable c_pad
+    variable c_end
+    variable rb
+    set corner [dict get $opts -corner]
+    set f0 [expr {double([dict get $opts -f0])}]
+    set dev [dict get $opts -dev]
+    set s12 [Steps12 $opts $corners $vds $cache]
+    set wf [dict get $s12 wf]
+    set net [dict create f0 $f0 w [expr {2 * acos(-1.0) * $f0}] w0 [expr {2 * acos(-1.0) * $f0}] \
+        q [expr {double([dict get $opts -q])}] z0 [expr {double([dict get $opts -z0])}] \
+        wf $wf l [dict get [::wac::kit::device $dev] lmin_um] \
+        rb $rb c_pad $c_pad c_end $c_end rg 0 corner $corner]
+    set jopt [dict get $s12 jopt]
+    set data [LoadChar [dict get $s12 char]]
+    # the bias loops start from the gate voltage at J_OPT
+    dict set net vg_est [dict get [At $data $corner $f0 $jopt] vgs_v]
+    set nf1 [expr {max(1, int(round($icore / ($jopt * 1e-3) / $wf)))}]
+    set headroom [Headroom $opts $corners $net $nf1 $icore $data $base]
+    return [dict create vds1 [dict get $headroom vds1] notes [dict get $s12 notes] s12 $s12 \
+        net $net jopt $jopt nf1 [dict get $headroom nf1] headroom $headroom]
+}
+
+# M1's VDS loop (design review R18): MEASURE, a command prefix, takes the characterisation's
+# VDS and returns a dict with vds1 (and notes), M1's VDS in the circuit sized on it. The loop
+# moves to the 50 mV grid point nearest vds1 until that is the point it stands on. A return
+# to a point tried before is a cycle around a VDS near a boundary of the grid: the loop ends
+# on the cycle's point nearest the mean of their vds1, with a note. Only LIMIT passes without
+# either fail. Returns dict vds, state (MEASURE's result there) and notes.
+proc ::wac::lna::SettleVds {start measure {limit 4}} {
+    variable vds_step
+    set vds [expr {double($start)}]
+    set tried {}
+    set states [dict create]
+    set notes {}
+    for {set pass 1} {$pass <= $limit} {incr pass} {
+        set state [{*}$measure $vds]
+        if {[dict exists $state notes]} {lappend notes {*}[dict get $state notes]}
+        set vds1 [dict get $state vds1]
+        set key [format %.2f $vds]
+        lappend tried $key
+        dict set states $key $state
+        set next [format %.2f [expr {round($vds1 / $vds_step) * $vds_step}]]
+        if {$next eq $key} {
+            return [dict create vds $vds state $state notes $notes]
+        }
+        if {[dict exists $states $next]} {
+            set cycle [lrange $tried [lsearch -exact $tried $next] end]
+            set mean [expr {[tcl::mathop::+ {*}[lmap k $cycle {dict get $states $k vds1}]] / [llength $cycle]}]
+            set best [lindex $cycle 0]
+            foreach k $cycle {
+                if {abs($k - $mean) < abs($best - $mean)} {set best $k}
+            }
+            set measured [join [lmap k $cycle {format "%.3f V at %s V" [dict get $states $k vds1] $k}] ", "]
+            lappend notes "M1's VDS cycles between the characterisations at [join $cycle { and }] V ($measured); kept $best V, the nearer to their mean [format %.3f $mean] V (design review R18)"
+            return [dict create vds [expr {double($best)}] state [dict get $states $best] notes $notes]
+        }
+        lappend notes "pass $pass: M1's VDS is [format %.3f $vds1] V, not the characterisation's $key V; steps 1-4 again on a characterisation at $next V"
+        set vds [expr {double($next)}]
+    }
+    Fail "M1's VDS does not settle: VDS1 [Num $vds1] V after $limit characterisations at [join $tried {, }] V, with no cycle"
 }

@@ -205,6 +205,7 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
         lappend deck {*}[Alter $design] "op" \
             "let v = -i(vdd_s)" "echo \"wac: id\[$d\] = \$&v\"" \
             "let v = v(xc_s.mid) - v(src_s)" "echo \"wac: vds1\[$d\] = \$&v\"" \
+            "let v = @n.xc_s.xm1.n$dev\[vdss\]" "echo \"wac: vdsat1\[$d\] = \$&v\"" \
             "sp lin $sweep_points $fa $fb $sp_noise" \
             "let v = real(frequency\[$sweep_center\])" "echo \"wac: f0\[$d\] = \$&v\"" \
             "let s11 = db(S_1_1)" "let s21 = db(S_2_1)"
@@ -227,23 +228,26 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
     return [Close $deck]
 }
 
-# Headroom at one corner: M1 set to the core current, M2 at each width ratio with its gate
-# and drain at VDD; prints V(MID) and M1's VDSsat (PSP vdss).
-proc ::wac::lna::HeadroomDeck {net spec nf1 nf2s icore dev} {
+# Headroom at one corner: for each {NF1 NF2 CENTRE} of PAIRS, M1 of NF1 fingers set to the
+# core current (its gate found around CENTRE) under M2 of NF2 fingers with its gate and drain
+# at VDD; prints V(MID) and M1's VDSsat (PSP vdss).
+proc ::wac::lna::HeadroomDeck {net spec pairs icore dev} {
     set deck [Head "wac_lna: cascode headroom" $spec]
     set m "l=[Num [dict get $net l]]u"
-    set wf [dict get $net wf]
+    set wf [Num [dict get $net wf]]
+    lassign [lindex $pairs 0] nf1 nf2 centre
     lappend deck \
-        ".param p_nf2=[lindex $nf2s 0]" \
-        "XM1 MID G 0 0 $dev w=[Num [expr {$nf1 * $wf}]]u $m ng=$nf1" \
-        "XM2 VD VD MID 0 $dev w={p_nf2*[Num $wf]*1e-6} $m ng={p_nf2}" \
+        ".param p_nf1=$nf1 p_nf2=$nf2" \
+        "XM1 MID G 0 0 $dev w={p_nf1*$wf*1e-6} $m ng={p_nf1}" \
+        "XM2 VD VD MID 0 $dev w={p_nf2*$wf*1e-6} $m ng={p_nf2}" \
         "VD VD 0 dc [Num [dict get $spec vdd]]" \
-        "VG G 0 dc [Num [dict get $net vg_est]]" \
+        "VG G 0 dc [Num $centre]" \
         ".control"
     set k 0
-    foreach nf2 $nf2s {
-        lappend deck "alterparam p_nf2=$nf2" "reset" \
-            {*}[BisectLines vg -i(vd) $icore [dict get $net vg_est] $k] "op" \
+    foreach pair $pairs {
+        lassign $pair nf1 nf2 centre
+        lappend deck "alterparam p_nf1=$nf1" "alterparam p_nf2=$nf2" "reset" \
+            {*}[BisectLines vg -i(vd) $icore $centre $k] "op" \
             "let v = v(mid)" "echo \"wac: vmid\[$k\] = \$&v\"" \
             "let v = @n.xm1.n$dev\[vdss\]" "echo \"wac: vdsat1\[$k\] = \$&v\"" \
             "let v = -i(vd)" "echo \"wac: id\[$k\] = \$&v\"" \

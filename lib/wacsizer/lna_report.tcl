@@ -28,7 +28,9 @@ proc ::wac::lna::Report {result} {
     }
     lappend lines "  Wf = [Num $wf] um: [dict get $s12 reason]"
 
-    lappend lines "" "Step 3. LM: fT of a cascode of $::wac::lna::char_nf x [Num $wf] um at J_OPT under [dict get $s3 nf2] x [Num $wf] um (the core's M2/M1 of step 4), LM scaled as 1/Nf" \
+    set widened [llength [dict get $h widened]]
+    set density [expr {$widened ? [format "M1's %.4f mA/um (step 4 widened M1)" [dict get $result chosen j_ma_um]] : "J_OPT"}]
+    lappend lines "" "Step 3. LM: fT of a cascode of $::wac::lna::char_nf x [Num $wf] um at $density under [dict get $s3 nf2] x [Num $wf] um (the core's M2/M1 of step 4), LM scaled as 1/Nf" \
         [format "  %-12s %-10s %s" "LM*Nf (nH)" "LM (pH)" "fT (GHz)"]
     foreach row [dict get $s3 rows] {
         lappend lines [format "  %-12g %-10.1f %.1f" [dict get $row lm_nf_nh] [expr {[dict get $row lm_h] * 1e12}] [dict get $row ft_ghz]]
@@ -39,14 +41,24 @@ proc ::wac::lna::Report {result} {
         "  [dict get $s3 reason]"
 
     set n $::wac::lna::mirror_ratio
+    set nf_jopt [dict get $h nf1_jopt]
     lappend lines "" "Step 4. Devices under the current budget" \
         [format "  core current = IDD*N/(N + 1) = %.3f mA (mirror 1:%d; the bias branch takes IDD/(N + 1))" [expr {[dict get $result icore] * 1e3}] $n] \
-        [format "  W1 = I_core/J_OPT = %.2f um: M1 %d x %s um, J = %.4f mA/um" [expr {[dict get $result icore] / ([dict get $result jopt] * 1e-3)}] [dict get $result nf1] [Num $wf] [dict get [dict get $result chosen] j_ma_um]] \
-        "  headroom at [dict get $h corner] ([Num [dict get $h vdd]] V): VGS2 + VDSsat1 + 50 mV <= VDD, M2 widened (design review R3)" \
-        [format "  %-7s %-6s %-9s %-12s %-9s %s" "M2/M1" "M2 Nf" "VGS2 (V)" "VDSsat1 (V)" "sum (V)" "holds"]
-    foreach row [dict get $h rows] {
-        lappend lines [format "  %-7s %-6d %-9.3f %-12.3f %-9.3f %s" [dict get $row ratio] [dict get $row nf2] [dict get $row vgs2] [dict get $row vdsat1] [expr {[dict get $row vgs2] + [dict get $row vdsat1] + $::wac::lna::headroom_margin}] [expr {[dict get $row holds] ? "yes" : "no"}]]
+        [format "  W1 = I_core/J_OPT = %.2f um: M1 %d x %s um" [expr {[dict get $result icore] / ([dict get $result jopt] * 1e-3)}] $nf_jopt [Num $wf]] \
+        "  headroom at [dict get $h corner] ([Num [dict get $h vdd]] V): VGS2 + VDSsat1 + 50 mV <= VDD, M2 widened (design review R3)"
+    if {$widened} {
+        lappend lines {*}[HeadroomTable [dict get $h rows_jopt]] \
+            "  no M2 up to [lindex $::wac::lna::m2_ratios end] x M1 holds; M1 widened at the same current, lower J and VDSsat1 (design review R17)" \
+            [format "  %-7s %-11s %-17s %s" "M1 Nf" "J (mA/um)" "least sum (V)" "holds"]
+        foreach row [dict get $h widened] {
+            lappend lines [format "  %-7d %-11.4f %-17.3f %s" [dict get $row nf1] [dict get $row j_ma_um] [dict get $row least_v] [expr {[dict get $row holds] ? "yes" : "no"}]]
+        }
+        lappend lines [format "  M1 = %d x %s um at J = %.4f mA/um, %.2f x its width at J_OPT, carried into the rest of the sizing; M2 at that width:" \
+            [dict get $result nf1] [Num $wf] [dict get $result chosen j_ma_um] [expr {double([dict get $result nf1]) / $nf_jopt}]]
+    } else {
+        lappend lines [format "  M1 = %d x %s um at J = %.4f mA/um" [dict get $result nf1] [Num $wf] [dict get $result chosen j_ma_um]]
     }
+    lappend lines {*}[HeadroomTable [dict get $h rows]]
     lappend lines [format "  M2 = %d x %s um (%s x M1); at each corner:" [dict get $h nf2] [Num $wf] [dict get $h ratio]] \
         [format "  %-7s %-8s %-9s %-12s %-9s %s" corner "VDD (V)" "VGS2 (V)" "VDSsat1 (V)" "VDS1 (V)" "margin (mV)"]
     dict for {c row} [dict get $h corners] {
@@ -166,7 +178,12 @@ proc ::wac::lna::WriteSizing {path result} {
                 list ${k}_v [JsonNum [dict get $h corners $c $k]]}]]]}]]] \
         sweep [json::write array {*}[lmap r [dict get $h rows] {
             json::write object ratio [JsonNum [dict get $r ratio]] nf2 [dict get $r nf2] vgs2_v [JsonNum [dict get $r vgs2]] \
-                vdsat1_v [JsonNum [dict get $r vdsat1]] holds [expr {[dict get $r holds] ? "true" : "false"}]}]]]
+                vdsat1_v [JsonNum [dict get $r vdsat1]] holds [expr {[dict get $r holds] ? "true" : "false"}]}]] \
+        m1_nf_at_jopt [dict get $h nf1_jopt] m1_nf [dict get $h nf1] \
+        m1_widened [expr {[llength [dict get $h widened]] ? "true" : "false"}] \
+        m1_widths [json::write array {*}[lmap r [dict get $h widened] {
+            json::write object nf1 [dict get $r nf1] j_ma_um [JsonNum [dict get $r j_ma_um]] \
+                least_sum_v [JsonNum [dict get $r least_v]] holds [expr {[dict get $r holds] ? "true" : "false"}]}]]]
     set step4 [json::write object \
         mirror_ratio $::wac::lna::mirror_ratio icore_a [JsonNum [dict get $result icore]] \
         headroom $headroom \
@@ -184,7 +201,16 @@ proc ::wac::lna::WriteSizing {path result} {
         generator [json::write string wac_lna] steps [json::write array 1 2 3 4] \
         name [json::write string [dict get $opts -name]] kit [json::write string [::wac::kit::name]] \
         request $request step1 $step1 step2 $step2 step3 $step3 step4 $step4]
-    set chan [open $path w]
-    puts $chan $text
-    close $chan
+    ::wac::char::WriteText $path "$text\n"
+}
+
+# The headroom's rows, one an M2 ratio, as report lines.
+proc ::wac::lna::HeadroomTable {rows} {
+    set lines [list [format "  %-7s %-6s %-9s %-12s %-9s %s" "M2/M1" "M2 Nf" "VGS2 (V)" "VDSsat1 (V)" "sum (V)" "holds"]]
+    foreach row $rows {
+        lappend lines [format "  %-7s %-6d %-9.3f %-12.3f %-9.3f %s" [dict get $row ratio] [dict get $row nf2] [dict get $row vgs2] \
+            [dict get $row vdsat1] [expr {[dict get $row vgs2] + [dict get $row vdsat1] + $::wac::lna::headroom_margin}] \
+            [expr {[dict get $row holds] ? "yes" : "no"}]]
+    }
+    return $lines
 }

@@ -14,8 +14,9 @@ if {[info commands ::wac::kit::IsFinite] eq ""} {
 }
 
 namespace eval ::wac::spice {
-    namespace export rundir run parse
+    namespace export rundir run parse scratch
     variable done
+    variable scratch_count 0
     variable results
     # lines of ngspice's that void a run
     variable error_re {^\s*error|\merror:|no such vector|no such variable|checkvalid|can't evaluate|singular matrix|timestep too small|doanalyses:|source stepping failed|simulation\(s\) aborted}
@@ -35,6 +36,19 @@ proc ::wac::spice::KitDir {} {
         Fail "PDK_ROOT $::env(PDK_ROOT) holds no ihp-sg13g2 ngspice setup ($dir/.spiceinit)"
     }
     return $dir
+}
+
+# A new folder for one run's decks under PARENT, named by the process and a count, so that
+# runs started at once from one folder never share one. The caller removes it after a run
+# that succeeds and keeps it, for its logs, after one that fails.
+proc ::wac::spice::scratch {parent} {
+    variable scratch_count
+    while 1 {
+        set dir [file join $parent run.[pid].[incr scratch_count]]
+        if {![file exists $dir]} break
+    }
+    file mkdir $dir
+    return [file normalize $dir]
 }
 
 # Makes run folder DIR (emptied first) with the kit's .spiceinit and one thread a run.
