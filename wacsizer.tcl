@@ -19,7 +19,8 @@ proc wac_char {args} {
 }
 
 # Sizes the LNA core for a request by the paper's steps 1-4 (steps 5-7 are not built yet),
-# prints each step and the three designs side by side, and writes sizing.json into -out.
+# prints each step and the three designs side by side, and writes sizing.json into -out
+# (default: a folder named by -name under the caller's folder).
 proc wac_lna {args} {
     set result [::wac::lna::run {*}$args]
     puts [::wac::lna::Report $result]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of wacsizer went through three reviews, and this table keeps their result: one row for
+The plan of wacsizer went through four reviews, and this table keeps their result: one row for
 each finding, with its fix and the test or run that covers it. The first review, *wacsizer: design
 review of the plan* (R1-R11), was given the requirements, the plan, the locked limits and the
 sign-off manual; three reviewers each hunted one kind of failure across the whole design (ordinary
@@ -10,9 +10,12 @@ ngspice decks on the kit's models only where one number decided a finding. The s
 (cases 1-3) read the plan against the specification and kept each case that held for the plan as
 written. The review of the changes after the first sign-off (R12-R16) gave one reviewer the
 requirements, the plan and the work items drafted from those changes; it worked by reading and hand
-calculation. Every finding was accepted and the plan changed; no requirement or limit was eased.
-The failing cases of R1-R16 are written out with their figures in the review records; the rows
-below keep one line of each.
+calculation. The review of wac_char and steps 1-4 (R17-R20, T1-T6) checked the characterisation
+with a second simulation written apart from the project, ran steps 1-4 on requests the project had
+not seen, and read the tests against the cross-check tables. Every finding was accepted and the
+plan changed; no requirement or limit was eased. The failing cases are written out with their
+figures in the review records; the rows below keep one line of each. The findings of the review of
+the next-release plan (N1-N5) belong to blocks not begun and get their rows with them.
 
 Severity, in three grades:
 
@@ -29,6 +32,9 @@ brackets:
   schematic*;
 - cases work: *The sizing cases over 1-6 GHz and the scikit-rf cross-check*;
 - wac_signoff work: *wac_signoff, the demo and the two README commands*.
+
+The six test findings of the review of wac_char and steps 1-4 are numbered T1-T6 here in the order
+of that review's list.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +208,93 @@ brackets:
      - ``review:R16``: a core of at least 2.85 mA for the user's request, a 2 mA request
        (corner-check work)
      - open
+   * - R17
+     - requests at 1.10 and 1.15 V (2.5-3 mA) stop at step 4: with M1 at J_OPT, VDSsat1 is about
+       0.36 V at ss and no M2 up to 6 x M1 holds the headroom
+     - high
+     - where no M2 holds, M1 widened at the same current (1.25 to 4 times, lower J and VDSsat1)
+       and that J carried on; past 4 times the request is refused, naming the least supply
+     - ``tests/lna.test`` lna-low-1 (the request of ``tests/cases/lna_low_supply.json``, 1.10 V
+       and 3 mA, against its expected step-4 outcome), lna-headroom-3 (the refusal names the
+       least supply; 5 mV above it holds, 5 mV below is refused); the requests over 1-6 GHz and
+       0.9-1.3 V in doc/lna_study.md
+     - built
+   * - R18
+     - a request above 5 GHz at 1.3 V and 5 mA stops: M1's VDS flips between the 0.50 and
+       0.55 V characterisations
+     - medium
+     - a return to a characterisation tried before ends on the cycle's point nearest the mean
+       of their VDS, with a note; only four passes without settling or a cycle fail
+     - ``tests/lna.test`` lna-vds-1 to lna-vds-3 (a settle, two-cycles ending on either point
+       in both orders, a walk that settles on the fourth pass and one that needs a fifth); the
+       5.8 GHz request in doc/lna_study.md
+     - built
+   * - R19
+     - the README's wac_char command leaves a summary in the checkout's char/; two wac_lna runs
+       started at once collide in build/char/run
+     - low
+     - results under the caller's folder or ``-out``; ngspice runs in a folder of their own
+       under it, one a run, removed after success; char/ written by ``make char`` alone
+     - ``tests/char.test`` char-out-1 (the README's wac_char command from a fresh folder; the
+       checkout's ``git status`` unchanged); ``tests/lna.test`` lna-out-1 (the same for
+       wac_lna), lna-out-2 (two runs started at once from one folder both finish)
+     - built
+   * - R20
+     - steps 1-4 match the input on ngspice Y parameters of the sized core; a prediction made the
+       same way would compare ngspice with ngspice in the cases
+     - high
+     - the prediction is the characterisation's per-um figures at the core's J, scaled by W, in
+       the chained network with the inductors written; a solve on the core's own Y parameters
+       is printed beside and never compared
+     - ``review:R20``: the cases' table names the model used, and a case whose per-um figures
+       are moved by 10% moves the prediction and not the ``.sp`` figure (steps 5-7 work and
+       cases work)
+     - open
+   * - T1
+     - the per-J table read only at a row's own density and a characterised frequency, J_OPT
+       exactly halfway: a linear or nearest-row reading and swapped weights pass
+     - medium
+     - read between rows and between frequencies, with the swapped weights shown to miss
+     - ``tests/lna.test`` lna-char-2 (the geometric mean of two rows; 3.25 GHz, weights 0.75 and
+       0.25), lna-char-3 (J_OPT at 3.25 GHz)
+     - built
+   * - T2
+     - the S11 rule checked by reading the ``pass`` flag that the code under test sets; no S11
+       just past -10 dB
+     - medium
+     - the rule recomputed from the stored S11 band of every grid design; the rule alone at
+       -10.01 and -9.99 dB
+     - ``tests/lna.test`` lna-run-7, lna-s11-1
+     - built
+   * - T3
+     - the headroom deck's VDS1 at ss allowed 30 mV from the whole circuit's, more than the 13 mV
+       margin it protects
+     - medium
+     - 10 mV, and VDS1 - VDSsat1 >= 50 mV at ss in the whole circuit
+     - ``tests/lna.test`` lna-run-11 (6.3 mV and 56.6 mV for the user's request, read by a copy
+       of the test that printed them, on the tree of commit 31711b2)
+     - built
+   * - T4
+     - the narrowest-M2 picker never given a holding first entry: a search from index 1 passes
+     - medium
+     - the cases {1 0 1} and {1 1}
+     - ``tests/lna.test`` lna-headroom-2
+     - built
+   * - T5
+     - the tool's own limits (fit against sweep, roll-off, bias settle, point count, Mason's U;
+       the bisection edge, the f0 point, the VDS loop, a negative Cex) have no case just past
+       them
+     - medium
+     - a case just inside and just outside each, on edited saved ngspice output where the limit
+       reads one
+     - ``tests/char.test`` char-limit-1 to char-limit-12 (``tests/cases/char_run_typ.out``);
+       ``tests/lna.test`` lna-edge-1, lna-f0-1 (the check deck's saved output), lna-vds-3,
+       lna-cex-noise-3
+     - built
+   * - T6
+     - the RSOPT = Z0 test compared the closed form with itself
+     - medium
+     - a ``.noise`` fit of M1 of the paper's and the RSOPT = Z0 designs at their bias in the
+       whole circuit
+     - ``tests/lna.test`` lna-run-6 (within 5% of 50 ohm)
+     - built

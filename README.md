@@ -20,8 +20,8 @@ On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
 
 Other targets: `make schematic benches netlist layout` build one view each; `make char` rewrites
 the committed characterisations of sg13_lv_nmos in char/ (1 um and 2 um fingers) and the plots
-in doc/char/; `make
-guard-ring` runs the layout check of the guard ring; `make signoff` runs `signoff run
+in doc/char/, the only step that writes there; `make guard-ring` runs the layout check of the
+guard ring; `make signoff` runs `signoff run
 signoff/lna_core.toml`; `make table` copies its specification table into doc/lna_core-signoff.md.
 
 The tool runs in tclsh:
@@ -31,16 +31,20 @@ The tool runs in tclsh:
     % wac_char -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners {typ ff ss}
 
 It prints J at peak fT, peak fMAX and minimum NF at each corner with the per-um figures beside
-the paper's, and writes a table, a plot and a JSON summary (doc/char.md). `tclsh
-scripts/wac_char.tcl OPTIONS` does the same from the shell.
+the paper's, and writes a table, a plot and a JSON summary into the folder you run it from, or
+into `-out DIR` (doc/char.md). `tclsh scripts/wac_char.tcl OPTIONS` does the same from the shell.
 
     % wac_lna -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
 
 prints steps 1-4 of the sizing, each with its figure and equation, and NF, S21, IDD and RSOPT of
 three designs side by side: the paper's, the one whose Cex brings RSOPT to Z0, and the chosen one
-(doc/lna_study.md). It writes the steps 1-4 fields to `build/lna/<name>/sizing.json` (or `-out
-DIR`); the committed `designs/lna_core/sizing.json` stays the hand core until the tool builds
-steps 5-7. `tclsh scripts/wac_lna.tcl OPTIONS` does the same from the shell.
+(doc/lna_study.md). It writes the steps 1-4 fields to `<name>/sizing.json` under the folder you
+run it from (or to `-out DIR`), with the characterisations it had to run in `char/` beside it; the
+committed `designs/lna_core/sizing.json` stays the hand core until the tool builds steps 5-7.
+Neither command writes into the checkout, and two runs started at once from one folder do not
+disturb each other: each keeps its ngspice decks in a run folder of its own, removed when the
+run succeeds and kept, with its logs, when it fails. `tclsh scripts/wac_lna.tcl OPTIONS` does the
+same from the shell.
 
 `signoff`'s last line is the verdict. Only `SIGNOFF PASS` is signed off.
 

@@ -23,18 +23,20 @@ wac_lna's step 2 compares with the 1 um set (doc/lna_study.md); this page covers
 | `-vds` | 0.45 V | drain-source voltage: M1's VDS in the headroom budget at 1.2 V |
 | `-corners` | typ ff ss | corners of the locked limits file; their temperatures are its own |
 | `-f` | 2.44e9 | one or more frequencies, 0.5-10 GHz, for the noise parameters |
-| `-out` | char/ | folder of the summary |
+| `-out` | the folder it runs from | folder of the summary, tables and plots |
 
 It prints, for each corner, the three densities with their distance to the ends of the sweep (in
 decades), gm, Cgs, Cgd and Csb per um at each, and Rn·W, RSOPT·W and XSOPT·W·f at J_OPT, with the
-paper's figure beside each. It writes a table (`build/char/<stem>_<corner>.csv`), a plot of fT,
+paper's figure beside each. It writes a table (`<out>/<stem>_<corner>.csv`), a plot of fT,
 fMAX and NFmin against J (`.svg` beside it) and the summary `<out>/<stem>.json` with the per-J
-table that wac_lna interpolates (design review R14). The stem is the device name for the reference
-conditions of `make char` (10 x 1 um, 0.13 um, 0.45 V, typ ff ss, 1, 2, 2.44, 3, 4, 5 and 6 GHz)
-and carries every condition otherwise, so a run at another length or VDS never overwrites the file
-that sizes the core: the README command above, with its single frequency, writes
-`char/sg13_lv_nmos_l0.13_wf1_nf10_vds0.45_typ-ff-ss_f2.44.json`. Bad input stops with one line
-naming the option and writes nothing.
+table that wac_lna interpolates (design review R14). Its ngspice runs go into a folder of their
+own under `-out`, removed after a run that succeeds (design review R19). The stem is the device
+name for the reference conditions of `make char` (10 x 1 um, 0.13 um, 0.45 V, typ ff ss, 1, 2,
+2.44, 3, 4, 5 and 6 GHz) and carries every condition otherwise, so a run at another length or VDS
+never overwrites the file that sizes the core: the README command above, with its single
+frequency, writes `sg13_lv_nmos_l0.13_wf1_nf10_vds0.45_typ-ff-ss_f2.44.json` into the folder it
+runs from. `make char` runs the reference sets into build/char and copies them into char/, the
+only step that writes there. Bad input stops with one line naming the option and writes nothing.
 
 ## Method
 
@@ -137,6 +139,13 @@ calculation, in `tests/char.test` and `tests/noise.test` (part of `make test`):
 | the noise factor at 290 K | a matched 3 dB attenuator at -40, 27 and 85 C against F = 1 + (L-1)·T/290 | 0.2% |
 | the picker | synthetic curves: extremes inside in both orders, on either end (fails), a parabola's vertex worked out in the test's comment | exact |
 | Lane's fit | synthetic NF data from known parameters; fewer than four points and degenerate points fail | 1e-9 |
+
+The tool's own limits each have a case just inside and just outside them, made by editing a
+saved ngspice output of the typ deck at the grid's first six densities
+(`tests/cases/char_run_typ.out`, written by `tests/cases/char_run_typ.tcl`): at least five points
+of the sweep, each point within 1% of its target density, fT and fMAX falling 20 dB a decade
+from 1 to 2 GHz within 5%, Mason's U with a denominator above 0, and the fit's RSOPT within 10%
+of the sweep's (`tests/char.test`, char-limit-1 to char-limit-12).
 
 Two findings of these comparisons. First, ngspice's `.sp` noise output is normalised to the
 circuit temperature, not to 290 K: at typ its Rn and NFmin-1 read 0.9663 of ours, against

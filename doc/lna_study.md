@@ -145,6 +145,73 @@ in the input its larger Cgs costs little. The next step is the corner check's re
 with M1 wider at the same current, which the corner-check work builds; this study's figures are
 its starting point.
 
+## Across the specification's ranges
+
+Steps 1-4 were run for the user's current at the corners of the specification's ranges (1-6 GHz,
+1.1-1.3 V), with three more requests: the review's failing cases for low supplies (1.15 V at
+2.5 mA, design review R17) and for M1's VDS loop (5.8 GHz, 1.3 V, 5 mA, R18), and the lowest
+supply that wac_lna takes (0.9 V). Each ran as
+
+    tclsh scripts/wac_lna.tcl -f0 F0 -vdd VDD -idd IDD -z0 50
+
+from a fresh folder of its own, on a clean clone of commit 31711b2, five side by side on this
+machine's 8 cores (the "range runs"). Every one was sized; none stopped in step 1 or step 4.
+
+| f0 (GHz) | VDD (V) | IDD (mA) | J_OPT (mA/um) | M1 at J_OPT, sized | J (mA/um) | M2/M1 | margin at ss (mV) | char. VDS (V), passes | NF typ / ss (dB) | S21 typ / ss (dB) | S11 worst (dB) | wall (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.1 | 3 | 0.1214 | 24, 30 | 0.0952 | 5 | 0 | 0.45, 1 | 2.53 / 3.32 | 18.23 / 15.79 | -11.4 | 9.7 |
+| 1 | 1.2 | 3 | 0.1319 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.70 / 3.64 | 17.45 / 14.79 | -11.2 | 14.1 |
+| 1 | 1.3 | 3 | 0.1319 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.69 / 3.62 | 17.86 / 15.12 | -11.2 | 19.0 |
+| 2.44 | 0.9 | 3 | 0.0975 | 29, 87 | 0.0328 | 6 | 6 | 0.35, 2 | 2.13 / 2.60 | 16.15 / 15.01 | -16.2 | 17.1 |
+| 2.44 | 1.1 | 3 | 0.1220 | 23, 29 | 0.0985 | 6 | 11 | 0.45, 1 | 2.59 / 3.31 | 16.65 / 14.57 | -12.6 | 10.6 |
+| 2.44 | 1.15 | 2.5 | 0.1331 | 18, 23 | 0.1035 | 4 | 6 | 0.50, 2 (cycle) | 2.75 / 3.57 | 16.08 / 13.79 | -12.2 | 15.8 |
+| 2.44 | 1.2 | 3 | 0.1331 | 21, 21 | 0.1361 | 5 | 13 | 0.50, 2 | 2.77 / 3.65 | 16.28 / 13.84 | -12.1 | 13.9 |
+| 2.44 | 1.3 | 3 | 0.1331 | 21, 21 | 0.1361 | 2.5 | 19 | 0.50, 2 | 2.75 / 3.62 | 16.88 / 14.34 | -12.1 | 13.7 |
+| 4 | 1.1 | 3 | 0.1220 | 23, 29 | 0.0985 | 6 | 11 | 0.45, 1 | 2.63 / 3.34 | 14.94 / 13.10 | -14.6 | 10.8 |
+| 4 | 1.2 | 3 | 0.1326 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.77 / 3.58 | 15.01 / 12.88 | -13.8 | 13.3 |
+| 4 | 1.3 | 3 | 0.1326 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.73 / 3.53 | 15.76 / 13.56 | -13.9 | 19.0 |
+| 5.8 | 1.3 | 5 | 0.1322 | 36, 36 | 0.1323 | 2.5 | 25 | 0.50, 3 (cycle) | 2.38 / 3.03 | 16.61 / 14.77 | -17.8 | 20.1 |
+| 6 | 1.1 | 3 | 0.1213 | 24, 30 | 0.0952 | 5 | 0 | 0.45, 1 | 2.72 / 3.37 | 14.61 / 13.02 | -18.0 | 10.6 |
+| 6 | 1.2 | 3 | 0.1321 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.87 / 3.58 | 14.82 / 12.97 | -16.9 | 14.5 |
+| 6 | 1.3 | 3 | 0.1321 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.82 / 3.51 | 15.66 / 13.70 | -16.9 | 18.5 |
+
+"M1 at J_OPT, sized" gives M1's fingers before and after the headroom; "passes" counts the
+characterisations that M1's VDS loop stood on. The chosen design's NF and S21 are the step-4
+figures on the exploration decks (the ideal bias, M2's gate at VDD), not the sign-off's.
+
+### Low supplies (design review R17)
+
+At 1.1 V the lowest corner (ss) has 1.045 V, and with M1 at J_OPT no M2 holds the headroom: its
+VDSsat1 stays near 0.36 V however wide M2 grows, so the sum ends at 1.084 V with M2 six times
+M1. Step 4 then widens M1 at the same core current, by 1.25, 1.5, 2, 2.5, 3 and 4 times, and
+tries every M2 again at each width; the first width at which an M2 holds is kept, and its J is
+carried into steps 3 and 4. For the 1.10 V, 3 mA request (`tests/cases/lna_low_supply.json`):
+
+| M1 | J (mA/um) | VDSsat1 at ss, M2 = 6 x M1 (V) | least VGS2 + VDSsat1 + 50 mV (V) | holds at 1.045 V |
+|---|---|---|---|---|
+| 23 x 1 um (at J_OPT) | 0.1242 | 0.355 | 1.084 | no |
+| 29 x 1 um | 0.0985 | 0.326 | 1.034 | yes, M2 = 174 x 1 um |
+
+The wider M1 is also the better LNA under this budget: NF at ss is 3.31 dB against 3.65 dB for
+the 1.2 V request at J_OPT, because the same current buys more gm at a lower density and Cex
+makes the larger Cgs cheap. At 0.9 V M1 widens three times, to 0.033 mA/um. The tool refuses a
+request only when M1 four times as wide still fails; it then names the least supply for the core
+current, found by running the widest M1 again at its own estimate until it moves by under 1 mV.
+No request that wac_lna accepts is refused at 3 mA, since the headroom depends on the density
+and not on the current; `tests/lna.test` (lna-headroom-3) reaches the refusal by narrowing the
+limit to 1.25 times: at 0.9 V it names 1.089 V, and a request 5 mV above that holds while one 5 mV
+below is refused.
+
+### M1's VDS near a grid boundary (design review R18)
+
+Characterisations stand on a 50 mV grid of VDS. Near a boundary the loop can flip: for the
+5.8 GHz request the circuit sized on the 0.50 V characterisation puts M1 at 0.526 V (nearest
+0.55 V), and the one sized on 0.55 V puts it at 0.519 V (nearest 0.50 V). The loop now ends on a
+return to a characterisation it has already used, keeping the point of the cycle nearest the mean
+of the measured VDS (0.522 V, so 0.50 V), and says so in a note; only four passes without a
+settle or a cycle fail. Five of the range runs above ended on such a cycle, four of them between
+0.50 and 0.55 V and the 1.15 V request between 0.45 and 0.50 V.
+
 ## Cross-checks
 
 Each kind of figure that wac_lna reports is compared once with a second simulation or a hand
@@ -154,23 +221,27 @@ user's request:
 | figure | second opinion | agreement asked |
 |---|---|---|
 | RSOPT and XSOPT with Cex (closed form) | a `.noise` fit of a 21 x 1 um device with an ideal 250 fF Cex | 3%; Rn 2%, NFmin 0.01 dB |
-| Cex for RSOPT = Z0 | RSOPT with that Cex, back through the closed form; a hand value at 644 + j2190 ohm | 1e-6 ohm; 74.8 fF |
-| per-um figures and J_OPT between grid points | a table row read at its own density; J_OPT halfway between two frequencies | 1e-9 |
+| Cex for RSOPT = Z0 | a hand value at 644 + j2190 ohm | 74.8 fF |
+| RSOPT of the paper's and the RSOPT = Z0 designs | a `.noise` fit of each design's M1 at its bias in the whole circuit at typ (51.3 and 50.1 ohm in a copy of the test that printed them) | 5% of 50 ohm |
+| per-um figures and J_OPT between grid points | a table row read at its own density, the mean of two rows at their geometric mean, the 3 and 4 GHz columns weighted 0.75 and 0.25 at 3.25 GHz (the swapped weights shown to miss) | 1e-9 |
 | cascode fT (step 3) | the cascode's small-signal model from the per-J table | above the model, within 20% |
 | S21 change with LM (step 3) | the AC run of the same decks | 0.002 dB |
-| M1's VDS at ss (headroom) | the whole circuit's operating point, with the DC drops of LS and LD | 30 mV |
+| M1's VDS at ss (headroom) | the whole circuit's operating point, with the DC drops of LS and LD; VDS1 - VDSsat1 there | 10 mV; 50 mV or more |
+| S11 held at every corner | the rule recomputed from each grid design's stored S11 band; the rule alone at -10.01 and -9.99 dB | exact |
 | LG and LS of the matched input | S11 at f0 at typ in the whole circuit's sp analysis | -20 dB or less |
 | S21 of the designs | 2 v(RFOUT)/v(EMF) from an AC run of the noise copy | 0.05 dB at typ, ff and ss |
 | NF of the designs | the sp analysis's own noise figure, referred to 290 K | 3% in F - 1 |
 | IDD | the request, IDD = core current·(N + 1)/N | 0.5% |
-| the pickers (Wf, Cex, the narrowest M2, the greatest) | unequal values in both orders; the least NF on either end of the Cex grid fails | exact |
+| the pickers (Wf, Cex, the narrowest M2, the greatest) | unequal values in both orders, the first M2 holding; the least NF on either end of the Cex grid fails | exact |
+| the tool's own limits (the bisection's 0.3 V bracket, the sweep's f0 point to 1 ppm, four passes of the VDS loop, a negative Cex) | a case just inside and just outside each; the f0 point on the check deck's saved output, edited | exact |
 
 ## Run time
 
 Whole-process figures of the study command, median of five runs after one warm-up, on a clean
 clone of e345615, on this machine's 8 cores and pinned to processors 0 and 1. "First" runs
 begin with an empty `build/`, so the tool characterises sg13_lv_nmos at 0.50 V for both finger
-widths; "again" runs find those characterisations in `build/char`.
+widths; "again" runs find those characterisations in `build/char` (since 31711b2 the tool keeps
+them in `-out`'s `char/` folder, under the caller's folder).
 
 | run | cores | wall | CPU |
 |---|---|---|---|
