@@ -531,8 +531,8 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
 }
 
 # The headroom decks, one a corner side by side, for M1 of each of NF1S fingers under M2 at
-# each ratio. Returns corner -> nf1 -> rows (ratio nf2 vgs2 vdsat1 vmid holds margin), each
-# judged against that corner's supply.
+# each ratio. Returns corner -> nf1 -> rows (ratio nf2 vgs2 vdsat1 vmid starved holds margin),
+# each judged against that corner's supply.
 proc ::wac::lna::HeadroomRun {opts corners net nf1s icore data base tag} {
     variable m2_ratios
     variable headroom_margin

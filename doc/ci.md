@@ -6,6 +6,8 @@ and 25 min on 2; `.ci/run` under 30 min on 8 cores and 45 min on 2. Every ngspic
 
 | run | cores | wall | CPU (user) | result |
 |---|---|---|---|---|
+| `.ci/run` on a clean clone of commit 6996986 (the repairs of the review of steps 1-4), `HOME=$(mktemp -d)`, alone on the machine | 8 | 14 min 21 s | 44 min 49 s | exit 0, SIGNOFF PASS, lock PASS |
+| its `signoff run signoff/lna_core.toml` step | 8 | 12 min 48 s (768 s) | | spec 418 s, faults 350 s |
 | `.ci/run` on a clean clone of commit 4007baa (wac_lna steps 1-4 added), `HOME=$(mktemp -d)`, under `taskset -c 0,1` | 2 | 36 min 38 s | 50 min 0 s | exit 0, SIGNOFF PASS, lock PASS |
 | its `signoff run signoff/lna_core.toml` step | 2 | 34 min 43 s (2083 s) | | spec 958 s, faults 1123 s |
 | `.ci/run` on a clean clone of commit 5b3d874 (wac_lna steps 1-4), `HOME=$(mktemp -d)`, alone on the machine | 8 | 16 min 59 s | | exit 0, SIGNOFF PASS, lock PASS |
@@ -18,7 +20,8 @@ and 25 min on 2; `.ci/run` under 30 min on 8 cores and 45 min on 2. Every ngspic
 | its `signoff run signoff/lna_core.toml` step | 2 | 27 min 11 s (1631 s) | | spec 810 s, faults 820 s |
 | `signoff run signoff/lna_core.toml` at commit 6664d7c in the work tree, under `taskset -c 2-7`, beside the run above | 6 | 12 min 44 s | 41 min 43 s | SIGNOFF PASS |
 
-Commands, as typed (the first two for 4007baa and 5b3d874). The clones of 4007baa, 5b3d874 and
+Commands, as typed (the first two for 4007baa and 5b3d874; the second, with /work/ci8, for
+6996986). The clones of 4007baa, 5b3d874 and
 e821614 sat in /work, beside the shared folder, so the lock check ran; the clone of 6664d7c sat
 in a temporary folder, where it read N/A.
 
@@ -28,6 +31,12 @@ in a temporary folder, where it read N/A.
     git clone -q . /work/ci8 && cd /work/ci8 && time HOME=$(mktemp -d) bash .ci/run
     d=$(mktemp -d); git clone -q . $d/p && cd $d/p && time taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run
     time taskset -c 2-7 signoff run signoff/lna_core.toml
+
+The repairs of the review of wac_char and steps 1-4 added to `make test` only: the README's
+wac_char command at three corners in place of two, three wac_lna runs side by side in place of
+one (the user's request twice from one folder, and the 1.10 V case), the headroom refusal at
+three supplies, a `.noise` fit of two designs and the limit cases on saved output. `make test`
+took 66 s on 8 cores (its tcltest part about 30 s of it).
 
 wac_lna's steps 1-4 added three things: `make -B char` now also writes the 2 um set, side by
 side with the 1 um one (the first step took 16 s on 8 cores and 34 s on 2), `tests/lna.test`
