@@ -471,13 +471,8 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
         foreach n $nf1s {
             set candidate [dict get $wider $low $n]
             set p [FirstHolding [lmap r $candidate {dict get $r holds}]]
-            set sums [lmap r $candidate {
-                if {[dict get $r starved]} continue
-                expr {[dict get $r vgs2] + [dict get $r vdsat1] + $headroom_margin}
-            }]
-            set least [expr {[llength $sums] ? [tcl::mathfunc::min {*}$sums] : "Inf"}]
             lappend widened [dict create nf1 $n j_ma_um [expr {$icore / ($n * $wf) * 1e3}] \
-                least_v $least holds [expr {$p >= 0}]]
+                least_v [LeastSum $candidate] holds [expr {$p >= 0}]]
             if {$p >= 0} {
                 set nf1 $n
                 set rows $candidate
@@ -502,12 +497,8 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
             set spec [dict replace [dict get $corners $low] vdd $least]
             set rows [dict get [HeadroomRun $opts [dict create $low $spec] $net \
                 [list [dict get $widest nf1]] $icore $data $base refuse$k] $low [dict get $widest nf1]]
-            set sums [lmap r $rows {
-                if {[dict get $r starved]} continue
-                expr {[dict get $r vgs2] + [dict get $r vdsat1] + $headroom_margin}
-            }]
-            if {![llength $sums]} break
-            set next [tcl::mathfunc::min {*}$sums]
+            set next [LeastSum $rows]
+            if {$next == Inf} break
             set moved [expr {abs($next - $least)}]
             set least $next
             if {$moved < 1e-3} break
@@ -528,6 +519,18 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
     return [dict create corner $low vdd $vdd rows $rows rows_jopt $rows_jopt widened $widened \
         nf1_jopt $nf1_jopt nf1 $nf1 ratio [dict get [lindex $rows $pick] ratio] nf2 [dict get [lindex $rows $pick] nf2] \
         vds1 [dict get $at [dict get $opts -corner] vds1] corners $at]
+}
+
+# The least VGS2 + VDSsat1 + 50 mV over headroom ROWS whose M1 takes its current, or Inf
+# when none does.
+proc ::wac::lna::LeastSum {rows} {
+    variable headroom_margin
+    set least Inf
+    foreach r $rows {
+        if {[dict get $r starved]} continue
+        set least [expr {min($least, [dict get $r vgs2] + [dict get $r vdsat1] + $headroom_margin)}]
+    }
+    return $least
 }
 
 # The headroom decks, one a corner side by side, for M1 of each of NF1S fingers under M2 at
@@ -801,8 +804,8 @@ proc ::wac::lna::run {args} {
     if {[llength [dict get $headroom widened]]} {
         set j_m1 [expr {$icore / ($nf1 * $wf) * 1e3}]
     }
-    set centre [dict replace $net vg_est [dict get [At $data $corner $f0 $j_m1] vgs_v]]
-    set step3 [Step3 $opts $corners $centre $j_m1 [dict get $headroom ratio] $base]
+    set net_m1 [dict replace $net vg_est [dict get [At $data $corner $f0 $j_m1] vgs_v]]
+    set step3 [Step3 $opts $corners $net_m1 $j_m1 [dict get $headroom ratio] $base]
 
     # Step 4: the paper's, the RSOPT = Z0 and the Cex grid designs
     set ratio [dict get $headroom ratio]
