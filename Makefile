@@ -26,9 +26,10 @@ schematic: xschem/$(NAME).sch xschem/$(NAME).sym
 xschem/$(NAME).sch xschem/$(NAME).sym &: $(SIZING) lib/wacsizer/schematic.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl scripts/make_view.tcl
 	$(TCLSH) scripts/make_view.tcl schematic $(SIZING) xschem
 
-# the values that the benches take from the sizing (LG, LS, LD, RG, IBIAS); the decks are sources
+# the values that the benches take from the sizing (LG, LS, LD, RG, IBIAS, the bias time
+# constants and the tran bench's step window); the decks are sources
 benches: benches/$(NAME)/values.spice
-benches/$(NAME)/values.spice: $(SIZING) lib/wacsizer/benches.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl scripts/make_view.tcl
+benches/$(NAME)/values.spice: $(SIZING) char/sg13_lv_nmos.json lib/wacsizer/benches.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl lib/wacsizer/char.tcl scripts/make_view.tcl
 	$(TCLSH) scripts/make_view.tcl benches $(SIZING) benches/$(NAME)
 
 # SPICE netlist of the schematic, written by xschem -n (built, not committed)
@@ -71,7 +72,8 @@ test: test-tcl test-py
 test-tcl:
 	$(TCLSH) tests/all.tcl
 
-test-py:
+# the tran bench's test simulates the extracted core (signoff sim), so it needs the views
+test-py: netlist layout
 	$(PYTHON) -m pytest -q tests/py
 
 signoff: views

@@ -14,8 +14,9 @@ calculation. The review of wac_char and steps 1-4 (R17-R20, T1-T6) checked the c
 with a second simulation written apart from the project, ran steps 1-4 on requests the project had
 not seen, and read the tests against the cross-check tables. Every finding was accepted and the
 plan changed; no requirement or limit was eased. The failing cases are written out with their
-figures in the review records; the rows below keep one line of each. The findings of the review of
-the next-release plan (N1-N5) belong to blocks not begun and get their rows with them.
+figures in the review records; the rows below keep one line of each. Of the findings of the review
+of the next-release plan (N1-N5), N5 has its row with lna_core's sign-off budget; N1-N4 belong to
+blocks not begun and get their rows with them.
 
 Severity, in three grades:
 
@@ -81,9 +82,10 @@ of that review's list.
        reads about 0 and the fault is never caught
      - high
      - weak pull-down MNEN (open EN means off); t_en against the EN-high reference run; no
-       settling or no 20 dB off-state prints the window length
-     - ``tests/py/test_t_en.py``: test_settles, test_never_settles, test_on_before_en,
-       test_just_inside_and_just_past_one_us and five more; fault ``en_open`` in ``signoff run``
+       settling at the window's end or no 20 dB off-state prints 2 us, twice the limit
+     - ``tests/py/test_t_en.py``: test_settles_early, test_not_settled_at_the_window_end,
+       test_en_not_controlling_the_core, test_just_inside_and_just_past_one_us and the rest;
+       fault ``en_open`` in ``signoff run``
      - built
    * - R5
      - a VGS sweep to VDD puts the fT peak at ss, 85 C (VGS 1.20 V) on its last point
@@ -297,4 +299,17 @@ of that review's list.
      - a ``.noise`` fit of M1 of the paper's and the RSOPT = Z0 designs at their bias in the
        whole circuit
      - ``tests/lna.test`` lna-run-6 (within 5% of 50 ohm)
+     - built
+   * - N5
+     - four sign-offs do not fit the CI limit on 2 cores: lna_core's alone took 27-35 min there,
+       most of it six trans of 1.4 us (t_en in the spec and in the en_open fault)
+     - high
+     - budgets of 15 CPU-minutes and 10 min on 2 cores a sign-off; t_en on a 40 ns reference and
+       a step window of five times the slowest bias time constant, worked out from sizing.json;
+       an envelope not settled at the window's end prints 2 us
+     - ``tests/benches.test`` benches-tau-1 to benches-tau-3 (the three time constants against a
+       hand calculation), benches-window-1 to benches-window-5 (RB ten times longer: 1.07 us);
+       ``tests/py/test_t_en.py`` (the window rule just inside and outside, settled just before
+       the window's end, not settled at it); ``tests/py/test_t_en_bench.py`` (the short bench
+       against the long one at typ); the CPU and wall times of ``signoff run`` in doc/ci.md
      - built

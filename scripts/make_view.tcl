@@ -1,7 +1,8 @@
 # Writes one generated view of a block from its sizing file.
 #   tclsh scripts/make_view.tcl schematic designs/lna_core/sizing.json xschem           (make schematic)
 #   tclsh scripts/make_view.tcl benches designs/lna_core/sizing.json benches/lna_core   (make benches)
-# schematic: the xschem schematic and symbol; benches: values.spice, the values the benches take.
+# schematic: the xschem schematic and symbol; benches: values.spice, the values the benches take,
+# with the tran bench's step window from the committed characterisation char/sg13_lv_nmos.json.
 # Exits 1 with a one-line error on bad input, 2 on a wrong call.
 
 set lib [file join [file dirname [file dirname [file normalize [info script]]]] lib wacsizer]
@@ -9,6 +10,7 @@ source [file join $lib kit.tcl]
 source [file join $lib sizing.tcl]
 source [file join $lib schematic.tcl]
 source [file join $lib benches.tcl]
+set char [file join [file dirname [file dirname $lib]] char sg13_lv_nmos.json]
 
 if {[llength $argv] != 3 || [lindex $argv 0] ni {schematic benches}} {
     puts stderr "usage: tclsh scripts/make_view.tcl schematic|benches SIZING_JSON OUTDIR"
@@ -19,7 +21,7 @@ if {[catch {
     set sizing [::wac::sizing::read $sizing_path]
     switch -- $view {
         schematic {set written [::wac::schematic::write $sizing $outdir -source $sizing_path]}
-        benches   {set written [list [::wac::benches::write_values $sizing $outdir]]}
+        benches   {set written [list [::wac::benches::write_values $sizing $outdir $char]]}
     }
 } message]} {
     puts stderr "make_view $view: $message"

@@ -4,15 +4,18 @@
 Reads two ngspice wrdata files from the run folder ($SIGNOFF_DIR, or --dir):
   tran_reference.txt  time, v(RFOUT)          EN high from DC
   tran_en_step.txt    time, v(RFOUT), v(EN)   EN stepping from VSS to VDD
-and prints `t_en_us = X`: the last time after the EN edge at which the output envelope lies
-outside +-1 dB of the reference run's settled envelope, in us (design review R4).
-The window length (end of run minus EN edge) is printed instead when the envelope is still outside
-at the end of the run, or when it is not at least 20 dB below the reference before the edge.
-The envelope is half the peak-to-peak output over each carrier period. Any missing file, short
-run or unparsed line is an error (exit 1), never a figure.
+and the bias time constants of the bench's values.spice (--values), and prints `t_en_us = X`:
+the last time after the EN edge at which the output envelope lies outside +-1 dB of the
+reference run's settled envelope, in us (design review R4), then the step window and the time
+constants. An unsettled core prints NOT_SETTLED_US, above the 1 us limit: when the envelope is
+still outside at the window's end, or when it is not at least 20 dB below the reference before
+the edge. A window shorter than five of the slowest time constant (design review N5), an unsteady
+reference, a missing file, a short run or an unparsed line is an error (exit 1), never a figure.
+The envelope is half the peak-to-peak output over each carrier period.
 """
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -22,7 +25,11 @@ from wrdata import WrdataError, read_wrdata
 F0_HZ = 2.44e9          # carrier of the bench's tone
 SETTLE_DB = 1.0         # the specification's +-1 dB band
 OFF_DB = 20.0           # EN must hold the core at least this far below the reference
-REF_TAIL_S = 0.1e-6     # the reference envelope is the median over the last 0.1 us of its run
+REF_TAIL_S = 20e-9      # the reference envelope is the median over the last 20 ns of its run
+REF_STEADY_DB = 0.1     # and every period of that tail lies this close to the median
+WINDOW_TAUS = 5.0       # the step window holds at least five of the slowest bias time constant
+NOT_SETTLED_US = 2.0    # the figure of an unsettled core, twice the limit (the bench's header)
+VALUES = "benches/lna_core/values.spice"
 
 
 TenError = WrdataError
@@ -54,17 +61,54 @@ def edge_time(time, en):
     return t0 + (half - v0) * (t1 - t0) / (v1 - v0)
 
 
-def t_en_seconds(ref_time, ref_out, time, out, en):
-    """The start-up time in seconds, or the window length when it is not reached (see the module doc)."""
-    t_edge = edge_time(time, en)
-    window = time[-1] - t_edge
+def read_time_constants(path):
+    """The `.param tau_NAME = seconds` lines of a values.spice: {NAME: seconds}."""
+    if not os.path.isfile(path):
+        raise TenError(f"{path}: missing")
+    taus = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\.param\s+tau_(\w+)\s*=\s*(\S+)\s*$", line)
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise TenError(f"{path}: unparsed time constant: {line.strip()}")
+            if not value > 0 or not np.isfinite(value):
+                raise TenError(f"{path}: time constant tau_{match.group(1)} = {match.group(2)} is not above 0")
+            taus[match.group(1)] = value
+    if not taus:
+        raise TenError(f"{path}: no bias time constants (.param tau_...): run make benches")
+    return taus
+
+
+def reference_envelope(ref_time, ref_out):
+    """The reference run's settled envelope; an error unless its tail is steady."""
     ref_ends, ref_env = envelope(ref_time, ref_out)
     tail = ref_env[ref_ends >= ref_time[-1] - REF_TAIL_S]
-    if len(tail) == 0:
+    if len(tail) < 4:
         raise TenError("the reference run is shorter than its settling tail")
     reference = float(np.median(tail))
     if reference <= 0:
         raise TenError("the reference envelope is zero")
+    spread = np.abs(20 * np.log10(np.maximum(tail, reference * 1e-6) / reference)).max()
+    if spread > REF_STEADY_DB:
+        raise TenError(f"the reference run is not steady: its envelope moves {spread:.3g} dB "
+                       f"over its last {REF_TAIL_S * 1e9:.0f} ns")
+    return reference
+
+
+def t_en_seconds(ref_time, ref_out, time, out, en, taus):
+    """The start-up time in seconds, or None for an unsettled core, and the step window in
+    seconds (see the module doc)."""
+    t_edge = edge_time(time, en)
+    window = time[-1] - t_edge
+    name, slowest = max(taus.items(), key=lambda item: item[1])
+    if window < WINDOW_TAUS * slowest:
+        raise TenError(f"the step window of {window * 1e9:.4g} ns is shorter than {WINDOW_TAUS:g} "
+                       f"times tau_{name} = {slowest * 1e9:.4g} ns: run make benches")
+    reference = reference_envelope(ref_time, ref_out)
     ends, env = envelope(time, out)
     env_db = 20 * np.log10(np.maximum(env, reference * 1e-6) / reference)
     before = env_db[ends <= t_edge]
@@ -72,27 +116,36 @@ def t_en_seconds(ref_time, ref_out, time, out, en):
     if len(before) == 0 or len(after_db) == 0:
         raise TenError("no whole carrier period before or after the EN edge")
     if before.max() > -OFF_DB:
-        return window          # EN does not control the core
+        print(f"t_en: the envelope is {before.max():.3g} dB from the reference before the edge: "
+              "EN does not control the core", file=sys.stderr)
+        return None, window
     outside = np.abs(after_db) > SETTLE_DB
     if outside[-1]:
-        return window          # still outside at the end of the run
+        print(f"t_en: the envelope is {after_db[-1]:+.3g} dB from the reference at the window's end",
+              file=sys.stderr)
+        return None, window
     if not outside.any():
-        return after_ends[0] - t_edge
-    return after_ends[np.nonzero(outside)[0][-1]] - t_edge
+        return after_ends[0] - t_edge, window
+    return after_ends[np.nonzero(outside)[0][-1]] - t_edge, window
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    parser.add_argument("--values", default=VALUES, help="the bench's values.spice")
     args = parser.parse_args(argv)
     try:
+        taus = read_time_constants(args.values)
         ref_time, (ref_out,) = read_wrdata(os.path.join(args.dir, "tran_reference.txt"), 1, 100)
         time, (out, en) = read_wrdata(os.path.join(args.dir, "tran_en_step.txt"), 2, 100)
-        value = t_en_seconds(ref_time, ref_out, time, out, en)
+        value, window = t_en_seconds(ref_time, ref_out, time, out, en, taus)
     except TenError as error:
         print(f"t_en: {error}", file=sys.stderr)
         return 1
-    print(f"t_en_us = {value * 1e6:.6g}")
+    print(f"t_en_us = {NOT_SETTLED_US if value is None else value * 1e6:.6g}")
+    print(f"t_window_us = {window * 1e6:.6g}")
+    for name, tau in taus.items():
+        print(f"tau_{name}_ns = {tau * 1e9:.4g}")
     return 0
 
 

@@ -1,7 +1,7 @@
-# Tests of ::wac::benches::write_values (lib/wacsizer/benches.tcl) and of the inductor Q that
-# the sign-off benches hold. A sizing request may ask for another Q (second review, case 2);
-# the benches that signoff runs keep the specification's Q = 10 from network.spice whatever
-# sizing.json says.
+# Tests of ::wac::benches::write_values (lib/wacsizer/benches.tcl): the values, the inductor Q
+# that the sign-off benches hold, and the bias time constants with the tran bench's step window.
+# A sizing request may ask for another Q (second review, case 2); the benches that signoff runs
+# keep the specification's Q = 10 from network.spice whatever sizing.json says.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -11,6 +11,8 @@ source [file join $root lib wacsizer sizing.tcl]
 source [file join $root lib wacsizer benches.tcl]
 
 set design [::wac::sizing::read [file join $root designs lna_core sizing.json]]
+set char_path [file join $root char sg13_lv_nmos.json]
+set char [::wac::benches::read_char $char_path]
 set bench_dir [file join $root benches lna_core]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     wac_benches_test_[pid]]
@@ -38,10 +40,10 @@ proc with_bench {key value} {
 
 # Writes SIZING into a fresh folder LABEL under tmp; returns the text written
 proc written {label sizing} {
-    global tmp
+    global tmp char_path
     set dir [file join $tmp $label]
     file delete -force $dir
-    slurp [::wac::benches::write_values $sizing $dir]
+    slurp [::wac::benches::write_values $sizing $dir $char_path]
 }
 
 # The .param names of a SPICE text, in order
@@ -50,9 +52,10 @@ proc params {text} {
 }
 
 # Writes SIZING into folder LABEL and returns the error, or "no error"
-proc write_error {label sizing} {
-    global tmp
-    if {[catch {::wac::benches::write_values $sizing [file join $tmp $label]} message]} {
+proc write_error {label sizing {char_file ""}} {
+    global tmp char_path
+    if {$char_file eq ""} {set char_file $char_path}
+    if {[catch {::wac::benches::write_values $sizing [file join $tmp $label] $char_file} message]} {
         return $message
     }
     return "no error"
@@ -60,11 +63,11 @@ proc write_error {label sizing} {
 
 # ---- the values written ----
 
-test benches-values-1 {the design's values: f0, lg, ls, ld, rg and ibias, in that order} -body {
+test benches-values-1 {the design's values, the time constants and the window, in that order} -body {
     set names {}
     foreach {line name} [params [written values-1 $design]] {lappend names $name}
     set names
-} -result {f0 lg ls ld rg ibias}
+} -result {f0 lg ls ld rg ibias tau_gate tau_mirror tau_cascode t_window}
 
 test benches-values-3 {LG as written: 11.8 nH} -body {
     regexp -line {^\.param lg = (\S+)$} [written values-3 $design] -> lg
@@ -90,6 +93,135 @@ test benches-q-3 {no bench deck sets q_ind again} -body {
     }
     set setters
 } -result {}
+
+# ---- bias time constants and the step window (design review N5) ----
+
+# The design's sizing with field KEY of device NAME set to VALUE, or the device removed when
+# KEY is empty
+proc with_device {name key value} {
+    global design
+    set sizing $design
+    set devices {}
+    foreach device [dict get $sizing devices] {
+        if {[dict get $device name] eq $name} {
+            if {$key eq ""} continue
+            dict set device {*}$key $value
+        }
+        lappend devices $device
+    }
+    dict set sizing devices $devices
+    return $sizing
+}
+
+# The time constant NAME of SIZING, in ns
+proc tau_ns {sizing name} {
+    global char
+    foreach tau [::wac::benches::bias_time_constants $sizing $char] {
+        if {[dict get $tau name] eq $name} {return [expr {[dict get $tau tau_s] * 1e9}]}
+    }
+    error "no time constant $name"
+}
+
+proc window_ns {sizing} {
+    global char
+    expr {[::wac::benches::step_window [::wac::benches::bias_time_constants $sizing $char]] * 1e9}
+}
+
+# Hand calculation from the kit facts and the characterisation's rows, the worst corner of each:
+#   RB, rppd 0.5 x 20 um at res_wcs and 125 C: 286 * 20 / 0.506 * (1 + 170e-6 * 98 + 0.4e-6 * 98^2)
+#     = 11304.35 * 1.020502 = 11536.1 ohm
+#   1/gm of M3, 4 um at 0.3 mA (0.075 mA/um); ss rows 0.3892 and 0.4158 mS/um at 0.0741 and
+#     0.0869 mA/um, log-J weight 0.0748: 0.3912 mS/um, 1.5647 mS, 639.1 ohm
+#   caps on G1 at cap_wcs: CIN (900 * 1.5 + 120 * 0.04) * 1.1 = 1490.28 fF, CEX (174.24 * 1.5
+#     + 52.8 * 0.04) * 1.1 = 289.82 fF; M1 40 um * 1.4659 fF/um (ff) = 58.63 fF; 1838.73 fF
+#   tau_gate = 12175.2 ohm * 1838.73 fF = 22.387 ns
+# Twice either part, or a part left out, moves it by 3% or more (M1's Cgg, the least); 1e-3.
+test benches-tau-1 {tau_gate: RB and 1/gm3 with CIN, CEX and M1's gate, the hand calculation's 22.387 ns} -body {
+    expr {abs([tau_ns $design gate] - 22.387) < 0.022}
+} -result 1
+
+# tau_mirror: 639.1 ohm * (CDBIAS (625 * 1.5 + 100 * 0.04) * 1.1 = 1035.65 fF + M3 4 um *
+# 1.4659 fF/um = 5.86 fF) = 0.6656 ns
+test benches-tau-2 {tau_mirror: 1/gm3 with CDBIAS and M3's gate, the hand calculation's 0.6656 ns} -body {
+    expr {abs([tau_ns $design mirror] - 0.6656) < 0.0007}
+} -result 1
+
+# tau_cascode: MPSW 2615 / 2 um = 1307.5 ohm * (CDCAS, 25 x 25 um as CDBIAS, 1035.65 fF + M2 120 um and
+# M4 12 um at 0.025 mA/um * 1.3749 fF/um (ff) = 181.49 fF) = 1.5914 ns
+test benches-tau-3 {tau_cascode: MPSW on with CDCAS and the gates of M2 and M4, the hand calculation's 1.5914 ns} -body {
+    expr {abs([tau_ns $design cascode] - 1.5914) < 0.0016}
+} -result 1
+
+test benches-window-1 {the window: five of 22.387 ns, 111.9 ns, rounded up to 120 ns} -body {
+    format %.6g [window_ns $design]
+} -result 120
+
+# RB ten times longer: 115361 + 639 = 116000 ohm * 1838.73 fF = 213.29 ns; 5 x = 1066.5 ns
+test benches-window-2 {RB ten times longer: tau_gate 213.29 ns and the window grows to 1070 ns} -body {
+    set sizing [with_device RB l_um 200.0]
+    list [expr {abs([tau_ns $sizing gate] - 213.29) < 0.21}] [format %.6g [window_ns $sizing]]
+} -result {1 1070}
+
+test benches-window-3 {the window as written into values.spice} -body {
+    regexp -line {^\.param t_window = (\S+)$} [written window-3 [with_device RB l_um 200.0]] -> window
+    set window
+} -result 1.07e-06
+
+test benches-window-4 {five of exactly 20 ns is 100 ns; a hair more rounds up to 110 ns} -body {
+    list [format %.6g [expr {[::wac::benches::step_window {{name a tau_s 20e-9}}] * 1e9}]] \
+        [format %.6g [expr {[::wac::benches::step_window {{name a tau_s 20.001e-9}}] * 1e9}]]
+} -result {100 110}
+
+test benches-window-5 {the slowest sets the window, in either order} -body {
+    list [format %.6g [expr {[::wac::benches::step_window {{name a tau_s 30e-9} {name b tau_s 20e-9}}] * 1e9}]] \
+        [format %.6g [expr {[::wac::benches::step_window {{name a tau_s 20e-9} {name b tau_s 30e-9}}] * 1e9}]]
+} -result {150 150}
+
+test benches-tau-bad-1 {no rppd on M1's gate fails} -body {
+    write_error tau-bad-1 [with_device RB {} {}]
+} -result {sizing of lna_core: no rppd with a pin on G1}
+
+test benches-tau-bad-2 {two rppd on M1's gate fail} -body {
+    set sizing $design
+    set second [lindex [dict get [with_device RB name RB2] devices] end]
+    dict lappend sizing devices $second
+    write_error tau-bad-2 $sizing
+} -result {sizing of lna_core: more than one rppd with a pin on G1}
+
+test benches-tau-bad-3 {no pmos switch on the cascode gate fails} -body {
+    write_error tau-bad-3 [with_device MPSW {pins d} VDD]
+} -result {sizing of lna_core: no sg13_lv_pmos with d on VCAS}
+
+test benches-tau-bad-4 {M3's gate away from the far end of RB fails} -body {
+    write_error tau-bad-4 [with_device M3 {pins g} MIRD]
+} -result {sizing of lna_core: the gate of M3 is not on IBIAS, the far end of RB}
+
+test benches-tau-bad-5 {a bias current far below the characterised densities fails, naming the figure} -body {
+    write_error tau-bad-5 [with_bench ibias_a 1e-9]
+} -result {sizing of lna_core: gm_ms_um at 2.5e-07 mA/um lies outside the characterised 0.005-0.4971 mA/um at typ}
+
+# M2 and M4 sit at IBIAS * (W1 / W3) / W2 = IBIAS / 12 per um, the least density of the core;
+# the characterisation's rows start at 0.00499995 mA/um
+test benches-tau-bad-5b {M2's density just inside and just outside the characterised rows} -body {
+    set edge [expr {12 * 0.00499995e-3}]
+    list [write_error tau-bad-5b-in [with_bench ibias_a [expr {$edge * (1 + 1e-6)}]]] \
+        [string match {*cgg_ff_um at 0.005 mA/um lies outside*} \
+             [write_error tau-bad-5b-out [with_bench ibias_a [expr {$edge * (1 - 1e-6)}]]]]
+} -result {{no error} 1}
+
+test benches-tau-bad-6 {a missing, garbled or cornerless characterisation fails} -body {
+    set cases [file join $root tests cases]
+    list [string match {characterisation */nothing.json: cannot read:*} \
+              [write_error tau-bad-6a $design [file join $tmp nothing.json]]] \
+        [string match {characterisation *char_garbled.json: cannot read:*} \
+              [write_error tau-bad-6b $design [file join $cases char_garbled.json]]] \
+        [string match {characterisation *char_no_corners.json: no "corners"} \
+              [write_error tau-bad-6c $design [file join $cases char_no_corners.json]]]
+} -result {1 1 1}
+
+test benches-tau-bad-7 {M1 missing fails, naming it} -body {
+    write_error tau-bad-7 [with_device M1 {} {}]
+} -result {sizing of lna_core: no device M1}
 
 # ---- bad input ----
 

@@ -5,9 +5,13 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wacsizer kit.tcl]
+source [file join $root lib wacsizer spice.tcl]
 
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit_dir [file join $pdk_root ihp-sg13g2]
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] wac_kit_test_[pid]]
+file delete -force $tmp
+file mkdir $tmp
 
 proc slurp {path} {
     set chan [open $path r]
@@ -251,4 +255,58 @@ test kit-range-1 {a range check just inside and just past each limit, and a garb
     }
 } -result {{} {} {cmd: -vdd "0.8999" is outside 0.9-1.5 V} {cmd: -vdd "1.5001" is outside 0.9-1.5 V} {cmd: -vdd "abc" is outside 0.9-1.5 V} {cmd: -vdd "nan" is outside 0.9-1.5 V}}
 
+# ---- rppd and the pmos switch, against ngspice ----
+
+# Runs BODY (netlist and control lines printing "wac: NAME = VALUE") in a fresh folder; returns
+# the figures.
+proc op_run {label body} {
+    global tmp
+    set dir [::wac::spice::rundir [file join $tmp $label]]
+    set chan [open [file join $dir op.sp] w]
+    puts $chan "* kit fact check: $label\n$body\n.end"
+    close $chan
+    set run [lindex [::wac::spice::run [list [list $dir op.sp]]] 0]
+    return [::wac::spice::parse [dict get $run output] [dict get $run errors] $label]
+}
+
+# Hand calculation, 0.5 x 20 um, no bends, res_wcs, 125 C:
+#   286 ohm/sq * 20 / 0.506 = 11304.35 ohm; 1 + 170e-6 * 98 + 0.4e-6 * 98^2 = 1.020502
+#   R = 11536.1 ohm; at typ and 27 C, 260 * 20 / 0.506 = 10276.7 ohm
+test kit-rppd-1 {rppd 0.5 x 20 um: 11536.1 ohm at res_wcs and 125 C, 10276.7 at res_typ and 27 C} -body {
+    list [near [::wac::kit::rppd_ohm 0.5 20 0 wcs 125] 11536.1 1e-4] \
+        [near [::wac::kit::rppd_ohm 0.5 20 0 typ 27] 10276.7 1e-4]
+} -result {1 1}
+
+test kit-rppd-2 {rppd with one bend: leff = 2 l + 2 weff / 1.85 + 0.18 um} -body {
+    # 2 * 20 + 2 * 0.506 / 1.85 + 0.18 = 40.72703 um; 260 * 40.72703 / 0.506 = 20927.0 ohm
+    near [::wac::kit::rppd_ohm 0.5 20 1 typ 27] 20927.0 1e-4
+} -result 1
+
+test kit-rppd-3 {rppd: an unknown res corner, a zero width or a garbled temperature fails} -body {
+    lmap call {{0.5 20 0 hot 27} {0 20 0 typ 27} {0.5 20 0 typ abc}} {
+        catch {::wac::kit::rppd_ohm {*}$call} message
+        set message
+    }
+} -result {{unknown res corner "hot": expected one of typ, bcs, wcs} {rppd_ohm: width 0 must be above 0} {rppd_ohm: temperature "abc" is not a finite number}}
+
+# The formula against the kit's r3_cmc model, which adds the contact ends (under 0.2%)
+test kit-rppd-4 {rppd_ohm agrees with an ngspice .op of the kit's rppd within 0.3%} -body {
+    set figures [op_run rppd [join {
+        ".lib cornerRES.lib res_wcs" ".temp 125" "V1 a 0 1"
+        "XR a 0 0 rppd w=0.5e-6 l=20e-6 b=0 m=1"
+        ".control" "op" "let r = -1 / i(V1)" "echo \"wac: r = \$&r\"" "echo \"wac: end = 1\"" ".endc"} \n]]
+    near [dict get $figures r] [::wac::kit::rppd_ohm 0.5 20 0 wcs 125] 3e-3
+} -result 1
+
+# Measured: 1307.6 ohm for W = 2 um; the fact is 2615 ohm*um
+test kit-pmos-1 {the pmos on-resistance fact agrees with an ngspice .op within 1%} -body {
+    set figures [op_run pmos [join {
+        ".lib cornerMOSlv.lib mos_ss" ".temp 125"
+        "VG g 0 0" "VD d 0 1.13" "VS s 0 1.14"
+        "XP d g s s sg13_lv_pmos w=2u l=0.13u ng=2"
+        ".control" "op" "let r = 0.01 / i(VD)" "echo \"wac: r = \$&r\"" "echo \"wac: end = 1\"" ".endc"} \n]]
+    near [expr {[dict get $figures r] * 2.0}] [::wac::kit::fact pmos_ron_ohm_um] 0.01
+} -result 1
+
+file delete -force $tmp
 cleanupTests

@@ -1,14 +1,23 @@
 # wacsizer: the bench values of a sized core.
 #
-#   ::wac::benches::write_values SIZING OUTDIR  -> OUTDIR/values.spice
+#   ::wac::benches::write_values SIZING OUTDIR CHAR  -> OUTDIR/values.spice
 #
 # The benches (sp, noise, op, pd, tran) and their shared network.spice are sources; the values
 # that follow the sizing (f0, LG, LS, LD, RG, IBIAS) are written here from sizing.json, so that
 # the benches and every view read one file. The inductor Q is not among them: the specification
-# fixes Q = 10 in every bench that the sign-off runs (network.spice).
+# fixes Q = 10 in every bench that the sign-off runs (network.spice). The tran bench's step
+# window is written here too, five of the core's slowest bias time constants, which come from
+# the sizing, the kit's worst values and the characterisation CHAR (design review N5).
 
 package require Tcl 8.6
+package require json
 package provide wacsizer::benches 0.1
+
+foreach module {kit char} {
+    if {[info commands ::wac::${module}::*] eq ""} {
+        source [file join [file dirname [info script]] $module.tcl]
+    }
+}
 
 namespace eval ::wac::benches {
     namespace export write_values
@@ -21,9 +30,162 @@ namespace eval ::wac::benches {
         rg_ohm   rg    ohm
         ibias_a  ibias A
     }
+
+    # The step window: this many of the slowest bias time constant, rounded up to the grain.
+    variable window_taus 5
+    variable window_grain 10e-9
+    # Each time constant takes the worst of the specification's corners for every part at
+    # once: rppd at res_wcs and the hot corner's 125 C, cmim at cap_wcs, the pmos switch at
+    # its kit fact (ss, 125 C, 1.14 V), gm the least and Cgg the most of the
+    # characterisation's corners.
+    variable worst_res wcs
+    variable worst_temp_c 125.0
 }
 
-proc ::wac::benches::write_values {sizing outdir} {
+proc ::wac::benches::Fail {sizing message} {
+    return -level 2 -code error -errorcode {WAC BENCHES} "sizing of [dict get $sizing name]: $message"
+}
+
+# The device NAME of SIZING, or the one device of TYPE with pin PIN on NET (NAME empty; PIN
+# any for a pin of either end).
+proc ::wac::benches::Device {sizing name {type ""} {pin ""} {net ""}} {
+    set found {}
+    foreach device [dict get $sizing devices] {
+        if {$name ne ""} {
+            if {[dict get $device name] eq $name} {lappend found $device}
+        } elseif {[dict get $device type] eq $type} {
+            set pins [dict get $device pins]
+            if {$pin eq "any" ? $net in [dict values $pins]
+                    : [dict exists $pins $pin] && [dict get $pins $pin] eq $net} {
+                lappend found $device
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        set what [expr {$name ne "" ? "device $name" : "$type with [expr {$pin eq "any" ? "a pin" : $pin}] on $net"}]
+        Fail $sizing "[expr {[llength $found] ? "more than one" : "no"}] $what"
+    }
+    return [lindex $found 0]
+}
+
+# Gate width of a MOS, um
+proc ::wac::benches::Width {device} {
+    expr {[dict get $device wf_um] * [dict get $device nf]}
+}
+
+# The MIM capacitance on NET at cap_wcs, F, and the names of the capacitors
+proc ::wac::benches::NetCaps {sizing net} {
+    set total 0.0
+    set names {}
+    foreach device [dict get $sizing devices] {
+        if {[dict get $device type] ne "cap_cmim"} continue
+        if {$net ni [dict values [dict get $device pins]]} continue
+        set w [dict get $device w_um]
+        set l [dict get $device l_um]
+        set c [expr {$w * $l * [::wac::kit::fact mim_carea_f_um2] +
+                     2 * ($w + $l) * [::wac::kit::fact mim_cperim_f_um]}]
+        set total [expr {$total + $c * [::wac::kit::fact mim_scale_wcs]}]
+        lappend names [dict get $device name]
+    }
+    return [list $total $names]
+}
+
+# KEY of the characterisation's per-J table at density J (mA/um), log J between rows: the
+# least (SENSE min) or the most (SENSE max) of its corners
+proc ::wac::benches::CharAt {sizing char key j sense} {
+    set values {}
+    dict for {corner data} [dict get $char corners] {
+        set rows [dict get $data table]
+        set low [dict get [lindex $rows 0] j_ma_um]
+        set high [dict get [lindex $rows end] j_ma_um]
+        if {$j < $low || $j > $high} {
+            Fail $sizing "$key at [format %.4g $j] mA/um lies outside the characterised [format %.4g $low]-[format %.4g $high] mA/um at $corner"
+        }
+        set logj [lmap row $rows {expr {log10([dict get $row j_ma_um])}}]
+        lappend values [::wac::char::Interp $logj [lmap row $rows {dict get $row $key}] [expr {log10($j)}]]
+    }
+    if {$values eq ""} {Fail $sizing "the characterisation has no corners"}
+    return [tcl::mathfunc::$sense {*}$values]
+}
+
+# The bias time constants of the core: a list of dicts with name, net, r_ohm, c_f, tau_s and
+# about. The gate: RB and the mirror's 1/gm3 charging the MIM caps on M1's gate and its Cgg.
+# The mirror node: 1/gm3 with the caps there and M3's Cgg. The cascode gate: the pmos
+# switch's on-resistance with the caps there and the Cgg of the nmos gates on it.
+proc ::wac::benches::bias_time_constants {sizing char} {
+    variable worst_res
+    variable worst_temp_c
+    set m1 [Device $sizing M1]
+    set m2 [Device $sizing M2]
+    set m3 [Device $sizing M3]
+    set m4 [Device $sizing M4]
+    set ibias [dict get $sizing bench ibias_a]
+    set i1 [expr {$ibias * [Width $m1] / [Width $m3]}]
+    set ma 1e3
+    set gm3 [expr {[CharAt $sizing $char gm_ms_um [expr {$ibias * $ma / [Width $m3]}] min] * 1e-3 * [Width $m3]}]
+    set taus {}
+
+    # gate
+    set gate [dict get $m1 pins g]
+    set rb [Device $sizing "" rppd any $gate]
+    set r_rb [::wac::kit::rppd_ohm [dict get $rb w_um] [dict get $rb l_um] \
+        [expr {[dict exists $rb b] ? [dict get $rb b] : 0}] $worst_res $worst_temp_c]
+    set mirror [dict get $rb pins [expr {[dict get $rb pins m] eq $gate ? "p" : "m"}]]
+    lassign [NetCaps $sizing $gate] c names
+    set c [expr {$c + [CharAt $sizing $char cgg_ff_um [expr {$i1 * $ma / [Width $m1]}] max] * 1e-15 * [Width $m1]}]
+    set r [expr {$r_rb + 1.0 / $gm3}]
+    lappend taus [dict create name gate net $gate r_ohm $r c_f $c tau_s [expr {$r * $c}] \
+        about "[dict get $rb name] and 1/gm of [dict get $m3 name] with [join $names {, }] and [dict get $m1 name]'s gate"]
+
+    # mirror node
+    if {[dict get $m3 pins g] ne $mirror} {
+        Fail $sizing "the gate of [dict get $m3 name] is not on $mirror, the far end of [dict get $rb name]"
+    }
+    lassign [NetCaps $sizing $mirror] c names
+    set c [expr {$c + [CharAt $sizing $char cgg_ff_um [expr {$ibias * $ma / [Width $m3]}] max] * 1e-15 * [Width $m3]}]
+    lappend taus [dict create name mirror net $mirror r_ohm [expr {1.0 / $gm3}] c_f $c \
+        tau_s [expr {$c / $gm3}] about "1/gm of [dict get $m3 name] with [join $names {, }] and its gate"]
+
+    # cascode gate
+    set cascode [dict get $m2 pins g]
+    set switch [Device $sizing "" sg13_lv_pmos d $cascode]
+    set r [expr {[::wac::kit::fact pmos_ron_ohm_um] / [Width $switch]}]
+    lassign [NetCaps $sizing $cascode] c names
+    foreach {device current} [list $m2 $i1 $m4 $ibias] {
+        if {[dict get $device pins g] ne $cascode} {
+            Fail $sizing "the gate of [dict get $device name] is not on $cascode"
+        }
+        set c [expr {$c + [CharAt $sizing $char cgg_ff_um [expr {$current * $ma / [Width $device]}] max] * 1e-15 * [Width $device]}]
+    }
+    lappend taus [dict create name cascode net $cascode r_ohm $r c_f $c tau_s [expr {$r * $c}] \
+        about "[dict get $switch name] on with [join $names {, }] and the gates of [dict get $m2 name] and [dict get $m4 name]"]
+    return $taus
+}
+
+# The tran bench's step window for TAUS, s: window_taus of the slowest, rounded up
+proc ::wac::benches::step_window {taus} {
+    variable window_taus
+    variable window_grain
+    set slowest [tcl::mathfunc::max {*}[lmap tau $taus {dict get $tau tau_s}]]
+    return [expr {ceil($window_taus * $slowest / $window_grain - 1e-9) * $window_grain}]
+}
+
+# The characterisation at PATH as a dict
+proc ::wac::benches::read_char {path} {
+    if {[catch {
+        set chan [open $path r]
+        set data [json::json2dict [read $chan]]
+        close $chan
+    } message]} {
+        return -code error -errorcode {WAC BENCHES} "characterisation $path: cannot read: $message"
+    }
+    if {![dict exists $data corners]} {
+        return -code error -errorcode {WAC BENCHES} "characterisation $path: no \"corners\""
+    }
+    return $data
+}
+
+proc ::wac::benches::write_values {sizing outdir char} {
     variable values
     if {![dict exists $sizing bench]} {
         return -code error -errorcode {WAC BENCHES} "sizing of [dict get $sizing name]: no \"bench\" values"
@@ -42,6 +204,18 @@ proc ::wac::benches::write_values {sizing outdir} {
         }
         lappend lines "* $param in $unit" [format ".param %s = %.6g" $param $value]
     }
+    set taus [bias_time_constants $sizing [read_char $char]]
+    lappend lines \
+        "* Bias time constants at the worst of the corners for each part (rppd at res_wcs and 125 C," \
+        "* cmim at cap_wcs, the pmos switch at ss, 125 C and 1.14 V, gm and Cgg at the worst corner" \
+        "* of char/[file tail $char]); scripts/t_en.py prints them beside t_en"
+    foreach tau $taus {
+        lappend lines [format "* tau_%s in s: %s, %.3g kohm and %.3g pF on %s" [dict get $tau name] \
+            [dict get $tau about] [expr {[dict get $tau r_ohm] / 1e3}] [expr {[dict get $tau c_f] * 1e12}] \
+            [dict get $tau net]] [format ".param tau_%s = %.4g" [dict get $tau name] [dict get $tau tau_s]]
+    }
+    lappend lines "* t_window in s: the tran bench's step window, five of the slowest above, rounded up to 10 ns" \
+        [format ".param t_window = %.6g" [step_window $taus]]
     file mkdir $outdir
     set path [file join $outdir values.spice]
     set handle [open $path w]

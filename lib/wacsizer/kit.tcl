@@ -52,6 +52,25 @@ namespace eval ::wac::kit {
     dict set facts mim_carea_f_um2 1.5e-15
     dict set facts mim_cperim_f_um 40e-18
     dict set facts mim_rseries_ohm 0.055
+    dict set facts mim_scale_wcs 1.1
+
+    # rppd of resistors_mod.lib (model res_rppd, r3_cmc): sheet resistance rsh_rppd of
+    # cornerRES.lib, 260 ohm/sq at res_typ, 234 at res_bcs, 286 at res_wcs; weff = w + 6 nm;
+    # leff = (b + 1) l + (2 weff / kappa + ps) b with kappa = 1.85 and ps = 0.18 um; tc1 =
+    # 170 ppm/K and tc2 = 0.4 ppm/K^2 about 27 C. The contact ends add under 0.2% at w = 0.5 um,
+    # l = 20 um and are left out (tests/kit.test, kit-rppd-1, against an ngspice .op).
+    dict set facts rppd_rsh_ohm_sq {typ 260.0 bcs 234.0 wcs 286.0}
+    dict set facts rppd_dw_um 0.006
+    dict set facts rppd_kappa 1.85
+    dict set facts rppd_ps_um 0.18
+    dict set facts rppd_tc1 170e-6
+    dict set facts rppd_tc2 0.4e-6
+
+    # On-resistance times width of sg13_lv_pmos at L = 0.13 um, |VGS| = 1.14 V, |VDS| = 10 mV,
+    # mos_ss at 125 C: the least supply and the slowest device of the specification's corners
+    # together. Measured by an ngspice .op of W = 2 um, ng = 2 (1307.6 ohm); tests/kit.test,
+    # kit-pmos-1, measures it again.
+    dict set facts pmos_ron_ohm_um 2615.0
 
     # Corner sections of the kit's ngspice model libraries (read in the .LIB lines of
     # cornerMOSlv.lib, cornerCAP.lib and cornerRES.lib of libs.tech/ngspice/models).
@@ -135,7 +154,7 @@ proc ::wac::kit::CheckRange {command option value low high unit} {
 }
 
 # Fails unless VALUE of OPTION is a finite number, above 0 (SENSE positive) or at or above 0
-# (SENSE nonnegative).
+# (SENSE nonnegative); SENSE any takes every finite number.
 proc ::wac::kit::CheckNumber {option value sense} {
     if {![IsFinite $value]} {
         return -code error -errorcode {WAC KIT} "$option \"$value\" is not a finite number"
@@ -197,6 +216,20 @@ proc ::wac::kit::rg_eq1 {args} {
     set r_contact [expr {$rcont / double($ncont * $nf)}]
     set r_access [expr {$rsq * $laccess / ($nf * $lg)}]
     return [expr {$r_finger + $r_contact + $r_access}]
+}
+
+# Resistance of an rppd of width W_UM and length L_UM with B bends, at the res corner
+# RES (typ bcs wcs) and TEMP_C, from the model's effective length and width (facts above).
+proc ::wac::kit::rppd_ohm {w_um l_um b res temp_c} {
+    CheckNumber "rppd_ohm: width" $w_um positive
+    CheckNumber "rppd_ohm: length" $l_um positive
+    CheckNumber "rppd_ohm: bends" $b nonnegative
+    CheckNumber "rppd_ohm: temperature" $temp_c any
+    set rsh [Lookup [fact rppd_rsh_ohm_sq] $res "res corner"]
+    set weff [expr {$w_um + [fact rppd_dw_um]}]
+    set leff [expr {($b + 1) * $l_um + (2 * $weff / [fact rppd_kappa] + [fact rppd_ps_um]) * $b}]
+    set dt [expr {$temp_c - 27.0}]
+    return [expr {$rsh * $leff / $weff * (1 + [fact rppd_tc1] * $dt + [fact rppd_tc2] * $dt * $dt)}]
 }
 
 # The devices that wac_char characterises and the model limits its options are checked

@@ -16,7 +16,7 @@ schematic, the benches and the KLayout layout.
 On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
 
     make demo      # builds the schematic, benches, netlist and layout, checks the guard ring, runs the sign-off
-    make test      # tcltest (tests/all.tcl) and pytest (tests/py)
+    make test      # tcltest (tests/all.tcl) and pytest (tests/py), which builds the netlist and layout first
 
 Other targets: `make schematic benches netlist layout` build one view each; `make char` rewrites
 the committed characterisations of sg13_lv_nmos in char/ (1 um and 2 um fingers) and the plots
@@ -72,7 +72,7 @@ The command `wac_signoff` and steps 5-7 of `wac_lna` are not built yet; signoff/
 | `char/` | the committed characterisations of sg13_lv_nmos, 1 um and 2 um fingers (`make char`) |
 | `designs/lna_core/sizing.json` | device sizes, nets and bench values |
 | `xschem/` | generated schematic and symbol (committed) |
-| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json |
+| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json with the bias time constants and the tran bench's step window |
 | `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
 | `scripts/` | post scripts, view builders, `wac_char.tcl` and `wac_lna.tcl` (the commands from the shell) and `char_naive.tcl` (the one-process-a-point timing baseline) |
