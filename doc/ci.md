@@ -1,62 +1,76 @@
 # CI run time
 
-The plan's budgets (*wacsizer: architecture*, section 8): `signoff run` under 20 min on 8 cores
-and 25 min on 2; `.ci/run` under 30 min on 8 cores and 45 min on 2. Every ngspice run has
-`set num_threads=1` (design review R9).
+Every landing runs `.ci/run`, which builds every view, runs `make test` and then `signoff run
+signoff/lna_core.toml` whole. The plan's budgets (*wacsizer: architecture*, sections 8 and 11):
+each block's sign-off at most 15 CPU-minutes and 10 minutes of wall time on 2 cores; `.ci/run`
+under 30 minutes on 8 cores and under 45 on 2 (60 once four blocks sign off). CPU time is user plus
+system time of the whole process tree; `.ci/run` prints it for the sign-off step with bash's `time`
+keyword. Every ngspice run has `set num_threads=1` (design review R9).
 
-| run | cores | wall | CPU (user) | result |
+## Runs of commit 8f83486
+
+Commit 8f83486 put t_en on a 40 ns reference and a 120 ns step window (design review N5). Both
+runs were on clean clones in /work, so the lock check ran, with nothing else on the machine.
+
+| run | cores | wall | CPU | result |
 |---|---|---|---|---|
-| `.ci/run` on a clean clone of commit a6141ad (the repairs of the review of steps 1-4), `HOME=$(mktemp -d)`, under `taskset -c 0,1` | 2 | 28 min 7 s | 39 min 10 s | exit 0, SIGNOFF PASS, lock PASS |
-| its `signoff run signoff/lna_core.toml` step | 2 | 26 min 1 s (1561 s) | | spec 752 s, faults 808 s |
-| `.ci/run` on a clean clone of commit 6996986 (the repairs of the review of steps 1-4), `HOME=$(mktemp -d)`, alone on the machine | 8 | 14 min 21 s | 44 min 49 s | exit 0, SIGNOFF PASS, lock PASS |
-| its `signoff run signoff/lna_core.toml` step | 8 | 12 min 48 s (768 s) | | spec 418 s, faults 350 s |
-| `.ci/run` on a clean clone of commit 4007baa (wac_lna steps 1-4 added), `HOME=$(mktemp -d)`, under `taskset -c 0,1` | 2 | 36 min 38 s | 50 min 0 s | exit 0, SIGNOFF PASS, lock PASS |
-| its `signoff run signoff/lna_core.toml` step | 2 | 34 min 43 s (2083 s) | | spec 958 s, faults 1123 s |
-| `.ci/run` on a clean clone of commit 5b3d874 (wac_lna steps 1-4), `HOME=$(mktemp -d)`, alone on the machine | 8 | 16 min 59 s | | exit 0, SIGNOFF PASS, lock PASS |
-| its `signoff run signoff/lna_core.toml` step | 8 | 15 min 22 s (922 s) | | spec 529 s, faults 392 s |
-| `.ci/run` on a clean clone of commit e821614 (wac_char added), `HOME=$(mktemp -d)`, under `taskset -c 0,1` | 2 | 36 min 47 s | 49 min 57 s | exit 0, SIGNOFF PASS, lock PASS |
-| its `signoff run signoff/lna_core.toml` step | 2 | 35 min 22 s (2122 s) | | spec 943 s, faults 1177 s |
-| `.ci/run` on a clean clone of commit e821614, `HOME=$(mktemp -d)`, alone on the machine | 8 | 19 min 2 s | 57 min 57 s | exit 0, SIGNOFF PASS, lock PASS |
-| its `signoff run signoff/lna_core.toml` step | 8 | 17 min 39 s (1059 s) | | spec 585 s, faults 472 s |
-| `.ci/run` on a clean clone of commit 6664d7c, `HOME=$(mktemp -d)`, under `taskset -c 0,1` | 2 | 28 min 9 s | 39 min 16 s | exit 0, SIGNOFF PASS |
-| its `signoff run signoff/lna_core.toml` step | 2 | 27 min 11 s (1631 s) | | spec 810 s, faults 820 s |
-| `signoff run signoff/lna_core.toml` at commit 6664d7c in the work tree, under `taskset -c 2-7`, beside the run above | 6 | 12 min 44 s | 41 min 43 s | SIGNOFF PASS |
+| `.ci/run` | 8 | 4 min 50 s (290 s) | 15 min 21 s (921 s) | exit 0, SIGNOFF PASS, lock PASS |
+| its `signoff run` step | 8 | 2 min 13 s (133 s) | 11 min 16 s (676 s) | spec 75 s, faults 57 s |
+| `.ci/run` under `taskset -c 0,1` | 2 | 9 min 23 s (562 s) | 14 min 14 s (854 s) | exit 0, SIGNOFF PASS, lock PASS |
+| its `signoff run` step | 2 | 6 min 24 s (384 s) | 10 min 17 s (617 s) | spec 232 s, faults 152 s |
 
-Commands, as typed (the first two for 4007baa and 5b3d874, and with /work/ci2 and /work/ci8
-for a6141ad and 6996986). The clones of 4007baa, 5b3d874 and
-e821614 sat in /work, beside the shared folder, so the lock check ran; the clone of 6664d7c sat
-in a temporary folder, where it read N/A.
+Commands, as typed; the sign-off figures are the `ci: signoff run took` line of each log:
 
+    git clone -q /work/main /work/ci8 && cd /work/ci8 && HOME=$(mktemp -d) /usr/bin/time -f "%e s wall %U s user %S s sys" bash .ci/run
     git clone -q /work/main /work/ci2 && cd /work/ci2 && HOME=$(mktemp -d) /usr/bin/time -f "%e s wall %U s user %S s sys" taskset -c 0,1 bash .ci/run
-    git clone -q /work/main /work/ci1 && cd /work/ci1 && HOME=$(mktemp -d) /usr/bin/time -f "%e s wall" bash .ci/run
-    git clone -q . /work/ci2 && cd /work/ci2 && time taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run
-    git clone -q . /work/ci8 && cd /work/ci8 && time HOME=$(mktemp -d) bash .ci/run
-    d=$(mktemp -d); git clone -q . $d/p && cd $d/p && time taskset -c 0,1 env HOME=$(mktemp -d) bash .ci/run
-    time taskset -c 2-7 signoff run signoff/lna_core.toml
 
-The repairs of the review of wac_char and steps 1-4 added to `make test` only: the README's
-wac_char command at three corners in place of two, three wac_lna runs side by side in place of
-one (the user's request twice from one folder, and the 1.10 V case), the headroom refusal at
-three supplies, a `.noise` fit of two designs and the limit cases on saved output. `make test`
-took 66 s on 8 cores (its tcltest part about 30 s of it) and 81 s on 2. Both runs meet their
-`.ci/run` budgets; the 2-core sign-off step, at 26.0 min, stays over its 25 min budget.
+The sign-off meets its budget on both counts. `make test` took 100 s of pytest on 8 cores and 92 s
+on 2; about a minute of it is `tests/py/test_t_en_bench.py`, which simulates the short tran bench on
+the extracted core at typ.
 
-wac_lna's steps 1-4 added three things: `make -B char` now also writes the 2 um set, side by
-side with the 1 um one (the first step took 16 s on 8 cores and 34 s on 2), `tests/lna.test`
-in `make test` (one shared run of the user's request with its characterisation at 0.50 V, and
-a `.noise` deck; `make test` as a whole took 67 s on 8 cores and 69 s on 2), and nothing to the
-sign-off. Both runs meet their `.ci/run` budgets; the 2-core sign-off step stays over its 25 min budget (below).
+## Where the sign-off's CPU time goes
 
-wac_char added two things to `.ci/run`: `make -B char` in the first step, which regenerates the
-committed characterisation and compares it (that step now takes 14 s on 8 cores and 22 s on 2),
-and its tests in `make test` (about 6 s of tcltest). The 2-core `.ci/run` of e821614 meets its
-45 min budget; the 8-core one meets 30 min.
+Each bench alone, `signoff sim signoff/lna_core.toml BENCH --out build/sim_BENCH` in the 8-core
+clone of 8f83486 after its CI run, timed with bash's `time`; each figure holds about 4 s of
+extraction (pd at one corner took 4.6 s).
 
-The 2-core `signoff run` step is over its 25 min budget: 27.2 min at 6664d7c, 35.4 min at
-e821614, 34.7 min at 4007baa and 26.0 min at a6141ad. The benches, the sizing and the layout are
-the same in all four commits, yet at e821614 the spec and fault groups took 16% and 44% longer
-than at 6664d7c; on 8 cores too they took 585 s and 472 s at e821614 against 459 s and 362 s at
-011bbaa. The cause of the difference between the days is not separated. The
-miss is listed in signoff/pending as misses:signoff_2_cores. Most of the sign-off is the tran bench
-on the extracted core (181 transistor fingers, 618 wiring resistors): three corners for the t_en
-row and three more for the en_open fault.
+| bench | runs | CPU |
+|---|---|---|
+| sp | 3 corners and 30 mismatch samples | 58 s |
+| noise | 3 corners | 8 s |
+| op | 3 corners and 30 mismatch samples | 54 s |
+| pd | the hot corner | 4 s |
+| tran | 3 corners | 162 s |
+| iip3 | 3 corners | 179 s |
+
+Of the sign-off's 676 CPU-seconds, four parts take more than a fifth:
+
+- **The spec group**, about 465 s (69%, the sum of the table): every bench above at every corner
+  it binds.
+- **The iip3 bench**, 179 s (26%): a two-tone tran of 150 ns at a 20 ps step with reltol 1e-4.
+  The record must hold whole periods of both tones 10 MHz apart and of both third-order products
+  (100 ns), after 50 ns of settling; the tighter reltol keeps the products, 60 dB under the tones,
+  above the simulator's error. The row is a stretch row; it gates nothing.
+- **The tran bench**, 162 s (24%): t_en at three corners, a 40 ns reference and 145.5 ns of step run
+  each, at the 20 ps step that the 2.44 GHz envelope needs.
+- **The faults group**, 57 s of wall time on 8 cores and, not timed apart, about 165 CPU-seconds
+  (25%): the en_open fault rebuilds the layout and runs the tran bench again at three corners,
+  since a fault simulates its row at every corner.
+
+## Earlier runs, with the 1.4 us tran bench
+
+Before 8f83486 the tran bench ran a 0.3 us reference and a 1.1 us step run at every corner; six of
+those trans (three for the t_en row, three for the en_open fault) were most of the sign-off.
+
+| commit | `.ci/run`, 2 cores | its sign-off, 2 cores | `.ci/run`, 8 cores | its sign-off, 8 cores |
+|---|---|---|---|---|
+| a6141ad / 6996986 | 28 min 7 s | 26 min 1 s | 14 min 21 s | 12 min 48 s |
+| 4007baa / 5b3d874 | 36 min 38 s | 34 min 43 s | 16 min 59 s | 15 min 22 s |
+| e821614 | 36 min 47 s | 35 min 22 s | 19 min 2 s | 17 min 39 s |
+| 6664d7c | 28 min 9 s | 27 min 11 s | | |
+
+The long bench's t_en at aa8c71c, run once outside CI with `signoff run signoff/lna_core.toml
+--only =spec --items=t_en --out build/t_en_long`, took 448.8 s of wall time and 1271.6 CPU-seconds
+for its three corners side by side; its figures (tests/cases/t_en_long_bench.json) equal those of
+the short bench in both CI runs above at all three corners, to the six digits printed (0.0437623,
+0.0384344 and 0.047041 us at typ, ff and ss).

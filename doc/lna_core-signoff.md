@@ -2,7 +2,7 @@
 
 # lna_core: sign-off after extraction
 
-Run: `signoff run signoff/lna_core.toml` at commit 6664d7c. Verdict: SIGNOFF PASS.
+Run: `signoff run signoff/lna_core.toml` at commit 8f83486. Verdict: SIGNOFF PASS.
 
 ## Checks
 
@@ -16,7 +16,7 @@ Run: `signoff run signoff/lna_core.toml` at commit 6664d7c. Verdict: SIGNOFF PAS
 | spec | pass | s21: 13.1657 dB (at least 12) at ss; 3 values from 13.166 to 15.184; nf: 3.10076 dB (at most 3.5) at ss; 3 values from 1.9378 to 3.1008; s11: -12.4928 dB (at most -10) at ff; 3 values from -17.853 to -12.493; idd: 3.46935 mA (at most 4) at ff; 3 values from 3.414 to 3.4693; t_en: 0.047041 us (at most 1) at ss; 3 values from 0.038434 to 0.047041; ipd: 0.115325 uA (at most 5) at hot; idd_mc: 3.64402 mA (at most 4) at typ sample 13; 30 values from 3.2457 to 3.644; s21_mc: 14.5638 dB (at least 12) at typ sample 1; 30 values from 14.564 to 14.716; s21_peak: 2.43 GHz (at least 2.318, at most 2.562) at typ; corners: typ, ff, ss, hot |
 | rebuilt | n/a | no [[rebuilt]] view is listed |
 | goals | n/a | no [[goal]] has a bound |
-| faults | pass | guard_ring_deleted: the command exited with 2 and printed 'guard_ring = fail'; en_open: caught by spec:t_en: 1.0495 us (at most 1) at typ; 3 values from 1.0495 to 1.0495, 3 outside |
+| faults | pass | guard_ring_deleted: the command exited with 2 and printed 'guard_ring = fail'; en_open: caught by spec:t_en: 2 us (at most 1) at typ; 3 values from 2 to 2, 3 outside |
 
 ## Specification table
 
