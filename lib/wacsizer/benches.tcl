@@ -108,6 +108,18 @@ proc ::wac::benches::CharAt {sizing char key j sense} {
     return [tcl::mathfunc::$sense {*}$values]
 }
 
+# The most Cgg of DEVICE, a MOS carrying CURRENT (A), over the characterisation's corners, F
+proc ::wac::benches::GateCap {sizing char device current} {
+    set w [Width $device]
+    expr {[CharAt $sizing $char cgg_ff_um [expr {$current * 1e3 / $w}] max] * 1e-15 * $w}
+}
+
+# The least gm of DEVICE, a MOS carrying CURRENT (A), over the characterisation's corners, S
+proc ::wac::benches::Gm {sizing char device current} {
+    set w [Width $device]
+    expr {[CharAt $sizing $char gm_ms_um [expr {$current * 1e3 / $w}] min] * 1e-3 * $w}
+}
+
 # The bias time constants of the core: a list of dicts with name, net, r_ohm, c_f, tau_s and
 # about. The gate: RB and the mirror's 1/gm3 charging the MIM caps on M1's gate and its Cgg.
 # The mirror node: 1/gm3 with the caps there and M3's Cgg. The cascode gate: the pmos
@@ -121,8 +133,7 @@ proc ::wac::benches::bias_time_constants {sizing char} {
     set m4 [Device $sizing M4]
     set ibias [dict get $sizing bench ibias_a]
     set i1 [expr {$ibias * [Width $m1] / [Width $m3]}]
-    set ma 1e3
-    set gm3 [expr {[CharAt $sizing $char gm_ms_um [expr {$ibias * $ma / [Width $m3]}] min] * 1e-3 * [Width $m3]}]
+    set gm3 [Gm $sizing $char $m3 $ibias]
     set taus {}
 
     # gate
@@ -132,7 +143,7 @@ proc ::wac::benches::bias_time_constants {sizing char} {
         [expr {[dict exists $rb b] ? [dict get $rb b] : 0}] $worst_res $worst_temp_c]
     set mirror [dict get $rb pins [expr {[dict get $rb pins m] eq $gate ? "p" : "m"}]]
     lassign [NetCaps $sizing $gate] c names
-    set c [expr {$c + [CharAt $sizing $char cgg_ff_um [expr {$i1 * $ma / [Width $m1]}] max] * 1e-15 * [Width $m1]}]
+    set c [expr {$c + [GateCap $sizing $char $m1 $i1]}]
     set r [expr {$r_rb + 1.0 / $gm3}]
     lappend taus [dict create name gate net $gate r_ohm $r c_f $c tau_s [expr {$r * $c}] \
         about "[dict get $rb name] and 1/gm of [dict get $m3 name] with [join $names {, }] and [dict get $m1 name]'s gate"]
@@ -142,7 +153,7 @@ proc ::wac::benches::bias_time_constants {sizing char} {
         Fail $sizing "the gate of [dict get $m3 name] is not on $mirror, the far end of [dict get $rb name]"
     }
     lassign [NetCaps $sizing $mirror] c names
-    set c [expr {$c + [CharAt $sizing $char cgg_ff_um [expr {$ibias * $ma / [Width $m3]}] max] * 1e-15 * [Width $m3]}]
+    set c [expr {$c + [GateCap $sizing $char $m3 $ibias]}]
     lappend taus [dict create name mirror net $mirror r_ohm [expr {1.0 / $gm3}] c_f $c \
         tau_s [expr {$c / $gm3}] about "1/gm of [dict get $m3 name] with [join $names {, }] and its gate"]
 
@@ -155,7 +166,7 @@ proc ::wac::benches::bias_time_constants {sizing char} {
         if {[dict get $device pins g] ne $cascode} {
             Fail $sizing "the gate of [dict get $device name] is not on $cascode"
         }
-        set c [expr {$c + [CharAt $sizing $char cgg_ff_um [expr {$current * $ma / [Width $device]}] max] * 1e-15 * [Width $device]}]
+        set c [expr {$c + [GateCap $sizing $char $device $current]}]
     }
     lappend taus [dict create name cascode net $cascode r_ohm $r c_f $c tau_s [expr {$r * $c}] \
         about "[dict get $switch name] on with [join $names {, }] and the gates of [dict get $m2 name] and [dict get $m4 name]"]
