@@ -57,8 +57,9 @@ namespace eval ::wac::kit {
     # rppd of resistors_mod.lib (model res_rppd, r3_cmc): sheet resistance rsh_rppd of
     # cornerRES.lib, 260 ohm/sq at res_typ, 234 at res_bcs, 286 at res_wcs; weff = w + 6 nm;
     # leff = (b + 1) l + (2 weff / kappa + ps) b with kappa = 1.85 and ps = 0.18 um; tc1 =
-    # 170 ppm/K and tc2 = 0.4 ppm/K^2 about 27 C. The contact ends add under 0.2% at w = 0.5 um,
-    # l = 20 um and are left out (tests/kit.test, kit-rppd-1, against an ngspice .op).
+    # 170 ppm/K and tc2 = 0.4 ppm/K^2 about 27 C. The model's contact ends are left out: at
+    # w = 0.5 um, l = 20 um an ngspice .op reads 10296 ohm against 10277 at res_typ and 27 C, and
+    # 11528 against 11536 at res_wcs and 125 C (tests/kit.test, kit-rppd-4, repeats the second).
     dict set facts rppd_rsh_ohm_sq {typ 260.0 bcs 234.0 wcs 286.0}
     dict set facts rppd_dw_um 0.006
     dict set facts rppd_kappa 1.85
