@@ -12,7 +12,7 @@ source [file join $root lib wacsizer benches.tcl]
 
 set design [::wac::sizing::read [file join $root designs lna_core sizing.json]]
 set char_path [file join $root char sg13_lv_nmos.json]
-set char [::wac::benches::read_char $char_path]
+set char [::wac::char::load $char_path]
 set bench_dir [file join $root benches lna_core]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     wac_benches_test_[pid]]
@@ -198,14 +198,14 @@ test benches-tau-bad-4 {M3's gate away from the far end of RB fails} -body {
 
 test benches-tau-bad-5 {a bias current far below the characterised densities fails, naming the figure} -body {
     write_error tau-bad-5 [with_bench ibias_a 1e-9]
-} -result {sizing of lna_core: gm_ms_um at 2.5e-07 mA/um lies outside the characterised 0.005-0.4971 mA/um at typ}
+} -result {sizing of lna_core: gm_ms_um: J 2.5e-07 mA/um lies outside the characterised 0.00499995-0.497111 mA/um at typ}
 
 # M2 and M4 sit at IBIAS * (W1 / W3) / W2 = IBIAS / 12 per um, the least density of the core;
 # the characterisation's rows start at 0.00499995 mA/um
 test benches-tau-bad-5b {M2's density just inside and just outside the characterised rows} -body {
     set edge [expr {12 * 0.00499995e-3}]
     list [write_error tau-bad-5b-in [with_bench ibias_a [expr {$edge * (1 + 1e-6)}]]] \
-        [string match {*cgg_ff_um at 0.005 mA/um lies outside*} \
+        [string match {*cgg_ff_um: J * mA/um lies outside the characterised 0.00499995-*} \
              [write_error tau-bad-5b-out [with_bench ibias_a [expr {$edge * (1 - 1e-6)}]]]]
 } -result {{no error} 1}
 

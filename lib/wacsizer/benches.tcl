@@ -10,7 +10,6 @@
 # the sizing, the kit's worst values and the characterisation CHAR (design review N5).
 
 package require Tcl 8.6
-package require json
 package provide wacsizer::benches 0.1
 
 foreach module {kit char} {
@@ -96,13 +95,11 @@ proc ::wac::benches::CharAt {sizing char key j sense} {
     set values {}
     dict for {corner data} [dict get $char corners] {
         set rows [dict get $data table]
-        set low [dict get [lindex $rows 0] j_ma_um]
-        set high [dict get [lindex $rows end] j_ma_um]
-        if {$j < $low || $j > $high} {
-            Fail $sizing "$key at [format %.4g $j] mA/um lies outside the characterised [format %.4g $low]-[format %.4g $high] mA/um at $corner"
+        if {[catch {::wac::char::density_axis $rows $j $corner} axis]} {
+            Fail $sizing "$key: $axis"
         }
-        set logj [lmap row $rows {expr {log10([dict get $row j_ma_um])}}]
-        lappend values [::wac::char::Interp $logj [lmap row $rows {dict get $row $key}] [expr {log10($j)}]]
+        lassign $axis logj x
+        lappend values [::wac::char::Interp $logj [lmap row $rows {dict get $row $key}] $x]
     }
     if {$values eq ""} {Fail $sizing "the characterisation has no corners"}
     return [tcl::mathfunc::$sense {*}$values]
@@ -181,21 +178,6 @@ proc ::wac::benches::step_window {taus} {
     return [expr {ceil($window_taus * $slowest / $window_grain - 1e-9) * $window_grain}]
 }
 
-# The characterisation at PATH as a dict
-proc ::wac::benches::read_char {path} {
-    if {[catch {
-        set chan [open $path r]
-        set data [json::json2dict [read $chan]]
-        close $chan
-    } message]} {
-        return -code error -errorcode {WAC BENCHES} "characterisation $path: cannot read: $message"
-    }
-    if {![dict exists $data corners]} {
-        return -code error -errorcode {WAC BENCHES} "characterisation $path: no \"corners\""
-    }
-    return $data
-}
-
 proc ::wac::benches::write_values {sizing outdir char} {
     variable values
     if {![dict exists $sizing bench]} {
@@ -215,7 +197,7 @@ proc ::wac::benches::write_values {sizing outdir char} {
         }
         lappend lines "* $param in $unit" [format ".param %s = %.6g" $param $value]
     }
-    set taus [bias_time_constants $sizing [read_char $char]]
+    set taus [bias_time_constants $sizing [::wac::char::load $char]]
     lappend lines \
         "* Bias time constants at the worst of the corners for each part (rppd at res_wcs and 125 C," \
         "* cmim at cap_wcs, the pmos switch at ss, 125 C and 1.14 V, gm and Cgg at the worst corner" \

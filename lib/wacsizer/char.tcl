@@ -584,6 +584,37 @@ proc ::wac::char::Extreme {xs ys sense label {show ::wac::char::Num}} {
         from_first [expr {$x - [lindex $xs 0]}] to_last [expr {[lindex $xs end] - $x}]]
 }
 
+# A characterisation summary (the JSON that run writes) as a dict. A file that cannot be read,
+# or has no conditions or corners, fails with a line that names it and no command.
+proc ::wac::char::load {path} {
+    if {[catch {
+        set chan [open $path r]
+        set text [read $chan]
+        close $chan
+        set data [json::json2dict $text]
+    } message]} {
+        return -code error -errorcode {WAC CHAR} "characterisation $path: cannot read: $message"
+    }
+    foreach key {conditions corners} {
+        if {![dict exists $data $key]} {
+            return -code error -errorcode {WAC CHAR} "characterisation $path: no \"$key\""
+        }
+    }
+    return $data
+}
+
+# The log-J axis of the per-J table ROWS at density J (mA/um): {LOGJ X}, the rows' log10 J and
+# log10 J, for Interp. A J outside the rows fails, naming the corner LABEL and no command.
+proc ::wac::char::density_axis {rows j label} {
+    set low [dict get [lindex $rows 0] j_ma_um]
+    set high [dict get [lindex $rows end] j_ma_um]
+    if {!($j >= $low && $j <= $high)} {
+        return -code error -errorcode {WAC CHAR} \
+            "J [Num $j] mA/um lies outside the characterised [Num $low]-[Num $high] mA/um at $label"
+    }
+    return [list [lmap row $rows {expr {log10([dict get $row j_ma_um])}}] [expr {log10($j)}]]
+}
+
 # Linear interpolation of YS over XS at X (XS increasing; X inside).
 proc ::wac::char::Interp {xs ys x} {
     set n [llength $xs]

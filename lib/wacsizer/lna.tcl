@@ -210,18 +210,8 @@ proc ::wac::lna::CharMatches {data dev wf vds corner f0 corners} {
 proc ::wac::lna::LoadChar {path} {
     variable loaded
     if {[info exists loaded($path)]} {return $loaded($path)}
-    if {[catch {
-        set chan [open $path r]
-        set text [read $chan]
-        close $chan
-        set data [json::json2dict $text]
-    } message]} {
-        Fail "characterisation $path: cannot read: $message"
-    }
-    foreach key {conditions corners} {
-        if {![dict exists $data $key]} {
-            Fail "characterisation $path: no \"$key\""
-        }
+    if {[catch {::wac::char::load $path} data]} {
+        Fail $data
     }
     set loaded($path) $data
     return $data
@@ -274,11 +264,10 @@ proc ::wac::lna::Jopt {data corner f0} {
 # ohm*um, xsopt_w in ohm*um at F0, nfmin_db.
 proc ::wac::lna::At {data corner f0 j} {
     set rows [dict get $data corners $corner table]
-    set logj [lmap row $rows {expr {log10([dict get $row j_ma_um])}}]
-    set x [expr {log10($j)}]
-    if {$x < [lindex $logj 0] || $x > [lindex $logj end]} {
-        Fail "J [Num $j] mA/um lies outside the characterised [Num [dict get [lindex $rows 0] j_ma_um]]-[Num [dict get [lindex $rows end] j_ma_um]] mA/um at $corner"
+    if {[catch {::wac::char::density_axis $rows $j $corner} axis]} {
+        Fail $axis
     }
+    lassign $axis logj x
     set out [dict create j_ma_um $j]
     foreach key {vgs_v gm_ms_um gds_ms_um cgg_ff_um cgs_ff_um cgd_ff_um csb_ff_um cdb_ff_um ft_ghz fmax_ghz} {
         dict set out $key [::wac::char::Interp $logj [lmap row $rows {dict get $row $key}] $x]
