@@ -55,9 +55,10 @@ of that review's list.
        wT·LS = Z0 - RS - RG - R_LG - R_LS; every bench carries the inductor losses at Q = 10
      - ``benches/lna_core/network.spice``; rows nf and s11 at ss in ``signoff run``; wac_lna's
        step 4 picks Cex for the least NF at ss on the bench network (``tests/lna.test``
-       lna-cex-1 to lna-cex-4, lna-run-7; the RSOPT = Z0 design of doc/lna_study.md reads 3.97 dB
-       at typ); the tool's step 5: ``review:R1`` (steps 5-7 work)
-     - benches and step 4 built; step 5 open
+       lna-cex-1 to lna-cex-4, lna-run-7; the RSOPT = Z0 design of doc/lna_study.md reads 3.90 dB
+       at typ); the tool's step 5 with the losses (``tests/lna.test`` lna-step5-1 against the
+       closed form, lna-step5-2 where the losses pass Z0)
+     - built
    * - R2
      - MIM at 0.9x and 1.1x with fixed inductors moves a high-Q input to 2.52 and 2.36 GHz:
        S11 -5.6 dB at 2.40 GHz (ff)
@@ -139,8 +140,10 @@ of that review's list.
      - high
      - step 7 counts Cdb, Cgd of M2, the MIM bottom plate and Cout's reflected part
      - project row ``s21_peak`` in signoff/lna_core.toml (peak within 5% of 2.44 GHz at typ);
-       step 7 in the tool: ``wac_lna:*`` (steps 5-7 work)
-     - block built; tool open
+       the tool's step 7 (``tests/lna.test`` lna-step7-1: the lumped LD and Cout against the
+       hand calculation, the chained ones against a solve on the core's ngspice Y parameters,
+       the S21 peak of the tool's sp analysis within 5% of f0 at typ)
+     - built
    * - case 1
      - after a new sizing the old netlist and GDS still agree, LVS passes, and the datasheet
        describes another schematic
@@ -155,9 +158,10 @@ of that review's list.
      - high
      - Q = 10 fixed in network.spice (``q_ind``); values.spice carries no Q; ``-q`` reaches only
        wac_lna's own benches
-     - ``tests/benches.test`` benches-q-1 to benches-q-3; the ``-q`` option: ``wac_lna:*``
-       (steps 5-7 work)
-     - benches built; tool open
+     - ``tests/benches.test`` benches-q-1 to benches-q-3; the ``-q`` option
+       (``tests/lna.test`` lna-q-1: ``-q 20`` sizes other inductors, says so, and leaves
+       network.spice at Q = 10)
+     - built
    * - case 3
      - char/<dev>.json is named by device only: a run at another L or VDS is reused for the
        0.13 um core
@@ -174,25 +178,28 @@ of that review's list.
        2.48 GHz (typ)
      - high
      - LG and LS solved on the whole chained bench input network; lumped result printed beside
-     - ``review:R12``: predicted ZIN against the tool's sp deck at 2.44 and 6 GHz (steps 5-7
-       work); Re{ZIN} of the cases (cases work)
-     - open
+     - ``tests/lna.test`` lna-step6-1 (predicted ZIN and the Im{ZIN} = 0 crossing against the
+       tool's sp analysis at 2.44 and 6 GHz, 3%), lna-step6-2; Re{ZIN} of the cases:
+       ``review:R12`` (cases work)
+     - tool built; cases open
    * - R13
      - the step-6 check is fixed at 2.40-2.48 GHz: at ``-f0 1e9`` S11 reads about -0.2 dB and
        never passes
      - medium
      - band f0·(1 +- 1.64%), sweep f0·(0.94-1.07); the sign-off benches keep 2.40-2.48 GHz
-     - ``review:R13``: the tool's sp deck and corner check at 1 and 6 GHz (steps 5-7 and
-       corner-check work)
-     - open
+     - ``tests/lna.test`` lna-band-1 (the check deck's sweep and band at 1 and 6 GHz), the
+       6 GHz request of lna-step6-1; the corner check at 1 and 6 GHz: ``review:R13``
+       (corner-check work)
+     - sweep built; corner check open
    * - R14
      - a widened M1 at 0.074 mA/um sized from J_OPT's per-um figures: gm 1.5x high, LS 33% short
      - medium
      - the per-J table at every corner, frequency and VDS, interpolated at the core's J
      - the per-J table in ``char/sg13_lv_nmos.json`` (``tests/char.test`` char-run-4);
-       ``review:R14``: gm and Cgs interpolated at 0.074 mA/um against an operating point of
-       40 x 1 um (steps 5-7 work)
-     - table built; tool open
+       char-r14-1 (gm and Cgs at 0.074 mA/um against the operating point of 40 x 1 um, 2%);
+       steps 5-7 read the table at M1's and M2's densities (``tests/lna.test`` lna-step5-1,
+       lna-step6-1); the VDS is the 50 mV grid point nearest M1's (R18)
+     - built
    * - R15
      - CI on 2 cores adds up to 52-58 min against the plan's budget
      - medium
@@ -248,10 +255,10 @@ of that review's list.
      - the prediction is the characterisation's per-um figures at the core's J, scaled by W, in
        the chained network with the inductors written; a solve on the core's own Y parameters
        is printed beside and never compared
-     - ``review:R20``: the cases' table names the model used, and a case whose per-um figures
-       are moved by 10% moves the prediction and not the ``.sp`` figure (steps 5-7 work and
-       cases work)
-     - open
+     - ``tests/lna.test`` lna-r20-1 (per-um figures moved by 10% move the predicted ZIN at
+       f0 by more than 1 ohm; the check deck holds none of them); the cases' table naming the
+       model: ``review:R20`` (cases work)
+     - tool built; cases open
    * - T1
      - the per-J table read only at a row's own density and a characterised frequency, J_OPT
        exactly halfway: a linear or nearest-row reading and swapped weights pass

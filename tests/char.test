@@ -220,7 +220,7 @@ test char-run-4 {the summary holds the per-J table with noise parameters (design
     set row [lindex $table 10]
     list [expr {[llength $table] == [llength [dict get $result corners typ rows]]}] \
         [lsort [dict keys $row]] [lsort [dict keys [lindex [dict get $row noise] 0]]]
-} -result {1 {cdb_ff_um cgb_ff_um cgd_ff_um cgg_ff_um cgs_ff_um csb_ff_um fmax_ghz ft_ghz gds_ms_um gm_ms_um j_ma_um noise vgs_v} {nfmin_db rn_w rsopt_w xsopt_wf}}
+} -result {1 {cdb_ff_um cgb_ff_um cgd_ff_um cgg_ff_um cgs_ff_um csb_ff_um fmax_ghz ft_ghz gds_ms_um gm_ms_um gmb_ms_um j_ma_um noise vgs_v} {nfmin_db rn_w rsopt_w xsopt_wf}}
 
 test char-run-5 {a CSV table and an SVG plot for each corner} -body {
     lmap corner {typ ff ss} {
@@ -284,8 +284,8 @@ set pi [expr {acos(-1.0)}]
 # The model's own operating point at the same VGS: Cgg = cgg + cgsol + cgdol, Cgd = cgd +
 # cgdol, Cgs = cgs + cgsol, Cgb = cgb, Csb = cbs + cjs, Cdb = cbd + cjd (intrinsic, overlap
 # and junction parts, as PSP reports them); fT = gm / (2 pi Cgg); gds is Re(y22) at 1 GHz.
-test char-second-1 {gm, gds, capacitances and fT of one density against the model's operating point} -body {
-    set names {gm gds cgg cgsol cgdol cgs cgd cgb cbs cjs cbd cjd}
+test char-second-1 {gm, gmb, gds, capacitances and fT of one density against the model's operating point} -body {
+    set names {gm gmb gds cgg cgsol cgdol cgs cgd cgb cbs cjs cbd cjd}
     set lines [list "X1 d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=0" "VG g 0 $vgs" "VD d 0 0.45" ".control" "op"]
     foreach name $names {
         lappend lines "let v = @n.x1.nsg13_lv_nmos\[$name\]" "echo \"wac: $name = \$&v\""
@@ -296,6 +296,7 @@ test char-second-1 {gm, gds, capacitances and fT of one density against the mode
     set w 10.0
     set expected [dict create \
         gm_ms_um [expr {$gm / $w * 1e3}] \
+        gmb_ms_um [expr {$gmb / $w * 1e3}] \
         gds_ms_um [expr {$gds / $w * 1e3}] \
         cgg_ff_um [expr {($cgg + $cgsol + $cgdol) / $w * 1e15}] \
         cgd_ff_um [expr {($cgd + $cgdol) / $w * 1e15}] \
@@ -557,7 +558,31 @@ test char-fail-3 {a garbled figure fails the parser, naming the line} -body {
     set text $saved_text
     regsub {(?n)^(wac: ygg_re\[2,0\] = ).*$} $text {\1-nan} text
     error_of {::wac::spice::parse $text "" typ}
-} -result {typ: ygg_re[2,0] is "-nan", not a finite number (line 193)}
+} -result {typ: ygg_re[2,0] is "-nan", not a finite number (line 201)}
+
+# ---- the committed table at another width ----
+
+# sg13_lv_nmos w=40u l=0.13u ng=40 at VDS 0.45 V, typ, drawing 40 um x 0.074 mA/um = 2.96 mA;
+# its gm and Cgs per um must agree within 2% with the table's, read at 0.074 mA/um.
+test char-r14-1 {gm and Cgs per um interpolated at 0.074 mA/um against a 40 um device (design review R14)} -body {
+    set at [::wac::lna::At [::wac::char::load [file join $root char sg13_lv_nmos.json]] typ 2.44e9 0.074]
+    # gate settles where the drain takes IB
+    set lines [list "X1 d g 0 0 sg13_lv_nmos w=40u l=0.13u ng=40 rfmode=0" "VD d 0 0.45" \
+        "IB 0 g dc 2.96m" "FB g 0 VD -1" "RB g 0 1e9" ".nodeset v(g)=0.8" ".control" "op"]
+    foreach name {gm cgs cgsol} {
+        lappend lines "let v = @n.x1.nsg13_lv_nmos\[$name\]" "echo \"wac: $name = \$&v\""
+    }
+    lappend lines "echo \"wac: end = 1\"" ".endc"
+    set op [second_run r14 [join $lines \n]]
+    dict with op {}
+    set out {}
+    foreach {key value} [list gm_ms_um [expr {$gm / 40.0 * 1e3}] cgs_ff_um [expr {($cgs + $cgsol) / 40.0 * 1e15}]] {
+        if {![near [dict get $at $key] $value 0.02]} {
+            lappend out "$key: table [dict get $at $key], operating point $value"
+        }
+    }
+    set out
+} -result {}
 
 file delete -force $tmp
 cleanupTests

@@ -287,7 +287,7 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
     set runs {
         g {vgy vgr} {ygg vgy ydg vdy r11 vgr r21 vdr}
         d {vdy vdr} {ygd vgy ydd vdy ybd vby r12 vgr r22 vdr}
-        b {vby}     {ygb vgy}
+        b {vby}     {ygb vgy ydb vdy}
         s {vsy}     {ybs vby}
     }
     foreach {label sources reads} $runs {
@@ -406,7 +406,7 @@ proc ::wac::char::Table {conditions figures label} {
         if {abs($j / $target - 1.0) > 0.01} {
             Fail "$label: point $k draws [Num $j] mA/um against [Num $target] asked; the bias loop did not settle"
         }
-        foreach name {ygg ydg r11 r21 ygd ydd ybd r12 r22 ygb ybs} {
+        foreach name {ygg ydg r11 r21 ygd ydd ybd r12 r22 ygb ydb ybs} {
             foreach f {0 1} {
                 set y($name,$f) [list [Get $figures "${name}_re\[$k,$f\]" $label] \
                                       [Get $figures "${name}_im\[$k,$f\]" $label]]
@@ -422,6 +422,7 @@ proc ::wac::char::Table {conditions figures label} {
         set cdb [expr {-[lindex $y(ybd,0) 1] / $w1}]
         set gds [lindex $y(ydd,0) 0]
         dict set row gm_ms_um [expr {$gm / $width * 1e3}]
+        dict set row gmb_ms_um [expr {[lindex $y(ydb,0) 0] / $width * 1e3}]
         dict set row gds_ms_um [expr {$gds / $width * 1e3}]
         foreach {key value} [list cgg $cgg cgs $cgs cgd $cgd cgb $cgb csb $csb cdb $cdb] {
             dict set row ${key}_ff_um [expr {$value / $width * 1e15}]
@@ -723,7 +724,7 @@ proc ::wac::char::run {args} {
 # CSV table of one corner.
 proc ::wac::char::WriteCsv {path conditions rows} {
     set freqs [dict get $conditions freqs_hz]
-    set columns {j_ma_um vgs_v gm_ms_um gm_op_ms_um gds_ms_um cgg_ff_um cgg_op_ff_um cgs_ff_um cgd_ff_um cgb_ff_um csb_ff_um cdb_ff_um ft_ghz ft_op_ghz fmax_ghz}
+    set columns {j_ma_um vgs_v gm_ms_um gm_op_ms_um gmb_ms_um gds_ms_um cgg_ff_um cgg_op_ff_um cgs_ff_um cgd_ff_um cgb_ff_um csb_ff_um cdb_ff_um ft_ghz ft_op_ghz fmax_ghz}
     set header $columns
     foreach f $freqs {
         set tag [format %g [expr {$f / 1e9}]]GHz
@@ -777,7 +778,7 @@ proc ::wac::char::WriteJson {path result} {
         set row_objects {}
         foreach row [dict get $data rows] {
             set pairs {}
-            foreach key {j_ma_um vgs_v gm_ms_um gds_ms_um cgg_ff_um cgs_ff_um cgd_ff_um cgb_ff_um csb_ff_um cdb_ff_um ft_ghz fmax_ghz} {
+            foreach key {j_ma_um vgs_v gm_ms_um gmb_ms_um gds_ms_um cgg_ff_um cgs_ff_um cgd_ff_um cgb_ff_um csb_ff_um cdb_ff_um ft_ghz fmax_ghz} {
                 lappend pairs $key [Num [dict get $row $key]]
             }
             set noise_objects {}

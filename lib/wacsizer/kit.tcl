@@ -54,6 +54,17 @@ namespace eval ::wac::kit {
     dict set facts mim_rseries_ohm 0.055
     dict set facts mim_scale_wcs 1.1
 
+    # The MIM's bottom plate (Metal5) to substrate, which cap_cmim leaves out: 7.136 aF/um^2
+    # and 27.527 aF/um of edge (ihp-sg13g2-extract.tech of libs.tech/magic, metal5 over pwell
+    # in the nominal variant; the high- and low-C variants give 7.782 and 6.480 aF/um^2).
+    # A 30 um plate is about 9.7 fF.
+    dict set facts mim_bottom_area_f_um2 7.136e-18
+    dict set facts mim_bottom_perim_f_um 27.527e-18
+
+    # The nmos card (sg13g2_moslv_mod.lib) sets RSH and RSHD to 0: no external source or drain
+    # resistance. Its RSW1 acts inside the drain current, which the characterised gm carries.
+    dict set facts nmos_rs_ohm_um 0.0
+
     # rppd of resistors_mod.lib (model res_rppd, r3_cmc): sheet resistance rsh_rppd of
     # cornerRES.lib, 260 ohm/sq at res_typ, 234 at res_bcs, 286 at res_wcs; weff = w + 6 nm;
     # leff = (b + 1) l + (2 weff / kappa + ps) b with kappa = 1.85 and ps = 0.18 um; tc1 =

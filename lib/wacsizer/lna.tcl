@@ -1,10 +1,12 @@
-# wacsizer: wac_lna, the paper's LNA sizing under a current budget (steps 1-4 so far).
+# wacsizer: wac_lna, the paper's seven LNA sizing steps under a current budget.
 #
 # Step 1 reads J_OPT from a characterisation whose conditions match (running wac_char when
 # none does), step 2 picks the finger width, step 3 decides LM from a cascode fT sweep, and
-# step 4 sizes the devices under the budget and the cascode headroom, then picks Cex for the
-# least NF at ss with S11 held at every corner. The decks, the network algebra and the report
-# live in lna_decks.tcl, lna_network.tcl and lna_report.tcl.
+# step 4 sizes the devices under the budget and the cascode headroom. Steps 5-7 solve LS, LG,
+# LD and Cout on the chained bench network with the characterisation's per-um figures, for
+# every Cex of a grid; step 4 keeps the Cex of least NF at ss with S11 held at every corner.
+# The decks, the network algebra and the report live in lna_decks.tcl, lna_network.tcl and
+# lna_report.tcl.
 
 package require Tcl 8.6
 package require json
@@ -198,6 +200,8 @@ proc ::wac::lna::CharMatches {data dev wf vds corner f0 corners} {
     if {abs([dict get $c wf_um] - $wf) > 1e-9 || abs([dict get $c vds_v] - $vds) > 1e-9} {return 0}
     if {abs([dict get $c l_um] - [dict get [::wac::kit::device $dev] lmin_um]) > 1e-9} {return 0}
     if {![dict exists $data corners $corner]} {return 0}
+    # a characterisation from before the per-J table held gmb is run again
+    if {![dict exists [lindex [dict get $data corners $corner table] 0] gmb_ms_um]} {return 0}
     set spec [dict get $corners $corner]
     if {[dict get $data corners $corner process] ne [dict get $spec process] ||
         [dict get $data corners $corner temp_c] != [dict get $spec temp]} {return 0}
@@ -269,7 +273,7 @@ proc ::wac::lna::At {data corner f0 j} {
     }
     lassign $axis logj x
     set out [dict create j_ma_um $j]
-    foreach key {vgs_v gm_ms_um gds_ms_um cgg_ff_um cgs_ff_um cgd_ff_um csb_ff_um cdb_ff_um ft_ghz fmax_ghz} {
+    foreach key {vgs_v gm_ms_um gmb_ms_um gds_ms_um cgg_ff_um cgs_ff_um cgd_ff_um cgb_ff_um csb_ff_um cdb_ff_um ft_ghz fmax_ghz} {
         dict set out $key [::wac::char::Interp $logj [lmap row $rows {dict get $row $key}] $x]
     }
     set freqs [dict get $data conditions freqs_hz]
@@ -676,7 +680,35 @@ proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
     return $out
 }
 
-# Phase A then phase B for DESIGNS. Returns the designs with match and check figures.
+# Per-um figures of M1 and M2 of DESIGN at their densities: {m1 m2}.
+proc ::wac::lna::DeviceFigures {design net data corner} {
+    set f0 [dict get $net f0]
+    set w2 [expr {[dict get $design nf2] * [dict get $net wf]}]
+    set j2 [expr {[dict get $design icore] / $w2 * 1e3}]
+    return [list [At $data $corner $f0 [dict get $design j_ma_um]] [At $data $corner $f0 $j2]]
+}
+
+# Steps 5-7 on the chained network for DESIGNS at CORNER: LG, LS, LD and Cout from the
+# characterisation's per-um figures scaled by W (design review R20).
+proc ::wac::lna::SizeNetwork {net designs data corner} {
+    set sized {}
+    foreach design $designs {
+        lassign [DeviceFigures $design $net $data $corner] m1 m2
+        set n [dict replace $net rg [dict get $design rg]]
+        set y [CoreModel $design $m1 $m2 $n]
+        set gm [expr {[dict get $m1 gm_ms_um] * 1e-3 * [dict get $design nf1] * [dict get $net wf]}]
+        set match [Match $y $gm [dict get $design cin] $n]
+        foreach key {lg ls ld cout} {dict set design $key [dict get $match $key]}
+        dict set design cout_s [MimSide [dict get $match cout]]
+        dict set design match $match
+        lappend sized $design
+    }
+    return $sized
+}
+
+# Phase A and phase B for DESIGNS, sized by SizeNetwork. Phase A's solve on the core's own
+# ngspice Y parameters is kept beside as "refined" and never replaces the sized values.
+# Returns the designs with refined and check figures.
 proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
     set dev [dict get $opts -dev]
     set corner [dict get $opts -corner]
@@ -696,10 +728,8 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
             }
         }
         set n [dict replace $net rg [dict get $design rg]]
-        set match [Match $y [Get $f "gm\[$d\]" "phase A"] [dict get $design cin] $n]
-        foreach key {lg ls ld cout} {dict set design $key [dict get $match $key]}
-        dict set design cout_s [MimSide [dict get $match cout]]
-        dict set design match $match
+        dict set design refined [Match $y [Get $f "gm\[$d\]" "phase A"] [dict get $design cin] $n]
+        dict set design y_spice $y
         lappend out $design
         incr d
     }
@@ -725,6 +755,46 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
     return $checked
 }
 
+# Step 6 needs a chained solution for at least one Cex of the grid (DESIGNS); where none
+# has one, the request cannot be matched and wac_lna stops, naming the grid's best.
+proc ::wac::lna::ChainedSolutions {designs} {
+    foreach d $designs {
+        if {[dict get $d match status] eq "match"} return
+    }
+    set reasons [lmap d $designs {dict get $d match reason}]
+    Fail "step 6: no Cex from [Num [expr {[dict get [lindex $designs 0] cex] * 1e15}]] to [Num [expr {[dict get [lindex $designs end] cex] * 1e15}]] fF gives LG and LS for ZIN = Z0 on the chained input network (at the grid's ends: [lindex $reasons 0]; [lindex $reasons end])"
+}
+
+# The frequencies of the check deck's sweep.
+proc ::wac::lna::SweepFreqs {f0} {
+    variable sweep_step
+    variable sweep_points
+    variable sweep_center
+    set out {}
+    for {set k 0} {$k < $sweep_points} {incr k} {
+        lappend out [expr {$f0 * (1 + ($k - $sweep_center) * $sweep_step)}]
+    }
+    return $out
+}
+
+# Steps 5-7 of DESIGN: the lumped equations, the chained solve that sized it (SizeNetwork), the
+# solve on its own ngspice Y parameters (refined), and the prediction of ZIN over the check
+# sweep against the sp analysis at the sizing corner.
+proc ::wac::lna::Steps57 {design net data corner} {
+    lassign [DeviceFigures $design $net $data $corner] m1 m2
+    set n [dict replace $net rg [dict get $design rg]]
+    set freqs [SweepFreqs [dict get $net f0]]
+    set predicted [PredictZin $design $m1 $m2 $net $freqs]
+    set simulated [dict get $design check $corner zin]
+    set k $::wac::lna::sweep_center
+    return [dict create m1 $m1 m2 $m2 \
+        step5 [Step5Lumped $design $m1 $m2 $n] step7 [Step7Lumped $design $m2 $n] \
+        freqs $freqs zin_predicted $predicted zin_simulated $simulated \
+        zin_f0_predicted [lindex $predicted $k] zin_f0_simulated [lindex $simulated $k] \
+        f0_predicted [ImZero $freqs $predicted [dict get $net f0]] \
+        f0_simulated [ImZero $freqs $simulated [dict get $net f0]]]
+}
+
 # The figures of design D in the figures F of a check deck: S11 over the band (s11_band_db)
 # and its worst point, S21 from the sp and the AC runs, NF from the noiseless source at
 # 290 K, M1's VDS and VDSsat, and IDD with the bias branch. The sweep's middle point must
@@ -743,7 +813,17 @@ proc ::wac::lna::CheckFigures {f d net label} {
     }
     set factor [::wac::noise::factor [Get $f "nz\[$d\]" $label] [dict get $net z0]]
     set id [Get $f "id\[$d\]" $label]
-    return [dict create \
+    variable sweep_points
+    set zin {}
+    set s21 {}
+    for {set k 0} {$k < $sweep_points} {incr k} {
+        set gamma [Cx [Get $f "s11re\[$d,$k\]" $label] [Get $f "s11im\[$d,$k\]" $label]]
+        lappend zin [Mul [Cx [dict get $net z0]] [Div [Add [Cx 1.0] $gamma] [Sub [Cx 1.0] $gamma]]]
+        lappend s21 [Get $f "s21sw\[$d,$k\]" $label]
+    }
+    set peak [Greatest $s21]
+    return [dict create zin $zin s21_sweep_db $s21 \
+        f_s21_peak [expr {$f0 * (1 + ($peak - $sweep_center) * $::wac::lna::sweep_step)}] \
         s11_db [lindex $s11 [Greatest $s11]] s11_f0_db [lindex $s11 $band_half] s11_band_db $s11 \
         s21_db [Get $f "s21\[$d\]" $label] s21_ac_db [Get $f "s21ac\[$d\]" $label] \
         vds1 [Get $f "vds1\[$d\]" $label] vdsat1 [Get $f "vdsat1\[$d\]" $label] \
@@ -761,11 +841,26 @@ proc ::wac::lna::S11Holds {s11s} {
     return 1
 }
 
-# Runs wac_lna steps 1-4; returns the result dict (see Report and WriteSizing).
+# Runs wac_lna steps 1-7; returns the result dict (see Report and WriteSizing). A request
+# that fails writes no sizing.json; its run folder is kept only when the error names a log
+# in it (a failed ngspice run).
 proc ::wac::lna::run {args} {
+    set opts [Options $args]
+    file mkdir [dict get $opts -out]
+    set base [::wac::spice::scratch [dict get $opts -out]]
+    try {
+        set result [Run $opts $base]
+    } on error {message options} {
+        if {[string first $base $message] < 0} {file delete -force $base}
+        return -options $options $message
+    }
+    file delete -force $base
+    return $result
+}
+
+proc ::wac::lna::Run {opts base} {
     variable mirror_ratio
     variable cex_grid
-    set opts [Options $args]
     set start [clock milliseconds]
     set corners [Corners [dict get $opts -vdd]]
     set corner [dict get $opts -corner]
@@ -774,8 +869,6 @@ proc ::wac::lna::run {args} {
     set idd [expr {double([dict get $opts -idd])}]
     set icore [expr {$idd * $mirror_ratio / ($mirror_ratio + 1.0)}]
     set out [dict get $opts -out]
-    file mkdir $out
-    set base [::wac::spice::scratch $out]
 
     # Steps 1 and 2, the budget and the headroom, until M1's VDS matches the characterisation's
     set measure [list ::wac::lna::Pass $opts $corners $icore [file join $out char] $base]
@@ -811,22 +904,27 @@ proc ::wac::lna::run {args} {
     foreach cex $cex_grid {
         lappend designs [Design grid $net $ratio $nf1 $icore $cex $data $corner $f0]
     }
+    set designs [SizeNetwork $net $designs $data $corner]
+    ChainedSolutions [lrange $designs 2 end]
     set designs [Evaluate $opts $corners $net $designs $data $base all]
     set grid [lrange $designs 2 end]
-    set rows [lmap d $grid {dict create cex_f [dict get $d cex] nf_ss_db [dict get $d check ss nf_db] pass [dict get $d pass]}]
+    set rows [lmap d $grid {dict create cex_f [dict get $d cex] nf_ss_db [dict get $d check ss nf_db] \
+        pass [expr {[dict get $d pass] && [dict get $d match status] eq "match"}]}]
     set pick [PickCex $rows]
     set chosen [lindex $grid $pick]
     dict set chosen label chosen
     set step3 [LmRule $opts $corners $net $step3 $chosen $data $base]
 
+    # Steps 5-7 of the chosen design: the lumped equations beside the chained solve
+    set steps57 [Steps57 $chosen $net $data $corner]
+
     set result [dict create opts $opts corners $corners net $net notes $notes vds $vds \
         icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
         paper [lindex $designs 0] rsopt [lindex $designs 1] grid $grid pick $pick chosen $chosen \
-        w_paper $w_paper wall_s [expr {([clock milliseconds] - $start) / 1000.0}]]
+        steps57 $steps57 w_paper $w_paper wall_s [expr {([clock milliseconds] - $start) / 1000.0}]]
     set path [file join $out sizing.json]
     WriteSizing $path $result
     dict set result sizing $path
-    file delete -force $base
     return $result
 }
 

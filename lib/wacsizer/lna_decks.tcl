@@ -25,7 +25,8 @@ proc ::wac::lna::Close {deck} {
 # (each design sets its own later).
 proc ::wac::lna::Params {net spec first} {
     set lines [list ".param p_f0=[Num [dict get $net f0]] p_q=[Num [dict get $net q]] p_z0=[Num [dict get $net z0]] p_vdd=[Num [dict get $spec vdd]]" \
-        ".param p_wf=[Num [dict get $net wf]] p_lch=[Num [dict get $net l]] p_rb=[Num [dict get $net rb]] p_cpad=[Num [dict get $net c_pad]] p_cend=[Num [dict get $net c_end]]"]
+        ".param p_wf=[Num [dict get $net wf]] p_lch=[Num [dict get $net l]] p_rb=[Num [dict get $net rb]] p_cpad=[Num [dict get $net c_pad]] p_cend=[Num [dict get $net c_end]]" \
+        ".param p_bot_area=[Num [::wac::kit::fact mim_bottom_area_f_um2]] p_bot_edge=[Num [::wac::kit::fact mim_bottom_perim_f_um]]"]
     set pairs {}
     foreach {key value} [DesignParams $first] {lappend pairs "$key=$value"}
     lappend lines ".param [join $pairs { }]" \
@@ -55,8 +56,10 @@ proc ::wac::lna::Alter {design} {
 }
 
 # The core as the exploration decks hold it: M1, LM (a short when p_lm is 0), M2 (gate at
-# VCAS), Cin, Cex (none when its side is 0) and the gate feed from the bias node GB. The later issues draw the mirror
-# and the enable switches; here the bias is ideal.
+# VCAS), Cin, Cex (none when its side is 0) and the gate feed from the bias node GB. The
+# later issues draw the mirror and the enable switches; here the bias is ideal. cap_cmim
+# has no bottom plate, so each MIM's Metal5 plate to substrate is added where the layout
+# puts it: Cin's on G1, Cex's on SRC.
 proc ::wac::lna::CoreSubckt {dev} {
     set m "l={p_lch*1e-6}"
     return [list \
@@ -65,11 +68,18 @@ proc ::wac::lna::CoreSubckt {dev} {
         ".if (p_lm > 0)" "LM D1 MID {p_lm}" ".else" "VLM D1 MID dc 0" ".endif" \
         "XM2 DRN VCAS MID 0 $dev w={p_nf2*p_wf*1e-6} $m ng={p_nf2}" \
         "XCIN RFIN G1 cap_cmim w={p_cin_s*1e-6} l={p_cin_s*1e-6}" \
+        "CBOTIN G1 0 {[Bottom p_cin_s]}" \
         ".if (p_cex_s > 0)" \
         "XCEX G1 SRC cap_cmim w={p_cex_s*1e-6} l={p_cex_s*1e-6}" \
+        "CBOTEX SRC 0 {[Bottom p_cex_s]}" \
         ".endif" \
         "RB G1 GB {p_rb}" \
         ".ends"]
+}
+
+# The bottom plate of a square MIM of side PARAM (um) as a deck expression.
+proc ::wac::lna::Bottom {param} {
+    return "p_bot_area*$param*$param + p_bot_edge*4*$param"
 }
 
 # Control lines that find the gate voltage of SOURCE at which CURRENT (an expression read
@@ -191,7 +201,8 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
             "CLS_$x SRC_$x 0 {p_cend}" "LS_$x SRC_$x LSR_$x {p_ls}" "RLS_$x LSR_$x 0 {r_ls}" \
             "VDD_$x VDD_$x 0 dc {p_vdd}" \
             "LD_$x VDD_$x LDR_$x {p_ld}" "RLD_$x LDR_$x DRN_$x {r_ld}" "CLDB_$x DRN_$x 0 {p_cend}" \
-            "XCOUT_$x DRN_$x RFOUT_$x cap_cmim w={p_cout_s*1e-6} l={p_cout_s*1e-6}"
+            "XCOUT_$x DRN_$x RFOUT_$x cap_cmim w={p_cout_s*1e-6} l={p_cout_s*1e-6}" \
+            "CBOTOUT_$x RFOUT_$x 0 {[Bottom p_cout_s]}"
     }
     lappend deck \
         "VP1 PAD_S 0 dc 0 ac 1 portnum 1 z0 {p_z0}" "VP2 RFOUT_S 0 dc 0 ac 0 portnum 2 z0 {p_z0}" \
@@ -215,6 +226,12 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
         for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
             lappend deck "let v = s11\[$k\]" "echo \"wac: s11\[$d,$k\] = \$&v\""
         }
+        # S11 as a complex number and S21 in dB over the whole sweep, for ZIN and the peak
+        lappend deck "let k = 0" "while k < length(frequency)" \
+            "  let v = real(S_1_1\[k\])" "  echo \"wac: s11re\[$d,\$&k\] = \$&v\"" \
+            "  let v = imag(S_1_1\[k\])" "  echo \"wac: s11im\[$d,\$&k\] = \$&v\"" \
+            "  let v = s21\[k\]" "  echo \"wac: s21sw\[$d,\$&k\] = \$&v\"" \
+            "  let k = k + 1" "end"
         lappend deck "let v = s21\[$sweep_center\]" "echo \"wac: s21\[$d\] = \$&v\"" \
             "noise v(rfout_n) vs lin 1 [Num $f0] [Num $f0]" \
             "let v = inoise_spectrum" "echo \"wac: nz\[$d\] = \$&v\"" \

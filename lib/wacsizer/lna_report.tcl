@@ -113,10 +113,93 @@ proc ::wac::lna::Report {result} {
             lappend lines "  [dict get $d label]: no match on the bench's input network ([dict get $d match reason]); $how, without the losses, as the paper sizes them"
         }
     }
-    lappend lines "" "Steps 5-7 are not built yet: LG, LS, LD and Cout above serve the comparison only." \
-        "sizing.json (steps 1-4): [dict get $result sizing]" \
+    lappend lines {*}[Steps57Report $result] "" \
+        "sizing.json (steps 1-7): [dict get $result sizing]" \
         [format "wac_lna took %.1f s" [dict get $result wall_s]]
     return [join $lines \n]
+}
+
+# Steps 5-7 of the chosen design as report lines.
+proc ::wac::lna::Steps57Report {result} {
+    set net [dict get $result net]
+    set opts [dict get $result opts]
+    set corner [dict get $opts -corner]
+    set d [dict get $result chosen]
+    set s [dict get $result steps57]
+    set s5 [dict get $s step5]
+    set s7 [dict get $s step7]
+    set wf [dict get $net wf]
+    set z0 [Num [dict get $net z0]]
+    set q [Num [dict get $net q]]
+    set pi2 [expr {2.0 * acos(-1.0)}]
+    set fF {apply {{c} {format %.1f [expr {$c * 1e15}]}}}
+    set nH {apply {{l} {format %.3f [expr {$l * 1e9}]}}}
+    set change {apply {{a b} {format %+.1f%% [expr {($b / $a - 1.0) * 100.0}]}}}
+    set j2 [expr {[dict get $d icore] / ([dict get $d nf2] * $wf) * 1e3}]
+    set lines [list "" "Step 5. LS from equation (5) with the inductor losses at Q = $q (design review R1), chosen design" \
+        [format "  w_T = gm1/(Cgs1 + Cex + Cgd1*(1 + gm1/gm2)) = %.2f mS/(%s + %s + %s fF) = 2*pi*%.2f GHz" \
+            [expr {[dict get $s5 gm1] * 1e3}] [{*}$fF [dict get $s5 cgs]] [{*}$fF [dict get $s5 cex]] [{*}$fF [dict get $s5 cgd_part]] \
+            [expr {[dict get $s5 wt] / $pi2 / 1e9}]] \
+        [format "  C = gm1/w_T in series with Cin (%s fF) = %s fF; LG + LS = 1/(w0^2*C) = %s nH" \
+            [{*}$fF [dict get $s5 cin]] [{*}$fF [dict get $s5 c]] [{*}$nH [dict get $s5 ltot]]] \
+        [format "  RS = %.2f ohm (the kit's card has no external source resistance; gm carries its RSW1), RG = %.2f ohm (equation (1))" \
+            [dict get $s5 rs] [dict get $s5 rg]] \
+        "  the paper's LS = (Z0 - RS - RG)/w_T = [{*}$nH [dict get $s5 ls_paper]] nH"]
+    if {[dict get $s5 status] eq "solved"} {
+        lappend lines [format "  w_T*LS = Z0 - RS - RG - R_LG - R_LS, R = w0*L/Q: LS = %s nH, LG = %s nH, R_LG = %.2f ohm, R_LS = %.2f ohm (%d iterations)" \
+            [{*}$nH [dict get $s5 ls]] [{*}$nH [dict get $s5 lg]] [dict get $s5 r_lg] [dict get $s5 r_ls] [dict get $s5 iterations]]
+    } else {
+        lappend lines "  w_T*LS = Z0 - RS - RG - R_LG - R_LS has no solution with LS and LG above 0: the losses of LG + LS alone reach Z0"
+    }
+
+    set zp [dict get $s zin_f0_predicted]
+    set zs [dict get $s zin_f0_simulated]
+    set dz [expr {hypot([Re $zs] - [Re $zp], [Im $zs] - [Im $zp]) / hypot([Re $zs], [Im $zs]) * 100.0}]
+    set refined [dict get $d refined]
+    lappend lines "" "Step 6. LG and LS on the chained bench input network (design review R12): Im{ZIN} = 0 and Re{ZIN} = Z0 at f0" \
+        "  source $z0 ohm, pad [{*}$fF [dict get $net c_pad]] fF, LG with R_LG and [{*}$fF [dict get $net c_end]] fF at each end, RG, Cin with its bottom plate ([{*}$fF [MimBottom [dict get $d cin_s]]] fF on G1)," \
+        [format "  M1 %d x %s um at %.4f mA/um and M2 %d x %s um at %.4f mA/um from the characterisation's per-um figures (gm, gmb, gds, Cgs, Cgd, Cgb, Csb, Cdb)," \
+            [dict get $d nf1] [Num $wf] [dict get $d j_ma_um] [dict get $d nf2] [Num $wf] $j2] \
+        "  Cex with its bottom plate ([{*}$fF [MimBottom [dict get $d cex_s]]] fF on SRC), LS with R_LS and its end cap, DRN loaded by LD and Cout" \
+        [format "  %-10s %-24s %-12s %-8s %s" "" "lumped, equation (5)" "chained" "change" "on the core's ngspice Y (not written)"]
+    foreach {name key} {LG lg LS ls} {
+        set lumped none
+        set delta ""
+        if {[dict get $s5 status] eq "solved"} {
+            set lumped [{*}$nH [dict get $s5 $key]]
+            set delta [{*}$change [dict get $s5 $key] [dict get $d $key]]
+        }
+        lappend lines [format "  %-10s %-24s %-12s %-8s %s" "$name (nH)" $lumped [{*}$nH [dict get $d $key]] $delta [{*}$nH [dict get $refined $key]]]
+    }
+    lappend lines [format "  ZIN at f0: predicted %.2f %+.2fj ohm; the sp analysis at %s %.2f %+.2fj ohm (%.1f%% apart)" \
+            [Re $zp] [Im $zp] $corner [Re $zs] [Im $zs] $dz] \
+        [format "  Im{ZIN} = 0 at %s GHz predicted, %s GHz in the sp analysis" \
+            [ShowGhz [dict get $s f0_predicted]] [ShowGhz [dict get $s f0_simulated]]]
+
+    lappend lines "" "Step 7. LD and Cout: LD resonates DRN's capacitance, Cout and the load form the L-match to LD's loss at Q = $q (design review R11)"
+    if {[dict get $s7 status] eq "solved"} {
+        lappend lines \
+            [format "  C_DRN = Cdb2 + Cgd2 + LD's end cap + Cout's shunt part = %s + %s + %s fF = %s fF (M2 at %.4f mA/um; Cout's bottom plate loads RFOUT)" \
+                [{*}$fF [dict get $s7 cdev]] [{*}$fF [dict get $s7 cend]] [{*}$fF [dict get $s7 cp]] [{*}$fF [dict get $s7 cdrn]] $j2] \
+            [format "  LD = 1/(w0^2*C_DRN) = %s nH; Rp = Q*w0*LD = %.0f ohm; Qm = sqrt(Rp/Z0 - 1) = %.2f; Cout = 1/(w0*Qm*Z0) = %s fF (%d iterations)" \
+                [{*}$nH [dict get $s7 ld]] [dict get $s7 rp] [dict get $s7 qm] [{*}$fF [dict get $s7 cout]] [dict get $s7 iterations]] \
+            [format "  chained (DRN's admittance with the cascode's output conductance and the input network; Z0 seen through Cout): LD %s nH (%s), Cout %s fF (%s)" \
+                [{*}$nH [dict get $d ld]] [{*}$change [dict get $s7 ld] [dict get $d ld]] [{*}$fF [dict get $d cout]] [{*}$change [dict get $s7 cout] [dict get $d cout]]]
+    } else {
+        lappend lines [format "  lumped: LD's parallel loss %.0f ohm at resonance is not above Z0; no L-match" [dict get $s7 rp]] \
+            [format "  chained: LD %s nH, Cout %s fF" [{*}$nH [dict get $d ld]] [{*}$fF [dict get $d cout]]]
+    }
+    lappend lines [format "  on the core's ngspice Y (not written): LD %s nH, Cout %s fF; S21 peaks at %s GHz in the sp analysis at %s" \
+        [{*}$nH [dict get $refined ld]] [{*}$fF [dict get $refined cout]] [ShowGhz [dict get $d check $corner f_s21_peak]] $corner]
+    if {[dict get $net q] != 10} {
+        lappend lines "  note: sized at Q = $q (-q); the sign-off benches keep Q = 10 (benches/lna_core/network.spice)"
+    }
+    return $lines
+}
+
+proc ::wac::lna::ShowGhz {f} {
+    if {$f eq ""} {return "none in the sweep"}
+    return [format %.4f [expr {$f / 1e9}]]
 }
 
 # ---- sizing.json ----
@@ -196,11 +279,46 @@ proc ::wac::lna::WriteSizing {path result} {
             paper [DesignJson [dict get $result paper]] rsopt [DesignJson [dict get $result rsopt]] \
             chosen [DesignJson $chosen]] \
         cex_grid [json::write array {*}[lmap d [dict get $result grid] {DesignJson $d}]]]
+    set s57 [dict get $result steps57]
+    set s5 [dict get $s57 step5]
+    set s7 [dict get $s57 step7]
+    set refined [dict get $chosen refined]
+    set lumped [expr {[dict get $s5 status] eq "solved"}]
+    set step5 [json::write object \
+        equation [json::write string "w_T*LS = Z0 - RS - RG - R_LG - R_LS, R = w0*L/Q"] \
+        wt_rad_s [JsonNum [dict get $s5 wt]] gm1_s [JsonNum [dict get $s5 gm1]] gm2_s [JsonNum [dict get $s5 gm2]] \
+        cgs1_f [JsonNum [dict get $s5 cgs]] cgd1_miller_f [JsonNum [dict get $s5 cgd_part]] \
+        c_series_f [JsonNum [dict get $s5 c]] rs_ohm [JsonNum [dict get $s5 rs]] rg_ohm [JsonNum [dict get $s5 rg]] \
+        ls_paper_h [JsonNum [dict get $s5 ls_paper]] solved [expr {$lumped ? "true" : "false"}] \
+        {*}[expr {$lumped ? [list ls_h [JsonNum [dict get $s5 ls]] lg_h [JsonNum [dict get $s5 lg]] \
+            r_lg_ohm [JsonNum [dict get $s5 r_lg]] r_ls_ohm [JsonNum [dict get $s5 r_ls]]] : {}}]]
+    set zp [dict get $s57 zin_f0_predicted]
+    set zs [dict get $s57 zin_f0_simulated]
+    set step6 [json::write object \
+        network [json::write string "chained: pad, LG's end caps, LG with R_LG, RG, Cin with its bottom plate, M1 and M2 from the characterisation's per-um figures, Cex with its bottom plate, LS with R_LS and its end cap"] \
+        lg_h [JsonNum [dict get $chosen lg]] ls_h [JsonNum [dict get $chosen ls]] \
+        zin_f0_predicted_ohm [json::write array [JsonNum [Re $zp]] [JsonNum [Im $zp]]] \
+        zin_f0_simulated_ohm [json::write array [JsonNum [Re $zs]] [JsonNum [Im $zs]]] \
+        f_im_zero_predicted_hz [JsonNum [dict get $s57 f0_predicted]] \
+        f_im_zero_simulated_hz [expr {[dict get $s57 f0_simulated] eq "" ? "null" : [JsonNum [dict get $s57 f0_simulated]]}] \
+        refined_on_spice_y [json::write object lg_h [JsonNum [dict get $refined lg]] ls_h [JsonNum [dict get $refined ls]] \
+            ld_h [JsonNum [dict get $refined ld]] cout_f [JsonNum [dict get $refined cout]]]]
+    set step7 [json::write object \
+        ld_h [JsonNum [dict get $chosen ld]] cout_f [JsonNum [dict get $chosen cout]] cout_side_um [JsonNum [dict get $chosen cout_s]] \
+        lumped [json::write object solved [expr {[dict get $s7 status] eq "solved" ? "true" : "false"}] \
+            {*}[expr {[dict get $s7 status] eq "solved" ? [list c_drn_f [JsonNum [dict get $s7 cdrn]] ld_h [JsonNum [dict get $s7 ld]] \
+                rp_ohm [JsonNum [dict get $s7 rp]] cout_f [JsonNum [dict get $s7 cout]]] : {}}]] \
+        f_s21_peak_hz [JsonNum [dict get $chosen check [dict get $opts -corner] f_s21_peak]]]
+    set bench [json::write object \
+        f0_hz [JsonNum [dict get $net f0]] lg_h [JsonNum [dict get $chosen lg]] ls_h [JsonNum [dict get $chosen ls]] \
+        ld_h [JsonNum [dict get $chosen ld]] rg_ohm [JsonNum [dict get $chosen rg]] cout_f [JsonNum [dict get $chosen cout]] \
+        q_sized [JsonNum [dict get $net q]]]
     set text [json::write object \
-        about [json::write string "generated by wac_lna (lib/wacsizer/lna.tcl), steps 1-4 of the request below; do not edit. LG, LS, LD and Cout of the designs are those of the step-4 comparison; steps 5-7 write the final ones."] \
-        generator [json::write string wac_lna] steps [json::write array 1 2 3 4] \
+        about [json::write string "generated by wac_lna (lib/wacsizer/lna.tcl), steps 1-7 of the request below; do not edit. The inductors and Cout are solved on the chained bench network with the characterisation's per-um figures (steps 5-7); the sign-off benches hold Q = 10 whatever q_sized says."] \
+        generator [json::write string wac_lna] steps [json::write array 1 2 3 4 5 6 7] \
         name [json::write string [dict get $opts -name]] kit [json::write string [::wac::kit::name]] \
-        request $request step1 $step1 step2 $step2 step3 $step3 step4 $step4]
+        request $request step1 $step1 step2 $step2 step3 $step3 step4 $step4 \
+        step5 $step5 step6 $step6 step7 $step7 bench $bench]
     ::wac::char::WriteText $path "$text\n"
 }
 

@@ -5,8 +5,8 @@ IHP SG13G2. It carries the constant-current-density flow of *Algorithmic Design 
 for 60-GHz Radio* (Yao et al., IEEE JSSC 2007) to this kit, as a Tcl tool sourced in tclsh.
 
 The tool's first command, `wac_char`, measures the characteristic current densities of the kit's
-sg13_lv_nmos at each corner; the second, `wac_lna`, sizes the LNA core by the paper's steps
-(steps 1-4 so far: bias, finger width, LM, and the devices under the current budget). The first
+sg13_lv_nmos at each corner; the second, `wac_lna`, sizes the LNA core by the paper's seven steps
+(bias, finger width, LM, the devices under the current budget, then LS, LG, LD and Cout). The first
 block is `lna_core`, an inductively degenerated cascode LNA core at 2.44 GHz with its power-down.
 Its sizing file `designs/lna_core/sizing.json` is the one source of every view: the xschem
 schematic, the benches and the KLayout layout.
@@ -36,11 +36,12 @@ into `-out DIR` (doc/char.md). `tclsh scripts/wac_char.tcl OPTIONS` does the sam
 
     % wac_lna -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
 
-prints steps 1-4 of the sizing, each with its figure and equation, and NF, S21, IDD and RSOPT of
-three designs side by side: the paper's, the one whose Cex brings RSOPT to Z0, and the chosen one
-(doc/lna_study.md). It writes the steps 1-4 fields to `<name>/sizing.json` under the folder you
+prints steps 1-7 of the sizing, each with its figure and equation, and NF, S21, IDD and RSOPT of
+three designs side by side: the paper's, the one whose Cex brings RSOPT to Z0, and the chosen one.
+Steps 5-7 print the paper's lumped equations beside the values solved on the whole bench network
+(doc/lna_study.md). It writes every step's fields to `<name>/sizing.json` under the folder you
 run it from (or to `-out DIR`), with the characterisations it had to run in `char/` beside it; the
-committed `designs/lna_core/sizing.json` stays the hand core until the tool builds steps 5-7.
+committed `designs/lna_core/sizing.json` stays the hand core until the tool regenerates it.
 Neither command writes into the checkout, and two runs started at once from one folder do not
 disturb each other: each keeps its ngspice decks in a run folder of its own, removed when the
 run succeeds and kept, with its logs, when it fails. `tclsh scripts/wac_lna.tcl OPTIONS` does the
@@ -48,7 +49,8 @@ same from the shell.
 
 `signoff`'s last line is the verdict. Only `SIGNOFF PASS` is signed off.
 
-The command `wac_signoff` and steps 5-7 of `wac_lna` are not built yet; signoff/pending lists them.
+The command `wac_signoff` and `wac_lna`'s corner check, mirror ratio and writers of the views are
+not built yet; signoff/pending lists them.
 
 ## Tools the project needs
 

@@ -48,7 +48,7 @@ once and holds four copies of a 10 x 1 um device at the same bias:
 |---|---|---|
 | Xbias | rfmode=0 | a current source and a copy of the drain current meet on a high-impedance node that drives the gate, so VGS settles where the drain takes the set current |
 | Xtop | rfmode=0 | the drain current at VGS_MAX: a target above it ends the sweep before Xbias is asked for it |
-| Xy | rfmode=0 | Y parameters at 1 GHz, one terminal driven at a time: gm, Cgg, Cgd, Cgb, Cgs = Cgg - Cgd - Cgb, Csb, Cdb; fT = f·\|h21\| |
+| Xy | rfmode=0 | Y parameters at 1 GHz, one terminal driven at a time: gm, gmb (the drain current with the bulk driven), gds, Cgg, Cgd, Cgb, Cgs = Cgg - Cgd - Cgb, Csb, Cdb; fT = f·\|h21\| |
 | Xr | rfmode=1 | the kit's RF variant with gate and substrate resistance: fMAX = f·sqrt(U), Mason's U from the Y parameters |
 | Xn | rfmode=0 | NF behind a noiseless source resistance and reactance (`noisy=0`, an inductor), F = 1 + inoise²/(4·k·290 K·Rs) (design review R6) |
 
@@ -131,7 +131,8 @@ calculation, in `tests/char.test` and `tests/noise.test` (part of `make test`):
 
 | figure | second opinion | agreement asked |
 |---|---|---|
-| gm, Cgg, Cgs, Cgd, Cgb, Csb, Cdb at one density | the model's operating point at the same VGS (PSP's intrinsic, overlap and junction parts) | 1% |
+| gm, gmb, gds, Cgg, Cgs, Cgd, Cgb, Csb, Cdb at one density | the model's operating point at the same VGS (PSP's intrinsic, overlap and junction parts) | 1% |
+| gm and Cgs read from the committed table at 0.074 mA/um (design review R14) | the operating point of a 40 x 1 um device at 2.96 mA | 2% |
 | fT | gm/(2·pi·Cgg) from that operating point | 1% |
 | fMAX | U from the Y parameters of an `.sp` analysis of the rfmode=1 device, bias through ideal tees | 1% |
 | NFmin, Rn, RSOPT, XSOPT at J_OPT | ngspice's `.sp` noise output (NFmin, Rn, SOpt) | 3% for NFmin-1 and Rn after the scaling below, 5% for ZSOPT |
