@@ -824,10 +824,14 @@ test lna-nosolution-1 {no chained solution: one line, no sizing.json, no run fol
         [glob -nocomplain -directory [file join $tmp nosolution] run.*] [expr {[dict get $errors nosolution] ne ""}]
 } -result {1 1 0 {} 1}
 
-test lna-run-10 {the step-1 characterisation at M1's VDS was run into -out, not the committed folder} -body {
+# M2's characterisation stands at VDD less M1's VDS at typ (1.2 - 0.508 V), on the 50 mV grid.
+test lna-run-10 {the characterisations at M1's and M2's VDS were run into -out, not the committed folder} -body {
+    set s57 [dict get $result steps57]
     list [string match "$out/char/*" [dict get $result step12 char]] \
-        [string match "*_vds0.5_typ_f2.44.json" [dict get $result step12 char]]
-} -result {1 1}
+        [string match "*_vds0.5_typ_f2.44.json" [dict get $result step12 char]] \
+        [string match "$out/char/*_vds0.7_typ_f2.44.json" [dict get $s57 char2]] \
+        [expr {abs(1.2 - [dict get $result headroom corners typ vds1] - [dict get $s57 vds2]) <= 0.025}]
+} -result {1 1 1 1}
 
 file delete -force $tmp
 cleanupTests

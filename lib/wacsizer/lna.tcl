@@ -680,20 +680,34 @@ proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
     return $out
 }
 
-# Per-um figures of M1 and M2 of DESIGN at their densities: {m1 m2}.
-proc ::wac::lna::DeviceFigures {design net data corner} {
+# Per-um figures of M1 and M2 of DESIGN at their densities, M1's from DATA (the
+# characterisation at M1's VDS) and M2's from DATA2 (at M2's): {m1 m2}.
+proc ::wac::lna::DeviceFigures {design net data data2 corner} {
     set f0 [dict get $net f0]
     set w2 [expr {[dict get $design nf2] * [dict get $net wf]}]
     set j2 [expr {[dict get $design icore] / $w2 * 1e3}]
-    return [list [At $data $corner $f0 [dict get $design j_ma_um]] [At $data $corner $f0 $j2]]
+    return [list [At $data $corner $f0 [dict get $design j_ma_um]] [At $data2 $corner $f0 $j2]]
+}
+
+# The characterisation for M2 at the 50 mV grid point nearest its VDS at the sizing corner,
+# VDD less M1's VDS: about 0.7 V at 1.2 V, where M2's Cdb and Cgd are 10% under their values
+# at M1's VDS, enough to detune the output at 6 GHz. M2's source stands about 0.5 V above its
+# bulk, which the characterisation (VSB 0) does not hold. Returns {vds path note}.
+proc ::wac::lna::CharM2 {opts corners headroom wf cache} {
+    variable vds_step
+    set corner [dict get $opts -corner]
+    set vds2 [expr {[dict get $corners $corner vdd] - [dict get $headroom corners $corner vds1]}]
+    set vds2 [expr {double([format %.2f [expr {round($vds2 / $vds_step) * $vds_step}]])}]
+    lassign [Characterisation [dict get $opts -dev] $wf $vds2 $corner [dict get $opts -f0] $corners $cache] path note
+    return [list $vds2 $path $note]
 }
 
 # Steps 5-7 on the chained network for DESIGNS at CORNER: LG, LS, LD and Cout from the
 # characterisation's per-um figures scaled by W (design review R20).
-proc ::wac::lna::SizeNetwork {net designs data corner} {
+proc ::wac::lna::SizeNetwork {net designs data data2 corner} {
     set sized {}
     foreach design $designs {
-        lassign [DeviceFigures $design $net $data $corner] m1 m2
+        lassign [DeviceFigures $design $net $data $data2 $corner] m1 m2
         set n [dict replace $net rg [dict get $design rg]]
         set y [CoreModel $design $m1 $m2 $n]
         set gm [expr {[dict get $m1 gm_ms_um] * 1e-3 * [dict get $design nf1] * [dict get $net wf]}]
@@ -780,8 +794,8 @@ proc ::wac::lna::SweepFreqs {f0} {
 # Steps 5-7 of DESIGN: the lumped equations, the chained solve that sized it (SizeNetwork), the
 # solve on its own ngspice Y parameters (refined), and the prediction of ZIN over the check
 # sweep against the sp analysis at the sizing corner.
-proc ::wac::lna::Steps57 {design net data corner} {
-    lassign [DeviceFigures $design $net $data $corner] m1 m2
+proc ::wac::lna::Steps57 {design net data data2 corner} {
+    lassign [DeviceFigures $design $net $data $data2 $corner] m1 m2
     set n [dict replace $net rg [dict get $design rg]]
     set freqs [SweepFreqs [dict get $net f0]]
     set predicted [PredictZin $design $m1 $m2 $net $freqs]
@@ -904,7 +918,10 @@ proc ::wac::lna::Run {opts base} {
     foreach cex $cex_grid {
         lappend designs [Design grid $net $ratio $nf1 $icore $cex $data $corner $f0]
     }
-    set designs [SizeNetwork $net $designs $data $corner]
+    lassign [CharM2 $opts $corners $headroom $wf [file join $out char]] vds2 char2 note
+    if {$note ne ""} {lappend notes $note}
+    set data2 [LoadChar $char2]
+    set designs [SizeNetwork $net $designs $data $data2 $corner]
     ChainedSolutions [lrange $designs 2 end]
     set designs [Evaluate $opts $corners $net $designs $data $base all]
     set grid [lrange $designs 2 end]
@@ -916,7 +933,7 @@ proc ::wac::lna::Run {opts base} {
     set step3 [LmRule $opts $corners $net $step3 $chosen $data $base]
 
     # Steps 5-7 of the chosen design: the lumped equations beside the chained solve
-    set steps57 [Steps57 $chosen $net $data $corner]
+    set steps57 [dict replace [Steps57 $chosen $net $data $data2 $corner] vds2 $vds2 char2 $char2]
 
     set result [dict create opts $opts corners $corners net $net notes $notes vds $vds \
         icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \

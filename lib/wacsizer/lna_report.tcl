@@ -158,8 +158,8 @@ proc ::wac::lna::Steps57Report {result} {
     set refined [dict get $d refined]
     lappend lines "" "Step 6. LG and LS on the chained bench input network (design review R12): Im{ZIN} = 0 and Re{ZIN} = Z0 at f0" \
         "  source $z0 ohm, pad [{*}$fF [dict get $net c_pad]] fF, LG with R_LG and [{*}$fF [dict get $net c_end]] fF at each end, RG, Cin with its bottom plate ([{*}$fF [MimBottom [dict get $d cin_s]]] fF on G1)," \
-        [format "  M1 %d x %s um at %.4f mA/um and M2 %d x %s um at %.4f mA/um from the characterisation's per-um figures (gm, gmb, gds, Cgs, Cgd, Cgb, Csb, Cdb)," \
-            [dict get $d nf1] [Num $wf] [dict get $d j_ma_um] [dict get $d nf2] [Num $wf] $j2] \
+        [format "  M1 %d x %s um at %.4f mA/um (VDS %.2f V) and M2 %d x %s um at %.4f mA/um (VDS %.2f V, %s) from the characterisations' per-um figures (gm, gmb, gds, Cgs, Cgd, Cgb, Csb, Cdb)," \
+            [dict get $d nf1] [Num $wf] [dict get $d j_ma_um] [dict get $result vds] [dict get $d nf2] [Num $wf] $j2 [dict get $s vds2] [file tail [dict get $s char2]]] \
         "  Cex with its bottom plate ([{*}$fF [MimBottom [dict get $d cex_s]]] fF on SRC), LS with R_LS and its end cap, DRN loaded by LD and Cout" \
         [format "  %-10s %-24s %-12s %-8s %s" "" "lumped, equation (5)" "chained" "change" "on the core's ngspice Y (not written)"]
     foreach {name key} {LG lg LS ls} {
@@ -295,7 +295,8 @@ proc ::wac::lna::WriteSizing {path result} {
     set zp [dict get $s57 zin_f0_predicted]
     set zs [dict get $s57 zin_f0_simulated]
     set step6 [json::write object \
-        network [json::write string "chained: pad, LG's end caps, LG with R_LG, RG, Cin with its bottom plate, M1 and M2 from the characterisation's per-um figures, Cex with its bottom plate, LS with R_LS and its end cap"] \
+        network [json::write string "chained: pad, LG's end caps, LG with R_LG, RG, Cin with its bottom plate, M1 and M2 from the characterisations' per-um figures, Cex with its bottom plate, LS with R_LS and its end cap"] \
+        m2_characterisation [json::write string [file tail [dict get $s57 char2]]] m2_vds_v [JsonNum [dict get $s57 vds2]] \
         lg_h [JsonNum [dict get $chosen lg]] ls_h [JsonNum [dict get $chosen ls]] \
         zin_f0_predicted_ohm [json::write array [JsonNum [Re $zp]] [JsonNum [Im $zp]]] \
         zin_f0_simulated_ohm [json::write array [JsonNum [Re $zs]] [JsonNum [Im $zs]]] \
