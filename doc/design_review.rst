@@ -55,7 +55,7 @@ of that review's list.
        wT·LS = Z0 - RS - RG - R_LG - R_LS; every bench carries the inductor losses at Q = 10
      - ``benches/lna_core/network.spice``; rows nf and s11 at ss in ``signoff run``; wac_lna's
        step 4 picks Cex for the least NF at ss on the bench network (``tests/lna.test``
-       lna-cex-1 to lna-cex-4, lna-run-7; the RSOPT = Z0 design of doc/lna_study.md reads 3.90 dB
+       lna-cex-1 to lna-cex-4, lna-run-7; the RSOPT = Z0 design of doc/lna_study.md reads 3.91 dB
        at typ); the tool's step 5 with the losses (``tests/lna.test`` lna-step5-1 against the
        closed form, lna-step5-2 where the losses pass Z0)
      - built

@@ -5,8 +5,8 @@
 # step 4 sizes the devices under the budget and the cascode headroom. Steps 5-7 solve LS, LG,
 # LD and Cout on the chained bench network with the characterisation's per-um figures, for
 # every Cex of a grid; step 4 keeps the Cex of least NF at ss with S11 held at every corner.
-# The decks, the network algebra and the report live in lna_decks.tcl, lna_network.tcl and
-# lna_report.tcl.
+# The decks, the network algebra, steps 5-7 and the report live in lna_decks.tcl,
+# lna_network.tcl, lna_match.tcl and lna_report.tcl.
 
 package require Tcl 8.6
 package require json
@@ -82,7 +82,7 @@ proc ::wac::lna::Fail {message} {
 
 interp alias {} ::wac::lna::Num {} ::wac::char::Num
 
-foreach part {lna_network lna_decks lna_report} {
+foreach part {lna_network lna_match lna_decks lna_report} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -680,46 +680,6 @@ proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
     return $out
 }
 
-# Per-um figures of M1 and M2 of DESIGN at their densities, M1's from DATA (the
-# characterisation at M1's VDS) and M2's from DATA2 (at M2's): {m1 m2}.
-proc ::wac::lna::DeviceFigures {design net data data2 corner} {
-    set f0 [dict get $net f0]
-    set w2 [expr {[dict get $design nf2] * [dict get $net wf]}]
-    set j2 [expr {[dict get $design icore] / $w2 * 1e3}]
-    return [list [At $data $corner $f0 [dict get $design j_ma_um]] [At $data2 $corner $f0 $j2]]
-}
-
-# The characterisation for M2 at the 50 mV grid point nearest its VDS at the sizing corner,
-# VDD less M1's VDS: about 0.7 V at 1.2 V, where M2's Cdb and Cgd are 10% under their values
-# at M1's VDS, enough to detune the output at 6 GHz. M2's source stands about 0.5 V above its
-# bulk, which the characterisation (VSB 0) does not hold. Returns {vds path note}.
-proc ::wac::lna::CharM2 {opts corners headroom wf cache} {
-    variable vds_step
-    set corner [dict get $opts -corner]
-    set vds2 [expr {[dict get $corners $corner vdd] - [dict get $headroom corners $corner vds1]}]
-    set vds2 [expr {double([format %.2f [expr {round($vds2 / $vds_step) * $vds_step}]])}]
-    lassign [Characterisation [dict get $opts -dev] $wf $vds2 $corner [dict get $opts -f0] $corners $cache] path note
-    return [list $vds2 $path $note]
-}
-
-# Steps 5-7 on the chained network for DESIGNS at CORNER: LG, LS, LD and Cout from the
-# characterisation's per-um figures scaled by W (design review R20).
-proc ::wac::lna::SizeNetwork {net designs data data2 corner} {
-    set sized {}
-    foreach design $designs {
-        lassign [DeviceFigures $design $net $data $data2 $corner] m1 m2
-        set n [dict replace $net rg [dict get $design rg]]
-        set y [CoreModel $design $m1 $m2 $n]
-        set gm [expr {[dict get $m1 gm_ms_um] * 1e-3 * [dict get $design nf1] * [dict get $net wf]}]
-        set match [Match $y $gm [dict get $design cin] $n]
-        foreach key {lg ls ld cout} {dict set design $key [dict get $match $key]}
-        dict set design cout_s [MimSide [dict get $match cout]]
-        dict set design match $match
-        lappend sized $design
-    }
-    return $sized
-}
-
 # Phase A and phase B for DESIGNS, sized by SizeNetwork. Phase A's solve on the core's own
 # ngspice Y parameters is kept beside as "refined" and never replaces the sized values.
 # Returns the designs with refined and check figures.
@@ -767,46 +727,6 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
         incr d
     }
     return $checked
-}
-
-# Step 6 needs a chained solution for at least one Cex of the grid (DESIGNS); where none
-# has one, the request cannot be matched and wac_lna stops, naming the grid's best.
-proc ::wac::lna::ChainedSolutions {designs} {
-    foreach d $designs {
-        if {[dict get $d match status] eq "match"} return
-    }
-    set reasons [lmap d $designs {dict get $d match reason}]
-    Fail "step 6: no Cex from [Num [expr {[dict get [lindex $designs 0] cex] * 1e15}]] to [Num [expr {[dict get [lindex $designs end] cex] * 1e15}]] fF gives LG and LS for ZIN = Z0 on the chained input network (at the grid's ends: [lindex $reasons 0]; [lindex $reasons end])"
-}
-
-# The frequencies of the check deck's sweep.
-proc ::wac::lna::SweepFreqs {f0} {
-    variable sweep_step
-    variable sweep_points
-    variable sweep_center
-    set out {}
-    for {set k 0} {$k < $sweep_points} {incr k} {
-        lappend out [expr {$f0 * (1 + ($k - $sweep_center) * $sweep_step)}]
-    }
-    return $out
-}
-
-# Steps 5-7 of DESIGN: the lumped equations, the chained solve that sized it (SizeNetwork), the
-# solve on its own ngspice Y parameters (refined), and the prediction of ZIN over the check
-# sweep against the sp analysis at the sizing corner.
-proc ::wac::lna::Steps57 {design net data data2 corner} {
-    lassign [DeviceFigures $design $net $data $data2 $corner] m1 m2
-    set n [dict replace $net rg [dict get $design rg]]
-    set freqs [SweepFreqs [dict get $net f0]]
-    set predicted [PredictZin $design $m1 $m2 $net $freqs]
-    set simulated [dict get $design check $corner zin]
-    set k $::wac::lna::sweep_center
-    return [dict create m1 $m1 m2 $m2 \
-        step5 [Step5Lumped $design $m1 $m2 $n] step7 [Step7Lumped $design $m2 $n] \
-        freqs $freqs zin_predicted $predicted zin_simulated $simulated \
-        zin_f0_predicted [lindex $predicted $k] zin_f0_simulated [lindex $simulated $k] \
-        f0_predicted [ImZero $freqs $predicted [dict get $net f0]] \
-        f0_simulated [ImZero $freqs $simulated [dict get $net f0]]]
 }
 
 # The figures of design D in the figures F of a check deck: S11 over the band (s11_band_db)

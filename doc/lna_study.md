@@ -1,13 +1,14 @@
-# lna_core under a 3 mA budget: steps 1-4 of the sizing
+# lna_core under a 3 mA budget: the seven steps of the sizing
 
-This study follows `wac_lna` through the first four of the paper's seven steps for the user's
-request, an inductively degenerated cascode core for 2.44 GHz from a 1.2 V supply and 3 mA, and
-shows why the paper's step 4 cannot be taken literally at this frequency and budget. Every figure
+This study follows `wac_lna` through the paper's seven steps for the user's request, an
+inductively degenerated cascode core for 2.44 GHz from a 1.2 V supply and 3 mA. It shows why the
+paper's step 4 cannot be taken literally at this frequency and budget, and why steps 5 and 6 must
+be solved on the whole bench network rather than by the paper's lumped equation. Every figure
 below comes from one run unless it says otherwise:
 
     tclsh scripts/wac_lna.tcl -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
 
-on a clean clone of commit e345615 (the "study run"). Its printed report and the `sizing.json` it
+on a clean clone of commit 31d6e46 (the "study run"). Its printed report and the `sizing.json` it
 wrote are the sources; figures marked "hand" are worked out here from them.
 
 ## What the tool simulates
@@ -20,12 +21,16 @@ temperature). Two things differ from the sign-off benches: M1's gate is biased f
 source through 10 kohm, set by bisection at each corner so that M1 takes exactly the core current
 (the mirror comes with the corner-check work), and M2's gate sits at VDD directly.
 
-For each design the tool first measures the core's Y parameters at f0 between RFIN, SRC and DRN
-at typ, then solves LG and LS for ZIN = 50 ohm at the pad on that network, and LD and Cout for the
-L-match of DRN's tank to the load. It then simulates the whole circuit at typ, ff (cap bcs) and
-ss (cap wcs): S11 over f0·(1 ± 1.64%), S21 and NF at f0, NF from a noiseless source at 290 K.
-These LG, LS, LD and Cout serve the comparison; steps 5-7 (the next work) will size them for the
-core.
+cap_cmim has no bottom plate, so the tool's decks add each MIM's Metal5 plate to substrate where
+the layout puts it (Cin's on G1, Cex's on SRC, Cout's on RFOUT), 7.136 aF/um² and 27.5 aF/um of
+edge from the kit's Magic extraction rules: 10.1 fF under the chosen design's 30 um Cin.
+
+For each design, steps 5-7 solve LG, LS, LD and Cout on that network with the core built from the
+characterisation: M1 and M2 from their per-um figures at their own densities, scaled by their
+widths (design review R20). The tool then simulates the whole circuit at typ, ff (cap bcs) and ss
+(cap wcs): S11 over f0·(1 ± 1.64%) on a sweep of f0·(0.94-1.07), S21 and NF at f0, NF from a
+noiseless source at 290 K. It also measures the core's Y parameters in ngspice at typ and solves
+the same network on them; that "refined" solve is printed beside and never written.
 
 ## Steps 1-3
 
@@ -40,12 +45,12 @@ core.
 | 2 | Wf | 1 um | the figures disagree, so the default stays |
 | 3 | cascode fT, LM = 0 | 43.9 GHz | 10 x 1 um at J_OPT under 50 x 1 um (the core's M2/M1 of step 4) |
 | 3 | best LM·Nf, cascode fT there | 8 nH, 48.9 GHz | sweep 0-16 nH |
-| 3 | S21 change at f0 from that LM | +0.035 dB | 381 pH in the chosen design of step 4, bench network, typ |
+| 3 | S21 change at f0 from that LM | +0.033 dB | 381 pH in the chosen design of step 4, bench network, typ |
 | 3 | LM | omitted | under the 0.5 dB rule |
 
 At 2.44 GHz the cascode's fT is 18 times f0, so the paper's middle inductor, which resonates the
 middle node near fT, buys nothing at f0: it raises the cascode's fT by 11% and S21 at f0 by
-0.035 dB. The rule is read on the whole circuit, not on the cascode alone. While this was built,
+0.033 dB. The rule is read on the whole circuit, not on the cascode alone. While this was built,
 a rule read on the cascode's |y21| at f0, drain shorted, gave about a third of the whole
 circuit's change (0.021 dB against 0.070 dB at LM·Nf = 16 nH, working-tree runs of the test that
 became lna-run-12, before e345615). Which part of the circuit adds the rest is not separated; in
@@ -89,13 +94,13 @@ RSOPT·W and XSOPT·W at 0.136 mA/um divided by 21 um). A noiseless Cex from gat
 NFmin alone and moves Bopt by -w0·Cex (*CMOS Low-Noise Amplifier Design Optimization Techniques*,
 Nguyen et al.); 74.6 fF brings RSOPT to 50 ohm, with XSOPT 635 ohm. That source needs about 41 nH
 of series inductance between pad and gate (hand: 635 ohm / w0), whose loss at Q = 10 is about
-63 ohm, more than Z0 itself. The tool finds no LG and LS that bring Re{ZIN} under 65 ohm for this
+63 ohm, more than Z0 itself. The tool finds no LG and LS that bring Re{ZIN} under 63 ohm for this
 Cex. This is the failing case of design review R1.
 
 The chosen design instead takes Cex for the least NF of the whole input network at ss, the
 inductor losses at the corner temperature included, among the Cex values whose input holds S11
 <= -10 dB over the band at typ, ff and ss. The device then sees a source far from its own optimum
-(RSOPT 6.7 ohm), but LG falls to 14.7 nH and its loss to 22.5 ohm (hand: w0·LG/Q), and that
+(RSOPT 6.7 ohm), but LG falls to 14.3 nH and its loss to 22.0 ohm (hand: w0·LG/Q), and that
 trade wins.
 
 ## The three designs
@@ -107,16 +112,16 @@ trade wins.
 | J (mA/um) | 0.1331 | 0.1361 | 0.1361 |
 | Cex (fF) | none | 74.6 | 251.7 |
 | RSOPT (ohm, characterisation with the closed form) | 49.9 | 50.1 | 6.7 |
-| LG, LS (nH) | 9.79, 0.222 | 30.62, 0.440 (no match) | 14.66, 0.789 |
-| LD (nH), Cout (fF) | 2.71, 687.5 | 11.96, 236.5 | 12.40, 227.3 |
+| LG, LS (nH) | 9.64, 0.234 | 29.97, 0.461 (no match) | 14.32, 0.863 |
+| LD (nH), Cout (fF) | 2.70, 656.0 | 11.96, 234.4 | 12.36, 226.0 |
 | IDD at typ (mA) | 37.87 | 3.000 | 3.000 |
-| NF typ / ff / ss (dB) | 1.48 / 1.17 / 1.77 | 3.97 / 3.28 / 4.63 | 2.77 / 2.13 / 3.65 |
-| S21 typ / ff / ss (dB) | 25.08 / 25.73 / 23.97 | 19.66 / 20.70 / 17.31 | 16.28 / 17.27 / 13.84 |
-| S11 worst over the band, typ / ff / ss (dB) | -21.8 / -19.7 / -21.3 | -10.3 / -10.4 / -8.6 | -22.3 / -12.1 / -12.4 |
+| NF typ / ff / ss (dB) | 1.46 / 1.15 / 1.76 | 3.91 / 3.23 / 4.57 | 2.77 / 2.12 / 3.66 |
+| S21 typ / ff / ss (dB) | 24.87 / 25.48 / 23.79 | 19.55 / 20.51 / 17.25 | 16.02 / 16.88 / 13.69 |
+| S11 worst over the band, typ / ff / ss (dB) | -22.1 / -20.6 / -20.4 | -10.6 / -10.6 / -8.9 | -22.3 / -12.3 / -12.7 |
 
 For the RSOPT = Z0 Cex there is no match, so the tool takes LS from the lumped equation (5)
 without the losses, as the paper would (w_T·LS = Z0 - RG), and LG for Im{ZIN} = 0 on the bench
-network. Its NF of 3.97 dB at typ and S11 of -8.6 dB at ss match what design review R1 found
+network. Its NF of 3.91 dB at typ and S11 of -8.9 dB at ss match what design review R1 found
 with a scratch `.noise` deck for a 20 x 1 um device at 2.7-3 mA (3.97 dB at 27 C, S11 about
 -8.5 dB).
 
@@ -125,9 +130,9 @@ to 50 ohm; the NF at ss has a flat minimum:
 
 | Cex (fF) | 125.7 | 159.2 | 200.2 | 251.7 | 317.7 | 401.1 | 505.3 |
 |---|---|---|---|---|---|---|---|
-| LG (nH) | 23.22 | 20.15 | 17.32 | 14.66 | 12.16 | 9.87 | 7.82 |
-| NF at ss (dB) | 4.00 | 3.81 | 3.69 | 3.65 | 3.73 | 3.95 | 4.30 |
-| S11 worst of typ, ff, ss (dB) | -10.2 | -10.8 | -11.4 | -12.1 | -12.8 | -13.6 | -14.3 |
+| LG (nH) | 22.72 | 19.70 | 16.92 | 14.32 | 11.88 | 9.65 | 7.65 |
+| NF at ss (dB) | 3.96 | 3.78 | 3.68 | 3.66 | 3.76 | 3.98 | 4.34 |
+| S11 worst of typ, ff, ss (dB) | -10.5 | -11.0 | -11.6 | -12.3 | -13.0 | -13.7 | -14.3 |
 
 The total capacitance at the gate for the chosen Cex is about 0.28 pF (hand: 21 um at 1.45 fF/um
 of Cgg plus Cex), an input reactance of about 230 ohm at f0: just under the 0.3-0.6 pF that the
@@ -135,8 +140,8 @@ plan expected, and inside its reactance of under about 250 ohm.
 
 ## Where the chosen design sits
 
-Against the specification's rows at ss, the chosen design holds S21 (13.84 dB against 12) and S11
-(-12.4 dB; -12.1 dB at ff, the worst corner), and misses NF by 0.15 dB (3.65 dB against 3.5). With
+Against the specification's rows at ss, the chosen design holds S21 (13.69 dB against 12) and S11
+(-12.7 dB; -12.3 dB at ff, the worst corner), and misses NF by 0.16 dB (3.66 dB against 3.5). With
 M1 at J_OPT and the whole 2.857 mA, no Cex of the grid brings NF at ss under 3.5 dB. The first
 cut's hand sizing went the other way, 40 x 1 um at 0.074 mA/um, and read 2.86 dB at ss with the
 sign-off's own benches on the schematic, though with a 1:10 mirror and 3.3 mA (*lna_core: the
@@ -145,39 +150,149 @@ in the input its larger Cgs costs little. The next step is the corner check's re
 with M1 wider at the same current, which the corner-check work builds; this study's figures are
 its starting point.
 
+## Steps 5-7: the inductors and Cout
+
+The paper's step 5 sets LS from equation (5), w_T·LS = Z0 - RS - RG; step 6 adds LG to tune out
+Im{ZIN}; step 7 adds LD and an output match. On the bench each inductor carries w0·L/Q of loss
+at Q = 10 (design review R1), and the input sees 100 fF at the pad and 50 fF at each inductor end
+(R12). The tool therefore prints the lumped equations with the losses, and writes the values
+solved on the whole chained network:
+
+| figure | lumped equations | chained network (written) | chained on the core's ngspice Y |
+|---|---|---|---|
+| LS (nH) | 0.480 | 0.863 | 0.861 |
+| LG (nH) | 17.39 | 14.32 | 14.33 |
+| LD (nH) | 13.52 | 12.36 | 12.42 |
+| Cout (fF) | 205.1 | 226.0 | 227.0 |
+
+**Step 5.** The cascode's w_T is gm1 over the gate's capacitance: 12.28 mS over Cgs1 19.8 fF, Cex
+251.7 fF and Cgd1 with the cascode's Miller gain 1 + gm1/gm2, 15.1 fF, so w_T = 2π·6.82 GHz.
+RS is 0: the kit's nmos card sets RSH and RSHD to 0, and its RSW1 acts inside the drain current,
+which the characterised gm already carries. RG of equation (1) is 2.03 ohm. Without the losses,
+as the paper has it, LS would be 1.120 nH. With them, LG + LS is fixed at 1/(w0²·C) = 17.87 nH by
+the resonance, where C is the gate's 286.6 fF in series with Cin (1409 fF), so R_LG + R_LS is
+fixed too at 27.4 ohm (hand: w0·17.87 nH/10), and LS = 0.480 nH. The iteration settles in two
+steps for that reason.
+
+**Step 6.** On the chained network LS grows by 80% and LG shrinks by 18%. The 50 fF at LG's gate
+end sits across the core's branch, so the branch must
+carry more resistance for the pad to see 50 ohm: design review R12's case. With the lumped LG and
+LS the chained network gives ZIN = 55.7 + j51.0 ohm at f0 and S11 -6.1 dB at the band's worst
+point, with no Im{ZIN} = 0 inside the sweep (hand: the tool's network algebra on the study run's
+figures, not a simulation). The chained values put ZIN at 50 + j0 ohm on the network; the tool's
+own sp analysis of the whole circuit at typ reads 49.72 + j0.08 ohm, 0.6% apart, and Im{ZIN}
+crosses zero at 2.4395 GHz.
+
+**Step 7.** DRN's capacitance in the lumped tank is Cdb2 + Cgd2 of M2 (64.6 fF), LD's end cap
+(50 fF) and the part of Cout that the load reflects (200.2 fF): 314.7 fF. Cout's bottom plate
+sits on RFOUT in the layout and does not count here. LD = 13.52 nH resonates it; LD's parallel
+loss is Rp = Q·w0·LD = 2073 ohm, and the L-match from 50 ohm needs Qm = 6.36 and Cout = 205.1 fF.
+The chained solve also counts the cascode's output conductance and the path back through Cgd1,
+which lower the tank's resistance: LD comes out 8.6% smaller and Cout 10.2% larger. S21 of the
+sp analysis at typ peaks at 2.450 GHz, one point of the sweep's 10 MHz grid above f0 (design
+review R11 asks within 5%).
+
+The solve on the core's own ngspice Y parameters agrees with the written values within 0.5%
+(LD 0.5%, the others less). It is printed as a second opinion and never written: the prediction
+that the sizing cases compare with `.sp` must be the flow's model (design review R20).
+
+### The model of the core
+
+The chained core holds, for M1 and M2 each, gm, gmb, gds, Cgs, Cgd, Cgb, Csb and Cdb per um at
+the device's density, scaled by its width, with Cin and Cex (and their bottom plates) and RB
+around them. Two parts of it came from the prediction missing the simulation while this was
+built:
+
+- **gmb.** Without it, in a working-tree run before 50aedd5, the prediction at 2.44 GHz read
+  49.76 - j1.56 ohm against 50 + j0, 3.2% apart. M1's source is degenerated by LS, so the body
+  effect acts at the input; gmb is 14% of gm at 0.12 mA/um (typ). wac_char now reads it from the
+  bulk-driven run (char/sg13_lv_nmos.json gained the column; no other figure moved).
+- **M2's VDS.** M2's drain sits at VDD, so its Cdb and Cgd at its own VDS (about 0.7 V) are about
+  10% under their values at M1's. With M2 read from M1's characterisation (the range runs' requests
+  on a clean clone of 50aedd5), four requests were 3.0-5.1% apart, the worst at 5.8 GHz. The tool now reads
+  M2 from a characterisation at the 50 mV grid point nearest VDD less M1's VDS at the sizing
+  corner, run into `-out`'s `char/` when missing; the worst is now 1.5%. M2's source stands about
+  0.5 V above its bulk, which no characterisation holds (VSB = 0).
+
+M1 is read at the 50 mV grid point nearest its own VDS (design review R18), so up to 25 mV away.
+wac_char at 0.45, 0.50 and 0.55 V (typ, 2.44 GHz, run from the working tree before 50aedd5)
+puts the cost of 25 mV at about 0.9% of gm, 1.1% of Cgd, 0.8% of Cdb and 0.3% of Cgs at
+0.136 mA/um, and less at lower densities.
+
+### A request that S11 alone does not refuse
+
+At 0.1 mA the tool sizes a core (M1 1 x 1 um, Cex 633.7 fF) whose input holds S11 at every corner
+(-16.6 dB at worst) with NF 21.77 dB and S21 -17.94 dB at ss (range runs below). The lumped
+step 5 has no solution there, but the chained network has one: the pad's capacitance and LG form
+an L-section that lifts the input's small resistance to 50 ohm, so S11 is met by the passive
+network and not by the device. Step 6 refuses only a request whose input cannot be matched at any
+Cex, such as `-f0 1e9 -q 2`, where the inductor losses alone exceed Z0 (`tests/lna.test`,
+lna-nosolution-1). The 0.1 mA request must be refused by the corner check's NF and S21 rows;
+signoff/pending keeps it under `wac_lna:*` until then.
+
 ## Across the specification's ranges
 
-Steps 1-4 were run for the user's current at the corners of the specification's ranges (1-6 GHz,
-1.1-1.3 V), with three more requests: the review's failing cases for low supplies (1.15 V at
-2.5 mA, design review R17) and for M1's VDS loop (5.8 GHz, 1.3 V, 5 mA, R18), and the lowest
-supply that wac_lna takes (0.9 V). Each ran as
+The tool was run for the user's current at the corners of the specification's ranges (1-6 GHz,
+1.1-1.3 V), with four more requests: the review's failing cases for low supplies (1.15 V at
+2.5 mA, design review R17) and for M1's VDS loop (5.8 GHz, 1.3 V, 5 mA, R18), the lowest supply
+that wac_lna takes (0.9 V), and 0.1 mA. Each ran as
 
     tclsh scripts/wac_lna.tcl -f0 F0 -vdd VDD -idd IDD -z0 50
 
-from a fresh folder of its own, on a clean clone of commit 31711b2, five side by side on this
-machine's 8 cores (the "range runs"). Every one was sized; none stopped in step 1 or step 4.
+from a fresh folder of its own, on a clean clone of commit 31d6e46, eight side by side on this
+machine's 8 cores (the "range runs"). Every one was sized; none stopped.
 
 | f0 (GHz) | VDD (V) | IDD (mA) | J_OPT (mA/um) | M1 at J_OPT, sized | J (mA/um) | M2/M1 | margin at ss (mV) | char. VDS (V), passes | NF typ / ss (dB) | S21 typ / ss (dB) | S11 worst (dB) | wall (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1.1 | 3 | 0.1214 | 24, 30 | 0.0952 | 5 | 0 | 0.45, 1 | 2.53 / 3.32 | 18.23 / 15.79 | -11.4 | 9.7 |
-| 1 | 1.2 | 3 | 0.1319 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.70 / 3.64 | 17.45 / 14.79 | -11.2 | 14.1 |
-| 1 | 1.3 | 3 | 0.1319 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.69 / 3.62 | 17.86 / 15.12 | -11.2 | 19.0 |
-| 2.44 | 0.9 | 3 | 0.0975 | 29, 87 | 0.0328 | 6 | 6 | 0.35, 2 | 2.13 / 2.60 | 16.15 / 15.01 | -16.2 | 17.1 |
-| 2.44 | 1.1 | 3 | 0.1220 | 23, 29 | 0.0985 | 6 | 11 | 0.45, 1 | 2.59 / 3.31 | 16.65 / 14.57 | -12.6 | 10.6 |
-| 2.44 | 1.15 | 2.5 | 0.1331 | 18, 23 | 0.1035 | 4 | 6 | 0.50, 2 (cycle) | 2.75 / 3.57 | 16.08 / 13.79 | -12.2 | 15.8 |
-| 2.44 | 1.2 | 3 | 0.1331 | 21, 21 | 0.1361 | 5 | 13 | 0.50, 2 | 2.77 / 3.65 | 16.28 / 13.84 | -12.1 | 13.9 |
-| 2.44 | 1.3 | 3 | 0.1331 | 21, 21 | 0.1361 | 2.5 | 19 | 0.50, 2 | 2.75 / 3.62 | 16.88 / 14.34 | -12.1 | 13.7 |
-| 4 | 1.1 | 3 | 0.1220 | 23, 29 | 0.0985 | 6 | 11 | 0.45, 1 | 2.63 / 3.34 | 14.94 / 13.10 | -14.6 | 10.8 |
-| 4 | 1.2 | 3 | 0.1326 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.77 / 3.58 | 15.01 / 12.88 | -13.8 | 13.3 |
-| 4 | 1.3 | 3 | 0.1326 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.73 / 3.53 | 15.76 / 13.56 | -13.9 | 19.0 |
-| 5.8 | 1.3 | 5 | 0.1322 | 36, 36 | 0.1323 | 2.5 | 25 | 0.50, 3 (cycle) | 2.38 / 3.03 | 16.61 / 14.77 | -17.8 | 20.1 |
-| 6 | 1.1 | 3 | 0.1213 | 24, 30 | 0.0952 | 5 | 0 | 0.45, 1 | 2.72 / 3.37 | 14.61 / 13.02 | -18.0 | 10.6 |
-| 6 | 1.2 | 3 | 0.1321 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.87 / 3.58 | 14.82 / 12.97 | -16.9 | 14.5 |
-| 6 | 1.3 | 3 | 0.1321 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.82 / 3.51 | 15.66 / 13.70 | -16.9 | 18.5 |
+| 1 | 1.1 | 3 | 0.1214 | 24, 30 | 0.0952 | 5 | 0 | 0.45, 1 | 2.52 / 3.33 | 18.02 / 15.68 | -11.6 | 19.5 |
+| 1 | 1.2 | 3 | 0.1319 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.70 / 3.65 | 17.23 / 14.68 | -11.4 | 21.5 |
+| 1 | 1.3 | 3 | 0.1319 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.68 / 3.63 | 17.62 / 14.92 | -11.4 | 33.1 |
+| 2.44 | 0.9 | 3 | 0.0975 | 29, 87 | 0.0328 | 6 | 6 | 0.35, 2 | 2.12 / 2.60 | 15.81 / 14.78 | -15.9 | 34.0 |
+| 2.44 | 1.1 | 3 | 0.1220 | 23, 29 | 0.0985 | 6 | 11 | 0.45, 1 | 2.58 / 3.32 | 16.37 / 14.38 | -12.8 | 21.6 |
+| 2.44 | 1.15 | 2.5 | 0.1331 | 18, 23 | 0.1035 | 4 | 6 | 0.50, 2 (cycle) | 2.74 / 3.58 | 15.87 / 13.70 | -12.4 | 29.6 |
+| 2.44 | 1.2 | 3 | 0.1331 | 21, 21 | 0.1361 | 5 | 13 | 0.50, 2 | 2.77 / 3.66 | 16.02 / 13.69 | -12.3 | 24.6 |
+| 2.44 | 1.3 | 3 | 0.1331 | 21, 21 | 0.1361 | 2.5 | 19 | 0.50, 2 | 2.74 / 3.63 | 16.63 / 14.12 | -12.3 | 24.9 |
+| 4 | 1.1 | 3 | 0.1220 | 23, 29 | 0.0985 | 6 | 11 | 0.45, 1 | 2.62 / 3.35 | 14.63 / 12.91 | -14.5 | 22.1 |
+| 4 | 1.2 | 3 | 0.1326 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.83 / 3.59 | 15.70 / 13.66 | -13.7 | 26.1 |
+| 4 | 1.3 | 3 | 0.1326 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.72 / 3.54 | 15.48 / 13.35 | -13.9 | 30.3 |
+| 5.8 | 1.3 | 5 | 0.1322 | 36, 36 | 0.1323 | 2.5 | 25 | 0.50, 3 (cycle) | 2.37 / 3.03 | 16.27 / 14.55 | -17.2 | 29.9 |
+| 6 | 1.1 | 3 | 0.1213 | 24, 30 | 0.0952 | 5 | 0 | 0.45, 1 | 2.74 / 3.36 | 14.72 / 13.23 | -18.3 | 22.3 |
+| 6 | 1.2 | 3 | 0.1321 | 22, 22 | 0.1299 | 5 | 25 | 0.50, 2 | 2.89 / 3.58 | 14.97 / 13.22 | -17.3 | 23.3 |
+| 6 | 1.3 | 3 | 0.1321 | 22, 22 | 0.1299 | 2.5 | 30 | 0.50, 3 (cycle) | 2.80 / 3.50 | 15.30 / 13.45 | -16.7 | 26.9 |
+| 2.44 | 1.2 | 0.1 | 0.1331 | 1, 1 | 0.0952 | 2.5 | 38 | 0.50, 2 | 18.88 / 21.77 | -15.14 / -17.94 | -16.6 | 19.4 |
 
 "M1 at J_OPT, sized" gives M1's fingers before and after the headroom; "passes" counts the
 characterisations that M1's VDS loop stood on. The chosen design's NF and S21 are the step-4
 figures on the exploration decks (the ideal bias, M2's gate at VDD), not the sign-off's.
+The wall times are each run's own report, with eight runs sharing the machine.
+
+Steps 5-7 on the same runs: LS, LG and LD from the lumped equations and from the chained network,
+Cout as written, and the prediction against the tool's own sp analysis at typ. "apart" is the
+distance of the simulated ZIN at f0 from the predicted 50 + j0 ohm over |ZIN|; the next two
+columns put the Im{ZIN} = 0 crossing and the S21 peak (on the sweep's 0.41% grid) against f0.
+
+| f0 (GHz) | VDD (V) | IDD (mA) | Cex (fF) | LS lumped / chained (nH) | LG lumped / chained (nH) | LD lumped / chained (nH) | Cout (fF) | ZIN at f0, sp (ohm) | apart (%) | Im{ZIN} = 0 (%) | S21 peak (%) | M2's VDS (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.1 | 3 | 800.6 | 1.487 / 1.938 | 34.32 / 31.70 | 45.11 / 40.23 | 481.5 | 49.43 +0.15j | 1.2 | -0.03 | +0.0 | 0.65 |
+| 1 | 1.2 | 3 | 800.6 | 1.671 / 2.151 | 34.68 / 32.04 | 48.55 / 43.78 | 457.6 | 49.65 +0.13j | 0.7 | -0.03 | +0.0 | 0.70 |
+| 1 | 1.3 | 3 | 800.6 | 1.677 / 2.192 | 34.62 / 31.97 | 54.30 / 48.64 | 435.1 | 49.94 +0.06j | 0.2 | -0.01 | +0.0 | 0.75 |
+| 2.44 | 0.9 | 3 | 251.7 | 0.475 / 0.736 | 12.78 / 11.17 | 6.46 / 5.70 | 356.6 | 49.37 -0.36j | 1.5 | +0.11 | +0.4 | 0.55 |
+| 2.44 | 1.1 | 3 | 251.7 | 0.455 / 0.794 | 16.67 / 13.85 | 11.34 / 10.27 | 251.0 | 49.75 -0.00j | 0.5 | +0.00 | +0.0 | 0.65 |
+| 2.44 | 1.15 | 2.5 | 251.7 | 0.508 / 0.897 | 17.16 / 14.16 | 14.04 / 12.87 | 220.5 | 49.36 +0.28j | 1.4 | -0.06 | +0.4 | 0.70 |
+| 2.44 | 1.2 | 3 | 251.7 | 0.480 / 0.863 | 17.39 / 14.32 | 13.52 / 12.36 | 226.0 | 49.72 +0.08j | 0.6 | -0.02 | +0.4 | 0.70 |
+| 2.44 | 1.3 | 3 | 251.7 | 0.485 / 0.884 | 17.31 / 14.27 | 15.92 / 14.54 | 208.2 | 49.99 +0.05j | 0.1 | -0.01 | +0.0 | 0.80 |
+| 4 | 1.1 | 3 | 125.7 | 0.246 / 0.572 | 10.79 / 8.16 | 5.08 / 4.62 | 180.4 | 49.70 -0.16j | 0.7 | +0.04 | +0.4 | 0.65 |
+| 4 | 1.2 | 3 | 99.7 | 0.138 / 0.476 | 13.89 / 9.67 | 6.12 / 5.59 | 162.2 | 49.90 -0.04j | 0.2 | +0.01 | +0.0 | 0.70 |
+| 4 | 1.3 | 3 | 125.7 | 0.242 / 0.622 | 11.44 / 8.48 | 7.46 / 6.84 | 145.6 | 49.96 -0.29j | 0.6 | +0.07 | +0.0 | 0.75 |
+| 5.8 | 1.3 | 5 | 63.4 | 0.134 / 0.398 | 7.17 / 5.08 | 3.57 / 3.19 | 127.6 | 49.65 -0.45j | 1.1 | +0.15 | +0.4 | 0.75 |
+| 6 | 1.1 | 3 | 31.8 | 0.058 / 0.347 | 10.01 / 5.99 | 2.75 / 2.47 | 138.0 | 49.72 -0.32j | 0.9 | +0.09 | +0.4 | 0.65 |
+| 6 | 1.2 | 3 | 31.8 | 0.021 / 0.343 | 11.70 / 6.47 | 3.14 / 2.86 | 125.7 | 49.98 -0.24j | 0.5 | +0.06 | +0.4 | 0.70 |
+| 6 | 1.3 | 3 | 39.8 | 0.053 / 0.402 | 10.40 / 6.10 | 3.91 / 3.57 | 111.4 | 49.91 -0.50j | 1.0 | +0.13 | +0.4 | 0.75 |
+| 2.44 | 1.2 | 0.1 | 633.7 | none / 0.854 | none / 6.94 | 19.36 / 19.07 | 171.8 | 50.01 +0.05j | 0.1 | -0.02 | +0.0 | 0.70 |
+
+The prediction holds within 1.5% across the ranges, and the crossing within 0.15%. The lumped LS
+misses by more as f0 rises, because the pad's and the end caps' admittances grow with it: 80% at
+2.44 GHz and 16 times at 6 GHz and 1.2 V, where the lumped LS of 21 pH is all but nothing.
 
 ### Low supplies (design review R17)
 
@@ -229,6 +344,14 @@ user's request:
 | M1's VDS at ss (headroom) | the whole circuit's operating point, with the DC drops of LS and LD; VDS1 - VDSsat1 there | 10 mV; 50 mV or more |
 | S11 held at every corner | the rule recomputed from each grid design's stored S11 band; the rule alone at -10.01 and -9.99 dB | exact |
 | LG and LS of the matched input | S11 at f0 at typ in the whole circuit's sp analysis | -20 dB or less |
+| step 5's lumped LS and LG | the closed form LS = (Z0 - RS - RG - 1/(Q·w0·C))/w_T, w_T and C worked out in the test from the per-um figures | 1e-6 |
+| step 7's lumped LD and Cout | C_DRN = C0 + Qm·C_DRN/Q solved by bisection in the test | 1e-6 |
+| predicted ZIN and the Im{ZIN} = 0 crossing (steps 5-7) | the tool's sp analysis at typ, at 2.44 GHz and at 6 GHz | 3% |
+| the written LG, LS, LD and Cout | the same network solved on the core's ngspice Y parameters | 3% (LG, LS), 5% (LD, Cout) |
+| the S21 peak (step 7) | the sp analysis at typ | within 5% of f0 |
+| the chained core's signs | one device stamped alone in the test: gm, gds, Cgs, and gmb adding at the source | exact |
+| the prediction's source (design review R20) | per-um figures moved by 10% | ZIN moves more than 1 ohm; the check deck holds no per-um figure |
+| the lumped equations without a solution, and the Im{ZIN} = 0 crossing | Q = 2 and Q = 0.01; two crossings in either order of distance, none in the sweep | exact |
 | S21 of the designs | 2 v(RFOUT)/v(EMF) from an AC run of the noise copy | 0.05 dB at typ, ff and ss |
 | NF of the designs | the sp analysis's own noise figure, referred to 290 K | 3% in F - 1 |
 | IDD | the request, IDD = core current·(N + 1)/N | 0.5% |
@@ -238,19 +361,21 @@ user's request:
 ## Run time
 
 Whole-process figures of the study command, median of five runs after one warm-up, on a clean
-clone of e345615, on this machine's 8 cores and pinned to processors 0 and 1. "First" runs
-begin with an empty `build/`, so the tool characterises sg13_lv_nmos at 0.50 V for both finger
-widths; "again" runs find those characterisations in `build/char` (since 31711b2 the tool keeps
-them in `-out`'s `char/` folder, under the caller's folder).
+clone of 31d6e46, on this machine's 8 cores and pinned to processors 0 and 1 (`taskset -c 0,1`);
+CPU is user plus system time. "First" runs begin with an empty `-out`, so the tool characterises
+sg13_lv_nmos at typ and 2.44 GHz three times: at M1's 0.50 V for both finger widths, and at M2's
+0.70 V; "again" runs find those characterisations in `-out`'s `char/` folder.
 
 | run | cores | wall | CPU |
 |---|---|---|---|
-| first | 8 | 12.6 s | 17.7 s |
-| again | 8 | 8.1 s | 13.2 s |
-| first | 2 | 14.1 s | 17.7 s |
-| again | 2 | 9.3 s | 13.3 s |
+| first | 8 | 17.0 s | 22.1 s |
+| again | 8 | 11.1 s | 16.7 s |
+| first | 2 | 17.4 s | 21.1 s |
+| again | 2 | 12.0 s | 16.1 s |
 
-The stages run one after another (the characterisation, the headroom at three corners side by
-side, the LM sweep, the Y parameters, the bias and the check at three corners side by side, the
-LM rule), so two cores cost little. The plan's budget for a whole
-request on 2 cores is 45 s (design review R15); steps 5-7 and the corner check are still to come.
+The stages run one after another (the characterisations, the headroom at three corners side by
+side, the LM sweep, M2's characterisation, the Y parameters, the bias and the check at three
+corners side by side, the LM rule), so two cores cost little. Steps 5-7 themselves are network
+algebra in Tcl; they cost M2's characterisation (about 3 s) and the longer check decks, which now
+print S11 and S21 over the whole sweep. The plan's budget for a whole request on 2 cores is 45 s
+(design review R15); the corner check is still to come.
