@@ -757,7 +757,7 @@ proc ::wac::lna::CheckFigures {f d net label} {
     }
     set peak [Greatest $s21]
     return [dict create zin $zin s21_sweep_db $s21 \
-        f_s21_peak [expr {$f0 * (1 + ($peak - $sweep_center) * $::wac::lna::sweep_step)}] \
+        f_s21_peak [lindex [SweepFreqs $f0] $peak] \
         s11_db [lindex $s11 [Greatest $s11]] s11_f0_db [lindex $s11 $band_half] s11_band_db $s11 \
         s21_db [Get $f "s21\[$d\]" $label] s21_ac_db [Get $f "s21ac\[$d\]" $label] \
         vds1 [Get $f "vds1\[$d\]" $label] vdsat1 [Get $f "vdsat1\[$d\]" $label] \

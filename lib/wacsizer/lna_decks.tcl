@@ -185,7 +185,6 @@ proc ::wac::lna::MatchDeck {net spec designs dev} {
 # analysis's own noise figure at f0 (normalised to the circuit temperature, not 290 K).
 proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
     set sp_noise [expr {$sp_noise ? 1 : 0}]
-    variable sweep_step
     variable sweep_points
     variable sweep_center
     variable band_half
@@ -209,8 +208,9 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
         "VS EMF 0 dc 0 ac 1" "RSRC EMF PAD_N {p_z0} noisy=0" "RLOAD RFOUT_N 0 {p_z0} noisy=0" \
         ".control"
     set f0 [dict get $net f0]
-    set fa [Num [expr {$f0 * (1 - $sweep_center * $sweep_step)}]]
-    set fb [Num [expr {$f0 * (1 + ($sweep_points - 1 - $sweep_center) * $sweep_step)}]]
+    set freqs [SweepFreqs $f0]
+    set fa [Num [lindex $freqs 0]]
+    set fb [Num [lindex $freqs end]]
     set d 0
     foreach design $designs {
         lappend deck {*}[Alter $design] "op" \
