@@ -1,7 +1,7 @@
 # wacsizer: source this file in tclsh for the tool's commands.
 #   wac_char -dev sg13_lv_nmos -wf 1.0 -l 0.13 -corners {typ ff ss} ?-nf 10? ?-vds 0.45? ?-f {2.44e9}? ?-out DIR?
 #   wac_lna -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50 ?-q 10? ?-corner typ? ?-name lna_core? ?-out DIR?
-# wac_lna builds steps 1-4 so far; wac_signoff is not built yet (signoff/pending).
+# wac_signoff is not built yet (signoff/pending).
 
 package require Tcl 8.6
 namespace eval ::wac {}
@@ -18,9 +18,9 @@ proc wac_char {args} {
     puts [::wac::char::Report $result]
 }
 
-# Sizes the LNA core for a request by the paper's steps 1-4 (steps 5-7 are not built yet),
-# prints each step and the three designs side by side, and writes sizing.json into -out
-# (default: a folder named by -name under the caller's folder).
+# Sizes the LNA core for a request by the paper's seven steps, prints each step and the
+# three designs side by side, and writes sizing.json into -out (default: a folder named by
+# -name under the caller's folder).
 proc wac_lna {args} {
     set result [::wac::lna::run {*}$args]
     puts [::wac::lna::Report $result]

@@ -702,7 +702,7 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
             }
         }
         set n [dict replace $net rg [dict get $design rg]]
-        dict set design refined [Match $y [Get $f "gm\[$d\]" "phase A"] [dict get $design cin] $n]
+        dict set design refined [RefinedSolve $y [Get $f "gm\[$d\]" "phase A"] [dict get $design cin] $n]
         dict set design y_spice $y
         lappend out $design
         incr d
@@ -727,6 +727,15 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
         incr d
     }
     return $checked
+}
+
+# The solve on the core's own ngspice Y parameters: printed beside, never written, so a
+# failure leaves status failed with its reason and never stops the request (R21)
+proc ::wac::lna::RefinedSolve {y gm cin net} {
+    if {[catch {Match $y $gm $cin $net} match]} {
+        return [dict create status failed reason [regsub {^wac_lna: } $match {}]]
+    }
+    return $match
 }
 
 # The figures of design D in the figures F of a check deck: S11 over the band (s11_band_db)
@@ -809,6 +818,7 @@ proc ::wac::lna::Run {opts base} {
     set loop [SettleVds [dict get $::wac::char::reference vds_v] $measure]
     set vds [dict get $loop vds]
     set notes [dict get $loop notes]
+    set vds_loop [dict create cycle [dict get $loop cycle] mean [dict get $loop mean]]
     foreach key {s12 net jopt nf1 headroom} {
         set $key [dict get $loop state $key]
     }
@@ -831,10 +841,15 @@ proc ::wac::lna::Run {opts base} {
     set i_paper [expr {$jopt * 1e-3 * $nf_paper * $wf}]
     set w1 [expr {$nf1 * $wf}]
     set at_core [At $data $corner $f0 [expr {$icore / $w1 * 1e3}]]
-    set cex_rsopt [CexForRsopt [expr {[dict get $at_core rsopt_w] / $w1}] [expr {[dict get $at_core xsopt_w] / $w1}] $f0 [dict get $net z0]]
-    set designs [list \
-        [Design paper $net $ratio $nf_paper $i_paper 0.0 $data $corner $f0] \
-        [Design rsopt $net $ratio $nf1 $icore $cex_rsopt $data $corner $f0]]
+    # the RSOPT = Z0 column stays empty, with its reason, where no Cex can form it
+    set designs [list [Design paper $net $ratio $nf_paper $i_paper 0.0 $data $corner $f0]]
+    if {[catch {CexForRsopt [expr {[dict get $at_core rsopt_w] / $w1}] [expr {[dict get $at_core xsopt_w] / $w1}] $f0 [dict get $net z0]} cex_rsopt options]} {
+        if {[dict get $options -errorcode] ne {WAC LNA}} {return -options $options $cex_rsopt}
+        set rsopt [dict create label rsopt empty [regsub {^wac_lna: } $cex_rsopt {}]]
+    } else {
+        lappend designs [Design rsopt $net $ratio $nf1 $icore $cex_rsopt $data $corner $f0]
+    }
+    set first [llength $designs]
     foreach cex $cex_grid {
         lappend designs [Design grid $net $ratio $nf1 $icore $cex $data $corner $f0]
     }
@@ -842,9 +857,10 @@ proc ::wac::lna::Run {opts base} {
     if {$note ne ""} {lappend notes $note}
     set data2 [LoadChar $char2]
     set designs [SizeNetwork $net $designs $data $data2 $corner]
-    ChainedSolutions [lrange $designs 2 end]
+    ChainedSolutions [lrange $designs $first end]
     set designs [Evaluate $opts $corners $net $designs $data $base all]
-    set grid [lrange $designs 2 end]
+    set grid [lrange $designs $first end]
+    if {$first == 2} {set rsopt [lindex $designs 1]}
     set rows [lmap d $grid {dict create cex_f [dict get $d cex] nf_ss_db [dict get $d check ss nf_db] \
         pass [expr {[dict get $d pass] && [dict get $d match status] eq "match"}]}]
     set pick [PickCex $rows]
@@ -855,9 +871,9 @@ proc ::wac::lna::Run {opts base} {
     # Steps 5-7 of the chosen design: the lumped equations beside the chained solve
     set steps57 [dict replace [Steps57 $chosen $net $data $data2 $corner] vds2 $vds2 char2 $char2]
 
-    set result [dict create opts $opts corners $corners net $net notes $notes vds $vds \
+    set result [dict create opts $opts corners $corners net $net notes $notes vds $vds vds_loop $vds_loop \
         icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
-        paper [lindex $designs 0] rsopt [lindex $designs 1] grid $grid pick $pick chosen $chosen \
+        paper [lindex $designs 0] rsopt $rsopt grid $grid pick $pick chosen $chosen \
         steps57 $steps57 w_paper $w_paper wall_s [expr {([clock milliseconds] - $start) / 1000.0}]]
     set path [file join $out sizing.json]
     WriteSizing $path $result
@@ -895,7 +911,8 @@ proc ::wac::lna::Pass {opts corners icore cache base vds} {
 # moves to the 50 mV grid point nearest vds1 until that is the point it stands on. A return
 # to a point tried before is a cycle around a VDS near a boundary of the grid: the loop ends
 # on the cycle's point nearest the mean of their vds1, with a note. Only LIMIT passes without
-# either fail. Returns dict vds, state (MEASURE's result there) and notes.
+# either fail. Returns dict vds, state (MEASURE's result there), notes, cycle (the grid
+# points of the cycle, empty when the loop settled) and mean (the cycle's mean vds1).
 proc ::wac::lna::SettleVds {start measure {limit 4}} {
     variable vds_step
     set vds [expr {double($start)}]
@@ -911,7 +928,7 @@ proc ::wac::lna::SettleVds {start measure {limit 4}} {
         dict set states $key $state
         set next [format %.2f [expr {round($vds1 / $vds_step) * $vds_step}]]
         if {$next eq $key} {
-            return [dict create vds $vds state $state notes $notes]
+            return [dict create vds $vds state $state notes $notes cycle {} mean $vds1]
         }
         if {[dict exists $states $next]} {
             set cycle [lrange $tried [lsearch -exact $tried $next] end]
@@ -922,7 +939,8 @@ proc ::wac::lna::SettleVds {start measure {limit 4}} {
             }
             set measured [join [lmap k $cycle {format "%.3f V at %s V" [dict get $states $k vds1] $k}] ", "]
             lappend notes "M1's VDS cycles between the characterisations at [join $cycle { and }] V ($measured); kept $best V, the nearer to their mean [format %.3f $mean] V (design review R18)"
-            return [dict create vds [expr {double($best)}] state [dict get $states $best] notes $notes]
+            return [dict create vds [expr {double($best)}] state [dict get $states $best] notes $notes \
+                cycle $cycle mean $mean]
         }
         lappend notes "pass $pass: M1's VDS is [format %.3f $vds1] V, not the characterisation's $key V; steps 1-4 again on a characterisation at $next V"
         set vds [expr {double($next)}]

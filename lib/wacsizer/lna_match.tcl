@@ -36,7 +36,10 @@ proc ::wac::lna::SizeNetwork {net designs data data2 corner} {
         set n [dict replace $net rg [dict get $design rg]]
         set y [CoreModel $design $m1 $m2 $n]
         set gm [expr {[dict get $m1 gm_ms_um] * 1e-3 * [dict get $design nf1] * [dict get $net wf]}]
-        set match [Match $y $gm [dict get $design cin] $n]
+        if {[catch {Match $y $gm [dict get $design cin] $n} match options]} {
+            if {[dict get $options -errorcode] eq {WAC LNA}} {return -options $options $match}
+            Fail "step 6: the chained solve of the [dict get $design label] design at Cex [Num [expr {[dict get $design cex] * 1e15}]] fF stopped: $match"
+        }
         foreach key {lg ls ld cout} {dict set design $key [dict get $match $key]}
         dict set design cout_s [MimSide [dict get $match cout]]
         dict set design match $match
@@ -60,9 +63,10 @@ proc ::wac::lna::ChainedSolutions {designs} {
 # Step 5 by equation (5) with the inductor losses (design review R1): w_T*LS = Z0 - RS -
 # RG - R_LG - R_LS, R = w0*L/Q, LG = 1/(w0^2 C) - LS, iterated from the paper's LS (losses
 # left out). C is the gate's capacitance gm/w_T in series with Cin; w_T of the cascode
-# counts Cex and Cgd1 with the cascode's Miller gain gm1/gm2. M1AT, M2AT: per-um figures.
+# counts Cex and Cgd1 with the cascode's Miller gain gm1/gm2. M1AT, M2AT: per-um figures;
+# RS_OHM_UM, the source resistance times width, defaults to the kit's.
 # Returns a dict of every figure; status none where LS or LG would be negative.
-proc ::wac::lna::Step5Lumped {design m1at m2at net} {
+proc ::wac::lna::Step5Lumped {design m1at m2at net {rs_ohm_um ""}} {
     set wf [dict get $net wf]
     set w0 [dict get $net w0]
     set q [dict get $net q]
@@ -78,7 +82,8 @@ proc ::wac::lna::Step5Lumped {design m1at m2at net} {
     set wt [expr {$gm1 / $cgate}]
     set cin [MimCap [dict get $design cin_s]]
     set c [expr {1.0 / (1.0 / $cgate + 1.0 / $cin)}]
-    set rs [expr {[::wac::kit::fact nmos_rs_ohm_um] / $w1}]
+    if {$rs_ohm_um eq ""} {set rs_ohm_um [::wac::kit::fact nmos_rs_ohm_um]}
+    set rs [expr {$rs_ohm_um / $w1}]
     set rg [dict get $design rg]
     set ltot [expr {1.0 / ($w0 * $w0 * $c)}]
     set out [dict create gm1 $gm1 gm2 $gm2 cgs $cgs cgd_part $cgd_part cex $cex cgate $cgate wt $wt \

@@ -226,30 +226,48 @@ proc ::wac::lna::Ydrn {ymatrix lg ls net} {
 proc ::wac::lna::SolveInput {ymatrix ld cout net} {
     set z0 [dict get $net z0]
     set previous ""
+    set gap 0
+    set vanished ""
     set lows {}
     for {set k 0} {$k <= 80} {incr k} {
         set ls [expr {1e-11 * pow(10.0, $k / 20.0)}]
         set lg [SolveLg [Yrfin $ymatrix $ls $ld $cout $net] $net]
-        if {$lg eq ""} {set previous ""; continue}
+        if {$lg eq ""} {set gap 1; continue}
         set r [Re [Zin [Yrfin $ymatrix $ls $ld $cout $net] $lg $net]]
         lappend lows $r
         if {$previous ne "" && [lindex $previous 1] < $z0 && $r >= $z0} {
-            set a [lindex $previous 0]
-            set b $ls
-            for {set i 0} {$i < 60} {incr i} {
-                set m [expr {sqrt($a * $b)}]
-                set lgm [SolveLg [Yrfin $ymatrix $m $ld $cout $net] $net]
-                if {$lgm eq ""} break
-                if {[Re [Zin [Yrfin $ymatrix $m $ld $cout $net] $lgm $net]] < $z0} {set a $m} else {set b $m}
+            # Where LG falls towards zero just as Re{ZIN} crosses Z0 (a large Cex at a high
+            # f0), LG can vanish inside the bracket: no match there.
+            lassign $previous a r_a lg_a
+            set words [format "LG vanishes where Re{ZIN} crosses Z0 (LG %.3g pH at %.1f ohm, %.3g pH at %.1f ohm, none between)" \
+                [expr {$lg_a * 1e12}] $r_a [expr {$lg * 1e12}] $r]
+            if {$gap} {
+                if {$vanished eq ""} {set vanished $words}
+            } else {
+                set b $ls
+                for {set i 0} {$i < 60} {incr i} {
+                    set m [expr {sqrt($a * $b)}]
+                    set lgm [SolveLg [Yrfin $ymatrix $m $ld $cout $net] $net]
+                    if {$lgm eq ""} {
+                        return [dict create status nomatch reason $words]
+                    }
+                    if {[Re [Zin [Yrfin $ymatrix $m $ld $cout $net] $lgm $net]] < $z0} {set a $m} else {set b $m}
+                }
+                set ls [expr {sqrt($a * $b)}]
+                set lg [SolveLg [Yrfin $ymatrix $ls $ld $cout $net] $net]
+                if {$lg eq ""} {
+                    return [dict create status nomatch reason $words]
+                }
+                return [dict create status match lg $lg ls $ls \
+                    zin [Zin [Yrfin $ymatrix $ls $ld $cout $net] $lg $net]]
             }
-            set ls [expr {sqrt($a * $b)}]
-            set lg [SolveLg [Yrfin $ymatrix $ls $ld $cout $net] $net]
-            return [dict create status match lg $lg ls $ls \
-                zin [Zin [Yrfin $ymatrix $ls $ld $cout $net] $lg $net]]
         }
-        set previous [list $ls $r]
+        set previous [list $ls $r $lg]
+        set gap 0
     }
-    if {[llength $lows] == 0} {
+    if {$vanished ne ""} {
+        set reason $vanished
+    } elseif {[llength $lows] == 0} {
         set reason "no LG tunes out Im{ZIN} for any LS"
     } elseif {[tcl::mathfunc::min {*}$lows] >= $z0} {
         set reason "Re{ZIN} is [Num [tcl::mathfunc::min {*}$lows]] ohm or more for every LS (the input's losses exceed Z0)"

@@ -64,15 +64,20 @@ proc ::wac::lna::Report {result} {
     dict for {c row} [dict get $h corners] {
         lappend lines [format "  %-7s %-8.3f %-9.3f %-12.3f %-9.3f %.0f" $c [dict get $row vdd] [dict get $row vgs2] [dict get $row vdsat1] [dict get $row vds1] [expr {[dict get $row margin] * 1e3}]]
     }
-    lappend lines [format "  M1's VDS at %s is %.3f V; characterised at %.2f V (the nearest 50 mV)" $corner [dict get $h vds1] [dict get $result vds]]
+    lappend lines "  [VdsKept $corner [dict get $h vds1] [dict get $result vds] [dict get $result vds_loop]]"
 
     set paper [dict get $result paper]
     lappend lines "" "  The paper's step 4: Nf for RSOPT = Z0 at J_OPT" \
         [format "    W = RSOPT*W / Z0 = %.0f ohm*um / %s ohm = %.0f um: %d fingers, core current J_OPT*W = %.2f mA" \
             [expr {[dict get $result w_paper] * [dict get $net z0]}] [Num [dict get $net z0]] [dict get $result w_paper] [dict get $paper nf1] [expr {[dict get $paper icore] * 1e3}]]
     set rsopt [dict get $result rsopt]
-    lappend lines "  RSOPT = Z0 by Cex at W1: Bopt' = Bopt - w0*Cex = -sqrt(Gopt/Z0 - Gopt^2)" \
-        [format "    Cex = %.1f fF (MIM %.2f um square)" [expr {[dict get $rsopt cex] * 1e15}] [dict get $rsopt cex_s]] \
+    lappend lines "  RSOPT = Z0 by Cex at W1: Bopt' = Bopt - w0*Cex = -sqrt(Gopt/Z0 - Gopt^2)"
+    if {[dict exists $rsopt empty]} {
+        lappend lines "    none: [dict get $rsopt empty]; that column stays empty"
+    } else {
+        lappend lines [format "    Cex = %.1f fF (MIM %.2f um square)" [expr {[dict get $rsopt cex] * 1e15}] [dict get $rsopt cex_s]]
+    }
+    lappend lines \
         "  Chosen Cex: least NF at ss with S11 <= -10 dB over f0*(1 +- 1.64%) at typ, ff (cap bcs) and ss (cap wcs)" \
         [format "  %-9s %-8s %-8s %-8s %-9s %-10s %-10s %-10s %s" "Cex (fF)" "LG (nH)" "LS (nH)" "RSOPT" "NF ss" "S11 typ" "S11 ff" "S11 ss" "S11 holds"]
     set k 0
@@ -83,6 +88,11 @@ proc ::wac::lna::Report {result} {
             [dict get $d check ss nf_db] [dict get $d check typ s11_db] [dict get $d check ff s11_db] [dict get $d check ss s11_db] \
             [expr {[dict get $d pass] ? "yes" : "no"}][expr {[dict get $d match status] eq "match" ? "" : " (no match)"}] $mark]
         incr k
+    }
+    foreach d [dict get $result grid] {
+        if {[dict get $d match status] ne "match"} {
+            lappend lines [format "  Cex %.1f fF, no match: %s" [expr {[dict get $d cex] * 1e15}] [dict get $d match reason]]
+        }
     }
 
     lappend lines "" "  Three designs, each simulated in ngspice with the bench network (Q [Num [dict get $net q]], pad and end caps, RG of equation (1))"
@@ -104,10 +114,13 @@ proc ::wac::lna::Report {result} {
     }
     foreach {title script} $table {
         set line [format "  %-34s" $title]
-        foreach d $designs {append line [format "%-26s" [eval $script]]}
+        foreach d $designs {
+            append line [format "%-26s" [expr {[dict exists $d empty] ? "none" : [eval $script]}]]
+        }
         lappend lines $line
     }
     foreach d $designs {
+        if {[dict exists $d empty]} continue
         if {[dict get $d match status] ne "match"} {
             set how [expr {[dict get $d match lumped_lg] ? "LG and LS from the lumped equation (5)" : "LS from the lumped equation (5), LG tuning out Im{ZIN}"}]
             lappend lines "  [dict get $d label]: no match on the bench's input network ([dict get $d match reason]); $how, without the losses, as the paper sizes them"
@@ -169,7 +182,10 @@ proc ::wac::lna::Steps57Report {result} {
             set lumped [{*}$nH [dict get $s5 $key]]
             set delta [{*}$change [dict get $s5 $key] [dict get $d $key]]
         }
-        lappend lines [format "  %-10s %-24s %-12s %-8s %s" "$name (nH)" $lumped [{*}$nH [dict get $d $key]] $delta [{*}$nH [dict get $refined $key]]]
+        lappend lines [format "  %-10s %-24s %-12s %-8s %s" "$name (nH)" $lumped [{*}$nH [dict get $d $key]] $delta [Refined $refined $key $nH]]
+    }
+    if {![dict exists $refined lg]} {
+        lappend lines "  on the core's ngspice Y: no solve ([dict get $refined reason])"
     }
     lappend lines [format "  ZIN at f0: predicted %.2f %+.2fj ohm; the sp analysis at %s %.2f %+.2fj ohm (%.1f%% apart)" \
             [Re $zp] [Im $zp] $corner [Re $zs] [Im $zs] $dz] \
@@ -190,11 +206,30 @@ proc ::wac::lna::Steps57Report {result} {
             [format "  chained: LD %s nH, Cout %s fF" [{*}$nH [dict get $d ld]] [{*}$fF [dict get $d cout]]]
     }
     lappend lines [format "  on the core's ngspice Y (not written): LD %s nH, Cout %s fF; S21 peaks at %s GHz in the sp analysis at %s" \
-        [{*}$nH [dict get $refined ld]] [{*}$fF [dict get $refined cout]] [ShowGhz [dict get $d check $corner f_s21_peak]] $corner]
+        [Refined $refined ld $nH] [Refined $refined cout $fF] [ShowGhz [dict get $d check $corner f_s21_peak]] $corner]
     if {[dict get $net q] != 10} {
         lappend lines "  note: sized at Q = $q (-q); the sign-off benches keep Q = 10 (benches/lna_core/network.spice)"
     }
     return $lines
+}
+
+# Which characterisation's VDS M1 was sized on, and why: the grid point nearest M1's VDS, or
+# the one a cycle of the VDS loop kept (design review R18, R25)
+proc ::wac::lna::VdsKept {corner vds1 vds loop} {
+    set away [format "%.0f mV" [expr {abs($vds1 - $vds) * 1e3}]]
+    set words [format "M1's VDS at %s is %.3f V; characterised at %.2f V, %s away" $corner $vds1 $vds $away]
+    set cycle [dict get $loop cycle]
+    if {![llength $cycle]} {
+        return "$words, the nearest 50 mV grid point"
+    }
+    return [format "%s: the VDS loop cycled between %s V and kept %.2f V, the point nearer the cycle's mean VDS of %.3f V (design review R18)" \
+        $words [join $cycle { and }] $vds [dict get $loop mean]]
+}
+
+# A value of the refined solve, formatted by SHOW, or none where that solve failed
+proc ::wac::lna::Refined {refined key show} {
+    if {![dict exists $refined $key]} {return none}
+    return [{*}$show [dict get $refined $key]]
 }
 
 proc ::wac::lna::ShowGhz {f} {
@@ -210,6 +245,9 @@ proc ::wac::lna::JsonNum {value} {
 
 proc ::wac::lna::DesignJson {d} {
     set pairs [list label [json::write string [dict get $d label]]]
+    if {[dict exists $d empty]} {
+        return [json::write object {*}$pairs empty [json::write string [dict get $d empty]]]
+    }
     foreach key {nf1 nf2} {lappend pairs $key [dict get $d $key]}
     foreach {key name} {j_ma_um j_ma_um icore icore_a cex cex_f cex_s cex_side_um cin cin_f cin_s cin_side_um rg rg_ohm rsopt rsopt_ohm xsopt xsopt_ohm lg lg_h ls ls_h ld ld_h cout cout_f cout_s cout_side_um} {
         lappend pairs $name [JsonNum [dict get $d $key]]
@@ -302,8 +340,10 @@ proc ::wac::lna::WriteSizing {path result} {
         zin_f0_simulated_ohm [json::write array [JsonNum [Re $zs]] [JsonNum [Im $zs]]] \
         f_im_zero_predicted_hz [JsonNum [dict get $s57 f0_predicted]] \
         f_im_zero_simulated_hz [expr {[dict get $s57 f0_simulated] eq "" ? "null" : [JsonNum [dict get $s57 f0_simulated]]}] \
-        refined_on_spice_y [json::write object lg_h [JsonNum [dict get $refined lg]] ls_h [JsonNum [dict get $refined ls]] \
-            ld_h [JsonNum [dict get $refined ld]] cout_f [JsonNum [dict get $refined cout]]]]
+        refined_on_spice_y [expr {[dict exists $refined lg] ?
+            [json::write object lg_h [JsonNum [dict get $refined lg]] ls_h [JsonNum [dict get $refined ls]] \
+                ld_h [JsonNum [dict get $refined ld]] cout_f [JsonNum [dict get $refined cout]]] :
+            [json::write object failed [json::write string [dict get $refined reason]]]}]]
     set step7 [json::write object \
         ld_h [JsonNum [dict get $chosen ld]] cout_f [JsonNum [dict get $chosen cout]] cout_side_um [JsonNum [dict get $chosen cout_s]] \
         lumped [json::write object solved [expr {[dict get $s7 status] eq "solved" ? "true" : "false"}] \
