@@ -2,16 +2,26 @@
 """t_en: start-up time of lna_core from EN rising (post script of the tran bench).
 
 Reads two ngspice wrdata files from the run folder ($SIGNOFF_DIR, or --dir):
-  tran_reference.txt  time, v(RFOUT)          EN high from DC
-  tran_en_step.txt    time, v(RFOUT), v(EN)   EN stepping from VSS to VDD
-and the bias time constants of the bench's values.spice (--values), and prints `t_en_us = X`:
-the last time after the EN edge at which the output envelope lies outside +-1 dB of the
-reference run's settled envelope, in us (design review R4), then the step window and the time
-constants. An unsettled core prints NOT_SETTLED_US, above the 1 us limit: when the envelope is
-still outside at the window's end, or when it is not at least 20 dB below the reference before
-the edge. A window shorter than five of the slowest time constant (design review N5), an unsteady
-reference, a missing file, a short run or an unparsed line is an error (exit 1), never a figure.
-The envelope is half the peak-to-peak output over each carrier period.
+  tran_reference.txt  time, v(RFOUT)          EN and the IBIAS reference high from DC
+  tran_en_step.txt    time, v(RFOUT), v(EN)   EN and the reference stepping from off to on
+and from the bench's values.spice (--values) the bias time constants and the specification's
+t_en limit, t_en_max. Prints `t_en_us = X`: the last time after the EN edge at which the output
+envelope lies outside +-1 dB of the reference run's settled envelope, in us (design review R4),
+then the step window and the time constants.
+
+A figure needs a steady tail: over the window's last fifth (one slowest time constant in a
+window of five) every carrier period lies within +-0.5 dB of the reference, and a line fitted
+there moves less than 0.1 dB. Otherwise, or when the core is not at least 20 dB below the
+reference before the edge, the script prints NOT_SETTLED_US, above the limit (design review
+R22). The window must hold five of the slowest time constant, or the limit where that is less
+(design review N5). A missing file, a short run, an unsteady reference or an unparsed line
+(any line of values.spice naming a time constant or the limit) is an error (exit 1), never a
+figure. The envelope is half the peak-to-peak output over each carrier period.
+
+The bench raises the reference with EN (the interface: the reference follows EN). The check
+before the edge therefore catches a core that EN cannot turn on, off in both runs (the en_open
+fault), and a core on with EN and its reference off; a core whose enable switches stay on starts
+from zero like a good one and is not caught here (design review R23).
 """
 import argparse
 import os
@@ -28,6 +38,10 @@ OFF_DB = 20.0           # EN must hold the core at least this far below the refe
 REF_TAIL_S = 20e-9      # the reference envelope is the median over the last 20 ns of its run
 REF_STEADY_DB = 0.1     # and every period of that tail lies this close to the median
 WINDOW_TAUS = 5.0       # the step window holds at least five of the slowest bias time constant
+# The step run's last fifth lies within TAIL_DB of the reference, and a line fitted over it
+# moves less than TREND_DB: at that pace the envelope needs five more fifths to leave +-1 dB.
+TAIL_DB = 0.5
+TREND_DB = 0.1
 NOT_SETTLED_US = 2.0    # the figure of an unsettled core, twice the limit (the bench's header)
 VALUES = "benches/lna_core/values.spice"
 
@@ -61,26 +75,36 @@ def edge_time(time, en):
     return t0 + (half - v0) * (t1 - t0) / (v1 - v0)
 
 
-def read_time_constants(path):
-    """The `.param tau_NAME = seconds` lines of a values.spice: {NAME: seconds}."""
+def read_values(path):
+    """The bias time constants {NAME: seconds} and the t_en limit (seconds) of a values.spice.
+    Every line that is not a comment and names a time constant or the limit must read
+    `.param tau_NAME = NUMBER` or `.param t_en_max = NUMBER`, each name once."""
     if not os.path.isfile(path):
         raise TenError(f"{path}: missing")
-    taus = {}
+    values = {}
     with open(path) as handle:
         for line in handle:
-            match = re.match(r"\.param\s+tau_(\w+)\s*=\s*(\S+)\s*$", line)
-            if not match:
+            text = line.rstrip()
+            if text.lstrip().startswith("*") or not re.search(r"tau_|t_en_max", text, re.IGNORECASE):
                 continue
+            match = re.fullmatch(r"\.param\s+(tau_\w+|t_en_max)\s*=\s*(\S+)", text)
             try:
-                value = float(match.group(2))
-            except ValueError:
-                raise TenError(f"{path}: unparsed time constant: {line.strip()}")
+                name, value = match.group(1), float(match.group(2))
+            except (AttributeError, ValueError):
+                # no match, or a value that is not a plain number
+                raise TenError(f"{path}: unparsed line: {text}")
             if not value > 0 or not np.isfinite(value):
-                raise TenError(f"{path}: time constant tau_{match.group(1)} = {match.group(2)} is not above 0")
-            taus[match.group(1)] = value
+                raise TenError(f"{path}: {name} = {match.group(2)} is not above 0")
+            if name in values:
+                raise TenError(f"{path}: {name} is given twice")
+            values[name] = value
+    limit = values.pop("t_en_max", None)
+    taus = {name[len("tau_"):]: value for name, value in values.items()}
     if not taus:
         raise TenError(f"{path}: no bias time constants (.param tau_...): run make benches")
-    return taus
+    if limit is None:
+        raise TenError(f"{path}: no t_en limit (.param t_en_max): run make benches")
+    return taus, limit
 
 
 def reference_envelope(ref_time, ref_out):
@@ -99,15 +123,18 @@ def reference_envelope(ref_time, ref_out):
     return reference
 
 
-def t_en_seconds(ref_time, ref_out, time, out, en, taus):
+def t_en_seconds(ref_time, ref_out, time, out, en, taus, limit):
     """The start-up time in seconds, or None for an unsettled core, and the step window in
     seconds (see the module doc)."""
     t_edge = edge_time(time, en)
     window = time[-1] - t_edge
     name, slowest = max(taus.items(), key=lambda item: item[1])
-    if window < WINDOW_TAUS * slowest:
-        raise TenError(f"the step window of {window * 1e9:.4g} ns is shorter than {WINDOW_TAUS:g} "
-                       f"times tau_{name} = {slowest * 1e9:.4g} ns: run make benches")
+    if window < min(WINDOW_TAUS * slowest, limit):
+        needed = f"{WINDOW_TAUS:g} times tau_{name} = {slowest * 1e9:.4g} ns"
+        if WINDOW_TAUS * slowest > limit:
+            needed = f"the t_en limit of {limit * 1e9:.4g} ns, which caps {needed}"
+        raise TenError(f"the step window of {window * 1e9:.4g} ns is shorter than {needed}: "
+                       "run make benches")
     reference = reference_envelope(ref_time, ref_out)
     ends, env = envelope(time, out)
     env_db = 20 * np.log10(np.maximum(env, reference * 1e-6) / reference)
@@ -116,14 +143,29 @@ def t_en_seconds(ref_time, ref_out, time, out, en, taus):
     if len(before) == 0 or len(after_db) == 0:
         raise TenError("no whole carrier period before or after the EN edge")
     if before.max() > -OFF_DB:
-        print(f"t_en: the envelope is {before.max():.3g} dB from the reference before the edge: "
-              "EN does not control the core", file=sys.stderr)
-        return None, window
-    outside = np.abs(after_db) > SETTLE_DB
-    if outside[-1]:
-        print(f"t_en: the envelope is {after_db[-1]:+.3g} dB from the reference at the window's end",
+        print(f"t_en: the envelope is {before.max():.3g} dB from the reference before the edge "
+              "(on with EN and the reference off, or off in both runs): EN does not control the core",
               file=sys.stderr)
         return None, window
+
+    # the tail: the window's last fifth
+    tail = window / WINDOW_TAUS
+    in_tail = after_ends >= time[-1] - tail
+    tail_ends, tail_db = after_ends[in_tail], after_db[in_tail]
+    if len(tail_db) < 4:
+        raise TenError("fewer than 4 carrier periods in the step window's last fifth")
+    worst = tail_db[np.argmax(np.abs(tail_db))]
+    if abs(worst) > TAIL_DB:
+        print(f"t_en: the envelope is {worst:+.3g} dB from the reference in the window's last "
+              f"{tail * 1e9:.4g} ns (band +-{TAIL_DB:g} dB): not settled", file=sys.stderr)
+        return None, window
+    trend = np.polyfit(tail_ends - tail_ends[0], tail_db, 1)[0] * tail
+    if abs(trend) > TREND_DB:
+        print(f"t_en: the envelope moves {trend:+.3g} dB over the window's last {tail * 1e9:.4g} ns "
+              f"(at most {TREND_DB:g} dB): not settled", file=sys.stderr)
+        return None, window
+
+    outside = np.abs(after_db) > SETTLE_DB
     if not outside.any():
         return after_ends[0] - t_edge, window
     return after_ends[np.nonzero(outside)[0][-1]] - t_edge, window
@@ -135,10 +177,10 @@ def main(argv=None):
     parser.add_argument("--values", default=VALUES, help="the bench's values.spice")
     args = parser.parse_args(argv)
     try:
-        taus = read_time_constants(args.values)
+        taus, limit = read_values(args.values)
         ref_time, (ref_out,) = read_wrdata(os.path.join(args.dir, "tran_reference.txt"), 1, 100)
         time, (out, en) = read_wrdata(os.path.join(args.dir, "tran_en_step.txt"), 2, 100)
-        value, window = t_en_seconds(ref_time, ref_out, time, out, en, taus)
+        value, window = t_en_seconds(ref_time, ref_out, time, out, en, taus, limit)
     except TenError as error:
         print(f"t_en: {error}", file=sys.stderr)
         return 1

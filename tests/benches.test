@@ -67,7 +67,7 @@ test benches-values-1 {the design's values, the time constants and the window, i
     set names {}
     foreach {line name} [params [written values-1 $design]] {lappend names $name}
     set names
-} -result {f0 lg ls ld rg ibias tau_gate tau_mirror tau_cascode t_window}
+} -result {f0 lg ls ld rg ibias tau_gate tau_mirror tau_cascode t_en_max t_window}
 
 test benches-values-3 {LG as written: 11.8 nH} -body {
     regexp -line {^\.param lg = (\S+)$} [written values-3 $design] -> lg
@@ -122,9 +122,29 @@ proc tau_ns {sizing name} {
     error "no time constant $name"
 }
 
+# The specification's t_en limit, s, from the project's copy of the limits file
+set limit [::wac::benches::t_en_limit [file join $root signoff lna_core.limits.toml]]
+
 proc window_ns {sizing} {
-    global char
-    expr {[::wac::benches::step_window [::wac::benches::bias_time_constants $sizing $char]] * 1e9}
+    global char limit
+    expr {[::wac::benches::step_window [::wac::benches::bias_time_constants $sizing $char] $limit] * 1e9}
+}
+
+# The window of TAUS_NS (ns) under LIMIT_NS, ns
+proc window_of {taus_ns limit_ns} {
+    set taus [lmap tau $taus_ns {dict create name a tau_s [expr {$tau * 1e-9}]}]
+    format %.6g [expr {[::wac::benches::step_window $taus [expr {$limit_ns * 1e-9}]] * 1e9}]
+}
+
+# Writes SIZING with the limits file tests/cases/LIMITS into folder LABEL and returns the error,
+# or "no error"
+proc limits_error {label sizing limits} {
+    global tmp char_path root
+    if {[catch {::wac::benches::write_values $sizing [file join $tmp $label] $char_path \
+            [file join $root tests cases $limits]} message]} {
+        return [string map [list [file join $root tests cases]/ {}] $message]
+    }
+    return "no error"
 }
 
 # Hand calculation from the kit facts and the characterisation's rows, the worst corner of each:
@@ -156,26 +176,65 @@ test benches-window-1 {the window: five of 22.387 ns, 111.9 ns, rounded up to 12
     format %.6g [window_ns $design]
 } -result 120
 
-# RB ten times longer: 115361 + 639 = 116000 ohm * 1838.73 fF = 213.29 ns; 5 x = 1066.5 ns
-test benches-window-2 {RB ten times longer: tau_gate 213.29 ns and the window grows to 1070 ns} -body {
+# RB ten times longer: 115361 + 639 = 116000 ohm * 1838.73 fF = 213.29 ns; 5 x = 1066.5 ns,
+# past the specification's 1 us (design review R22)
+test benches-window-2 {RB ten times longer: tau_gate 213.29 ns, and the window stops at the 1 us limit} -body {
     set sizing [with_device RB l_um 200.0]
     list [expr {abs([tau_ns $sizing gate] - 213.29) < 0.21}] [format %.6g [window_ns $sizing]]
-} -result {1 1070}
+} -result {1 1000}
 
-test benches-window-3 {the window as written into values.spice} -body {
-    regexp -line {^\.param t_window = (\S+)$} [written window-3 [with_device RB l_um 200.0]] -> window
-    set window
-} -result 1.07e-06
+test benches-window-3 {the limit and the window as written into values.spice} -body {
+    set text [written window-3 [with_device RB l_um 200.0]]
+    regexp -line {^\.param t_en_max = (\S+)$} $text -> limit_written
+    regexp -line {^\.param t_window = (\S+)$} $text -> window
+    list $limit_written $window
+} -result {1e-06 1e-06}
 
 test benches-window-4 {five of exactly 20 ns is 100 ns; a hair more rounds up to 110 ns} -body {
-    list [format %.6g [expr {[::wac::benches::step_window {{name a tau_s 20e-9}}] * 1e9}]] \
-        [format %.6g [expr {[::wac::benches::step_window {{name a tau_s 20.001e-9}}] * 1e9}]]
+    list [window_of 20 1000] [window_of 20.001 1000]
 } -result {100 110}
 
 test benches-window-5 {the slowest sets the window, in either order} -body {
-    list [format %.6g [expr {[::wac::benches::step_window {{name a tau_s 30e-9} {name b tau_s 20e-9}}] * 1e9}]] \
-        [format %.6g [expr {[::wac::benches::step_window {{name a tau_s 20e-9} {name b tau_s 30e-9}}] * 1e9}]]
+    list [window_of {30 20} 1000] [window_of {20 30} 1000]
 } -result {150 150}
+
+test benches-window-6 {five of the slowest just inside and just past the limit} -body {
+    list [window_of 197.9 1000] [window_of 200 1000] [window_of 200.001 1000] [window_of 2000 1000]
+} -result {990 1000 1000 1000}
+
+test benches-window-7 {the cap is the limit given, not a number of its own} -body {
+    list [window_of 200.001 500] [window_of 99.9 500]
+} -result {500 500}
+
+test benches-limit-1 {the project's limits file gives t_en at most 1 us} -body {
+    format %.6g $limit
+} -result 1e-06
+
+test benches-limit-2 {a limits file of 0.5 us caps the window of RB ten times longer at 0.5 us} -body {
+    set text [slurp [::wac::benches::write_values [with_device RB l_um 200.0] [file join $tmp limit-2] \
+        $char_path [file join $root tests cases limits_t_en_half.toml]]]
+    regexp -line {^\.param t_en_max = (\S+)$} $text -> limit_written
+    regexp -line {^\.param t_window = (\S+)$} $text -> window
+    list $limit_written $window
+} -result {5e-07 5e-07}
+
+test benches-limit-3 {a missing limits file fails} -body {
+    string match {limits file */nothing.toml: no such file} \
+        [limits_error limit-3 $design ../nothing.toml]
+} -result 1
+
+test benches-limit-4 {a limits file without, or with two, t_en rows fails} -body {
+    list [limits_error limit-4a $design limits_t_en_none.toml] \
+        [limits_error limit-4b $design limits_t_en_twice.toml]
+} -result {{limits file limits_t_en_none.toml: no spec row of tran.t_en_us} {limits file limits_t_en_twice.toml: more than one spec row of tran.t_en_us}}
+
+test benches-limit-5 {a t_en row in ns, with a garbled or no max, or a line that is not key = value, fails} -body {
+    list [limits_error limit-5a $design limits_t_en_ns.toml] \
+        [limits_error limit-5b $design limits_t_en_max_garbled.toml] \
+        [limits_error limit-5c $design limits_t_en_no_max.toml] \
+        [limits_error limit-5d $design limits_spec_garbled.toml] \
+        [file exists [file join $tmp limit-5a]]
+} -result {{limits file limits_t_en_ns.toml: the tran.t_en_us row's unit is "ns", not "us"} {limits file limits_t_en_max_garbled.toml, line 5: cannot read "max = 1 us" in a spec table} {limits file limits_t_en_no_max.toml: the tran.t_en_us row's max "" is not a number above 0} {limits file limits_spec_garbled.toml, line 8: cannot read "max" in a spec table} 0}
 
 test benches-tau-bad-1 {no rppd on M1's gate fails} -body {
     write_error tau-bad-1 [with_device RB {} {}]

@@ -1,6 +1,8 @@
 * lna_core pd bench: power-down current
 * Question: with EN low and the IBIAS reference off, is the current from VDD plus IBIAS <= 5 uA?
-* EN is driven to VSS; the reference follows EN and gives 0. Figure: ipd_ua in uA.
+* EN is driven to VSS; the reference follows EN (the interface, as in the tran bench) and gives 0.
+* The current is that of the core with both off; EN low with the reference on is outside the
+* interface and not simulated. Figure: ipd_ua in uA.
 .include values.spice
 .include network.spice
 .param vdd=1.2

@@ -1,13 +1,14 @@
 # wacsizer: the bench values of a sized core.
 #
-#   ::wac::benches::write_values SIZING OUTDIR CHAR  -> OUTDIR/values.spice
+#   ::wac::benches::write_values SIZING OUTDIR CHAR ?LIMITS?  -> OUTDIR/values.spice
 #
 # The benches (sp, noise, op, pd, tran) and their shared network.spice are sources; the values
 # that follow the sizing (f0, LG, LS, LD, RG, IBIAS) are written here from sizing.json, so that
 # the benches and every view read one file. The inductor Q is not among them: the specification
 # fixes Q = 10 in every bench that the sign-off runs (network.spice). The tran bench's step
 # window is written here too, five of the core's slowest bias time constants, which come from
-# the sizing, the kit's worst values and the characterisation CHAR (design review N5).
+# the sizing, the kit's worst values and the characterisation CHAR (design review N5), and at
+# most the specification's t_en limit, read from the block's limits file (design review R22).
 
 package require Tcl 8.6
 package provide wacsizer::benches 0.1
@@ -30,9 +31,12 @@ namespace eval ::wac::benches {
         ibias_a  ibias A
     }
 
-    # The step window: this many of the slowest bias time constant, rounded up to the grain.
+    # The step window: this many of the slowest bias time constant, rounded up to the grain,
+    # and at most the specification's t_en limit (the row of this figure, in us).
     variable window_taus 5
     variable window_grain 10e-9
+    variable t_en_figure tran.t_en_us
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     # Each time constant takes the worst of the specification's corners for every part at
     # once: rppd at res_wcs and the hot corner's 125 C, cmim at cap_wcs, the pmos switch at
     # its kit fact (ss, 125 C, 1.14 V), gm the least and Cgg the most of the
@@ -170,16 +174,49 @@ proc ::wac::benches::bias_time_constants {sizing char} {
     return $taus
 }
 
-# The tran bench's step window for TAUS, s: window_taus of the slowest, rounded up
-proc ::wac::benches::step_window {taus} {
+# The tran bench's step window for TAUS, s: window_taus of the slowest, rounded up, and at
+# most LIMIT (s)
+proc ::wac::benches::step_window {taus limit} {
     variable window_taus
     variable window_grain
     set slowest [tcl::mathfunc::max {*}[lmap tau $taus {dict get $tau tau_s}]]
-    return [expr {ceil($window_taus * $slowest / $window_grain - 1e-9) * $window_grain}]
+    set window [expr {ceil($window_taus * $slowest / $window_grain - 1e-9) * $window_grain}]
+    return [expr {min($window, $limit)}]
 }
 
-proc ::wac::benches::write_values {sizing outdir char} {
+# The specification's t_en limit in the limits file PATH, s: the max of the one [[spec]] row
+# whose figure is t_en_figure, given in us.
+proc ::wac::benches::t_en_limit {path} {
+    variable t_en_figure
+    if {[catch {::wac::kit::limits_tables $path spec} rows]} {
+        return -code error -errorcode {WAC BENCHES} $rows
+    }
+    set found [lmap row $rows {
+        expr {[dict exists $row figure] && [dict get $row figure] eq $t_en_figure ? $row : [continue]}
+    }]
+    if {[llength $found] != 1} {
+        return -code error -errorcode {WAC BENCHES} \
+            "limits file $path: [expr {[llength $found] ? "more than one" : "no"}] spec row of $t_en_figure"
+    }
+    set row [lindex $found 0]
+    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    set max [expr {[dict exists $row max] ? [dict get $row max] : ""}]
+    if {$unit ne "us"} {
+        return -code error -errorcode {WAC BENCHES} "limits file $path: the $t_en_figure row's unit is \"$unit\", not \"us\""
+    }
+    if {![::wac::kit::IsFinite $max] || $max <= 0} {
+        return -code error -errorcode {WAC BENCHES} "limits file $path: the $t_en_figure row's max \"$max\" is not a number above 0"
+    }
+    return [expr {$max * 1e-6}]
+}
+
+# LIMITS defaults to the project's signoff/NAME.limits.toml.
+proc ::wac::benches::write_values {sizing outdir char {limits ""}} {
     variable values
+    variable root
+    if {$limits eq ""} {
+        set limits [file join $root signoff [dict get $sizing name].limits.toml]
+    }
     if {![dict exists $sizing bench]} {
         return -code error -errorcode {WAC BENCHES} "sizing of [dict get $sizing name]: no \"bench\" values"
     }
@@ -207,8 +244,12 @@ proc ::wac::benches::write_values {sizing outdir char} {
             [dict get $tau about] [expr {[dict get $tau r_ohm] / 1e3}] [expr {[dict get $tau c_f] * 1e12}] \
             [dict get $tau net]] [format ".param tau_%s = %.4g" [dict get $tau name] [dict get $tau tau_s]]
     }
-    lappend lines "* t_window in s: the tran bench's step window, five of the slowest above, rounded up to 10 ns" \
-        [format ".param t_window = %.6g" [step_window $taus]]
+    set limit [t_en_limit $limits]
+    lappend lines \
+        "* t_en_max in s: the specification's t_en limit, from [file tail $limits]; the step window's cap" \
+        [format ".param t_en_max = %.6g" $limit] \
+        "* t_window in s: the tran bench's step window, five of the slowest above rounded up to 10 ns, at most t_en_max" \
+        [format ".param t_window = %.6g" [step_window $taus $limit]]
     file mkdir $outdir
     set path [file join $outdir values.spice]
     set handle [open $path w]

@@ -270,47 +270,56 @@ proc ::wac::kit::device {name} {
     return [Lookup $devices $name device]
 }
 
-# The [[corner]] tables of a limits file (TOML) as a dict: name -> dict of process, vdd,
-# temp, and res and cap where given. Reads only the corner tables; a line inside one that
-# is not `key = "text"` or `key = number` fails, and so does a corner without name,
-# process, vdd or temp.
-proc ::wac::kit::limits_corners {path} {
+# The [[KIND]] tables of a limits file (TOML), in order: a list of dicts, key -> value (text
+# without its quotes, a number, true or false, or an array as written), each with _line, the
+# line that closed it. A line inside one of them that is none of these fails.
+proc ::wac::kit::limits_tables {path kind} {
     if {![file isfile $path]} {
         return -code error -errorcode {WAC KIT} "limits file $path: no such file"
     }
     set in [open $path r]
     set lines [split [read $in] \n]
     close $in
-    set corners [dict create]
-    set in_corner 0
+    set rows {}
+    set inside 0
     set current [dict create]
     set lineno 0
-    # a table header closes the corner before it; "[end]" closes the last one
+    # a table header closes the table before it; "[end]" closes the last one
     foreach line [concat $lines [list {[end]}]] {
         incr lineno
         set line [string trim [regsub {\s+#.*$} $line {}]]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {[string index $line 0] eq "\["} {
-            if {$in_corner} {
-                foreach key {name process vdd temp} {
-                    if {![dict exists $current $key]} {
-                        return -code error -errorcode {WAC KIT} \
-                            "limits file $path: the corner table before line $lineno has no $key"
-                    }
-                }
-                dict set corners [dict get $current name] [dict remove $current name]
-            }
-            set in_corner [expr {$line eq {[[corner]]}}]
+            if {$inside} {lappend rows [dict replace $current _line $lineno]}
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
             set current [dict create]
             continue
         }
-        if {!$in_corner} continue
-        if {![regexp {^([a-z_]+)\s*=\s*"([^"]*)"$} $line -> key value] &&
-            !([regexp {^([a-z_]+)\s*=\s*(\S+)$} $line -> key value] && [IsFinite $value])} {
-            return -code error -errorcode {WAC KIT} \
-                "limits file $path, line $lineno: cannot read \"$line\" in a corner table"
+        if {!$inside} continue
+        if {[regexp {^([a-z_]+)\s*=\s*"([^"]*)"$} $line -> key value] ||
+            ([regexp {^([a-z_]+)\s*=\s*(\S+)$} $line -> key value] && ([IsFinite $value] || $value in {true false})) ||
+            [regexp {^([a-z_]+)\s*=\s*(\[.*\])$} $line -> key value]} {
+            dict set current $key $value
+            continue
         }
-        dict set current $key $value
+        return -code error -errorcode {WAC KIT} \
+            "limits file $path, line $lineno: cannot read \"$line\" in a $kind table"
+    }
+    return $rows
+}
+
+# The [[corner]] tables of a limits file as a dict: name -> dict of process, vdd, temp, and
+# res and cap where given. A corner without name, process, vdd or temp fails.
+proc ::wac::kit::limits_corners {path} {
+    set corners [dict create]
+    foreach row [limits_tables $path corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $row $key]} {
+                return -code error -errorcode {WAC KIT} \
+                    "limits file $path: the corner table before line [dict get $row _line] has no $key"
+            }
+        }
+        dict set corners [dict get $row name] [dict remove $row name _line]
     }
     if {[dict size $corners] == 0} {
         return -code error -errorcode {WAC KIT} "limits file $path: no \[\[corner\]\] tables"

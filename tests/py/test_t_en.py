@@ -1,13 +1,12 @@
 """Tests of scripts/t_en.py, the start-up time of the tran bench, on synthetic waveforms.
 
 Each case writes the two wrdata files that the tran bench writes, with a 2.44 GHz tone whose
-amplitude follows a chosen envelope, and a values.spice with the bias time constants, and runs
-the script as signoff does (cwd = project root, SIGNOFF_DIR = the run folder). The timing is the
-bench's: a 40 ns reference, EN rising at 25 ns, a step window of 120 ns for a slowest time
-constant of 22.39 ns."""
+amplitude follows a chosen envelope, and a values.spice with the bias time constants and the t_en
+limit, and runs the script as signoff does (cwd = project root, SIGNOFF_DIR = the run folder). The
+timing is the bench's: a 40 ns reference, EN rising at 25 ns, a step window of 120 ns for a
+slowest time constant of 22.39 ns, a limit of 1 us. The window's last fifth, 24 ns, is its tail."""
 import json
 import os
-import shutil
 import subprocess
 import sys
 
@@ -18,30 +17,40 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 SCRIPT = os.path.join(ROOT, "scripts", "t_en.py")
 F0 = 2.44e9
 PERIOD = 1 / F0
+STEP = 20e-12
 EDGE = 25e-9
 WINDOW = 120e-9
 REF_STOP = 40e-9
+LIMIT = 1e-6
 AMP = 0.02   # 20 mV settled output amplitude
 TAUS = {"gate": 22.39e-9, "mirror": 0.6656e-9, "cascode": 1.591e-9}
 NOT_SETTLED = 2.0
+# EN steps on the sample at EDGE, so the script's edge lies half a sample before it
+TAIL_START = EDGE + WINDOW - (WINDOW + STEP / 2) / 5
 
 
-def write(folder, ref_env, step_env, en_rises=True, window=WINDOW, taus=TAUS):
-    """ref_env, step_env: functions of time (s) giving the amplitude in V."""
-    ref_time = np.arange(0.0, REF_STOP + 1e-15, 20e-12)
+def write(folder, ref_env, step_env, en_rises=True, window=WINDOW, taus=TAUS, limit=LIMIT,
+          en=None, values_lines=()):
+    """ref_env, step_env: functions of time (s) giving the amplitude in V; en, one giving v(EN)
+    (default a step at EDGE). values_lines are written after the time constants and the limit."""
+    ref_time = np.arange(0.0, REF_STOP + 1e-15, STEP)
     with open(os.path.join(folder, "tran_reference.txt"), "w") as handle:
         for t in ref_time:
             handle.write(f" {t:.12e} {ref_env(t) * np.sin(2 * np.pi * F0 * t):.9e}\n")
-    time = np.arange(0.0, EDGE + window + 1e-15, 20e-12)
+    time = np.arange(0.0, EDGE + window + 1e-15, STEP)
     tone = np.sin(2 * np.pi * F0 * time)
-    en = np.where(time >= EDGE, 1.2, 0.0) if en_rises else np.full_like(time, 0.0)
+    if en is None:
+        en = (lambda t: 1.2 if t >= EDGE else 0.0) if en_rises else (lambda t: 0.0)
     with open(os.path.join(folder, "tran_en_step.txt"), "w") as handle:
-        for t, s, e in zip(time, tone, en):
-            handle.write(f" {t:.12e} {step_env(t) * s:.9e} {t:.12e} {e:.6e}\n")
+        for t, s in zip(time, tone):
+            handle.write(f" {t:.12e} {step_env(t) * s:.9e} {t:.12e} {en(t):.6e}\n")
     with open(os.path.join(folder, "values.spice"), "w") as handle:
         handle.write("* values.spice of a test case\n.param f0 = 2.44e+09\n")
         for name, tau in taus.items():
             handle.write(f".param tau_{name} = {tau:.4g}\n")
+        if limit is not None:
+            handle.write(f".param t_en_max = {limit:.6g}\n")
+        handle.write("".join(line + "\n" for line in values_lines))
 
 
 def run(folder, values=None):
@@ -65,6 +74,18 @@ def ramp(t_settle, low=0.0, start=0.5):
     return env
 
 
+def in_db(db_of_t):
+    """Off before the edge, then db_of_t(t - EDGE) dB from the reference."""
+    def env(t):
+        return 0.0 if t < EDGE else AMP * 10 ** (db_of_t(t - EDGE) / 20)
+    return env
+
+
+def step_down(until, db=-3.0):
+    """db from the reference from the edge until EDGE + until, then on it."""
+    return in_db(lambda s: db if s < until else 0.0)
+
+
 def steady(t):
     return AMP
 
@@ -82,36 +103,105 @@ def test_settles_early(tmp_path):
     assert figures["tau_gate_ns"] == pytest.approx(22.39)
 
 
-def test_settled_just_before_the_window_end(tmp_path):
-    # the -1 dB crossing four carrier periods before the window's end: a figure, not the flag
-    t_settle = (WINDOW - 4 * PERIOD) / X_1DB
-    write(tmp_path, steady, ramp(t_settle))
+# ---- the steady tail (design review R22) ----
+
+def test_settled_just_before_the_tail(tmp_path):
+    # 3 dB low until four carrier periods before the tail: a figure, within a period of the step
+    until = TAIL_START - EDGE - 4 * PERIOD
+    write(tmp_path, steady, step_down(until))
     code, value, _, _ = run(tmp_path)
     assert code == 0
-    # the detector reads a sampled tone up to 0.1 dB low, 3 ns on this ramp's slope
-    assert (WINDOW - 4 * PERIOD - 3e-9) * 1e6 < value < WINDOW * 1e6
+    assert value == pytest.approx(until * 1e6, abs=PERIOD * 1e6)
 
 
-def test_not_settled_at_the_window_end(tmp_path):
-    # the -1 dB crossing four periods after the window's end: twice the limit
-    t_settle = (WINDOW + 4 * PERIOD) / X_1DB
-    write(tmp_path, steady, ramp(t_settle))
+def test_not_settled_in_the_tail(tmp_path):
+    # 3 dB low until four carrier periods into the tail: twice the limit
+    write(tmp_path, steady, step_down(TAIL_START - EDGE + 4 * PERIOD))
     code, value, err, _ = run(tmp_path)
     assert code == 0 and value == NOT_SETTLED
-    assert "at the window's end" in err
+    assert "in the window's last 24 ns" in err
 
 
-@pytest.mark.parametrize("db, settled", [(-0.95, True), (-1.05, False), (0.95, True), (1.05, False)])
-def test_band_edge_at_the_window_end(tmp_path, db, settled):
-    # a core that sits at db from the reference from the edge on
-    write(tmp_path, steady, lambda t: 0.0 if t < EDGE else AMP * 10 ** (db / 20))
+@pytest.mark.parametrize("db, settled", [(-0.45, True), (-0.55, False), (0.45, True), (0.55, False)])
+def test_tail_band_edge(tmp_path, db, settled):
+    # a core that sits at db from the reference from the edge on, against the tail's +-0.5 dB;
+    # the detector reads a sampled tone within -0.033/+0.017 dB
+    write(tmp_path, steady, in_db(lambda s: db))
+    code, value, err, _ = run(tmp_path)
+    assert code == 0
+    if settled:
+        assert value < 0.01
+    else:
+        assert value == NOT_SETTLED and "band +-0.5 dB" in err
+
+
+@pytest.mark.parametrize("change_db, steady_enough", [(0.06, True), (-0.06, True), (0.14, False), (-0.14, False)])
+def test_trend_in_the_tail(tmp_path, change_db, steady_enough):
+    # on the reference until the tail, then a straight line in dB to change_db at the window's end
+    def db(s):
+        return max(0.0, (s - (TAIL_START - EDGE)) / (EDGE + WINDOW - TAIL_START)) * change_db
+    write(tmp_path, steady, in_db(db))
+    code, value, err, _ = run(tmp_path)
+    assert code == 0
+    if steady_enough:
+        assert value < 0.01
+    else:
+        assert value == NOT_SETTLED and "over the window's last" in err
+
+
+def test_ringing_envelope(tmp_path):
+    # 3 dB * exp(-t / 2 us) * cos(2 pi t / 53 ns): inside +-1 dB only after 2.2 us; the last
+    # point outside the band in the window is at 0.117 us
+    write(tmp_path, steady, in_db(lambda s: 3 * np.exp(-s / 2e-6) * np.cos(2 * np.pi * s / 53e-9)))
+    code, value, err, _ = run(tmp_path)
+    assert code == 0 and value == NOT_SETTLED
+    assert "not settled" in err
+
+
+@pytest.mark.parametrize("drift_db", [0.9, -0.9])
+def test_drifting_envelope(tmp_path, drift_db):
+    # 3 dB low until 16 ns after the edge, then on the reference, then drift_db over the
+    # window's last 20 ns: inside +-1 dB from 16 ns on
+    def db(s):
+        if s < 16e-9:
+            return -3.0
+        return drift_db * min(1.0, max(0.0, (s - (WINDOW - 20e-9)) / 20e-9))
+    write(tmp_path, steady, in_db(db))
+    code, value, err, _ = run(tmp_path)
+    assert code == 0 and value == NOT_SETTLED
+    assert "not settled" in err
+
+
+@pytest.mark.parametrize("db, figure_ns", [(-0.95, 0), (-1.05, 60), (0.95, 0), (1.05, 60)])
+def test_settle_band_edge(tmp_path, db, figure_ns):
+    # db from the reference for 60 ns after the edge, then on it: the +-1 dB band
+    write(tmp_path, steady, step_down(60e-9, db))
     code, value, _, _ = run(tmp_path)
     assert code == 0
-    assert (value < 0.01) if settled else (value == NOT_SETTLED)
+    assert value == pytest.approx(figure_ns * 1e-3, abs=2 * PERIOD * 1e6)
 
+
+# ---- before the edge ----
 
 def test_en_not_controlling_the_core(tmp_path):
     write(tmp_path, steady, steady)
+    code, value, err, _ = run(tmp_path)
+    assert code == 0 and value == NOT_SETTLED
+    assert "EN does not control the core" in err
+
+
+def test_on_before_the_edge_after_an_off_start(tmp_path):
+    # off until 10 ns, then at the reference level, before the edge and after it
+    write(tmp_path, steady, lambda t: 0.0 if t < 10e-9 else AMP)
+    code, value, err, _ = run(tmp_path)
+    assert code == 0 and value == NOT_SETTLED
+    assert "EN does not control the core" in err
+
+
+def test_on_early_and_off_just_before_the_edge(tmp_path):
+    # at the reference level until 15 ns, off from there to the edge, then a normal start-up
+    normal = ramp(40e-9)
+    write(tmp_path, steady, lambda t: AMP if t < 15e-9 else normal(t))
     code, value, err, _ = run(tmp_path)
     assert code == 0 and value == NOT_SETTLED
     assert "EN does not control the core" in err
@@ -124,6 +214,18 @@ def test_off_state_just_under_20_db(tmp_path):
     # 21 dB below is off: a real start-up time
     write(tmp_path, steady, ramp(40e-9, low=AMP * 10 ** (-21 / 20)))
     assert run(tmp_path)[1] < 0.05
+
+
+def test_slow_en_edge(tmp_path):
+    # EN rises over 20 ns from EDGE, so it crosses half its final value at EDGE + 10 ns; the core
+    # is off until then and ramps from there. t_en counts from the half crossing.
+    half = EDGE + 10e-9
+    normal = ramp(40e-9)
+    write(tmp_path, steady, lambda t: 0.0 if t < half else normal(t - 10e-9), window=WINDOW + 10e-9,
+          en=lambda t: 1.2 * min(1.0, max(0.0, (t - EDGE) / 20e-9)))
+    code, value, _, _ = run(tmp_path)
+    assert code == 0
+    assert value == pytest.approx(0.040 * X_1DB, abs=PERIOD * 1e6)
 
 
 @pytest.mark.parametrize("early_first", [True, False])
@@ -147,14 +249,16 @@ def test_last_excursion_is_taken(tmp_path, early_first):
 
 
 def test_just_inside_and_just_past_one_us(tmp_path):
-    # the script holds no window length of its own: with a 1.1 us window, the 1 dB crossing at
-    # 1.01 us reads past the limit and at 0.99 us inside it
-    for t_cross_us, above in ((1.01, True), (0.99, False)):
-        write(tmp_path, steady, ramp(t_cross_us * 1e-6 / X_1DB), window=1.1e-6)
+    # a figure above the limit is printed as it is: with a 1.3 us window (its tail from 1.04 us),
+    # 3 dB low until 1.01 us reads past the limit and until 0.99 us inside it
+    for until_us, above in ((1.01, True), (0.99, False)):
+        write(tmp_path, steady, step_down(until_us * 1e-6), window=1.3e-6)
         code, value, _, _ = run(tmp_path)
         assert code == 0 and value != NOT_SETTLED
         assert (value > 1.0) is above, value
 
+
+# ---- the step window ----
 
 @pytest.mark.parametrize("ratio, passes", [(0.99, True), (1.01, False)])
 def test_window_just_inside_and_just_outside_five_taus(tmp_path, ratio, passes):
@@ -178,9 +282,34 @@ def test_slowest_constant_in_either_order(tmp_path, order):
     assert code == 1 and "tau_gate = 30 ns" in err
 
 
+# five times tau_gate is 1066.5 ns, above either limit
+SLOW = {"gate": 213.3e-9, "mirror": 0.6656e-9}
+
+
+@pytest.mark.parametrize("limit", [1e-6, 0.5e-6])
+def test_window_capped_at_the_limit(tmp_path, limit):
+    # a window of the limit from values.spice holds: a settled core reads its figure, an
+    # unsettled one the fail value, not an error
+    write(tmp_path, steady, ramp(40e-9), window=limit, taus=SLOW, limit=limit)
+    code, value, _, _ = run(tmp_path)
+    assert code == 0 and value < 0.05
+    write(tmp_path, steady, step_down(limit * 0.95), window=limit, taus=SLOW, limit=limit)
+    code, value, err, _ = run(tmp_path)
+    assert code == 0 and value == NOT_SETTLED and "not settled" in err
+
+
+@pytest.mark.parametrize("limit", [1e-6, 0.5e-6])
+def test_window_just_under_the_limit(tmp_path, limit):
+    write(tmp_path, steady, ramp(40e-9), window=limit - 10e-9, taus=SLOW, limit=limit)
+    code, value, err, _ = run(tmp_path)
+    assert code == 1 and value is None
+    assert f"shorter than the t_en limit of {limit * 1e9:.4g} ns, which caps 5 times tau_gate = 213.3 ns" in err
+
+
 def test_rb_ten_times_larger(tmp_path):
     # values.spice written by make_view.tcl from a copy of the sizing with RB ten times longer:
-    # its window (1.07 us) outgrows the bench's 120 ns, and the script fails and says why
+    # five of its tau_gate (1.07 us) pass the specification's 1 us, so the window is 1 us; the
+    # bench's 120 ns fails and says why, a 1 us run gives a figure
     with open(os.path.join(ROOT, "designs", "lna_core", "sizing.json")) as handle:
         sizing = json.load(handle)
     for device in sizing["devices"]:
@@ -193,12 +322,18 @@ def test_rb_ten_times_larger(tmp_path):
                           capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
     text = (tmp_path / "bench" / "values.spice").read_text()
-    assert ".param t_window = 1.07e-06" in text
+    assert ".param t_en_max = 1e-06" in text and ".param t_window = 1e-06" in text
+    values = tmp_path / "bench" / "values.spice"
     write(tmp_path, steady, ramp(40e-9))
-    code, value, err, _ = run(tmp_path, values=tmp_path / "bench" / "values.spice")
+    code, value, err, _ = run(tmp_path, values=values)
     assert code == 1 and value is None
-    assert "shorter than 5 times tau_gate = 213.3 ns" in err
+    assert "shorter than the t_en limit of 1000 ns, which caps 5 times tau_gate = 213.3 ns" in err
+    write(tmp_path, steady, ramp(40e-9), window=1e-6)
+    code, value, _, _ = run(tmp_path, values=values)
+    assert code == 0 and value < 0.05
 
+
+# ---- the reference ----
 
 @pytest.mark.parametrize("step_db, steady_enough", [(0.06, True), (0.14, False)])
 def test_reference_just_steady_and_just_not(tmp_path, step_db, steady_enough):
@@ -213,6 +348,8 @@ def test_reference_just_steady_and_just_not(tmp_path, step_db, steady_enough):
     else:
         assert code == 1 and value is None and "not steady" in err
 
+
+# ---- missing and garbled input ----
 
 def test_missing_files_fail(tmp_path):
     write(tmp_path, steady, ramp(40e-9))
@@ -231,11 +368,38 @@ def test_values_without_or_with_garbled_time_constants_fail(tmp_path):
     code, value, err, _ = run(tmp_path)
     assert code == 1 and value is None and "no bias time constants" in err
 
-    write(tmp_path, steady, ramp(40e-9))
-    with open(tmp_path / "values.spice", "a") as handle:
-        handle.write(".param tau_extra = 22n\n")
+    write(tmp_path, steady, ramp(40e-9), values_lines=[".param tau_extra = 22n"])
     code, value, err, _ = run(tmp_path)
     assert code == 1 and value is None and "unparsed" in err
+
+    write(tmp_path, steady, ramp(40e-9), values_lines=[".param tau_gate = 1e-9"])
+    code, value, err, _ = run(tmp_path)
+    assert code == 1 and value is None and "tau_gate is given twice" in err
+
+
+@pytest.mark.parametrize("line", [".param tau_gate = 2.239e-08 $ RB with the gate's caps",
+                                  ".PARAM tau_gate = 2.239e-08"])
+def test_garbled_spellings_of_a_time_constant(tmp_path, line):
+    # a 60 ns window, where five of tau_gate need 112 ns: read without tau_gate, the window
+    # would pass on tau_cascode
+    taus = {"mirror": TAUS["mirror"], "cascode": TAUS["cascode"]}
+    write(tmp_path, steady, ramp(40e-9), window=60e-9, taus=taus, values_lines=[line])
+    code, value, err, _ = run(tmp_path)
+    assert code == 1 and value is None
+    assert f"unparsed line: {line}" in err
+
+
+@pytest.mark.parametrize("limit_line, message", [
+    (None, "no t_en limit"),
+    (".param t_en_max = 1u", "unparsed line"),
+    (".PARAM t_en_max = 1e-06", "unparsed line"),
+    (".param t_en_max = 1e-06 $ the specification's", "unparsed line"),
+    (".param t_en_max = 0", "t_en_max = 0 is not above 0"),
+])
+def test_missing_or_garbled_limit_fails(tmp_path, limit_line, message):
+    write(tmp_path, steady, ramp(40e-9), limit=None, values_lines=[limit_line] if limit_line else [])
+    code, value, err, _ = run(tmp_path)
+    assert code == 1 and value is None and message in err
 
 
 def test_garbled_line_fails(tmp_path):
@@ -252,11 +416,37 @@ def test_garbled_line_fails(tmp_path):
     assert code == 1 and value is None and "unparsed" in err
 
 
+def test_time_going_back_fails(tmp_path):
+    # two points of the step run swapped, one third of the way into the window
+    write(tmp_path, steady, ramp(40e-9))
+    lines = (tmp_path / "tran_en_step.txt").read_text().splitlines(True)
+    k = int((EDGE + WINDOW / 3) / STEP)
+    lines[k], lines[k + 1] = lines[k + 1], lines[k]
+    (tmp_path / "tran_en_step.txt").write_text("".join(lines))
+    code, value, err, _ = run(tmp_path)
+    assert code == 1 and value is None and "time is not increasing" in err
+
+
+@pytest.mark.parametrize("name, extra", [("tran_reference.txt", " 0 0"), ("tran_en_step.txt", " 0 0"),
+                                         ("tran_en_step.txt", None)])
+def test_wrong_column_count_fails(tmp_path, name, extra):
+    # one vector more on every line, or the step file's last number cut from one line
+    write(tmp_path, steady, ramp(40e-9))
+    lines = (tmp_path / name).read_text().splitlines()
+    if extra is None:
+        lines[200] = lines[200].rsplit(" ", 1)[0]
+    else:
+        lines = [line + extra for line in lines]
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    code, value, err, _ = run(tmp_path)
+    assert code == 1 and value is None and "expected" in err
+
+
 def test_short_files_fail(tmp_path):
     # a step file cut at 60 ns after the edge no longer holds five time constants
     write(tmp_path, steady, ramp(40e-9))
     lines = (tmp_path / "tran_en_step.txt").read_text().splitlines(True)
-    (tmp_path / "tran_en_step.txt").write_text("".join(lines[: int((EDGE + 60e-9) / 20e-12)]))
+    (tmp_path / "tran_en_step.txt").write_text("".join(lines[: int((EDGE + 60e-9) / STEP)]))
     code, value, err, _ = run(tmp_path)
     assert code == 1 and value is None and "shorter than" in err
 

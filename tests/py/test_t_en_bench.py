@@ -2,15 +2,14 @@
 
 Runs the tran bench of the sign-off (benches/lna_core/tran.sp, its step window from values.spice)
 on the extracted core at typ with `signoff sim`, and compares its t_en with the long bench's
-figure (tests/cases/t_en_long_bench.json, one run outside CI): they must agree within one carrier
-period. Needs the layout (make layout); about a CPU-minute."""
+figure (tests/cases/t_en_long_bench.json, one run outside CI): they must agree to the six digits
+that the post script prints. Needs the layout (make layout); about a CPU-minute."""
 import csv
 import json
 import os
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-PERIOD_US = 1e6 / 2.44e9
 
 
 def test_short_bench_against_the_long_one_at_typ(tmp_path):
@@ -25,4 +24,4 @@ def test_short_bench_against_the_long_one_at_typ(tmp_path):
         rows = [row for row in csv.reader(handle) if row[:2] == ["t_en", "typ"]]
     assert len(rows) == 1, rows
     short_us = float(rows[0][2])
-    assert abs(short_us - long_us) <= PERIOD_US, (short_us, long_us)
+    assert f"{short_us:.6g}" == f"{long_us:.6g}", (short_us, long_us)

@@ -77,6 +77,6 @@ not built yet; signoff/pending lists them.
 | `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json with the bias time constants and the tran bench's step window |
 | `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
-| `scripts/` | post scripts, view builders, `wac_char.tcl` and `wac_lna.tcl` (the commands from the shell) and `char_naive.tcl` (the one-process-a-point timing baseline) |
+| `scripts/` | post scripts, view builders, `wac_char.tcl` and `wac_lna.tcl` (the commands from the shell), `char_naive.tcl` (the one-process-a-point timing baseline) and `lna_range.tcl` (wac_lna over the specification's ranges, a study run outside CI) |
 | `tests/` | tcltest, pytest, test cases and the deliberate fault patches |
 | `doc/` | the characterisation (`char.md`, plots in `char/`), the sizing study (`lna_study.md`), the first-cut hand calculation, the design-review table (`design_review.rst`), the sign-off table and CI run times |

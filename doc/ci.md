@@ -73,4 +73,5 @@ The long bench's t_en at aa8c71c, run once outside CI with `signoff run signoff/
 --only =spec --items=t_en --out build/t_en_long`, took 448.8 s of wall time and 1271.6 CPU-seconds
 for its three corners side by side; its figures (tests/cases/t_en_long_bench.json) equal those of
 the short bench in both CI runs above at all three corners, to the six digits printed (0.0437623,
-0.0384344 and 0.047041 us at typ, ff and ss).
+0.0384344 and 0.047041 us at typ, ff and ss), and `tests/py/test_t_en_bench.py` holds the short
+bench's typ figure to those six digits on every `make test`.

@@ -214,7 +214,11 @@ built:
   corner, run into `-out`'s `char/` when missing; the worst is now 1.5%. M2's source stands about
   0.5 V above its bulk, which no characterisation holds (VSB = 0).
 
-M1 is read at the 50 mV grid point nearest its own VDS (design review R18), so up to 25 mV away.
+M1 is read at the 50 mV grid point nearest its own VDS, so up to 25 mV away, except where M1's
+VDS loop ends on a cycle (design review R18): it then keeps the cycle's point nearer the mean of
+the VDS measured on each, and the circuit sized on it can put M1 further off (a review case kept
+0.50 V for a VDS of 0.467 V, 33 mV away). The report prints the distance and the rule that kept
+the point (R25); the sweep over the ranges below gives the largest distance seen.
 wac_char at 0.45, 0.50 and 0.55 V (typ, 2.44 GHz, run from the working tree before 50aedd5)
 puts the cost of 25 mV at about 0.9% of gm, 1.1% of Cgd, 0.8% of Cdb and 0.3% of Cgs at
 0.136 mA/um, and less at lower densities.
@@ -346,7 +350,8 @@ user's request:
 | LG and LS of the matched input | S11 at f0 at typ in the whole circuit's sp analysis | -20 dB or less |
 | step 5's lumped LS and LG | the closed form LS = (Z0 - RS - RG - 1/(Q·w0·C))/w_T, w_T and C worked out in the test from the per-um figures | 1e-6 |
 | step 7's lumped LD and Cout | C_DRN = C0 + Qm·C_DRN/Q solved by bisection in the test | 1e-6 |
-| predicted ZIN and the Im{ZIN} = 0 crossing (steps 5-7) | the tool's sp analysis at typ, at 2.44 GHz and at 6 GHz | 3% |
+| predicted ZIN and the Im{ZIN} = 0 crossing (steps 5-7) | the tool's sp analysis at typ, at 2.44 GHz and at 6 GHz | 1.5% and 0.15%, the figures claimed above; with M2 read at M1's VDS (31d6e46 undone) the 6 GHz request reads 2.2% and 0.17% and fails |
+| step 5's equation (5) | the paper's worked example (section III-B: 30 x 1 um, RG 3.3 ohm, RS 200 ohm·um/30 um, fT 87 GHz, a 40 ohm match): (40 - 6.667 - 3.3)/(2·pi·87 GHz) = 54.94 pH; the paper sized 60 pH | 0.1% of 54.94 pH |
 | the written LG, LS, LD and Cout | the same network solved on the core's ngspice Y parameters | 3% (LG, LS), 5% (LD, Cout) |
 | the S21 peak (step 7) | the sp analysis at typ | within 5% of f0 |
 | the chained core's signs | one device stamped alone in the test: gm, gds, Cgs, and gmb adding at the source | exact |
