@@ -1,0 +1,79 @@
+#!/usr/bin/env bash
+# The kit's RF model card against the sign-off's model choice (design review R24): a study run,
+# outside CI and make test. Builds the views, then runs the sign-off's sp and noise benches at typ
+# and ss on the extracted netlist (M1 as 40 one-finger instances) and on the schematic netlist (M1
+# as one 40-finger instance), each as signed off (rfmode=0, equation (1)'s RG at RFIN) and with
+# rfmode=1 on every sg13_lv_nmos and RG = 0. The benches are scripts/rfmode_compare.py's; the
+# sign-off's own sp and noise runs beside them must give the signed variant's figures.
+# Usage: bash scripts/rfmode_compare.sh     (from anywhere; writes build/rfmode)
+set -euo pipefail
+
+cd "$(dirname "$0")/.."
+export PDK=ihp-sg13g2
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export OMP_NUM_THREADS=1
+out=build/rfmode
+fail() { echo "rfmode_compare: $*" >&2; exit 1; }
+
+rm -rf "$out"
+mkdir -p "$out/runs"
+{
+    echo "commit $(git rev-parse --short HEAD)"
+    echo "changes against it:"
+    git status --porcelain --untracked-files=no
+} >"$out/run.txt"
+
+# views
+make netlist layout
+signoff extract signoff/lna_core.toml
+
+# The study configuration is the sign-off's with two benches added; it is never the sign-off's.
+cat >"$out/lna_core_rfmode.toml" <<'EOF'
+# Study of design review R24, written by scripts/rfmode_compare.sh: not a sign-off configuration.
+include = "signoff/lna_core.toml"
+
+[[bench]]
+name = "rf_signed"
+cell = "lna_core"
+command = "python3 scripts/rfmode_compare.py bench --variant signed"
+
+[[bench]]
+name = "rf_mode1"
+cell = "lna_core"
+command = "python3 scripts/rfmode_compare.py bench --variant rfmode1"
+EOF
+signoff validate "$out/lna_core_rfmode.toml"
+
+# One run at a time: signoff sim empties a bench's folder first, so the run folder is copied
+# out after each run. signoff sim exits 1 where a row is missed (the schematic's S21 peak sits
+# above the s21_peak row without the layout's capacitance), so a run counts when it printed
+# its bench's figures.
+sim() {
+    local config=$1 bench=$2 corner=$3 flag=$4 log=$5 dir
+    signoff sim "$config" "$bench" --corner "$corner" --samples 0 $flag >"$log" 2>&1 || true
+    grep -q "^$bench $corner: [a-z]" "$log" ||
+        fail "signoff sim $config $bench at $corner $flag printed no figures; see $log"
+    dir=$(sed -n 's/.*; runs in \(.*\)$/\1/p' "$log")
+    [ -d "$dir/$bench/$corner" ] || fail "no run folder named in $log"
+    echo "$dir/$bench/$corner"
+}
+
+for pair in extracted: schematic:--schematic; do
+    netlist=${pair%%:*}
+    flag=${pair#*:}
+    for corner in typ ss; do
+        for bench in rf_signed rf_mode1; do
+            log=$out/$netlist.$corner.$bench.txt
+            folder=$(sim "$out/lna_core_rfmode.toml" "$bench" "$corner" "$flag" "$log")
+            mkdir -p "$out/runs/$netlist/$corner"
+            cp -r "$folder" "$out/runs/$netlist/$corner/$bench"
+            grep "^$bench $corner:" "$log"
+        done
+        for bench in sp noise; do
+            sim signoff/lna_core.toml "$bench" "$corner" "$flag" "$out/$netlist.$corner.signoff_$bench.txt" >/dev/null
+        done
+    done
+done
+
+python3 scripts/rfmode_compare.py table "$out"
+cat "$out/run.txt"

@@ -1,12 +1,13 @@
 # sg13_lv_nmos: the characteristic current densities
 
 `wac_char` measures the densities that the constant-current-density flow rests on: J at peak fT,
-J at peak fMAX and J at minimum NF (J_OPT), with the device's gm, capacitances and noise
-parameters per um of width. This page gives the method, the measured figures at typ, ff and ss
-beside the paper's 90 nm figures, the cross-checks and the run times. Every figure here comes from
-one run, `make char` at commit f9c6ced, whose summary is the committed `char/sg13_lv_nmos.json`
-(CI regenerates it and fails on any difference). `make char` also writes the same set at 2 um
-fingers (`char/sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json`), which
+J at peak fMAX and J at minimum NF (J_OPT), with the device's gm, capacitances and noise parameters
+per um of width. This page gives the method, the measured figures at typ, ff and ss beside the
+paper's 90 nm figures, the cross-checks, the gate resistance of the kit's two model cards and the
+run times. Every figure here comes from one run, `make char` at commit f9c6ced, whose summary is
+the committed `char/sg13_lv_nmos.json` (CI regenerates it and fails on any difference), except in
+the section on gate resistance, which names its own run. `make char` also writes the same set at
+2 um fingers (`char/sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json`), which
 wac_lna's step 2 compares with the 1 um set (doc/lna_study.md); this page covers the 1 um set.
 
 ## Using it
@@ -88,7 +89,7 @@ stand here for comparison only; none is a pass mark.
 | J at peak fMAX (rfmode=1), mA/um | 0.121 | 0.146 | 0.095 | 0.2 |
 | peak fMAX, GHz | 67.7 | 69.6 | 63.8 | |
 | J_OPT at 2.44 GHz, mA/um | 0.122 | 0.159 | 0.086 | 0.15 |
-| NFmin at J_OPT, 2.44 GHz (no gate resistance), dB | 0.09 | 0.07 | 0.13 | |
+| NFmin at J_OPT, 2.44 GHz (the default card's gate resistance only), dB | 0.09 | 0.07 | 0.13 | |
 | distance of J_OPT to the sweep's ends, decades | 1.39 / 0.61 | 1.50 / 0.63 | 1.23 / 0.70 | |
 | distance of peak fT to the ends, decades | 1.72 / 0.27 | 1.79 / 0.34 | 1.64 / 0.29 | |
 
@@ -107,7 +108,8 @@ Per-um figures at J_OPT (2.44 GHz):
 Over 1-6 GHz, J_OPT moves by less than 3% at each corner (0.121-0.122 mA/um at typ), RSOPT·W·f
 stays at 31700-32100 ohm·um·GHz at typ and XSOPT·W·f at 112100-112300 ohm·um·GHz, close to
 1/(2·pi·Cgg) for Cgg = 1.45 fF/um. NFmin at typ rises from 0.04 dB at 1 GHz to 0.23 dB at 6 GHz.
-These NFmin figures leave out the gate resistance: the sign-off benches add equation (1)'s RG in
+These NFmin figures hold only the gate resistance of the default card, RINT's 10.0 ohm for the
+10 x 1 um test device (see Gate resistance below); the sign-off benches add equation (1)'s RG in
 series at RFIN (design review R7), and wac_lna does the same in its sizing.
 
 What differs from the paper, and why it matters for sizing:
@@ -153,6 +155,86 @@ circuit temperature, not to 290 K: at typ its Rn and NFmin-1 read 0.9663 of ours
 290/300.15 = 0.9662, so the test scales by that ratio. Second, the 50 ohm ports of `.sp`
 carry their resistance in the DC path too: without bias tees the drain sits 60 mV low at 1.2 mA,
 and fMAX read 7% low.
+
+## Gate resistance: the default card against the RF card
+
+The sign-off simulates every sg13_lv_nmos with the kit's default card (rfmode=0) and puts equation
+(1)'s RG in series at RFIN (design review R7). The kit also has an RF card (rfmode=1) with a gate
+resistance of its own. Here we compare the two on lna_core (design review R24). Every figure in
+this section comes from one run, `bash scripts/rfmode_compare.sh` at commit fd72be1.
+
+How the cards differ. rfmode picks the model in the kit's sg13g2_moslv_mod.lib:
+sg13g2_lv_nmos_psp, or sg13g2_lv_nmos_psp_rf, PSP with a non-quasi-static channel. The RF card
+adds RSHG = 3 ohm/sq and RGO = 40 ohm, turns the non-quasi-static channel on (swnqs = 5), widens
+the charge model (dwq) and adds bulk and junction resistances. Both cards carry RINT, which PSP
+describes as the contact resistance between silicide and poly. For an instance of NF fingers
+of width Wf and length L, PSP 103.6 gives
+
+    RG = RGO + [RSHG·(Wf/(3·NGCON) + XGW)/(NGCON·L) + RINT/(Wf·L)] / NF
+
+with NGCON = 2 and XGW = 0.1 um. So RGO counts once for each instance, however many fingers it
+has. The default card has a gate resistance too: RINT gives 100.2 ohm for each 1 x 0.13 um finger,
+thermally noisy like every PSP gate resistance. Equation (1) (poly fingers, contacts, access) has
+no RINT term, so its RG adds to RINT's.
+
+The run builds the views, then runs the sign-off's own sp and noise benches at typ and ss on two
+netlists of the same core. In the extracted netlist, Magic draws each of M1's 40 fingers as its
+own instance. In the schematic netlist, xschem draws M1 as one instance of 40 fingers, the
+one-instance case, as in the tool's decks. Each netlist runs as signed off (rfmode=0, RG = 1.066 ohm
+from the benches' values) and with rfmode=1 on every sg13_lv_nmos and RG = 0. The benches are two
+command benches of a study configuration that includes the sign-off's configuration unchanged
+(`signoff sim`, no mismatch samples). The script checks that the signed variant matches
+`signoff sim` of the sign-off's own sp and noise benches within 0.002 dB. The schematic netlist
+has no layout capacitance (its S21 peak lies at 2.60 GHz at typ), so its figures only compare the
+cards. The sign-off judges the extracted netlist.
+
+| M1 in the netlist | card | corner | S21, dB | NF, dB | S11, worst of band, dB | S11 at 2.44 GHz, dB |
+|---|---|---|---|---|---|---|
+| extracted: 40 instances of 1 finger | rfmode=0, equation (1)'s RG at RFIN | typ | 14.66 | 2.47 | -17.85 | -22.19 |
+| extracted: 40 instances of 1 finger | rfmode=0, equation (1)'s RG at RFIN | ss | 13.17 | 3.10 | -13.15 | -15.53 |
+| extracted: 40 instances of 1 finger | rfmode=1, RG = 0 | typ | 14.65 | 2.47 | -16.39 | -20.66 |
+| extracted: 40 instances of 1 finger | rfmode=1, RG = 0 | ss | 13.34 | 3.13 | -12.01 | -14.30 |
+| schematic: 1 instance of 40 fingers | rfmode=0, equation (1)'s RG at RFIN | typ | 12.61 | 2.29 | -10.71 | -12.70 |
+| schematic: 1 instance of 40 fingers | rfmode=0, equation (1)'s RG at RFIN | ss | 13.07 | 2.78 | -16.09 | -20.95 |
+| schematic: 1 instance of 40 fingers | rfmode=1, RG = 0 | typ | 12.25 | 3.23 | -13.12 | -17.86 |
+| schematic: 1 instance of 40 fingers | rfmode=1, RG = 0 | ss | 11.82 | 3.79 | -19.40 | -26.99 |
+
+The same run reads the gate resistance of M1 in each case:
+- the model's RG: PSP's operating-point value, M1's instances taken in parallel. The script
+  checks that it matches the formula above within 0.5%.
+- Re{Z11}, with Z11 = 1/y11 at 2.44 GHz: M1's instances alone, with drains and sources at AC
+  ground, at the bias M1 has in the bench. At typ that is 3.15 mA at VDS 0.47 V (extracted) and
+  2.91 mA at 0.51 V (schematic); at ss, 3.11 mA at 0.39 V and 2.91 mA at 0.43 V.
+- the gate capacitance, Cgg = -1/(2·pi·f·Im{Z11}).
+
+| M1 in the netlist | card | RG at RFIN, ohm | the model's RG of M1, ohm | Re{Z11} of M1, ohm (typ / ss) | Cgg of M1, fF (typ / ss) |
+|---|---|---|---|---|---|
+| extracted: 40 instances of 1 finger | rfmode=0, equation (1)'s RG at RFIN | 1.07 | 2.50 | 2.51 | 52.7 / 52.1 |
+| extracted: 40 instances of 1 finger | rfmode=1, RG = 0 | 0 | 3.58 | 5.20 / 5.32 | 67.3 / 66.4 |
+| schematic: 1 instance of 40 fingers | rfmode=0, equation (1)'s RG at RFIN | 1.07 | 2.50 | 2.51 | 54.1 / 53.1 |
+| schematic: 1 instance of 40 fingers | rfmode=1, RG = 0 | 0 | 42.58 | 44.18 / 43.99 | 72.0 / 70.4 |
+
+With rfmode=0, Re{Z11} is the model's RG: the quasi-static channel adds nothing. With rfmode=1,
+the non-quasi-static channel adds 1.4-1.7 ohm.
+
+What this means for the design:
+- On the extracted netlist, which the sign-off judges, the RF card gives M1 3.58 ohm (143.3 ohm
+  for each one-finger instance, RGO's 40 ohm included, 40 in parallel). That is almost exactly the
+  signed variant's 1.07 + 2.50 ohm. Here the shifts come from the card's other parts. The charge
+  model raises M1's Cgg by 28% at typ and 27% at ss, which detunes the input match: S11 is up to
+  1.5 dB worse, and at ss its worst point goes from -13.15 to -12.01 dB. NF moves by 0.03 dB at
+  most and S21 by 0.18 dB. The S21, NF and S11 rows still hold at typ and ss.
+- On the schematic netlist, the card counts RGO once for all 40 fingers: 42.58 ohm, twelve times
+  the signed variant's gate resistance. NF rises by 0.94 dB at typ and 1.01 dB at ss, where it
+  reaches 3.79 dB, past the 3.5 dB row, and S21 falls to 11.82 dB, under its 12 dB.
+- So with the RF card the same gate reads 3.58 or 42.58 ohm, depending only on how the netlist
+  groups its fingers. Equation (1) is written for the drawn gate (Wf, Nf, contacts and access)
+  and gives 1.07 ohm in either netlist, on top of RINT's 2.50 ohm, which both cards hold. We keep
+  rfmode=0 with equation (1)'s RG for two reasons: the gate resistance then belongs to the layout,
+  not to the netlist's grouping, and rfmode=0 is the card of wac_char's gm, capacitances and
+  noise, from which wac_lna sizes the core, so the sign-off checks the device the core was sized
+  on. The RF card's Cgg, 27-33% above the default card's at M1's bias, is the difference to keep
+  in mind: a core sized on one card and simulated with the other is detuned by the shifts above.
 
 ## Run time
 
