@@ -5,7 +5,8 @@
 *   a sizing request asks for; the same models serve every bench at every corner.
 * - 100 fF at the RF input pad (pad and ESD, outside the core).
 * - RG of equation (1) in series at RFIN, noisy at the corner temperature: the kit's default
-*   MOSFET model (rfmode=0) and Magic's extraction carry no gate resistance (design review R7).
+*   MOSFET model (rfmode=0) holds only RINT's part of the gate resistance and Magic's extraction
+*   only the poly wiring (design review R7, R24).
 * - VSS is node 0. VDD comes from {vdd}, the corner's supply.
 * - Values (f0, lg, ls, ld, rg, ibias) come from values.spice, written from sizing.json.
 * Nodes: PAD is the RF input pad; each bench drives it (port or source).

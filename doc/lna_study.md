@@ -39,7 +39,7 @@ the same network on them; that "refined" solve is printed beside and never writt
 | 1 | M1's VDS at typ, first pass | 0.495 V | headroom run on the committed characterisation at 0.45 V |
 | 1 | characterisation VDS | 0.50 V | nearest 50 mV; the tool ran wac_char at 0.50 V, 2.44 GHz, typ, for 1 and 2 um fingers |
 | 1 | J_OPT at typ, 2.44 GHz | 0.1331 mA/um | least NFmin over the per-J table |
-| 1 | NFmin at J_OPT | 0.090 dB | kit's default model, no gate resistance |
+| 1 | NFmin at J_OPT | 0.090 dB | kit's default model, whose only gate resistance is RINT's |
 | 2 | fMAX at J_OPT, 1 um / 2 um fingers | 70.7 / 64.0 GHz | rfmode=1 |
 | 2 | NFmin at J_OPT, 1 um / 2 um | 0.090 / 0.087 dB | |
 | 2 | Wf | 1 um | the figures disagree, so the default stays |
@@ -218,7 +218,8 @@ M1 is read at the 50 mV grid point nearest its own VDS, so up to 25 mV away, exc
 VDS loop ends on a cycle (design review R18): it then keeps the cycle's point nearer the mean of
 the VDS measured on each, and the circuit sized on it can put M1 further off (a review case kept
 0.50 V for a VDS of 0.467 V, 33 mV away). The report prints the distance and the rule that kept
-the point (R25); the sweep over the ranges below gives the largest distance seen.
+the point (R25). Over the sweep of the ranges below the largest distance was 26 mV, with 42 of
+189 requests ending on a cycle.
 wac_char at 0.45, 0.50 and 0.55 V (typ, 2.44 GHz, run from the working tree before 50aedd5)
 puts the cost of 25 mV at about 0.9% of gm, 1.1% of Cgd, 0.8% of Cdb and 0.3% of Cgs at
 0.136 mA/um, and less at lower densities.
@@ -294,9 +295,48 @@ columns put the Im{ZIN} = 0 crossing and the S21 peak (on the sweep's 0.41% grid
 | 6 | 1.3 | 3 | 39.8 | 0.053 / 0.402 | 10.40 / 6.10 | 3.91 / 3.57 | 111.4 | 49.91 -0.50j | 1.0 | +0.13 | +0.4 | 0.75 |
 | 2.44 | 1.2 | 0.1 | 633.7 | none / 0.854 | none / 6.94 | 19.36 / 19.07 | 171.8 | 50.01 +0.05j | 0.1 | -0.02 | +0.0 | 0.70 |
 
-The prediction holds within 1.5% across the ranges, and the crossing within 0.15%. The lumped LS
+The prediction holds within 1.5% on these runs, and the crossing within 0.15%; the sweep below
+finds 1.6% and 0.21% at worst. The lumped LS
 misses by more as f0 rises, because the pad's and the end caps' admittances grow with it: 80% at
 2.44 GHz and 16 times at 6 GHz and 1.2 V, where the lumped LS of 21 pH is all but nothing.
+
+### The sweep over the ranges (design review R21)
+
+A request inside the ranges, 4.2 GHz at 1.25 V and 3.5 mA, used to end in step 6 with a bare Tcl
+error: at the large-Cex end of the grid LG falls towards zero just where Re{ZIN} crosses Z0, and
+the solve passed an empty LG on. Such a Cex is now unmatched, with the reason printed under the
+Cex table ("LG vanishes where Re{ZIN} crosses Z0"), and the request sizes on the others. To look
+for more of the kind, we ran the grid of the specification's ranges,
+
+    tclsh scripts/lna_range.tcl -jobs 3
+
+on a clean clone of commit 2c79c4b: f0 from 1 to 6 GHz in 0.25 GHz steps, VDD 1.10, 1.20 and
+1.30 V, IDD 2, 3.5 and 5 mA, 189 requests, each from a folder of its own, three at a time beside
+other work on this machine's 8 cores (1289 s in all, 18.2 s a request at the median). Each
+request's end is read as sized, refused (one line naming its step) or crashed (anything else,
+a wac_lna line that names no step among them):
+
+| outcome | requests |
+|---|---|
+| sized | 189 |
+| refused | 0 |
+| crashed or an unnamed stop | 0 |
+
+Over the 189 sized requests:
+
+| figure | result |
+|---|---|
+| Cex of the grid left unmatched | 972 of 3591 grid designs, in 178 requests; 109 requests have at least one whose LG vanishes where Re{ZIN} crosses Z0 |
+| predicted ZIN at f0 against the sp analysis at typ | at most 1.6% apart (1 GHz, 1.10 V, 5 mA); 1.5% or less in the other 188 |
+| the Im{ZIN} = 0 crossing, predicted against simulated | at most 0.21% (6 GHz, 1.30 V, 5 mA); above 0.15% in four requests, all at 5.5 GHz or more |
+| M1's VDS against the characterisation it was sized on | at most 26 mV; 42 requests ended on a cycle of M1's VDS loop |
+| NF of the chosen design at ss above 3.5 dB | 63 requests, every one at 2 mA (4.29 dB at worst) |
+| S21 of the chosen design at ss under 12 dB | 21 requests, every one at 2 mA (11.15 dB at worst) |
+
+No request crashed or stopped without naming its step, so the sweep adds no test case. The NF
+and S21 misses at 2 mA are the exploration decks' figures (the ideal bias, M2's gate at VDD);
+they are the corner check's work, which goes back to step 4 with a wider M1 or says that the
+budget cannot hold the rows.
 
 ### Low supplies (design review R17)
 
