@@ -19,17 +19,20 @@ export OMP_NUM_THREADS := 1
 
 all: views
 
-views: schematic benches netlist layout
+# under make -j the netlist waits for the schematic that it reads
+views: schematic benches .WAIT netlist layout
+
+# The targets schematic, benches and char rewrite committed files. Each runs when asked for and
+# never from timestamps, which a fresh clone leaves in any order (design review R26); the rules
+# below read those files as they are.
 
 # xschem schematic and symbol, drawn from sizing.json by lib/wacsizer/schematic.tcl
-schematic: xschem/$(NAME).sch xschem/$(NAME).sym
-xschem/$(NAME).sch xschem/$(NAME).sym &: $(SIZING) lib/wacsizer/schematic.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl scripts/make_view.tcl
+schematic:
 	$(TCLSH) scripts/make_view.tcl schematic $(SIZING) xschem
 
 # the values that the benches take from the sizing (LG, LS, LD, RG, IBIAS, the bias time
 # constants and the tran bench's step window); the decks are sources
-benches: benches/$(NAME)/values.spice
-benches/$(NAME)/values.spice: $(SIZING) char/sg13_lv_nmos.json lib/wacsizer/benches.tcl lib/wacsizer/sizing.tcl lib/wacsizer/kit.tcl lib/wacsizer/char.tcl scripts/make_view.tcl
+benches:
 	$(TCLSH) scripts/make_view.tcl benches $(SIZING) benches/$(NAME)
 
 # SPICE netlist of the schematic, written by xschem -n (built, not committed)
@@ -41,7 +44,9 @@ netlist/$(NAME).spice: xschem/$(NAME).sch xschem/$(NAME).sym scripts/xschem_netl
 layout: build/gds/$(NAME).gds
 build/gds/$(NAME).gds: $(SIZING) layout/$(NAME).py
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$(NAME).py
+# a TMPDIR of its own: the kit's PCell library loads its modules through fixed names there (R28)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd sizing=$(SIZING) -rd out=$@ -r layout/$(NAME).py; \
+	status=$$?; rm -rf "$$tmp"; exit $$status
 
 # the layout check: a closed p-tap ring on Metal1 around the RF devices
 guard-ring: build/gds/$(NAME).gds
@@ -52,8 +57,7 @@ guard-ring: build/gds/$(NAME).gds
 # by side into build/char and copied into char/ and doc/char/. Only this target writes char/.
 CHAR_FREQS := 1e9 2e9 2.44e9 3e9 4e9 5e9 6e9
 CHAR_WF2   := sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json
-char: char/sg13_lv_nmos.json char/$(CHAR_WF2)
-char/sg13_lv_nmos.json char/$(CHAR_WF2) &: lib/wacsizer/char.tcl lib/wacsizer/spice.tcl lib/wacsizer/noise.tcl lib/wacsizer/kit.tcl signoff/lna_core.limits.toml scripts/wac_char.tcl
+char:
 	rm -rf build/char/wf1 build/char/wf2
 	mkdir -p build/char
 	$(TCLSH) scripts/wac_char.tcl -dev sg13_lv_nmos -wf 2.0 -l 0.13 -corners "typ ff ss" -f "$(CHAR_FREQS)" -out build/char/wf2 >build/char/wf2.txt 2>&1 & wf2=$$!; \

@@ -158,8 +158,10 @@ print("cont_on_poly = %d" % (cont & poly).count())
 }
     close $chan
     set env(KLAYOUT_PATH) [file join $kit_dir libs.tech klayout]
-    set out [exec klayout -zz -r $script 2>@1]
+    # KLayout's TMPDIR too: the kit's PCell library loads its modules through fixed names there
+    set status [catch {exec env TMPDIR=$dir klayout -zz -r $script 2>@1} out]
     file delete -force $dir
+    if {$status} {return -code error $out}
     set result {}
     foreach key {fingers end_caps end_cap_sizes cont_on_poly} {
         set value "(not printed)"

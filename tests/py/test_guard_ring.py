@@ -10,6 +10,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -199,9 +200,11 @@ def test_ring_of_kit_ptap1_pcells(tmp_path, nsides, expect):
     script = tmp_path / "kit_ring.py"
     script.write_text(KIT_SCRIPT)
     gds = tmp_path / "kit.gds"
-    subprocess.run(["klayout", "-zz", "-rd", f"nsides={nsides}", "-rd", f"out={gds}", "-r", str(script)],
-                   env=dict(os.environ, KLAYOUT_PATH=str(kit)), check=True, timeout=300,
-                   capture_output=True)
+    # a TMPDIR of its own: the kit's PCell library loads its modules through fixed names there
+    with tempfile.TemporaryDirectory() as kit_tmp:
+        subprocess.run(["klayout", "-zz", "-rd", f"nsides={nsides}", "-rd", f"out={gds}", "-r", str(script)],
+                       env=dict(os.environ, KLAYOUT_PATH=str(kit), TMPDIR=kit_tmp), check=True, timeout=300,
+                       capture_output=True)
     code, lines = run(gds, write_sizing(tmp_path / "s.json"))
     assert code == expect, lines
     if expect == 0:

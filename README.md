@@ -18,11 +18,15 @@ On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
     make demo      # builds the schematic, benches, netlist and layout, checks the guard ring, runs the sign-off
     make test      # tcltest (tests/all.tcl) and pytest (tests/py), which builds the netlist and layout first
 
-Other targets: `make schematic benches netlist layout` build one view each; `make char` rewrites
-the committed characterisations of sg13_lv_nmos in char/ (1 um and 2 um fingers) and the plots
-in doc/char/, the only step that writes there; `make guard-ring` runs the layout check of the
-guard ring; `make signoff` runs `signoff run
-signoff/lna_core.toml`; `make table` copies its specification table into doc/lna_core-signoff.md.
+Other targets: `make schematic benches netlist layout` build one view each. `make schematic` and
+`make benches` rewrite the committed schematic and bench values from the sizing file, and `make char`
+rewrites the committed characterisations of sg13_lv_nmos in char/ (1 um and 2 um fingers) and the
+plots in doc/char/, the only step that writes there. These three run when asked for (`make views`
+and `make demo` ask for the first two), never from file times; every other target reads the
+committed files as they are, so after an edit of the sizing we run `make schematic benches` before
+`make netlist`. `make guard-ring` runs the layout check of the guard ring; `make signoff` runs
+`signoff run signoff/lna_core.toml`; `make table` copies its specification table into
+doc/lna_core-signoff.md.
 
 The tool runs in tclsh:
 
