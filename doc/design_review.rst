@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of wacsizer went through four reviews, and this table keeps their result: one row for
+The plan of wacsizer went through six reviews, and this table keeps their result: one row for
 each finding, with its fix and the test or run that covers it. The first review, *wacsizer: design
 review of the plan* (R1-R11), was given the requirements, the plan, the locked limits and the
 sign-off manual; three reviewers each hunted one kind of failure across the whole design (ordinary
@@ -12,9 +12,13 @@ written. The review of the changes after the first sign-off (R12-R16) gave one r
 requirements, the plan and the work items drafted from those changes; it worked by reading and hand
 calculation. The review of wac_char and steps 1-4 (R17-R20, T1-T6) checked the characterisation
 with a second simulation written apart from the project, ran steps 1-4 on requests the project had
-not seen, and read the tests against the cross-check tables. Every finding was accepted and the
-plan changed; no requirement or limit was eased. The failing cases are written out with their
-figures in the review records; the rows below keep one line of each. Of the findings of the review
+not seen, and read the tests against the cross-check tables. The review of steps 5-7 and the
+sign-off budget (R21-R28, T7-T9) ran steps 1-7 on ten requests the project had not seen, rebuilt
+each design in a deck written apart from the project, changed the product to see which tests
+still passed, probed the start-up bench with slow-bias plants and ran the sign-off benches with
+the kit's RF card. Every finding was accepted and the plan changed; no requirement or limit was
+eased. The failing cases are written out with their figures in the review records; the rows below
+keep one line of each. Of the findings of the review
 of the next-release plan (N1-N5), N5 has its row with lna_core's sign-off budget; N1-N4 belong to
 blocks not begun and get their rows with them.
 
@@ -35,7 +39,7 @@ brackets:
 - wac_signoff work: *wac_signoff, the demo and the two README commands*.
 
 The six test findings of the review of wac_char and steps 1-4 are numbered T1-T6 here in the order
-of that review's list.
+of that review's list, and the three of the review of steps 5-7, T7-T9.
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +86,9 @@ of that review's list.
      - an open EN floats to an operating point, the envelope equals its own final value, t_en
        reads about 0 and the fault is never caught
      - high
-     - weak pull-down MNEN (open EN means off); t_en against the EN-high reference run; no
-       settling at the window's end or no 20 dB off-state prints 2 us, twice the limit
-     - ``tests/py/test_t_en.py``: test_settles_early, test_not_settled_at_the_window_end,
+     - weak pull-down MNEN (open EN means off); t_en against the EN-high reference run; an
+       unsteady tail or no 20 dB off-state prints 2 us, twice the limit
+     - ``tests/py/test_t_en.py``: test_settles_early, test_not_settled_in_the_tail,
        test_en_not_controlling_the_core, test_just_inside_and_just_past_one_us and the rest;
        fault ``en_open`` in ``signoff run``
      - built
@@ -106,11 +110,14 @@ of that review's list.
        ``tests/noise.test`` noise-factor-1, noise-attenuator-1 (3 dB at -40, 27, 85 C)
      - built
    * - R7
-     - the kit model (rfmode=0) and the extraction carry no gate resistance: NF reads about
-       0.2 dB low
+     - the kit model (rfmode=0) carries only RINT's part of the gate resistance (2.50 ohm for
+       M1) and the extraction only the poly wiring: the poly fingers, contacts and access of
+       equation (1) are missing, and NF reads low
      - high
      - RG of equation (1) from sizing.json in series at RFIN in every RF bench, noisy
-     - ``tests/kit.test`` kit-rg-1 to kit-rg-6; the noise bench prints rg_ohm
+     - ``tests/kit.test`` kit-rg-1 to kit-rg-6; the noise bench prints rg_ohm; M1's gate
+       resistance with both cards in doc/char.md, section Gate resistance
+       (``scripts/rfmode_compare.sh``, R24)
      - built
    * - R8
      - CACE and its fallback fail while ``signoff run`` passes: wac_signoff exits 0 beside the
@@ -179,7 +186,7 @@ of that review's list.
      - high
      - LG and LS solved on the whole chained bench input network; lumped result printed beside
      - ``tests/lna.test`` lna-step6-1 (predicted ZIN and the Im{ZIN} = 0 crossing against the
-       tool's sp analysis at 2.44 and 6 GHz, 3%), lna-step6-2; Re{ZIN} of the cases:
+       tool's sp analysis at 2.44 and 6 GHz, 1.5% and 0.15%), lna-step6-2; Re{ZIN} of the cases:
        ``review:R12`` (cases work)
      - tool built; cases open
    * - R13
@@ -315,8 +322,125 @@ of that review's list.
        a step window of five times the slowest bias time constant, worked out from sizing.json;
        an envelope not settled at the window's end prints 2 us
      - ``tests/benches.test`` benches-tau-1 to benches-tau-3 (the three time constants against a
-       hand calculation), benches-window-1 to benches-window-5 (RB ten times longer: 1.07 us);
-       ``tests/py/test_t_en.py`` (the window rule just inside and outside, settled just before
-       the window's end, not settled at it); ``tests/py/test_t_en_bench.py`` (the short bench
-       against the long one at typ); the CPU and wall times of ``signoff run`` in doc/ci.md
+       hand calculation), benches-window-1 to benches-window-7 (RB ten times longer asks
+       1.07 us, capped at the 1 us limit); ``tests/py/test_t_en.py`` (the window rule just
+       inside and outside, settled just before the window's tail, not settled in it, the window
+       at the limit); ``tests/py/test_t_en_bench.py`` (the short bench against the long one at
+       typ, to six digits); the CPU and wall times of ``signoff run`` in doc/ci.md
+     - built
+   * - R21
+     - ``-f0 4.2e9 -vdd 1.25 -idd 3.5e-3`` ended in step 6 with "can't use empty string as
+       operand": LG fell to zero where Re{ZIN} crossed Z0 (11 pH at 43.6 ohm, 1.4 pH at
+       52.0 ohm) and the bisection passed an empty LG on
+     - high
+     - a Cex whose LG vanishes where Re{ZIN} crosses Z0 is unmatched, with that reason printed
+       under the Cex table; the refined solve records a failure and never stops a request; any
+       other failure of the written solve is one step-6 line naming the design
+     - ``tests/lna.test`` lna-r21-1 (SolveInput on that request's core,
+       ``tests/cases/solve_input_lg_vanishes.tcl``), lna-r21-2 (a Match that stops: the refined
+       solve fails with its reason, the written one in one step-6 line), lna-r21-3 (the request
+       sizes and names each unmatched Cex); ``scripts/lna_range.tcl`` over the ranges at
+       2c79c4b: 189 sized, none refused or crashed (doc/lna_study.md)
+     - built
+   * - R22
+     - the start-up script read a ringing envelope (3 dB·exp(-t/2 us)·cos(2·pi·t/53 ns)) as
+       0.116 us and one drifting 0.9 dB over the window's last 20 ns as 0.016 us; a
+       time-constant line with a trailing ``$`` comment or spelled ``.PARAM`` was dropped, so a
+       60 ns window passed; the window had no upper bound
+     - high
+     - a figure only with a steady tail (the window's last fifth within +-0.5 dB of the
+       reference, a fitted line moving under 0.1 dB), else 2 us; every values.spice line naming
+       a time constant or ``t_en_max`` reads ``.param NAME = NUMBER`` or fails; the window
+       capped at the specification's t_en limit, read from the limits file into values.spice
+     - ``tests/py/test_t_en.py`` test_ringing_envelope, test_drifting_envelope,
+       test_tail_band_edge, test_trend_in_the_tail, test_garbled_spellings_of_a_time_constant,
+       test_missing_or_garbled_limit_fails, test_window_capped_at_the_limit,
+       test_window_just_under_the_limit, test_rb_ten_times_larger; ``tests/benches.test``
+       benches-window-2, -3, -6, -7, benches-limit-1 to -5
+     - built
+   * - T7
+     - M2 read again at M1's VDS (31d6e46 undone) passed lna-step6-1, whose bound was 3% where
+       doc/lna_study.md claims 1.5%; the undone code reads 2.2% at 6 GHz
+     - medium
+     - the bounds of the documents: 1.5% on ZIN, 0.15% on the Im{ZIN} = 0 crossing
+     - ``tests/lna.test`` lna-step6-1; the undone code on the 6 GHz request reads 2.2% and
+       0.17% (a copy of the tree at 2c79c4b with the change undone)
+     - built
+   * - T8
+     - the start-up check before the EN edge passed with max changed to min or to the last
+       point; the wrdata reader passed without its time-order check or with its column count
+       loosened; the EN threshold moved from half to 0.999 passed
+     - medium
+     - a case that each changed code fails
+     - ``tests/py/test_t_en.py`` test_on_before_the_edge_after_an_off_start,
+       test_on_early_and_off_just_before_the_edge, test_time_going_back_fails,
+       test_wrong_column_count_fails, test_slow_en_edge (each mutation applied to a copy and
+       caught)
+     - built
+   * - T9
+     - doc/ci.md says the short and the long start-up bench agree to the six digits printed;
+       the test allowed one carrier period
+     - medium
+     - the test compares the six printed digits
+     - ``tests/py/test_t_en_bench.py``
+     - built
+   * - R23
+     - the step run raises IBIAS with EN, so a core whose enable switches stay on starts from
+       zero and reads a normal t_en; the bench claimed to catch any core that EN does not
+       control
+     - low
+     - the interface stated (the IBIAS reference follows EN; power-down measured with both
+       off); the benches claim what they simulate: a core that EN cannot turn on reads 2 us,
+       EN low with the reference on is not simulated
+     - the headers of ``benches/lna_core/tran.sp`` and ``pd.sp`` and of ``scripts/t_en.py``;
+       fault ``en_open`` in ``signoff run``
+     - built
+   * - R24
+     - the kit's RF card (rfmode=1) was nowhere compared with the sign-off's model choice; its
+       RGO of 40 ohm counts once an instance, so M1 drawn as one instance reads 42.6 ohm
+     - low
+     - the sign-off's sp and noise benches at typ and ss on the extracted and the schematic
+       netlist, as signed off and with rfmode=1 and RG = 0, M1's gate resistance read beside;
+       the reason for rfmode=0 with equation (1) in doc/char.md, section Gate resistance
+     - ``scripts/rfmode_compare.sh`` (a study run outside CI) at fd72be1: on the extracted
+       netlist rfmode=1 gives M1 3.58 ohm against 1.07 + 2.50 ohm, NF +0.03 dB and S11 worst
+       -13.15 to -12.01 dB at ss (Cgg +27%); one 40-finger instance 42.58 ohm, NF +1.01 dB at
+       ss; ``tests/py/test_rfmode_compare.py``
+     - built
+   * - R25
+     - a two-cycle of M1's VDS loop kept 0.50 V for a VDS of 0.467 V and printed "the nearest
+       50 mV"; doc/lna_study.md bounded the distance at 25 mV
+     - low
+     - the report names the kept VDS, its distance and the rule that kept it; the study states
+       the cycle case and the sweep's largest distance (26 mV)
+     - ``tests/lna.test`` lna-vds-4 (both wordings), lna-range-2; doc/lna_study.md
+     - built
+   * - R26
+     - a fresh clone's ``make benches`` reran the characterisation: the clone's file times made
+       ``char/*.json`` look older than their sources
+     - low
+     - ``schematic``, ``benches`` and ``char`` run only when asked for, never from file times;
+       the netlist and the benches read the committed files as they are; CI's up-to-date step
+       (``make -B schematic benches char``, then ``git diff``) checks them
+     - ``tests/py/test_make.py`` (``make -n`` with every source newer through ``-W``: benches,
+       schematic, netlist, layout, guard-ring, test-py and views run no characterisation, char
+       does); ``make -n benches`` on a fresh clone prints only the bench values
+     - built
+   * - R27
+     - at ``-idd 50e-3`` the run ended with "RSOPT = Z0 by Cex: ... Cex would be negative"
+     - low
+     - that column stays empty with its reason; the chosen design goes on
+     - ``tests/lna.test`` lna-r27-1 (the 50 mA request sizes; its report and sizing.json give
+       the reason)
+     - built
+   * - R28
+     - two KLayout builds at once broke each other: the kit's PCell library loads its
+       preprocessed modules through fixed names in the temporary folder, and ``make demo`` on a
+       fresh clone ended SIGNOFF FAIL when the guard_ring_deleted fault's build lost its file
+     - high
+     - every KLayout run of the project (``make layout``, kit-fact-4 in tests/kit.test, the kit
+       PCell case of tests/py/test_guard_ring.py) gets a TMPDIR of its own, removed after it
+     - ``scripts/layout_race.sh 8 6`` (a study run outside CI): 6 and 5 of 48 builds failed on
+       clones of 2c79c4b, 0 of 48 (and 0 of 240 over 30 rounds) with the change of 5edcc4a;
+       doc/ci.md, section Layout builds at once; ``tests/py/test_layout_race.py``
      - built

@@ -75,3 +75,25 @@ for its three corners side by side; its figures (tests/cases/t_en_long_bench.jso
 the short bench in both CI runs above at all three corners, to the six digits printed (0.0437623,
 0.0384344 and 0.047041 us at typ, ff and ss), and `tests/py/test_t_en_bench.py` holds the short
 bench's typ figure to those six digits on every `make test`.
+
+## Layout builds at once (design review R28)
+
+The kit's PCell library writes some of its modules, preprocessed, to fixed names in the temporary
+folder (`via_stack_code_pre.py` and the like, in TMPDIR), loads each and deletes it. Two KLayout
+processes that load the library at once can delete each other's file, and the one that loses stops
+with `FileNotFoundError`. The sign-off starts its two fault builds side by side, so `make layout`,
+and every KLayout run of the tests, gives KLayout a TMPDIR of its own and removes it afterwards.
+
+`scripts/layout_race.sh N ROUNDS [REPOSITORY]` measures this outside CI: it clones the repository
+into N folders, starts `make layout` in all N at once, ROUNDS times, and counts the failed builds,
+each with its first error. The runs below had other work on the machine.
+
+| run | failed builds |
+|---|---|
+| `scripts/layout_race.sh 8 6` on a clone of 2c79c4b | 6 of 48 |
+| the same, again | 5 of 48 |
+| `scripts/layout_race.sh 8 6` on 2c79c4b with the change of 5edcc4a | 0 of 48 |
+| `scripts/layout_race.sh 8 30` on the same | 0 of 240 |
+
+The six failures of the first run were each the kit's `FileNotFoundError` for one of its
+preprocessed modules: pnpMPA twice, rfpmos, via_stack, SVaricap and NoFillerStack.
