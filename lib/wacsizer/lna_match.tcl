@@ -60,12 +60,9 @@ proc ::wac::lna::ChainedSolutions {designs} {
 
 # ---- the paper's lumped equations ----
 
-# Step 5 by equation (5) with the inductor losses (design review R1): w_T*LS = Z0 - RS -
-# RG - R_LG - R_LS, R = w0*L/Q, LG = 1/(w0^2 C) - LS, iterated from the paper's LS (losses
-# left out). C is the gate's capacitance gm/w_T in series with Cin; w_T of the cascode
-# counts Cex and Cgd1 with the cascode's Miller gain gm1/gm2. M1AT, M2AT: per-um figures;
-# RS_OHM_UM, the source resistance times width, defaults to the kit's.
-# Returns a dict of every figure; status none where LS or LG would be negative.
+# Step 5 by equation (5) with the inductor losses (R1): w_T*LS = Z0 - RS - RG - R_LG - R_LS,
+# iterated from the paper's LS; C is gm/w_T in series with Cin, w_T counts Cex and Cgd1's
+# Miller part. RS_OHM_UM defaults to the kit's. Status none where LS or LG would be negative.
 proc ::wac::lna::Step5Lumped {design m1at m2at net {rs_ohm_um ""}} {
     set wf [dict get $net wf]
     set w0 [dict get $net w0]
