@@ -7,6 +7,32 @@ under 30 minutes on 8 cores and under 45 on 2 (60 once four blocks sign off). CP
 system time of the whole process tree; `.ci/run` prints it for the sign-off step with bash's `time`
 keyword. Every ngspice run has `set num_threads=1` (design review R9).
 
+## Runs of commit fc6739f
+
+Commit fc6739f repaired the findings of the review of steps 5-7 (R21-R28, T7-T9): `make test`
+gained two more wac_lna requests beside the shared one (the 4.2 GHz request of R21 and the 50 mA
+request of R27), the start-up script's new cases and the tests of the Makefile, the layout race
+and the RF-card study. Both runs were on clean clones in /work with an empty HOME and nothing else
+on the machine; the clones had no shared folder beside them, so the lock check read N/A.
+
+| run | cores | wall | CPU | result |
+|---|---|---|---|---|
+| `.ci/run` | 8 | 4 min 32 s (272 s) | 15 min 25 s (925 s) | exit 0, SIGNOFF PASS |
+| its `make test` step | 8 | 133 s | | tcltest 297 of 297 in 44 s, pytest 142 passed in 89 s |
+| its `signoff run` step | 8 | 1 min 55 s (115 s) | 9 min 30 s (570 s) | spec 68 s, faults 47 s |
+| `.ci/run` under `taskset -c 0,1` | 2 | 9 min 49 s (589 s) | 14 min 52 s (892 s) | exit 0, SIGNOFF PASS |
+| its `make test` step | 2 | 183 s | | tcltest 297 of 297 in 93 s, pytest 142 passed in 90 s |
+| its `signoff run` step | 2 | 6 min 11 s (371 s) | 9 min 34 s (574 s) | spec 203 s, faults 167 s |
+
+Commands, as typed; the sign-off figures are the `ci: signoff run took` line of each log, the
+whole run's the `time` of bash:
+
+    git clone -q /work/main /work/ci_BwHq/p && cd /work/ci_BwHq/p && HOME=$(mktemp -d) bash -c "time bash .ci/run"
+    git clone -q /work/main /work/ci2_lWqZ/p && cd /work/ci2_lWqZ/p && HOME=$(mktemp -d) taskset -c 0,1 bash -c "time bash .ci/run"
+
+The sign-off stays inside its budget of 15 CPU-minutes and 10 minutes on 2 cores, and `.ci/run`
+inside 30 minutes on 8 cores and 45 on 2.
+
 ## Runs of commit 8f83486
 
 Commit 8f83486 put t_en on a 40 ns reference and a 120 ns step window (design review N5). Both
