@@ -78,7 +78,7 @@ not built yet; signoff/pending lists them.
 | `char/` | the committed characterisations of sg13_lv_nmos, 1 um and 2 um fingers (`make char`) |
 | `designs/lna_core/sizing.json` | device sizes, nets and bench values |
 | `xschem/` | generated schematic and symbol (committed) |
-| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json with the bias time constants and the tran bench's step window |
+| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json with the bias time constants and the tran bench's step window, capped at the t_en limit of the limits file |
 | `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
 | `scripts/` | post scripts, view builders, `wac_char.tcl` and `wac_lna.tcl` (the commands from the shell), `char_naive.tcl` (the one-process-a-point timing baseline) and `lna_range.tcl` (wac_lna over the specification's ranges, a study run outside CI) |
