@@ -9,6 +9,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wacsizer sizing.tcl]
 source [file join $root lib wacsizer benches.tcl]
+source [file join $root lib wacsizer spice.tcl]
 
 set design [::wac::sizing::read [file join $root designs lna_core sizing.json]]
 set char_path [file join $root char sg13_lv_nmos.json]
@@ -281,6 +282,94 @@ test benches-tau-bad-6 {a missing, garbled or cornerless characterisation fails}
 test benches-tau-bad-7 {M1 missing fails, naming it} -body {
     write_error tau-bad-7 [with_device M1 {} {}]
 } -result {sizing of lna_core: no device M1}
+
+# ---- bench parasitics, one home in network.spice ----
+
+# network.spice's text with its .param line of the inductor Q and the parasitics set to LINE
+proc network_with {line} {
+    global bench_dir
+    regsub -line {^\.param q_ind=.*$} [slurp [file join $bench_dir network.spice]] $line text
+    return $text
+}
+
+proc parasitics_of {name text} {
+    global tmp
+    set path [file join $tmp $name.spice]
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+    ::wac::benches::parasitics $path
+}
+
+test benches-parasitics-1 {the committed network.spice gives 100 fF at the pad and 50 fF at each inductor end} -body {
+    ::wac::benches::parasitics
+} -result {c_pad 1e-13 c_end 5e-14}
+
+# A copy of the tool and its benches with the parasitics moved: wac_lna's network, read in a
+# tclsh of its own, and ngspice on the copy's network.spice both take the new values.
+test benches-parasitics-2 {120 fF and 60 fF written once in a copy reach wac_lna and the benches} -body {
+    set tree [file join $tmp tree]
+    file mkdir $tree
+    foreach part {wacsizer.tcl lib benches} {
+        file copy [file join $root $part] $tree
+    }
+    set network [file join $tree benches lna_core network.spice]
+    set chan [open $network w]
+    puts -nonewline $chan [network_with ".param q_ind=10 c_ind=60f c_pad=120f"]
+    close $chan
+
+    set script [file join $tmp network.tcl]
+    set chan [open $script w]
+    puts $chan "source [list [file join $tree wacsizer.tcl]]"
+    puts $chan {set net [::wac::lna::Network $::wac::lna::defaults 1.0]}
+    puts $chan {puts [format "%.3g %.3g" [dict get $net c_pad] [dict get $net c_end]]}
+    close $chan
+    set tool [exec [info nameofexecutable] $script]
+
+    # a stub core: the network's capacitors alone decide what ngspice reports
+    set run [file join $tmp parasitics_run]
+    ::wac::spice::rundir $run
+    set deck [file join $run stub.sp]
+    set chan [open $deck w]
+    puts $chan "* bench network with a stub core"
+    puts $chan ".include [file join $tree benches lna_core values.spice]"
+    puts $chan ".param vdd=1.2"
+    puts $chan ".subckt lna_core rfin src drn rfout ibias en vdd vss"
+    puts $chan "R1 rfin vss 1k\nR2 src vss 1k\nR3 drn vss 1k\nR4 rfout vss 1k\nR5 ibias vss 1k\nR6 en vss 1k"
+    puts $chan ".ends"
+    puts $chan ".include $network"
+    puts $chan ".control\nop\necho wac: c_pad = \$&@cpad\[capacitance\]\necho wac: c_lg_a = \$&@clg_a\[capacitance\]\necho wac: c_ld_b = \$&@cld_b\[capacitance\]\necho wac: end = 1\nquit\n.endc\n.end"
+    close $chan
+    set job [lindex [::wac::spice::run [list [list $run $deck]]] 0]
+    set figures [::wac::spice::parse [dict get $job output] [dict get $job errors] stub]
+    list $tool [lmap key {c_pad c_lg_a c_ld_b} {format %.3g [dict get $figures $key]}]
+} -result {{1.2e-13 6e-14} {1.2e-13 6e-14 6e-14}}
+
+test benches-parasitics-3 {a missing network file fails} -body {
+    ::wac::benches::parasitics [file join $tmp no_network.spice]
+} -returnCodes error -match glob -result {bench network */no_network.spice: can't be read}
+
+test benches-parasitics-4 {a network without c_pad, or without c_ind, fails} -body {
+    list [catch {parasitics_of p4a [network_with ".param q_ind=10 c_ind=50f"]} a] $a \
+        [catch {parasitics_of p4b [network_with ".param q_ind=10 c_pad=100f"]} b] $b
+} -match glob -result {1 {bench network */p4a.spice: no .param c_pad} 1 {bench network */p4b.spice: no .param c_ind}}
+
+test benches-parasitics-5 {a garbled, zero, braced or unit-suffixed value fails} -body {
+    lmap value {abc 0 {{100f}} 100fF -50f} {
+        catch {parasitics_of p5 [network_with ".param q_ind=10 c_ind=50f c_pad=$value"]} message
+        regsub {^bench network \S+: } $message {}
+    }
+} -result {{c_pad = "abc" is not a number above 0} {c_pad = "0" is not a number above 0} {c_pad = "{100f}" is not a number above 0} {c_pad = "100fF" is not a number above 0} {c_pad = "-50f" is not a number above 0}}
+
+test benches-parasitics-6 {c_pad set twice fails, even to the same value} -body {
+    parasitics_of p6 [network_with ".param q_ind=10 c_ind=50f c_pad=100f\n.param C_PAD=100f"]
+} -returnCodes error -match glob -result {bench network */p6.spice: c_pad is set twice}
+
+test benches-parasitics-7 {plain numbers, exponents and SI suffixes read alike} -body {
+    lmap value {1e-13 100f 0.1p 1.0E-13 100F} {
+        format %.4g [dict get [parasitics_of p7 [network_with ".param q_ind=10 c_ind=50f c_pad=$value"]] c_pad]
+    }
+} -result {1e-13 1e-13 1e-13 1e-13 1e-13}
 
 # ---- bad input ----
 

@@ -1,15 +1,11 @@
-* lna_core bench network: everything outside the core that every bench shares.
-* Conventions (architecture, sections 2 and 6):
-* - Inductors are not in the core. Each is L in series with R = 2*pi*f0*L/Q, Q = 10 at f0,
-*   with 50 fF from each end to ground. Q = 10 is the specification's and is fixed here, whatever
-*   a sizing request asks for; the same models serve every bench at every corner.
-* - 100 fF at the RF input pad (pad and ESD, outside the core).
-* - RG of equation (1) in series at RFIN, noisy at the corner temperature: the kit's default
-*   MOSFET model (rfmode=0) holds only RINT's part of the gate resistance and Magic's extraction
-*   only the poly wiring (design review R7, R24).
-* - VSS is node 0. VDD comes from {vdd}, the corner's supply.
-* - Values (f0, lg, ls, ld, rg, ibias) come from values.spice, written from sizing.json.
-* Nodes: PAD is the RF input pad; each bench drives it (port or source).
+* lna_core bench network: the parts outside the core that every bench shares
+* Each inductor is L in series with R = 2*pi*f0*L/Q, with c_ind from each end to ground; Q = 10
+* is the specification's and holds whatever a sizing request asks for. c_pad is the RF input pad
+* with its ESD. wac_lna reads c_ind and c_pad from the line below, so they are set only here.
+* RG of equation (1) sits in series at RFIN, noisy at the corner temperature: the kit's rfmode=0
+* model holds only RINT's part of the gate resistance and the extraction only the poly wiring.
+* values.spice, written from sizing.json, gives f0, lg, ls, ld, rg and ibias; each bench drives
+* PAD and supplies vdd; VSS is node 0.
 .param q_ind=10 c_ind=50f c_pad=100f
 .param r_lg={2*3.141592653589793*f0*lg/q_ind}
 .param r_ls={2*3.141592653589793*f0*ls/q_ind}

@@ -43,6 +43,57 @@ namespace eval ::wac::benches {
     # characterisation's corners.
     variable worst_res wcs
     variable worst_temp_c 125.0
+
+    # bench parasitics, set once in network.spice
+    variable network [file join $root benches lna_core network.spice]
+    variable parasitic_params {c_pad c_pad c_ind c_end}
+}
+
+# The pad and inductor-end capacitances, in F, from the .param lines of network.spice. wac_lna
+# sizes on these so that its network is the one the sign-off benches simulate; a value must be
+# a plain number with at most an SI suffix, set once, or the read fails.
+proc ::wac::benches::parasitics {{path ""}} {
+    variable network
+    variable parasitic_params
+    if {$path eq ""} {
+        set path $network
+    }
+    if {[catch {open $path r} chan]} {
+        return -code error -errorcode {WAC BENCHES} "bench network $path: can't be read"
+    }
+    set text [read $chan]
+    close $chan
+
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} {
+            continue
+        }
+        foreach {- name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $rest] {
+            set name [string tolower $name]
+            if {![dict exists $parasitic_params $name]} {
+                continue
+            }
+            set key [dict get $parasitic_params $name]
+            if {[dict exists $found $key]} {
+                return -code error -errorcode {WAC BENCHES} "bench network $path: $name is set twice"
+            }
+            if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf])?$} $value -> number suffix]
+                    || $number <= 0} {
+                return -code error -errorcode {WAC BENCHES} "bench network $path: $name = \"$value\" is not a number above 0"
+            }
+            set factor [expr {$suffix eq "" ? 1.0 : [dict get $scale [string tolower $suffix]]}]
+            dict set found $key [expr {$number * $factor}]
+        }
+    }
+
+    foreach {name key} $parasitic_params {
+        if {![dict exists $found $key]} {
+            return -code error -errorcode {WAC BENCHES} "bench network $path: no .param $name"
+        }
+    }
+    return [dict create c_pad [dict get $found c_pad] c_end [dict get $found c_end]]
 }
 
 proc ::wac::benches::Fail {sizing message} {

@@ -14,7 +14,7 @@ package require json::write
 package require math::complexnumbers
 package provide wacsizer::lna 0.1
 
-foreach module {kit spice noise char} {
+foreach module {kit spice noise char benches} {
     if {[info commands ::wac::${module}::*] eq ""} {
         source [file join [file dirname [info script]] $module.tcl]
     }
@@ -53,11 +53,8 @@ namespace eval ::wac::lna {
     variable lm_nf_nh {0 0.25 0.5 1 2 4 8 16}
     variable lm_keep_db 0.5
 
-    # Bench conventions (*wacsizer: architecture*, section 2): 100 fF at the pad, 50 fF at
-    # each inductor end. The exploration decks feed M1's gate through a 10 kohm resistor from
-    # an ideal bias, the value of the hand core's rppd RB.
-    variable c_pad 100e-15
-    variable c_end 50e-15
+    # The exploration decks feed M1's gate through a 10 kohm resistor from an ideal bias, the
+    # value of the hand core's rppd RB.
     variable rb 10e3
     # Cin, the DC block: five times the gate's capacitance with Cex, at least 0.5 pF
     variable cin_ratio 5.0
@@ -881,21 +878,26 @@ proc ::wac::lna::Run {opts base} {
     return $result
 }
 
+# The bench network around the core, with the pad and inductor-end capacitances of the
+# sign-off benches' network.spice
+proc ::wac::lna::Network {opts wf} {
+    variable rb
+    set f0 [expr {double([dict get $opts -f0])}]
+    set net [dict create f0 $f0 w [expr {2 * acos(-1.0) * $f0}] w0 [expr {2 * acos(-1.0) * $f0}] \
+        q [expr {double([dict get $opts -q])}] z0 [expr {double([dict get $opts -z0])}] \
+        wf $wf l [dict get [::wac::kit::device [dict get $opts -dev]] lmin_um] \
+        rb $rb rg 0 corner [dict get $opts -corner]]
+    return [dict merge $net [::wac::benches::parasitics]]
+}
+
 # One pass of steps 1 and 2, the budget and the headroom on a characterisation at VDS.
 # Returns dict vds1 (M1's VDS at the sizing corner), notes, s12, net, jopt, nf1, headroom.
 proc ::wac::lna::Pass {opts corners icore cache base vds} {
-    variable c_pad
-    variable c_end
-    variable rb
     set corner [dict get $opts -corner]
     set f0 [expr {double([dict get $opts -f0])}]
-    set dev [dict get $opts -dev]
     set s12 [Steps12 $opts $corners $vds $cache]
     set wf [dict get $s12 wf]
-    set net [dict create f0 $f0 w [expr {2 * acos(-1.0) * $f0}] w0 [expr {2 * acos(-1.0) * $f0}] \
-        q [expr {double([dict get $opts -q])}] z0 [expr {double([dict get $opts -z0])}] \
-        wf $wf l [dict get [::wac::kit::device $dev] lmin_um] \
-        rb $rb c_pad $c_pad c_end $c_end rg 0 corner $corner]
+    set net [Network $opts $wf]
     set jopt [dict get $s12 jopt]
     set data [LoadChar [dict get $s12 char]]
     # the bias loops start from the gate voltage at J_OPT
