@@ -52,9 +52,9 @@ build/gds/$(NAME).gds: $(SIZING) layout/$(NAME).py
 guard-ring: build/gds/$(NAME).gds
 	$(PYTHON) layout/guard_ring.py build/gds/$(NAME).gds $(SIZING)
 
-# The committed characterisations of sg13_lv_nmos that wac_lna and the sizing cases read: the
-# reference set (1 um fingers) and the same set at 2 um fingers for wac_lna's step 2, run side
-# by side into build/char and copied into char/ and doc/char/. Only this target writes char/.
+# The committed characterisations of sg13_lv_nmos at VDS 0.45 V, 1 um and 2 um fingers, run side
+# by side into build/char and copied into char/ and doc/char/; wac_lna reads them when its
+# conditions match. Only this target writes char/.
 CHAR_FREQS := 1e9 2e9 2.44e9 3e9 4e9 5e9 6e9
 CHAR_WF2   := sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json
 char:

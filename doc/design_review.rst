@@ -1,26 +1,46 @@
 Design review
 =============
 
-The plan of wacsizer went through six reviews, and this table keeps their result: one row for
-each finding, with its fix and the test or run that covers it. The first review, *wacsizer: design
-review of the plan* (R1-R11), was given the requirements, the plan, the locked limits and the
-sign-off manual; three reviewers each hunted one kind of failure across the whole design (ordinary
-operation; limits, errors and mode changes; budgets), stopped at five serious faults, and ran small
-ngspice decks on the kit's models only where one number decided a finding. The second review
-(cases 1-3) read the plan against the specification and kept each case that held for the plan as
-written. The review of the changes after the first sign-off (R12-R16) gave one reviewer the
-requirements, the plan and the work items drafted from those changes; it worked by reading and hand
-calculation. The review of wac_char and steps 1-4 (R17-R20, T1-T6) checked the characterisation
-with a second simulation written apart from the project, ran steps 1-4 on requests the project had
-not seen, and read the tests against the cross-check tables. The review of steps 5-7 and the
-sign-off budget (R21-R28, T7-T9) ran steps 1-7 on ten requests the project had not seen, rebuilt
-each design in a deck written apart from the project, changed the product to see which tests
-still passed, probed the start-up bench with slow-bias plants and ran the sign-off benches with
-the kit's RF card. Every finding was accepted and the plan changed; no requirement or limit was
-eased. The failing cases are written out with their figures in the review records; the rows below
-keep one line of each. Of the findings of the review
-of the next-release plan (N1-N5), N5 has its row with lna_core's sign-off budget; N1-N4 belong to
-blocks not begun and get their rows with them.
+wacsizer has been through six reviews. This table keeps one row for each finding: the failing
+case in a sentence, its severity, the fix and the test or run that covers it. Every finding was
+accepted and the plan changed to meet it; no requirement or limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - review
+     - findings
+     - how it worked
+   * - *wacsizer: design review of the plan*
+     - R1-R11
+     - given the requirements, the plan, the locked limits and the sign-off manual, three
+       reviewers each hunted one kind of failure across the design (ordinary operation; limits,
+       errors and mode changes; budgets), with small ngspice decks on the kit's models where one
+       number decided a finding
+   * - the second review
+     - cases 1-3
+     - the plan read against the specification; each case that held for the plan as written kept
+   * - the changes after the first sign-off
+     - R12-R16
+     - the requirements, the plan and the work items drafted from those changes, read with hand
+       calculations
+   * - wac_char and steps 1-4
+     - R17-R20, T1-T6
+     - the characterisation checked with a second simulation written apart from the project,
+       steps 1-4 run on requests the project had not seen, the tests read against the
+       cross-check tables
+   * - steps 5-7 and the sign-off budget
+     - R21-R28, T7-T9
+     - steps 1-7 run on ten requests the project had not seen, each design rebuilt in a deck
+       written apart from the project, the product changed to see which tests still passed, the
+       start-up bench probed with slow-bias plants, the sign-off benches run with the kit's RF card
+   * - the next-release plan
+     - N1-N5
+     - N5 has its row here with lna_core's sign-off budget; N1-N4 belong to blocks not begun and
+       get their rows with them
+
+The T rows are the test findings, numbered in the order of their review's list.
 
 Severity, in three grades:
 
@@ -29,17 +49,13 @@ Severity, in three grades:
 - **low**: cost or clarity.
 
 A finding whose part is not built yet stands in signoff/pending under the row that its
-covered-by cell names, until that test or run exists. The work that will build it is named in
-brackets:
+covered-by cell names, until that test or run exists. The cell names in brackets the work that
+will build it:
 
-- steps 5-7 work: *wac_lna steps 5-7 on the whole bench input network*;
 - corner-check work: *The corner check, its return to step 4, the mirror ratio and the drawn
   schematic*;
 - cases work: *The sizing cases over 1-6 GHz and the scikit-rf cross-check*;
 - wac_signoff work: *wac_signoff, the demo and the two README commands*.
-
-The six test findings of the review of wac_char and steps 1-4 are numbered T1-T6 here in the order
-of that review's list, and the three of the review of steps 5-7, T7-T9.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +143,7 @@ of that review's list, and the three of the review of steps 5-7, T7-T9.
      - ``review:R8`` (wac_signoff work)
      - open
    * - R9
-     - ngspice 45 runs two threads whatever OMP_NUM_THREADS says: 19.1 s CPU over 10.2 s wall
+     - ngspice 45 runs two threads a run whatever OMP_NUM_THREADS says
      - low
      - ``set num_threads=1`` in every run folder and in ``[spice] init``; budgets on 2 cores
      - ``[spice] init`` of signoff/lna_core.toml; wac_char's run folders (``tests/spice.test``
@@ -208,12 +224,13 @@ of that review's list, and the three of the review of steps 5-7, T7-T9.
        lna-step6-1); the VDS is the 50 mV grid point nearest M1's (R18)
      - built
    * - R15
-     - CI on 2 cores adds up to 52-58 min against the plan's budget
+     - CI on 2 cores adds up to 52-58 min against a budget of 50 min (60 min the hard limit)
      - medium
      - one ngspice per corner for the sizing loop, a coarse J grid refined once, one shared
        sizing in the tests
-     - ``review:R15``: wac_lna timed under ``taskset -c 0,1`` (corner-check work; steps 1-4 alone
-       are timed in doc/lna_study.md); the cases' time (cases work); ``.ci/run`` in doc/ci.md
+     - ``review:R15``: wac_lna with the corner check timed under ``taskset -c 0,1`` (corner-check
+       work; steps 1-7 without it take 12.0-17.4 s on 2 cores, doc/lna_study.md, Run time); the
+       cases' time (cases work); ``.ci/run`` in doc/ci.md
      - open
    * - R16
      - the bias branch counted in ``-idd 3e-3`` with a 1:10 mirror leaves a 2.73 mA core:
@@ -261,7 +278,7 @@ of that review's list, and the three of the review of steps 5-7, T7-T9.
      - high
      - the prediction is the characterisation's per-um figures at the core's J, scaled by W, in
        the chained network with the inductors written; a solve on the core's own Y parameters
-       is printed beside and never compared
+       is printed beside as a second opinion, never the prediction
      - ``tests/lna.test`` lna-r20-1 (per-um figures moved by 10% move the predicted ZIN at
        f0 by more than 1 ohm; the check deck holds none of them); the cases' table naming the
        model: ``review:R20`` (cases work)
@@ -392,8 +409,9 @@ of that review's list, and the three of the review of steps 5-7, T7-T9.
      - the interface stated (the IBIAS reference follows EN; power-down measured with both
        off); the benches claim what they simulate: a core that EN cannot turn on reads 2 us,
        EN low with the reference on is not simulated
-     - the headers of ``benches/lna_core/tran.sp`` and ``pd.sp`` and of ``scripts/t_en.py``;
-       fault ``en_open`` in ``signoff run``
+     - the comment on the sources of ``benches/lna_core/tran.sp`` (the IBIAS reference follows
+       EN), the headers of ``pd.sp`` and of ``scripts/t_en.py``; fault ``en_open`` in ``signoff
+       run``
      - built
    * - R24
      - the kit's RF card (rfmode=1) was nowhere compared with the sign-off's model choice; its

@@ -3,8 +3,9 @@
 * over 2.40-2.48 GHz? Port 1 drives the RF pad, port 2 loads RFOUT. EN high, IBIAS on.
 * Figures: s21_db at 2.44 GHz; s11_db and s12_db, the worst (greatest) point over 2.40-2.48 GHz;
 * s22_db at 2.44 GHz; all in dB. f_pk_ghz, the frequency of the S21 peak on the grid, in GHz
-* (design review R11: the output tank resonates at f0 with Cdb, Cgd and Cout's reflected part). The grid puts 2.44 GHz on point 14 and 2.40-2.48 GHz on points
-* 10-18 (ngspice 45's meas does not work on an sp plot, so the figures come from indexing).
+* (design review R11: the output tank resonates at f0 with Cdb, Cgd and Cout's reflected part).
+* The grid puts 2.44 GHz on point 14 and 2.40-2.48 GHz on points 10-18: ngspice 45's meas does
+* not work on an sp plot, so the figures come from indexing.
 .include values.spice
 .include network.spice
 .param vdd=1.2

@@ -1,11 +1,5 @@
-* lna_core tran bench: start-up time from EN rising (design review R4, R22, R23)
-* From EN rising, how long until the output envelope stays within +-1 dB of its final value? Limit
-* 1 us. A -40 dBm tone at 2.44 GHz from 50 ohm, RFOUT into 50 ohm; the IBIAS reference follows EN.
-* Two runs: the reference, EN high from DC for 40 ns, and the step, EN and the reference rising at
-* t_edge = 25 ns, then t_window of values.spice (five of the slowest bias time constant, at most
-* the limit). scripts/t_en.py prints t_en_us; an unsettled core reads 2 us, twice the limit.
-* Caught: a core that EN cannot turn on (the en_open fault). Not seen: a core whose enable switches
-* stay on, which starts from zero like a good one; EN low with the reference on is not simulated.
+* lna_core tran bench: start-up time from EN rising
+* How long from EN rising until the output envelope stays within +-1 dB of its final value?
 .include values.spice
 .include network.spice
 .param vdd=1.2
@@ -19,12 +13,15 @@
 VS SRC_EMF 0 dc 0 sin(0 {vs_amp} {f0})
 RSRC SRC_EMF PAD 50
 RLOAD RFOUT 0 50
+* the IBIAS reference follows EN, as the interface has it
 VEN EN 0 pulse({en_from_dc*vdd} {vdd} {t_edge} {t_rise} {t_rise} 1 2)
 IBIAS 0 IBIAS pulse({en_from_dc*ibias} {ibias} {t_edge} {t_rise} {t_rise} 1 2)
 .control
+* reference run
 save v(RFOUT) v(EN)
 tran 20p $&t_reference 0 20p
 wrdata tran_reference.txt v(RFOUT)
+* step run: t_window of values.spice after the edge
 alterparam en_from_dc=0
 reset
 save v(RFOUT) v(EN)

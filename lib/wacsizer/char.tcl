@@ -1,12 +1,11 @@
-# wacsizer: wac_char, the characteristic current densities of a kit device.
+# wacsizer: wac_char, the characteristic current densities of a kit device
 #
-# One ngspice process a corner sweeps the drain current density of a test device on a log
-# grid at a fixed VDS (the gate goes where the current needs it, up to the model's 1.6 V),
-# and at each density measures the two-port Y parameters (fT, fMAX, capacitances per um)
-# and NF at six noiseless source impedances at each frequency asked for. This file turns
-# those figures into the per-J table, picks J at peak fT, peak fMAX and minimum NF, prints
-# them beside the paper's 90 nm figures, and writes a CSV table and an SVG plot per corner
-# and one JSON summary per condition set (<stem>.json in -out), which wac_lna reads.
+# wac_char measures the drain current density J at peak fT, at peak fMAX and at minimum NF,
+# at each corner. One ngspice run a corner drives a test device through a log grid of J at a
+# fixed VDS, the gate following the current up to the model's VGS_MAX, and reads the Y
+# parameters and, at each frequency asked for, NF from a set of noiseless source impedances.
+# From these we build the per-J table of per-um figures, pick the densities, and write a CSV
+# table and an SVG plot per corner and a JSON summary per condition set, which wac_lna reads.
 
 package require Tcl 8.6
 package require json
@@ -28,30 +27,28 @@ namespace eval ::wac::char {
         -dev sg13_lv_nmos -wf 1.0 -l 0.13 -nf 10 -vds 0.45 -corners {typ ff ss} \
         -f {2.44e9} -out ""]
 
-    # The condition set of the committed characterisation that wac_lna and the sizing
-    # cases read; any other set writes a file named by its conditions.
+    # conditions of the committed characterisation
     variable reference [dict create \
         dev sg13_lv_nmos wf_um 1.0 l_um 0.13 nf 10 vds_v 0.45 corners {typ ff ss} \
         freqs_hz {1e9 2e9 2.44e9 3e9 4e9 5e9 6e9}]
 
-    # Density grid, mA/um: 33 points from 0.005 to 0.8 (14.5 a decade)
+    # density grid, mA/um
     variable grid [dict create jmin 0.005 jmax 0.8 points 33]
 
-    # Y parameters are read at 1 GHz; fT and fMAX are checked again at 2 GHz, where
-    # |h21| and sqrt(U) must still fall 20 dB a decade (f*|h21| and f*sqrt(U) agree).
+    # Y parameters are read at 1 GHz and again at 2 GHz: f*|h21| and f*sqrt(U) must agree
+    # within 5% there, or |h21| and U are not yet on their 20 dB a decade roll-off.
     variable f_ac {1e9 2e9}
     variable slope_tolerance 0.05
 
-    # The fit and the NF-versus-Rs sweep must agree on RSOPT within 10% (*wacsizer:
-    # architecture*, section 5). Sweep points are these multiples of the estimated RSOPT.
+    # RSOPT from the noise fit and from the NF-against-Rs sweep must agree within 10%. The
+    # sweep steps Rs through these multiples of the estimated RSOPT, at the estimated XSOPT.
     variable rsopt_tolerance 0.10
     variable sweep_factors {0.25 0.4 0.63 1.0 1.6 2.5 4.0}
 
-    # The paper's 90 nm figures, printed for comparison only, never a pass mark.
-    # *Algorithmic Design of CMOS LNAs and PAs for 60-GHz Radio*, section II-A: peak fT at 0.3-0.35 mA/um, peak fMAX at 0.2, J_OPT at 0.15;
-    # Cgs, Cgd and Csb about 1, 0.5 and 1.5 fF/um; extrinsic gm about 1 mS/um; noise
-    # parameters of a cascode at 0.15 mA/um: Rn 1880 ohm*um, RSOPT 1200 ohm*um at 60 GHz,
-    # XSOPT 50000 ohm*GHz*um.
+    # The 90 nm figures of *Algorithmic Design of CMOS LNAs and PAs for 60-GHz Radio*,
+    # section II-A, printed for comparison only, never a pass mark. Its peak fT lies at
+    # 0.3-0.35 mA/um; its noise parameters, in ohm*um and ohm*um*GHz, are a cascode's at
+    # 0.15 mA/um.
     variable paper [dict create \
         jpk_ft 0.3 jpk_fmax 0.2 jopt 0.15 gm 1.0 cgs 1.0 cgd 0.5 csb 1.5 \
         rn_w 1880 rsopt_w "1200 at 60 GHz" xsopt_wf 50000]
@@ -65,11 +62,12 @@ proc ::wac::char::Num {value} {
     return [format %.6g $value]
 }
 
-# Options of wac_char, checked; returns the option dict with every default filled in.
 proc ::wac::char::Options {arguments} {
     variable defaults
     set opts [::wac::kit::Options wac_char $arguments $defaults \
         "-dev DEV -wf UM -l UM -nf N -vds V -corners LIST -f HZ_LIST -out DIR"]
+
+    # device and its sizes
     set dev [dict get $opts -dev]
     if {$dev ni [::wac::kit::devices]} {
         Fail "-dev \"$dev\" is not a device of [::wac::kit::name] that wac_char knows: expected [join [::wac::kit::devices] {, }]"
@@ -82,6 +80,8 @@ proc ::wac::char::Options {arguments} {
     if {![regexp {^[1-9][0-9]*$} $nf] || $nf > 200} {
         Fail "-nf \"$nf\" must be a whole number of fingers from 1 to 200"
     }
+
+    # frequencies for NF
     set freqs [dict get $opts -f]
     if {[catch {llength $freqs}] || [llength $freqs] == 0} {
         Fail "-f must be a list of one or more frequencies in Hz, from 0.5e9 to 10e9"
@@ -92,6 +92,8 @@ proc ::wac::char::Options {arguments} {
     if {[llength [lsort -unique -real $freqs]] != [llength $freqs]} {
         Fail "-f \"$freqs\" names a frequency twice"
     }
+
+    # corners of the limits file
     set corners [dict get $opts -corners]
     if {[catch {llength $corners}] || [llength $corners] == 0} {
         Fail "-corners must name one or more corners of the limits file: [join [dict keys [Corners]] {, }]"
@@ -105,7 +107,7 @@ proc ::wac::char::Options {arguments} {
     if {[llength [lsort -unique $corners]] != [llength $corners]} {
         Fail "-corners \"$corners\" names a corner twice"
     }
-    # results go where the caller works, never into the checkout (design review R19)
+    # default: the caller's folder (R19)
     if {[dict get $opts -out] eq ""} {
         dict set opts -out [pwd]
     }
@@ -117,14 +119,12 @@ proc ::wac::char::CheckRange {option value low high unit} {
     ::wac::kit::CheckRange wac_char $option $value $low $high $unit
 }
 
-# Corners of the project's copy of the locked limits file.
 proc ::wac::char::Corners {} {
     variable root
     return [::wac::kit::limits_corners [file join $root signoff lna_core.limits.toml]]
 }
 
-# The measurement's conditions from checked options: what the summary stores and what a
-# reader must match (second review, case 3).
+# conditions a reader must match
 proc ::wac::char::Conditions {opts} {
     variable grid
     set corners [dict create]
@@ -140,8 +140,7 @@ proc ::wac::char::Conditions {opts} {
         grid $grid t0_k 290.0]
 }
 
-# File stem of a condition set: the device name for the reference set, the device and
-# every condition otherwise.
+# reference set: device name only
 proc ::wac::char::Stem {conditions} {
     variable reference
     set same 1
@@ -166,7 +165,7 @@ proc ::wac::char::Stem {conditions} {
         [join [dict keys [dict get $conditions corners]] -] [join $ghz -]]
 }
 
-# The log grid of target densities, mA/um.
+# target densities, mA/um
 proc ::wac::char::Grid {} {
     variable grid
     dict with grid {}
@@ -177,11 +176,10 @@ proc ::wac::char::Grid {} {
     return $out
 }
 
-# The deck of one corner. Four copies of the device share the bias that the first one
-# finds: Xbias (the current-driven bias), Xy (rfmode=0, every terminal on its own source,
-# for the Y parameters), Xr (rfmode=1, the kit's RF model with gate resistance, for fMAX)
-# and Xn (rfmode=0, behind the noiseless source impedance, for NF). TARGETS, when given,
-# replaces the density grid (mA/um).
+# Three copies of the device take the gate voltage that the current-driven Xbias finds: Xy
+# (rfmode=0, a source on every terminal) for the Y parameters, Xr (rfmode=1, with gate
+# resistance) for fMAX and Xn (rfmode=0, behind a noiseless source) for NF. Xtop, at VGS_MAX,
+# gives the largest current the sweep can reach. TARGETS, in mA/um, replaces the density grid.
 proc ::wac::char::Deck {conditions corner {targets ""}} {
     variable f_ac
     variable sweep_factors
@@ -195,6 +193,7 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
     set targets [lmap j $targets {Num [expr {$j * $width * 1e-3}]}]
     set nfreq [llength $freqs_hz]
 
+    # netlist and bias loop
     set deck [list \
         "* wac_char $dev at $corner ([dict get $spec process], [dict get $spec temp] C): $nf x [Num $wf_um] um, L [Num $l_um] um, VDS [Num $vds_v] V" \
         "* Written by wac_char (lib/wacsizer/char.tcl); data lines start with \"wac: \"." \
@@ -245,7 +244,7 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
         "let nj = [llength $targets]" \
         "let nfq = $nfreq" \
         "* registers: analysis plots are destroyed after each run, const keeps these" \
-        "let reg = vector(16)" \
+        "let reg = vector([expr {4 + 6 + [llength $sweep_factors]}])" \
         "op" \
         "let reg\[3\] = -i(vdtop)" \
         "setplot const" \
@@ -278,12 +277,14 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
         "  alter vgr dc = \$&vgs" \
         "  alter vsig dc = \$&vgs" \
         "  op"]
+
+    # operating-point figures
     foreach var {gm gds cgg cgsol cgdol} {
         lappend deck "  let v = @n.xy.n${dev}\[$var\]" "  echo \"wac: op_$var\[\$&kj\] = \$&v\""
     }
     lappend deck "  setplot const" "  destroy all"
 
-    # Y parameters: the driven source, then the currents read as y = -i(source)
+    # Y parameters by driven terminal
     set runs {
         g {vgy vgr} {ygg vgy ydg vdy r11 vgr r21 vdr}
         d {vdy vdr} {ygd vgy ydd vdy ybd vby r12 vgr r22 vdr}
@@ -301,6 +302,7 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
                     "  let v = real(t\[$k\])" "  echo \"wac: ${name}_re\[\$&kj,$k\] = \$&v\"" \
                     "  let v = imag(t\[$k\])" "  echo \"wac: ${name}_im\[\$&kj,$k\] = \$&v\""
             }
+            # Cgg for the noise impedances
             if {$name eq "ygg"} {
                 lappend deck "  let reg\[2\] = imag(t\[0\])/(2*pi*[Num [lindex $f_ac 0]])"
             }
@@ -309,10 +311,9 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
         foreach source $sources {lappend deck "  alter $source acmag = 0"}
     }
 
-    # Noise at each frequency: four impedances (a,b) (a,2b) (a,3b) (2a,b) with a = b =
-    # 1/(w Cgg) give the noise form in closed form, hence an estimate of the optimum; two
-    # more, (a/2,2b) and (2a,3b), complete the fit set; the sweep runs Rs around the
-    # estimated RSOPT with the source reactance at the estimated XSOPT.
+    # Noise at each frequency: with a = 1/(w Cgg), the impedances (a,a) (a,2a) (a,3a) (2a,a)
+    # solve the noise form in closed form for an estimate of the optimum, and (a/2,2a) and
+    # (2a,3a) complete the six fit points. The Rs sweep then runs about that estimate.
     lappend deck \
         "  let cgg = reg\[2\]" \
         "  let kf = 0" \
@@ -354,7 +355,7 @@ proc ::wac::char::Deck {conditions corner {targets ""}} {
     return "[join $deck \n]\n"
 }
 
-# Control lines of one noise point P: source RS + jXS (const vectors rs, xs) at frequency fr.
+# noise point P at rs + j xs
 proc ::wac::char::NoisePoint {p} {
     return [list \
         "    let lv = xs/om" \
@@ -370,7 +371,6 @@ proc ::wac::char::NoisePoint {p} {
         "    destroy all"]
 }
 
-# Figure NAME of FIGURES; a missing one fails, naming LABEL.
 proc ::wac::char::Get {figures name label} {
     if {![dict exists $figures $name]} {
         Fail "$label: the run printed no $name"
@@ -378,7 +378,6 @@ proc ::wac::char::Get {figures name label} {
     return [dict get $figures $name]
 }
 
-# The per-J table of one corner from the figures of its run.
 proc ::wac::char::Table {conditions figures label} {
     variable f_ac
     variable slope_tolerance
@@ -388,6 +387,8 @@ proc ::wac::char::Table {conditions figures label} {
     set width [expr {$wf_um * $nf}]
     set targets [Grid]
     set npoints [llength $targets]
+
+    # points below VGS_MAX
     if {[dict exists $figures top]} {
         set count [expr {int([dict get $figures top])}]
         if {$count < 5} {
@@ -400,12 +401,15 @@ proc ::wac::char::Table {conditions figures label} {
     set w1 [expr {2.0 * $pi * [lindex $f_ac 0]}]
     set rows {}
     for {set k 0} {$k < $count} {incr k} {
+        # check the settled density
         set id [Get $figures "id\[$k\]" $label]
         set j [expr {$id / $width * 1e3}]
         set target [lindex $targets $k]
         if {abs($j / $target - 1.0) > 0.01} {
             Fail "$label: point $k draws [Num $j] mA/um against [Num $target] asked; the bias loop did not settle"
         }
+
+        # per-um figures at 1 GHz
         foreach name {ygg ydg r11 r21 ygd ydd ybd r12 r22 ygb ydb ybs} {
             foreach f {0 1} {
                 set y($name,$f) [list [Get $figures "${name}_re\[$k,$f\]" $label] \
@@ -428,7 +432,7 @@ proc ::wac::char::Table {conditions figures label} {
             dict set row ${key}_ff_um [expr {$value / $width * 1e15}]
         }
 
-        # fT from f*|h21| and fMAX from f*sqrt(U), at both frequencies
+        # fT = f*|h21|, fMAX = f*sqrt(U) with Mason's U, at both frequencies
         set ft {}
         set fmax {}
         foreach f {0 1} {
@@ -454,7 +458,7 @@ proc ::wac::char::Table {conditions figures label} {
         dict set row ft_ghz [expr {[lindex $ft 0] / 1e9}]
         dict set row fmax_ghz [expr {[lindex $fmax 0] / 1e9}]
 
-        # second estimates from the model's operating point
+        # operating-point gm, Cgg and fT
         set gm_op [Get $figures "op_gm\[$k\]" $label]
         set cgg_op [expr {[Get $figures "op_cgg\[$k\]" $label] + [Get $figures "op_cgsol\[$k\]" $label] + [Get $figures "op_cgdol\[$k\]" $label]}]
         dict set row gm_op_ms_um [expr {$gm_op / $width * 1e3}]
@@ -482,6 +486,7 @@ proc ::wac::char::Table {conditions figures label} {
                     lappend sweep [list $r [::wac::noise::nf_db $factor]]
                 }
             }
+            # fit and sweep must agree
             if {[catch {::wac::noise::fit $points} params]} {
                 Fail "$where: $params"
             }
@@ -521,8 +526,7 @@ proc ::wac::char::Div {a b} {
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
 
-# Rs at the minimum of NF against Rs: SWEEP is a list of {Rs NF_dB}; the minimum must lie
-# inside the sweep.
+# NF minimum over log Rs
 proc ::wac::char::SweepMinimum {sweep label} {
     set xs [lmap point $sweep {expr {log10([lindex $point 0])}}]
     set ys [lmap point $sweep {lindex $point 1}]
@@ -530,11 +534,8 @@ proc ::wac::char::SweepMinimum {sweep label} {
     return [expr {pow(10.0, [dict get $pick x])}]
 }
 
-# The extreme (SENSE max or min) of YS over XS (increasing), refined by the parabola
-# through it and its two neighbours. Returns a dict: x, y (the refined extreme), index
-# (the grid point), from_first and to_last (x distances to the ends). An extreme on the
-# first or last point fails: the true one may lie outside (design review R5). SHOW, a
-# command prefix, words an x for that message.
+# The grid extreme of YS over XS, refined by the parabola through it and its neighbours.
+# An extreme on the first or last point fails, since the true one may lie outside (R5).
 proc ::wac::char::Extreme {xs ys sense label {show ::wac::char::Num}} {
     set n [llength $xs]
     if {$n < 3 || [llength $ys] != $n} {
@@ -548,11 +549,15 @@ proc ::wac::char::Extreme {xs ys sense label {show ::wac::char::Num}} {
     # doubles: Tcl divides integers as integers
     set xs [lmap x $xs {expr {double($x)}}]
     set ys [lmap y $ys {expr {double($y)}}]
+
+    # check the sweep increases
     for {set i 1} {$i < $n} {incr i} {
         if {!([lindex $xs $i] > [lindex $xs [expr {$i - 1}]])} {
             Fail "$label: the sweep does not increase at point $i"
         }
     }
+
+    # extreme on the grid
     set best 0
     for {set i 1} {$i < $n} {incr i} {
         set y [lindex $ys $i]
@@ -568,7 +573,7 @@ proc ::wac::char::Extreme {xs ys sense label {show ::wac::char::Num}} {
     }
     lassign [lrange $xs [expr {$best - 1}] [expr {$best + 1}]] x0 x1 x2
     lassign [lrange $ys [expr {$best - 1}] [expr {$best + 1}]] y0 y1 y2
-    # vertex of the parabola through the three points
+    # parabola through three points
     set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
     set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
     set curvature [expr {($d12 - $d01) / ($x2 - $x0)}]
@@ -585,8 +590,8 @@ proc ::wac::char::Extreme {xs ys sense label {show ::wac::char::Num}} {
         from_first [expr {$x - [lindex $xs 0]}] to_last [expr {[lindex $xs end] - $x}]]
 }
 
-# A characterisation summary (the JSON that run writes) as a dict. A file that cannot be read,
-# or has no conditions or corners, fails with a line that names it and no command.
+# Reads a summary that run wrote. Its errors name the file and no command, so that a caller
+# can report them as its own.
 proc ::wac::char::load {path} {
     if {[catch {
         set chan [open $path r]
@@ -604,8 +609,8 @@ proc ::wac::char::load {path} {
     return $data
 }
 
-# The log-J axis of the per-J table ROWS at density J (mA/um): {LOGJ X}, the rows' log10 J and
-# log10 J, for Interp. A J outside the rows fails, naming the corner LABEL and no command.
+# Interp's axis for the table ROWS at density J: the rows' log10 J and log10 of J itself.
+# A J outside the rows fails, naming the corner LABEL but no command.
 proc ::wac::char::density_axis {rows j label} {
     set low [dict get [lindex $rows 0] j_ma_um]
     set high [dict get [lindex $rows end] j_ma_um]
@@ -616,7 +621,7 @@ proc ::wac::char::density_axis {rows j label} {
     return [list [lmap row $rows {expr {log10([dict get $row j_ma_um])}}] [expr {log10($j)}]]
 }
 
-# Linear interpolation of YS over XS at X (XS increasing; X inside).
+# linear; XS must increase
 proc ::wac::char::Interp {xs ys x} {
     set n [llength $xs]
     set x [expr {double($x)}]
@@ -634,17 +639,19 @@ proc ::wac::char::Interp {xs ys x} {
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
 }
 
-# Picks of one corner from its table: J at peak fT, peak fMAX and minimum NF at each
-# frequency, each with the per-um figures at that density.
 proc ::wac::char::Picks {conditions rows label} {
     set logj [lmap row $rows {expr {log10([dict get $row j_ma_um])}}]
     set show {apply {{x} {format "%.3g mA/um" [expr {pow(10.0, $x)}]}}}
     set picks [dict create]
+
+    # peak fT and fMAX
     foreach {name column sense} {ft ft_ghz max fmax fmax_ghz max} {
         set values [lmap row $rows {dict get $row $column}]
         set pick [Extreme $logj $values $sense "$label: peak $name" $show]
         dict set picks $name [PickAt $rows $logj $pick $column]
     }
+
+    # minimum NF at each frequency
     set freqs [dict get $conditions freqs_hz]
     for {set f 0} {$f < [llength $freqs]} {incr f} {
         set values [lmap row $rows {dict get $row noise $f nfmin_db}]
@@ -670,9 +677,8 @@ proc ::wac::char::PickAt {rows logj pick column} {
     return $out
 }
 
-# Runs wac_char; returns a dict: conditions, stem, json (path), corners (name -> dict of
-# rows, picks, csv, svg, cpu_s, wall_s), wall_s. The summary, tables and plots go into -out;
-# the run folders go into a folder of their own there, removed once the run has succeeded.
+# The run folders go into a scratch folder under -out, removed only once the whole run has
+# succeeded, so that a failed run leaves its decks and logs to read.
 proc ::wac::char::run {args} {
     set opts [Options $args]
     set conditions [Conditions $opts]
@@ -680,6 +686,8 @@ proc ::wac::char::run {args} {
     set out [dict get $opts -out]
     file mkdir $out
     set scratch [::wac::spice::scratch $out]
+
+    # one deck a corner
     set jobs {}
     foreach corner [dict keys [dict get $conditions corners]] {
         set dir [::wac::spice::rundir [file join $scratch ${stem}_$corner]]
@@ -692,6 +700,7 @@ proc ::wac::char::run {args} {
     set runs [::wac::spice::run $jobs]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 
+    # table and picks per corner
     set result [dict create conditions $conditions stem $stem wall_s $wall corners {}]
     foreach corner [dict keys [dict get $conditions corners]] run $runs {
         set label "$corner ([dict get $run dir])"
@@ -705,6 +714,7 @@ proc ::wac::char::run {args} {
             cpu_s [dict get $run cpu_s] wall_s [dict get $run wall_s]]
     }
 
+    # tables, plots and summary
     foreach corner [dict keys [dict get $result corners]] {
         set data [dict get $result corners $corner]
         set csv [file join $out ${stem}_$corner.csv]
@@ -721,7 +731,6 @@ proc ::wac::char::run {args} {
     return $result
 }
 
-# CSV table of one corner.
 proc ::wac::char::WriteCsv {path conditions rows} {
     set freqs [dict get $conditions freqs_hz]
     set columns {j_ma_um vgs_v gm_ms_um gm_op_ms_um gmb_ms_um gds_ms_um cgg_ff_um cgg_op_ff_um cgs_ff_um cgd_ff_um cgb_ff_um csb_ff_um cdb_ff_um ft_ghz ft_op_ghz fmax_ghz}
@@ -745,8 +754,8 @@ proc ::wac::char::WriteCsv {path conditions rows} {
     WriteText $path "[join $lines \n]\n"
 }
 
-# Writes TEXT to PATH through a file of this process's own, renamed into place, so that a
-# reader, or a second run writing the same file at once, never sees half of it.
+# Write to a file of this process's own and rename it into place, so that a reader, or a
+# second run writing the same file at once, never sees half of it.
 proc ::wac::char::WriteText {path text} {
     set tmp $path.[pid].tmp
     set out [open $tmp w]
@@ -755,13 +764,14 @@ proc ::wac::char::WriteText {path text} {
     file rename -force $tmp $path
 }
 
-# The committed summary: the conditions, the picks and the per-J table of every corner.
 proc ::wac::char::WriteJson {path result} {
     set conditions [dict get $result conditions]
     set freqs [dict get $conditions freqs_hz]
     set corner_objects {}
     foreach corner [dict keys [dict get $result corners]] {
         set data [dict get $result corners $corner]
+
+        # picks of the corner
         set picks [dict get $data picks]
         set pick_objects [list \
             peak_ft [PickJson [dict get $picks ft] ft_ghz] \
@@ -773,7 +783,7 @@ proc ::wac::char::WriteJson {path result} {
             lappend nf_objects [json::write object f_hz [Num [lindex $freqs $f]] {*}[lrange [JsonPairs $at {rn_w rsopt_w xsopt_wf}] 0 end] at $object]
         }
         lappend pick_objects min_nf [json::write array {*}$nf_objects]
-        # one line a table row keeps the file small and its diffs readable
+        # One line a table row keeps the file small and its diffs readable.
         json::write indented 0
         set row_objects {}
         foreach row [dict get $data rows] {
@@ -796,6 +806,8 @@ proc ::wac::char::WriteJson {path result} {
             picks [json::write object {*}$pick_objects] \
             table [json::write array {*}$row_objects]]
     }
+
+    # conditions and corners
     set grid [dict get $conditions grid]
     set text [json::write object \
         about [json::write string "generated by wac_char (lib/wacsizer/char.tcl); do not edit. Per-um figures: gm and gds in mS/um, capacitances in fF/um, Rn*W and RSOPT*W in ohm*um, XSOPT*W*f in ohm*um*GHz. fT, capacitances and noise use the kit's default model (rfmode=0, whose only gate resistance is RINT's); fMAX uses rfmode=1. NF from a noiseless source at T0 = 290 K."] \
@@ -826,8 +838,7 @@ proc ::wac::char::PickJson {pick value_key} {
     return [json::write object {*}$pairs]
 }
 
-# SVG plot of one corner: fT and fMAX (GHz) above, NFmin (dB) at each frequency below,
-# both against J on a log axis, the picks marked.
+# two panels over log J
 proc ::wac::char::WriteSvg {path conditions corner rows picks} {
     set width 640
     set left 70
@@ -852,7 +863,7 @@ proc ::wac::char::WriteSvg {path conditions corner rows picks} {
         "<rect width=\"100%\" height=\"100%\" fill=\"white\"/>" \
         "<text x=\"$left\" y=\"20\" font-size=\"13\">[XmlText $title]</text>"]
 
-    # curves: {label colour values} per panel
+    # curves, {label colour values}
     set top [list \
         [list "fT (rfmode=0)" "#1f77b4" [lmap row $rows {dict get $row ft_ghz}]] \
         [list "fMAX (rfmode=1)" "#d62728" [lmap row $rows {dict get $row fmax_ghz}]]]
@@ -871,6 +882,8 @@ proc ::wac::char::WriteSvg {path conditions corner rows picks} {
             foreach value [lindex $curve 2] {set ymax [expr {max($ymax, $value)}]}
         }
         set ymax [NiceCeiling $ymax]
+
+        # frame and value grid
         set ypos [list apply {{y0 height ymax v} {expr {$y0 + $height * (1.0 - $v / $ymax)}}} $y0 $height $ymax]
         lappend svg "<rect x=\"$left\" y=\"$y0\" width=\"$plot_w\" height=\"$height\" fill=\"none\" stroke=\"black\"/>"
         for {set i 0} {$i <= 4} {incr i} {
@@ -880,12 +893,16 @@ proc ::wac::char::WriteSvg {path conditions corner rows picks} {
                 "<text x=\"[expr {$left - 6}]\" y=\"[expr {$y + 4}]\" text-anchor=\"end\">[format %g $v]</text>"
         }
         lappend svg "<text x=\"18\" y=\"[expr {$y0 + $height / 2}]\" transform=\"rotate(-90 18 [expr {$y0 + $height / 2}])\" text-anchor=\"middle\">$unit</text>"
+
+        # density grid lines
         foreach j {0.005 0.01 0.02 0.05 0.1 0.2 0.5 0.8} {
             if {$j < [lindex $js 0] || $j > [lindex $js end]} continue
             set x [format %.1f [{*}$xpos $j]]
             lappend svg "<line x1=\"$x\" y1=\"$y0\" x2=\"$x\" y2=\"[expr {$y0 + $height}]\" stroke=\"#dddddd\"/>" \
                 "<text x=\"$x\" y=\"[expr {$y0 + $height + 14}]\" text-anchor=\"middle\">$j</text>"
         }
+
+        # curves and legend
         set legend_y [expr {$y0 + 14}]
         foreach curve $curves {
             lassign $curve label colour values
@@ -895,7 +912,8 @@ proc ::wac::char::WriteSvg {path conditions corner rows picks} {
             incr legend_y 14
         }
     }
-    # picks
+
+    # dashed line at each pick
     set marks [list [dict get $picks ft] [lindex $panels 0] "#1f77b4" \
                     [dict get $picks fmax] [lindex $panels 0] "#d62728"]
     for {set f 0} {$f < [llength $freqs]} {incr f} {
@@ -914,7 +932,7 @@ proc ::wac::char::XmlText {text} {
     return [string map {& &amp; < &lt; > &gt; \" &quot;} $text]
 }
 
-# The smallest of 1, 2, 2.5, 5 times a power of ten at or above VALUE.
+# axis top: 1, 2, 2.5 or 5 x 10^n
 proc ::wac::char::NiceCeiling {value} {
     if {!($value > 0)} {return 1.0}
     set decade [expr {pow(10.0, floor(log10($value)))}]
@@ -923,16 +941,19 @@ proc ::wac::char::NiceCeiling {value} {
     }
 }
 
-# The printed report of a run, as text.
 proc ::wac::char::Report {result} {
     variable paper
     set conditions [dict get $result conditions]
     set freqs [dict get $conditions freqs_hz]
+
+    # run heading
     set lines {}
     lappend lines [format "wac_char %s, %d x %g um, L %g um, VDS %g V, VSB 0; fT, capacitances and noise with the kit's default model (rfmode=0, whose only gate resistance is RINT's), fMAX with rfmode=1" \
         [dict get $conditions dev] [dict get $conditions nf] [dict get $conditions wf_um] \
         [dict get $conditions l_um] [dict get $conditions vds_v]]
     lappend lines "Beside each, the 90 nm figure of Algorithmic Design of CMOS LNAs and PAs for 60-GHz Radio (section II-A), for comparison only."
+
+    # one block a corner
     foreach corner [dict keys [dict get $result corners]] {
         set data [dict get $result corners $corner]
         set spec [dict get $conditions corners $corner]
@@ -945,6 +966,8 @@ proc ::wac::char::Report {result} {
             [dict get [lindex $rows 0] j_ma_um] [dict get [lindex $rows end] j_ma_um] [llength $rows] \
             [expr {[llength $rows] < [llength [Grid]] ? ", ends where the gate reaches VGS_MAX" : ""}] \
             $cpu [dict get $data wall_s]]
+
+        # picks beside the paper
         lappend lines [format "  %-24s %8s %13s %9s %9s %9s %9s  %s" density "J mA/um" "ends (dec)" "gm mS/um" "Cgs fF/um" "Cgd fF/um" "Csb fF/um" "paper J"]
         set entries [list \
             [format "peak fT %.1f GHz" [dict get $picks ft value]] [dict get $picks ft] [dict get $paper jpk_ft] \
@@ -961,6 +984,8 @@ proc ::wac::char::Report {result} {
         }
         lappend lines [format "  %-24s %8s %13s %9.1f %9.1f %9.1f %9.1f" "paper 90 nm" "" "" \
             [dict get $paper gm] [dict get $paper cgs] [dict get $paper cgd] [dict get $paper csb]]
+
+        # noise parameters at J_OPT
         for {set f 0} {$f < [llength $freqs]} {incr f} {
             set at [dict get $picks nf,$f]
             lappend lines [format "  at J_OPT, %g GHz: Rn*W %.0f ohm*um (paper %s), RSOPT*W %.0f ohm*um (paper %s), XSOPT*W*f %.0f ohm*um*GHz (paper %s)" \
@@ -969,6 +994,8 @@ proc ::wac::char::Report {result} {
         }
         lappend lines "  table [dict get $data csv], plot [dict get $data svg]"
     }
+
+    # summary line
     set count [dict size [dict get $result corners]]
     set corners [expr {$count == 1 ? "1 corner" : "$count corners side by side"}]
     lappend lines "" "summary [dict get $result json]; [format %.1f [dict get $result wall_s]] s wall for $corners"

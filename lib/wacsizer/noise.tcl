@@ -1,13 +1,4 @@
-# wacsizer: noise factor and the four noise parameters of a two-port.
-#
-# ngspice's .noise gives the device noise referred to the source EMF, inoise (V/sqrt(Hz)),
-# when the source resistance has noisy=0 and the source reactance is an inductor. That
-# noise is a quadratic form in the source impedance Zs = R + jX:
-#   N = inoise^2 = Sv + Si*(R^2 + X^2) + 2*Cr*R + 2*Ci*X
-# (Sv, Si: the equivalent input voltage and current noise; Cr, Ci: their correlation).
-# Lane's method fits this form, linear in its four unknowns, to NF measured at four or
-# more impedances; NFmin, Rn, RSOPT and XSOPT follow in closed form. F is taken at
-# T0 = 290 K from a noiseless source (design review R6).
+# wacsizer: two-port noise parameters
 
 package require Tcl 8.6
 package require math::linearalgebra
@@ -27,8 +18,9 @@ proc ::wac::noise::Fail {message} {
     return -level 2 -code error -errorcode {WAC NOISE} $message
 }
 
-# Noise factor from the input-referred noise INOISE (V/sqrt(Hz)) of a noiseless source
-# resistance RS (ohm): F = 1 + inoise^2 / (4 k T0 Rs).
+# F = 1 + inoise^2 / (4 k T0 Rs) at T0 = 290 K, inoise being ngspice's input-referred noise
+# behind a noisy=0 source resistance. A noisy source would sit at the circuit temperature,
+# and one given temp=16.85 reads 317 K in ngspice 45 (R6).
 proc ::wac::noise::factor {inoise rs} {
     variable k_boltzmann
     variable t0
@@ -48,11 +40,9 @@ proc ::wac::noise::nf_db {factor} {
     return [expr {10.0 * log10($factor)}]
 }
 
-# Fits the four noise parameters to POINTS, a list of {R X F}: source resistance and
-# reactance (ohm) and the noise factor measured there. Needs four or more points that
-# fix the form. Returns a dict:
-#   fmin nfmin_db rn rsopt xsopt   the noise parameters (ohm; XSOPT > 0 is inductive)
-#   rms_db                          the fit's rms residual in NF
+# Lane's method: N = inoise^2 = (F - 1) 4 k T0 R = Sv + Si*(R^2 + X^2) + 2*Cr*R + 2*Ci*X is
+# linear in Sv, Si, Cr and Ci, so a least-squares fit to four or more {R X F} points gives
+# NFmin, Rn, RSOPT and XSOPT in closed form. XSOPT > 0 is inductive.
 proc ::wac::noise::fit {points} {
     variable k_boltzmann
     variable t0
@@ -62,6 +52,8 @@ proc ::wac::noise::fit {points} {
     set kt4 [expr {4.0 * $k_boltzmann * $t0}]
     set rows {}
     set rhs {}
+
+    # check points, build rows
     foreach point $points {
         if {[llength $point] != 3} {
             Fail "noise point \"$point\" is not {R X F}"
@@ -76,7 +68,6 @@ proc ::wac::noise::fit {points} {
         set f [expr {double($f)}]
         if {$r <= 0} {Fail "noise point \"$point\": source resistance at or below 0"}
         if {$f < 1.0} {Fail "noise point \"$point\": noise factor below 1"}
-        # one row of N = Sv + Si*|Z|^2 + 2 Cr R + 2 Ci X
         lappend rows [list 1.0 [expr {$r * $r + $x * $x}] [expr {2.0 * $r}] [expr {2.0 * $x}]]
         lappend rhs [expr {($f - 1.0) * $kt4 * $r}]
     }
@@ -107,6 +98,8 @@ proc ::wac::noise::fit {points} {
     if {[catch {math::linearalgebra::det $ata} det] || ![::wac::kit::IsFinite $det] || abs($det) < 1e-12} {
         Fail "the noise points do not fix the fit (the impedances are degenerate)"
     }
+
+    # solve, then undo the scaling
     set solution [math::linearalgebra::leastSquaresSVD $scaled $scaled_rhs]
     lassign $solution sv si cr ci
     set sv [expr {$sv * $rhs_scale / [lindex $scale 0]}]
@@ -114,6 +107,7 @@ proc ::wac::noise::fit {points} {
     set cr [expr {$cr * $rhs_scale / [lindex $scale 2]}]
     set ci [expr {$ci * $rhs_scale / [lindex $scale 3]}]
 
+    # noise parameters in closed form
     if {!($si > 0) || !($sv > 0)} {
         Fail "the noise fit gives a noise source at or below 0 (Sv $sv, Si $si)"
     }
@@ -128,7 +122,7 @@ proc ::wac::noise::fit {points} {
         Fail "the noise fit gives NFmin below 0 dB (Fmin $fmin)"
     }
 
-    # residual in dB over the points
+    # rms residual in dB
     set sum 0.0
     foreach point $points {
         lassign $point r x f
@@ -146,8 +140,7 @@ proc ::wac::noise::fit {points} {
         rms_db [expr {sqrt($sum / [llength $points])}]]
 }
 
-# Noise factor at source impedance R + jX for noise parameters PARAMS (a dict with fmin,
-# rn, rsopt, xsopt): F = Fmin + Rn/Gs * |Ys - Yopt|^2.
+# F = Fmin + Rn/Gs * |Ys - Yopt|^2 at source impedance R + jX
 proc ::wac::noise::factor_at {params r x} {
     dict with params {}
     set r [expr {double($r)}]

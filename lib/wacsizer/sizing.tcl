@@ -1,12 +1,4 @@
-# wacsizer: the reader of a sizing file (designs/<name>/sizing.json), the seam between the
-# sizing tool and every view (schematic, benches, layout).
-#
-#   ::wac::sizing::read PATH   -> the file as a Tcl dict (JSON objects as dicts, arrays as lists)
-#
-# It fails with a one-line error that names the file on: a missing or unreadable file,
-# garbled JSON, a missing key, an unknown kit or device type, a size that is not a number
-# above 0, a device pin whose net is not a string, and a MOS whose nf (or ng) is not a
-# positive integer.
+# wacsizer: reader of designs/<name>/sizing.json
 
 package require Tcl 8.6
 package require json
@@ -21,20 +13,18 @@ if {[info commands ::wac::kit::require_kit] eq ""} {
 namespace eval ::wac::sizing {
     namespace export read
 
-    # The device types a sizing file may hold. pins: the kit symbol's pin order
-    # (MOS d g s b; cap_cmim top bot = c0 c1; rppd p m = P M, bn = the symbol's body).
-    # sizes: numbers that must be above 0.
+    # Pins in the kit symbol's order: cap_cmim's top and bot are its c0 and c1, rppd's p and m
+    # its P and M, and rppd's bn the symbol's body attribute.
     variable device_types [dict create \
         sg13_lv_nmos [dict create class mos pins {d g s b} sizes {wf_um l_um}] \
         sg13_lv_pmos [dict create class mos pins {d g s b} sizes {wf_um l_um}] \
         cap_cmim     [dict create class cap pins {top bot}  sizes {w_um l_um}] \
         rppd         [dict create class res pins {p m bn}   sizes {w_um l_um}]]
 
-    # Names that go into the schematic and the netlist unchanged.
+    # cell, device and net names
     variable name_re {^[A-Za-z_][A-Za-z0-9_]*$}
 }
 
-# Raises the one-line error of the reader.
 proc ::wac::sizing::Fail {path where message} {
     set text "sizing file $path"
     if {$where ne ""} {append text ": $where"}
@@ -42,8 +32,7 @@ proc ::wac::sizing::Fail {path where message} {
     return -level 2 -code error -errorcode {WAC SIZING} [regsub -all {\s*\n\s*} $text { }]
 }
 
-# The JSON type of the value at KEYS (a key or a list index each) of huddle H, or "missing".
-# JSON names: huddle says dict for an object and list for an array.
+# JSON type names, not huddle's: object for its dict and array for its list.
 proc ::wac::sizing::TypeOf {h args} {
     if {[catch {huddle type $h {*}$args} type]} {return missing}
     return [string map {dict object list array} $type]
@@ -53,6 +42,7 @@ proc ::wac::sizing::read {path} {
     variable device_types
     variable name_re
 
+    # read the text
     if {![file isfile $path]} {
         Fail $path "" "no such file"
     }
@@ -65,8 +55,8 @@ proc ::wac::sizing::read {path} {
         Fail $path "" "cannot read: $message"
     }
 
-    # Wrapped in an array, the text must hold exactly one JSON value: the parser alone
-    # stops after the first value and ignores what follows.
+    # Wrap the text in an array and require one element: the parser alone stops after the
+    # first value and ignores what follows.
     if {[catch {json::json2dict "\[$text\n\]"} wrapped]} {
         Fail $path "" "garbled JSON: $wrapped"
     }
@@ -74,7 +64,8 @@ proc ::wac::sizing::read {path} {
         Fail $path "" "garbled JSON: more than one value at the top level"
     }
     set data [lindex $wrapped 0]
-    # The same text with its JSON types, to tell a string from a number, list or object.
+    # Parse again with huddle, which keeps the JSON types: json2dict reads "1" and 1 alike,
+    # and "1 2" like [1, 2].
     if {[catch {huddle::json2huddle $text} h]} {
         Fail $path "" "garbled JSON: $h"
     }
@@ -82,7 +73,7 @@ proc ::wac::sizing::read {path} {
         Fail $path "" "the top level is a JSON [TypeOf $h], expected an object"
     }
 
-    # Top-level keys
+    # top-level keys
     foreach {key type} {name string kit string pins array devices array} {
         set found [TypeOf $h $key]
         if {$found eq "missing"} {
@@ -100,7 +91,7 @@ proc ::wac::sizing::read {path} {
         Fail $path kit $message
     }
 
-    # Ports, in port order
+    # ports, in port order
     set npins [huddle llength [huddle get $h pins]]
     if {$npins == 0} {
         Fail $path pins "the list is empty"
@@ -121,7 +112,7 @@ proc ::wac::sizing::read {path} {
         lappend ports $port
     }
 
-    # Devices
+    # each device
     set ndev [huddle llength [huddle get $h devices]]
     if {$ndev == 0} {
         Fail $path devices "the list is empty"
@@ -159,7 +150,7 @@ proc ::wac::sizing::read {path} {
         }
         set spec [dict get $device_types $dtype]
 
-        # Pins: exactly the type's pins, each a net name given as a JSON string
+        # exactly the type's pins
         set want_pins [dict get $spec pins]
         foreach pin $want_pins {
             set found [TypeOf $h devices $i pins $pin]
@@ -180,7 +171,7 @@ proc ::wac::sizing::read {path} {
             }
         }
 
-        # Sizes: numbers above 0
+        # sizes above 0
         foreach key [dict get $spec sizes] {
             set found [TypeOf $h devices $i $key]
             if {$found eq "missing"} {
@@ -195,7 +186,7 @@ proc ::wac::sizing::read {path} {
             }
         }
 
-        # Counts: nf (and ng when given) of a MOS, b (bends) of an rppd
+        # MOS fingers, rppd bends
         switch -- [dict get $spec class] {
             mos {
                 foreach key {nf ng} {

@@ -1,10 +1,4 @@
-# wacsizer: ngspice runs for the tool's own decks.
-#
-# Each run has its own folder holding the kit's .spiceinit with `set num_threads=1` added
-# (ngspice 45 runs two threads a run otherwise; design review R9). Runs go side by side,
-# one ngspice process each, with PDK=ihp-sg13g2 whatever the environment says. A deck
-# prints its figures as lines "wac: NAME = VALUE" or "wac: NAME[I,J] = VALUE"; parse
-# turns them into a dict and fails on anything that makes a figure doubtful.
+# wacsizer: ngspice runs of the tool's decks, side by side, and their output parser
 
 package require Tcl 8.6
 package provide wacsizer::spice 0.1
@@ -18,7 +12,7 @@ namespace eval ::wac::spice {
     variable done
     variable scratch_count 0
     variable results
-    # lines of ngspice's that void a run
+    # lines that void a run
     variable error_re {^\s*error|\merror:|no such vector|no such variable|checkvalid|can't evaluate|singular matrix|timestep too small|doanalyses:|source stepping failed|simulation\(s\) aborted}
 }
 
@@ -26,7 +20,6 @@ proc ::wac::spice::Fail {message} {
     return -level 2 -code error -errorcode {WAC SPICE} $message
 }
 
-# The kit's ngspice folder under PDK_ROOT.
 proc ::wac::spice::KitDir {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         Fail "PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2"
@@ -38,9 +31,8 @@ proc ::wac::spice::KitDir {} {
     return $dir
 }
 
-# A new folder for one run's decks under PARENT, named by the process and a count, so that
-# runs started at once from one folder never share one. The caller removes it after a run
-# that succeeds and keeps it, for its logs, after one that fails.
+# Name the folder by process and count: runs started at once from one folder must never
+# share one.
 proc ::wac::spice::scratch {parent} {
     variable scratch_count
     while 1 {
@@ -51,7 +43,8 @@ proc ::wac::spice::scratch {parent} {
     return [file normalize $dir]
 }
 
-# Makes run folder DIR (emptied first) with the kit's .spiceinit and one thread a run.
+# Add `set num_threads=1` to the kit's .spiceinit: ngspice 45 runs two threads whatever
+# OMP_NUM_THREADS says (design review R9).
 proc ::wac::spice::rundir {dir} {
     set kit [KitDir]
     file delete -force $dir
@@ -66,10 +59,6 @@ proc ::wac::spice::rundir {dir} {
     return $dir
 }
 
-# Runs every job of JOBS, a list of {DIR DECK}, at once: `ngspice -b DECK` in DIR, output
-# to DIR/ngspice.out and DIR/ngspice.err. Returns one dict a job, in order: dir, deck,
-# status (exit code), output and errors (text), cpu_s (user plus system time of ngspice;
-# empty when unread), wall_s.
 proc ::wac::spice::run {jobs} {
     variable done
     variable results
@@ -77,12 +66,16 @@ proc ::wac::spice::run {jobs} {
     if {[auto_execok ngspice] eq ""} {
         Fail "ngspice is not installed (not found on PATH)"
     }
+    # Set PDK whatever the environment says: the kit's .spiceinit reads it.
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
+
     # Separate files for stdout and stderr: ngspice's notes on stderr would otherwise land
     # inside its buffered data lines. bash's `times` gives the finished child's CPU time,
     # which Tcl cannot read.
     set script {cd "$1" || exit 97; ngspice -b "$2" >ngspice.out 2>ngspice.err; status=$?; times; exit $status}
+
+    # start every job at once
     set done 0
     array unset results
     set index 0
@@ -94,9 +87,13 @@ proc ::wac::spice::run {jobs} {
         fileevent $chan readable [list ::wac::spice::Readable $chan $index]
         incr index
     }
+
+    # wait for every job
     while {$done < $index} {
         vwait ::wac::spice::done
     }
+
+    # read output and times
     set out {}
     for {set i 0} {$i < $index} {incr i} {
         set result $results($i)
@@ -109,7 +106,7 @@ proc ::wac::spice::run {jobs} {
                 close $in
             }
         }
-        # the last line of `times`: user and system time of the children
+        # last line: children's CPU time
         set cpu ""
         set lines [split [string trim [dict get $result text]] \n]
         if {[regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines end] -> um us sm ss]} {
@@ -143,13 +140,11 @@ proc ::wac::spice::Readable {chan index} {
     incr done
 }
 
-# The figures of one run's OUTPUT (its stdout) as a dict NAME -> VALUE (NAME keeps its
-# [I,J] index); ERRORS is its stderr. Fails, naming LABEL, on: an ngspice error or a
-# vector that does not exist (in either text), a data line
-# that does not read "wac: NAME = VALUE", a value that is not a finite number (nan, inf,
-# empty), a name given twice, and a missing "wac: end = 1" line (the deck stopped early).
+# A deck prints its figures as lines "wac: NAME = VALUE", NAME with an [I,J] index where it
+# has one, and a last "wac: end = 1"; any doubt about a figure fails the run.
 proc ::wac::spice::parse {output errors label} {
     variable error_re
+    # ngspice errors in either stream
     foreach {text where} [list $errors "stderr line" $output line] {
         if {[regexp -nocase -line -indices -- $error_re $text match]} {
             set start [lindex $match 0]
@@ -162,8 +157,8 @@ proc ::wac::spice::parse {output errors label} {
         }
     }
 
-    # Every line that starts with "wac:" must be a data line. One pass of the regexp engine
-    # reads them all; only when the counts differ are the lines walked to name the bad one.
+    # Read every "wac:" line in one regexp pass, which is fast; walk the lines only when the
+    # counts differ, to name the one that is not a data line.
     set pairs [regexp -all -inline -line \
         {^wac: ([A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+(?:,[0-9]+)*\])?) = (\S+)$} $output]
     if {[llength $pairs] / 3 != [regexp -all -line {^wac:} $output]} {
@@ -176,6 +171,8 @@ proc ::wac::spice::parse {output errors label} {
             }
         }
     }
+
+    # finite and given once
     set figures [dict create]
     foreach {whole name value} $pairs {
         if {![::wac::kit::IsFinite $value]} {
@@ -186,13 +183,14 @@ proc ::wac::spice::parse {output errors label} {
         }
         dict set figures $name [expr {double($value)}]
     }
+
+    # deck reached its end
     if {![dict exists $figures end] || [dict get $figures end] != 1} {
         Fail "$label: the run stopped before its last figure (no \"wac: end = 1\" line)"
     }
     return $figures
 }
 
-# Line number of the last occurrence of LINE in TEXT (used only to word an error).
 proc ::wac::spice::LineOf {text line} {
     set at [string last $line $text]
     return [expr {[regexp -all {\n} [string range $text 0 $at]] + 1}]

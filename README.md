@@ -11,6 +11,24 @@ block is `lna_core`, an inductively degenerated cascode LNA core at 2.44 GHz wit
 Its sizing file `designs/lna_core/sizing.json` is the one source of every view: the xschem
 schematic, the benches and the KLayout layout.
 
+## The flow
+
+| stage | command | reads | writes |
+|---|---|---|---|
+| characterisation | `make char` (or `wac_char`) | the kit's models, the corners of `signoff/lna_core.limits.toml` | `char/*.json` and `doc/char/*.svg` (`wac_char`: its table, plots and summary into `-out`) |
+| sizing | `wac_lna` | a characterisation whose conditions match, else its own wac_char run; the pad and inductor-end capacitances of `benches/lna_core/network.spice` | `<out>/<name>/sizing.json` and `<out>/char/` |
+| schematic | `make schematic` | `designs/lna_core/sizing.json` | `xschem/lna_core.sch`, `xschem/lna_core.sym` |
+| bench values | `make benches` | `designs/lna_core/sizing.json`, `char/sg13_lv_nmos.json`, the limits file | `benches/lna_core/values.spice` |
+| netlist | `make netlist` | `xschem/` | `netlist/lna_core.spice` (not committed) |
+| layout | `make layout` | `designs/lna_core/sizing.json` | `build/gds/lna_core.gds` (not committed) |
+| layout check | `make guard-ring` | the GDS and the sizing | a `guard_ring = pass` or `fail` line on stdout |
+| sign-off | `make signoff` | `signoff/lna_core.toml`: the netlist, the GDS, the benches, the limits | `build/signoff/lna_core/report.json` |
+| sign-off table | `make table` | the last sign-off report | `doc/lna_core-signoff.md` |
+
+The tool's `sizing.json` and `designs/lna_core/sizing.json` are two files today: the committed one
+is the hand core, and the views read only it. They become one when the writers of the corner
+check land (signoff/pending, `wac_lna:*`).
+
 ## Set up and run
 
 On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
@@ -18,15 +36,10 @@ On a fresh machine of this kind (`.ci/run` installs the pinned packages first):
     make demo      # builds the schematic, benches, netlist and layout, checks the guard ring, runs the sign-off
     make test      # tcltest (tests/all.tcl) and pytest (tests/py), which builds the netlist and layout first
 
-Other targets: `make schematic benches netlist layout` build one view each. `make schematic` and
-`make benches` rewrite the committed schematic and bench values from the sizing file, and `make char`
-rewrites the committed characterisations of sg13_lv_nmos in char/ (1 um and 2 um fingers) and the
-plots in doc/char/, the only step that writes there. These three run when asked for (`make views`
-and `make demo` ask for the first two), never from file times; every other target reads the
-committed files as they are, so after an edit of the sizing we run `make schematic benches` before
-`make netlist`. `make guard-ring` runs the layout check of the guard ring; `make signoff` runs
-`signoff run signoff/lna_core.toml`; `make table` copies its specification table into
-doc/lna_core-signoff.md.
+`make schematic`, `make benches` and `make char` rewrite committed files, and each runs only when
+asked for (`make views` and `make demo` ask for the first two), never from file times; every other
+target reads the committed files as they are. So after an edit of the sizing we run `make
+schematic benches` before `make netlist`.
 
 The tool runs in tclsh:
 
@@ -36,20 +49,32 @@ The tool runs in tclsh:
 
 It prints J at peak fT, peak fMAX and minimum NF at each corner with the per-um figures beside
 the paper's, and writes a table, a plot and a JSON summary into the folder you run it from, or
-into `-out DIR` (doc/char.md). `tclsh scripts/wac_char.tcl OPTIONS` does the same from the shell.
+into `-out DIR`. Its options are in doc/char.md. `tclsh scripts/wac_char.tcl OPTIONS` does the
+same from the shell.
 
     % wac_lna -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
 
 prints steps 1-7 of the sizing, each with its figure and equation, and NF, S21, IDD and RSOPT of
 three designs side by side: the paper's, the one whose Cex brings RSOPT to Z0, and the chosen one.
 Steps 5-7 print the paper's lumped equations beside the values solved on the whole bench network
-(doc/lna_study.md). It writes every step's fields to `<name>/sizing.json` under the folder you
-run it from (or to `-out DIR`), with the characterisations it had to run in `char/` beside it; the
-committed `designs/lna_core/sizing.json` stays the hand core until the tool regenerates it.
+(doc/lna_study.md). `tclsh scripts/wac_lna.tcl OPTIONS` does the same from the shell.
+
+| option | default | meaning |
+|---|---|---|
+| `-f0` | 2.44e9 | centre frequency, 0.5-10 GHz |
+| `-vdd` | 1.2 | supply, 0.9-1.5 V; the corners scale it as the limits file does |
+| `-idd` | 3e-3 | current budget of core and bias branch, above 0 and at most 50 mA |
+| `-z0` | 50 | source and load resistance, 10-200 ohm |
+| `-q` | 10 | inductor Q of wac_lna's own decks, 2-100; the sign-off benches keep Q = 10 |
+| `-corner` | typ | the sizing corner: J_OPT, Wf and LM are read and steps 5-7 solved there |
+| `-name` | lna_core | the cell; the sizing goes to `<out>/<name>/sizing.json` |
+| `-dev`, `-kit` | sg13_lv_nmos, ihp-sg13g2 | the device and kit; any other name is an error |
+| `-out` | the folder it runs from | where the sizing and the characterisations it ran go |
+
 Neither command writes into the checkout, and two runs started at once from one folder do not
 disturb each other: each keeps its ngspice decks in a run folder of its own, removed when the
-run succeeds and kept, with its logs, when it fails. `tclsh scripts/wac_lna.tcl OPTIONS` does the
-same from the shell.
+run succeeds and kept, with its logs, when it fails. A bad option or a failed run stops with one
+line naming it.
 
 `signoff`'s last line is the verdict. Only `SIGNOFF PASS` is signed off.
 
@@ -74,11 +99,11 @@ not built yet; signoff/pending lists them.
 | path | what |
 |---|---|
 | `wacsizer.tcl` | source this in tclsh for the commands |
-| `lib/wacsizer/` | the Tcl package: kit facts, ngspice runs, characterisation and noise fit, LNA sizing (`lna.tcl`), sizing reader, schematic and bench writers |
+| `lib/wacsizer/` | the Tcl package: kit facts (`kit.tcl`), ngspice runs (`spice.tcl`), characterisation and noise fit (`char.tcl`, `noise.tcl`), LNA sizing (`lna.tcl` with its decks, network algebra, steps 5-7 and report in `lna_decks.tcl`, `lna_network.tcl`, `lna_match.tcl`, `lna_report.tcl`), the sizing reader (`sizing.tcl`), the schematic and bench writers (`schematic.tcl`, `benches.tcl`) |
 | `char/` | the committed characterisations of sg13_lv_nmos, 1 um and 2 um fingers (`make char`) |
 | `designs/lna_core/sizing.json` | device sizes, nets and bench values |
 | `xschem/` | generated schematic and symbol (committed) |
-| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors, `values.spice` the values from sizing.json with the bias time constants and the tran bench's step window, capped at the t_en limit of the limits file |
+| `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors and the pad and inductor-end capacitances (read by wac_lna too), `values.spice` the values from sizing.json with the bias time constants and the tran bench's step window, capped at the t_en limit of the limits file |
 | `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
 | `scripts/` | post scripts, view builders, `wac_char.tcl` and `wac_lna.tcl` (the commands from the shell), `char_naive.tcl` (the one-process-a-point timing baseline) and `lna_range.tcl` (wac_lna over the specification's ranges, a study run outside CI) |

@@ -2,13 +2,16 @@
 
 `wac_char` measures the densities that the constant-current-density flow rests on: J at peak fT,
 J at peak fMAX and J at minimum NF (J_OPT), with the device's gm, capacitances and noise parameters
-per um of width. This page gives the method, the measured figures at typ, ff and ss beside the
-paper's 90 nm figures, the cross-checks, the gate resistance of the kit's two model cards and the
-run times. Every figure here comes from one run, `make char` at commit f9c6ced, whose summary is
-the committed `char/sg13_lv_nmos.json` (CI regenerates it and fails on any difference), except in
-the section on gate resistance, which names its own run. `make char` also writes the same set at
-2 um fingers (`char/sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json`), which
-wac_lna's step 2 compares with the 1 um set (doc/lna_study.md); this page covers the 1 um set.
+per um of width. Every figure here comes from `make char`, whose summary is the committed
+`char/sg13_lv_nmos.json`, last written at commit 3ae13b2 (CI regenerates it on every run and fails
+on any difference), except in the section on gate resistance, which names its own run.
+
+`make char` also writes the same set at 2 um fingers
+(`char/sg13_lv_nmos_l0.13_wf2_nf10_vds0.45_typ-ff-ss_f1-2-2.44-3-4-5-6.json`); this page covers
+the 1 um set. wac_lna uses a committed set only while its conditions match the request's, M1's
+VDS included. For the user's request its first headroom run, on the committed 1 um set, puts M1
+at 0.495 V, so steps 1 and 2 run on characterisations of their own at 0.50 V for both finger
+widths (*lna_core under a 3 mA budget*, Steps 1-3).
 
 ## Using it
 
@@ -43,7 +46,7 @@ only step that writes there. Bad input stops with one line naming the option and
 
 One ngspice process runs each corner, all corners side by side, each in its own folder with the
 kit's `.spiceinit` and `set num_threads=1` (design review R9). The deck loads `cornerMOSlv.lib`
-once and holds four copies of a 10 x 1 um device at the same bias:
+once and holds five copies of a 10 x 1 um device at the same bias:
 
 | copy | model | use |
 |---|---|---|
@@ -57,11 +60,12 @@ The sweep runs over drain current density, 33 points on a log grid from 0.005 to
 the gate driven where the current needs it (design review R5). The gate stops at the model card's
 VGS_MAX of 1.6 V, and at VDS 0.45 V it gets there before 0.8 mA/um, so the sweep ends at
 0.497 mA/um at typ, 0.683 at ff and 0.424 at ss. Xbias's gate drive is clamped 0.4 V above
-VGS_MAX, not at it: at 10 x 2 um, a clamp at VGS_MAX stopped the operating point from converging
-at 0.58 mA/um, a density the device reaches below 1.6 V. That change came after f9c6ced, with the
-2 um set below; it moved the committed summary by at most 0.2% in two or three rows near the top of
-each corner's sweep and in none of this page's figures at their printed precision (make char before and
-after, compared row by row). J is measured, not assumed; a point whose
+VGS_MAX, not at it: at 10 x 2 um a clamp at VGS_MAX stopped the operating point from converging
+near the top of the sweep, at densities the device reaches below 1.6 V. The change came with the
+2 um set, at a2ebb8d, and moved the committed summary by at most 0.18%, in two or three rows near
+the top of each corner's sweep and in typ's pick of peak fT, and in none of this page's figures at
+their printed precision (the summaries committed at f9c6ced and a2ebb8d, compared value by value).
+J is measured, not assumed; a point whose
 current strays more than 1% from its target fails the run. fT and fMAX are read at 1 GHz and read
 again at 2 GHz, where they must agree within 5% (a 20 dB/decade roll-off); over this sweep they
 agree within 0.3% (fT) and 1.3% (fMAX).
@@ -119,7 +123,7 @@ What differs from the paper, and why it matters for sizing:
 - Csb is a fifth of the paper's figure. Here it is mostly the source junction of the kit's model,
   whose diffusion areas for 10 fingers share the inner diffusions (2.2 um² of source for 10 um).
 - Scaled to 60 GHz as 1/f, RSOPT·W is 532 ohm·um at typ, under half the paper's 1200.
-- The first-look figures of the plan (tt, VDS 0.6 V: fT 67 GHz at 0.14 mA/um and 78 GHz at
+- The first-look figures that the first cut used (tt, VDS 0.6 V: fT 67 GHz at 0.14 mA/um and 78 GHz at
   0.35 mA/um; Cgg 1.4-1.5 fF/um) were a scratch deck's at a higher VDS; at 0.45 V the peak fT is
   69.3 GHz at 0.264 mA/um, and Cgg is 1.43 fF/um at 0.10 mA/um and 1.54 fF/um at 0.26 mA/um.
 
@@ -153,8 +157,8 @@ of the sweep's (`tests/char.test`, char-limit-1 to char-limit-12).
 Two findings of these comparisons. First, ngspice's `.sp` noise output is normalised to the
 circuit temperature, not to 290 K: at typ its Rn and NFmin-1 read 0.9663 of ours, against
 290/300.15 = 0.9662, so the test scales by that ratio. Second, the 50 ohm ports of `.sp`
-carry their resistance in the DC path too: without bias tees the drain sits 60 mV low at 1.2 mA,
-and fMAX read 7% low.
+carry their resistance in the DC path too and pull the drain voltage down, so the second
+simulation biases the device through ideal tees.
 
 ## Gate resistance: the default card against the RF card
 
@@ -255,6 +259,6 @@ command, one frequency) and of the reference run (`-f` over seven frequencies), 
 Both runs are well inside the budget of 60 s on 8 cores and 120 s on 2. One process a corner
 saves 96 of the naive way's 99 model loads, which is most of the gain at one frequency. With seven
 frequencies the per-point work dominates, and on 8 cores the naive way is faster in wall time:
-its 99 processes fill all 8 cores, while wac_char has three processes (one a corner, as the plan
-asks) and then about 3 s of Tcl on one core for the fits and tables of about 640
+its 99 processes fill all 8 cores, while wac_char has three processes (one a corner, so that each
+corner loads the models once) and then about 3 s of Tcl on one core for the fits and tables of about 640
 density-frequency pairs, which the naive script does not do at all.

@@ -1,11 +1,11 @@
 # CI run time
 
 Every landing runs `.ci/run`, which builds every view, runs `make test` and then `signoff run
-signoff/lna_core.toml` whole. The plan's budgets (*wacsizer: architecture*, sections 8 and 11):
-each block's sign-off at most 15 CPU-minutes and 10 minutes of wall time on 2 cores; `.ci/run`
-under 30 minutes on 8 cores and under 45 on 2 (60 once four blocks sign off). CPU time is user plus
-system time of the whole process tree; `.ci/run` prints it for the sign-off step with bash's `time`
-keyword. Every ngspice run has `set num_threads=1` (design review R9).
+signoff/lna_core.toml` whole. The budgets are: each block's sign-off at most 15 CPU-minutes and
+10 minutes of wall time on 2 cores; `.ci/run` under 30 minutes on 8 cores and under 45 on 2 (60
+once four blocks sign off). CPU time is user plus system time of the whole process tree; `.ci/run`
+prints it for the sign-off step with bash's `time` keyword. Every ngspice run has `set
+num_threads=1` (design review R9).
 
 ## Runs of commit fc6739f
 
@@ -77,7 +77,7 @@ Of the sign-off's 676 CPU-seconds, four parts take more than a fifth:
   The record must hold whole periods of both tones 10 MHz apart and of both third-order products
   (100 ns), after 50 ns of settling; the tighter reltol keeps the products, 60 dB under the tones,
   above the simulator's error. The row is a stretch row; it gates nothing.
-- **The tran bench**, 162 s (24%): t_en at three corners, a 40 ns reference and 145.5 ns of step run
+- **The tran bench**, 162 s (24%): t_en at three corners, a 40 ns reference and a 146 ns step run
   each, at the 20 ps step that the 2.44 GHz envelope needs.
 - **The faults group**, 57 s of wall time on 8 cores and, not timed apart, about 165 CPU-seconds
   (25%): the en_open fault rebuilds the layout and runs the tran bench again at three corners,

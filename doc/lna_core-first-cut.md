@@ -11,16 +11,20 @@ regenerate the sizing from its own characterisation. Every figure below names it
 |---|---|---|
 | IBIAS (bench reference) | 0.30 mA | chosen: IDD = IBIAS·(1 + N) stays under the 4 mA limit with the mirror's mismatch |
 | mirror ratio N = W1/W3 | 10 | M3 = 4 x 1 um, M1 = 40 x 1 um |
-| core current | 2.97 mA | op bench, typ: mirror_ratio 9.90 x 0.30 mA |
-| IDD = I(VDD) + IBIAS | 3.26 mA | op bench, typ (`signoff sim signoff/lna_core.toml op --schematic`) |
-| IDD under mismatch, 30 samples | 3.08-3.42 mA | the same run, typ mismatch |
+| core current | 2.96 mA | op bench, typ: mirror_ratio 9.88 x 0.30 mA |
+| IDD = I(VDD) + IBIAS | 3.26 mA | op bench, typ |
+| IDD under mismatch, 30 samples | 3.08-3.42 mA | op bench, typ mismatch |
+
+The op bench figures here and below come from `signoff sim signoff/lna_core.toml op --schematic`
+on a copy of commit 84ddcb7 with the first cut's LG, LS and LD (below) written into values.spice;
+the inductors' series resistance lies in the bias path, so the tuning moves the bias slightly.
 
 ## Input device M1
 
 | quantity | value | source |
 |---|---|---|
 | M1 | 40 fingers x 1.0 um x 0.13 um | this note |
-| current density | 0.074 mA/um | 2.97 mA / 40 um |
+| current density | 0.074 mA/um | 2.96 mA / 40 um |
 | gm of M1 | 17.8 mS (typ), 15.5 mS (ss) | ngspice op on the schematic, PSP `gm` |
 
 The first-cut brief asked for M1 near 0.15 mA/um (the paper's J_OPT at 90 nm). At 20 um and
@@ -43,8 +47,9 @@ M2 is three times M1's width (120 x 1 um) so that it runs at a third of M1's den
 | ss | 1.14 | 0.430 | 0.710 | 0.295 | 1.055 |
 
 Source: ngspice op on the schematic at each corner with the op bench's circuit, printing PSP's
-`vdss` and the node voltages. At ss the condition holds with 85 mV to spare. The replica cascode
-M4 (12 x 1 um, W2/10) under IBIAS sets VDS3 = 0.416 V against VDS1 = 0.428 V at ss (op bench).
+`vdss` and the node voltages, in scratch runs (not committed). At ss the condition holds with
+85 mV to spare. The op bench itself reads VDS1 2-3 mV lower (0.511, 0.589 and 0.428 V at typ, ff
+and ss), and VDS3 = 0.416 V at ss under the replica cascode M4 (12 x 1 um, W2/10).
 
 ## Input network (design review R1, R2)
 

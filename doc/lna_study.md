@@ -1,9 +1,9 @@
 # lna_core under a 3 mA budget: the seven steps of the sizing
 
-This study follows `wac_lna` through the paper's seven steps for the user's request, an
-inductively degenerated cascode core for 2.44 GHz from a 1.2 V supply and 3 mA. It shows why the
-paper's step 4 cannot be taken literally at this frequency and budget, and why steps 5 and 6 must
-be solved on the whole bench network rather than by the paper's lumped equation. Every figure
+Here we follow `wac_lna` through the paper's seven steps for the user's request, an inductively
+degenerated cascode core for 2.44 GHz from a 1.2 V supply and 3 mA. At this frequency and budget
+the paper's step 4 cannot be taken literally, and steps 5 and 6 must be solved on the whole bench
+network rather than by the paper's lumped equation. Every figure
 below comes from one run unless it says otherwise:
 
     tclsh scripts/wac_lna.tcl -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
@@ -54,9 +54,10 @@ middle node near fT, buys nothing at f0: it raises the cascode's fT by 11% and S
 a rule read on the cascode's |y21| at f0, drain shorted, gave about a third of the whole
 circuit's change (0.021 dB against 0.070 dB at LM·Nf = 16 nH, working-tree runs of the test that
 became lna-run-12, before e345615). Which part of the circuit adds the rest is not separated; in
-the circuit LM also sits between M1's drain and the input's Cgd1 path. The 2 um fingers lose 10% of fMAX to their longer gate
-fingers (the RF model's gate resistance) and gain 0.003 dB of NFmin, which does not see that
-resistance.
+the circuit LM also sits between M1's drain and the input's Cgd1 path.
+
+The 2 um fingers lose 10% of fMAX to their longer gate fingers (the RF model's gate resistance)
+and gain 0.003 dB of NFmin, which does not see that resistance.
 
 ## Headroom (design review R3)
 
@@ -90,9 +91,9 @@ LNAs and PAs for 60-GHz Radio*, section II-A); RSOPT grows about as 1/f, and the
 
 Under the budget the core gets IDD·N/(N + 1) = 2.857 mA with a 1:20 mirror, so M1 is 21 x 1 um at
 0.136 mA/um, and its optimum source impedance is 643 + j2190 ohm (hand: the per-J table's
-RSOPT·W and XSOPT·W at 0.136 mA/um divided by 21 um). A noiseless Cex from gate to source leaves Gopt, Rn and
-NFmin alone and moves Bopt by -w0·Cex (*CMOS Low-Noise Amplifier Design Optimization Techniques*,
-Nguyen et al.); 74.6 fF brings RSOPT to 50 ohm, with XSOPT 635 ohm. That source needs about 41 nH
+RSOPT·W and XSOPT·W at 0.136 mA/um divided by 21 um). A noiseless Cex from gate to source leaves
+Gopt, Rn and NFmin alone and moves Bopt by -w0·Cex (*CMOS Low-Noise Amplifier Design Optimization
+Techniques*, Nguyen et al.); 74.6 fF brings RSOPT to 50 ohm, with XSOPT 635 ohm. That source needs about 41 nH
 of series inductance between pad and gate (hand: 635 ohm / w0), whose loss at Q = 10 is about
 63 ohm, more than Z0 itself. The tool finds no LG and LS that bring Re{ZIN} under 63 ohm for this
 Cex. This is the failing case of design review R1.
@@ -135,8 +136,8 @@ to 50 ohm; the NF at ss has a flat minimum:
 | S11 worst of typ, ff, ss (dB) | -10.5 | -11.0 | -11.6 | -12.3 | -13.0 | -13.7 | -14.3 |
 
 The total capacitance at the gate for the chosen Cex is about 0.28 pF (hand: 21 um at 1.45 fF/um
-of Cgg plus Cex), an input reactance of about 230 ohm at f0: just under the 0.3-0.6 pF that the
-plan expected, and inside its reactance of under about 250 ohm.
+of Cgg plus Cex), an input reactance of about 230 ohm at f0: a low-Q input, under the 250 ohm
+that design review R2 asks for.
 
 ## Where the chosen design sits
 
@@ -175,8 +176,8 @@ fixed too at 27.4 ohm (hand: w0·17.87 nH/10), and LS = 0.480 nH. The iteration 
 steps for that reason.
 
 **Step 6.** On the chained network LS grows by 80% and LG shrinks by 18%. The 50 fF at LG's gate
-end sits across the core's branch, so the branch must
-carry more resistance for the pad to see 50 ohm: design review R12's case. With the lumped LG and
+end sits across the core's branch, so the branch must carry more resistance for the pad to see
+50 ohm: design review R12's case. With the lumped LG and
 LS the chained network gives ZIN = 55.7 + j51.0 ohm at f0 and S11 -6.1 dB at the band's worst
 point, with no Im{ZIN} = 0 inside the sweep (hand: the tool's network algebra on the study run's
 figures, not a simulation). The chained values put ZIN at 50 + j0 ohm on the network; the tool's
@@ -209,9 +210,9 @@ built:
   bulk-driven run (char/sg13_lv_nmos.json gained the column; no other figure moved).
 - **M2's VDS.** M2's drain sits at VDD, so its Cdb and Cgd at its own VDS (about 0.7 V) are about
   10% under their values at M1's. With M2 read from M1's characterisation (the range runs' requests
-  on a clean clone of 50aedd5), four requests were 3.0-5.1% apart, the worst at 5.8 GHz. The tool now reads
-  M2 from a characterisation at the 50 mV grid point nearest VDD less M1's VDS at the sizing
-  corner, run into `-out`'s `char/` when missing; the worst is now 1.5%. M2's source stands about
+  on a clean clone of 50aedd5), four requests were 3.0-5.1% apart, the worst at 5.8 GHz. The tool
+  now reads M2 from a characterisation at the 50 mV grid point nearest VDD less M1's VDS at the
+  sizing corner, run into `-out`'s `char/` when missing; the worst is now 1.5%. M2's source stands about
   0.5 V above its bulk, which no characterisation holds (VSB = 0).
 
 M1 is read at the 50 mV grid point nearest its own VDS, so up to 25 mV away, except where M1's
@@ -220,6 +221,7 @@ the VDS measured on each, and the circuit sized on it can put M1 further off (a 
 0.50 V for a VDS of 0.467 V, 33 mV away). The report prints the distance and the rule that kept
 the point (R25). Over the sweep of the ranges below the largest distance was 26 mV, with 42 of
 189 requests ending on a cycle.
+
 wac_char at 0.45, 0.50 and 0.55 V (typ, 2.44 GHz, run from the working tree before 50aedd5)
 puts the cost of 25 mV at about 0.9% of gm, 1.1% of Cgd, 0.8% of Cdb and 0.3% of Cgs at
 0.136 mA/um, and less at lower densities.
@@ -296,9 +298,9 @@ columns put the Im{ZIN} = 0 crossing and the S21 peak (on the sweep's 0.41% grid
 | 2.44 | 1.2 | 0.1 | 633.7 | none / 0.854 | none / 6.94 | 19.36 / 19.07 | 171.8 | 50.01 +0.05j | 0.1 | -0.02 | +0.0 | 0.70 |
 
 The prediction holds within 1.5% on these runs, and the crossing within 0.15%; the sweep below
-finds 1.6% and 0.21% at worst. The lumped LS
-misses by more as f0 rises, because the pad's and the end caps' admittances grow with it: 80% at
-2.44 GHz and 16 times at 6 GHz and 1.2 V, where the lumped LS of 21 pH is all but nothing.
+finds 1.6% and 0.21% at worst. The lumped LS misses by more as f0 rises, because the pad's and the
+end caps' admittances grow with it: 80% at 2.44 GHz and 16 times at 6 GHz and 1.2 V, where the
+lumped LS of 21 pH is all but nothing.
 
 ### The sweep over the ranges (design review R21)
 
@@ -422,5 +424,5 @@ The stages run one after another (the characterisations, the headroom at three c
 side, the LM sweep, M2's characterisation, the Y parameters, the bias and the check at three
 corners side by side, the LM rule), so two cores cost little. Steps 5-7 themselves are network
 algebra in Tcl; they cost M2's characterisation (about 3 s) and the longer check decks, which now
-print S11 and S21 over the whole sweep. The plan's budget for a whole request on 2 cores is 45 s
+print S11 and S21 over the whole sweep. The budget for a whole request is 45 s on 2 cores
 (design review R15); the corner check is still to come.
