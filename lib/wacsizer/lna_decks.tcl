@@ -1,9 +1,9 @@
-# wacsizer: wac_lna's ngspice decks and their runs. Every deck holds the core as the
-# exploration sees it (an ideal gate bias, M2's gate at VDD) and prints "wac: NAME = VALUE" lines.
+# wacsizer: wac_lna's ngspice decks and their runs. The devices' gates are biased ideally,
+# M2's at VDD, and every deck prints its figures as "wac: NAME = VALUE" lines.
 
 # ---- decks ----
 
-# The title, model sections and temperature of a deck at CORNER (spec from Corners).
+# title, models and temperature
 proc ::wac::lna::Head {title spec} {
     lassign [::wac::kit::corner_lib mos [dict get $spec process]] mosfile mossection
     lassign [::wac::kit::corner_lib cap [dict get $spec cap]] capfile capsection
@@ -15,14 +15,13 @@ proc ::wac::lna::Head {title spec} {
         ".temp [dict get $spec temp]"]
 }
 
-# The deck's text: its lines, then the end mark that spice::parse asks for.
+# end mark for spice::parse
 proc ::wac::lna::Close {deck} {
     lappend deck "echo \"wac: end = 1\"" ".endc" ".end"
     return "[join $deck \n]\n"
 }
 
-# .param lines of the request at one corner (SPEC gives the supply) and of the first design
-# (each design sets its own later).
+# request and first design
 proc ::wac::lna::Params {net spec first} {
     set lines [list ".param p_f0=[Num [dict get $net f0]] p_q=[Num [dict get $net q]] p_z0=[Num [dict get $net z0]] p_vdd=[Num [dict get $spec vdd]]" \
         ".param p_wf=[Num [dict get $net wf]] p_lch=[Num [dict get $net l]] p_rb=[Num [dict get $net rb]] p_cpad=[Num [dict get $net c_pad]] p_cend=[Num [dict get $net c_end]]" \
@@ -35,7 +34,7 @@ proc ::wac::lna::Params {net spec first} {
     return $lines
 }
 
-# The parameters of one design as deck values.
+# deck values, placeholders where unset
 proc ::wac::lna::DesignParams {design} {
     set out {}
     foreach {key param} {nf1 p_nf1 nf2 p_nf2 cex_s p_cex_s cin_s p_cin_s cout_s p_cout_s lg p_lg ls p_ls ld p_ld icore p_icore rg p_rg vg p_vg lm p_lm} {
@@ -55,9 +54,7 @@ proc ::wac::lna::Alter {design} {
     return $lines
 }
 
-# The core as the exploration decks hold it: M1, LM (a short when p_lm is 0), M2 (gate at
-# VCAS), Cin, Cex (none when its side is 0) and the gate feed from the bias node GB. The
-# later issues draw the mirror and the enable switches; here the bias is ideal. cap_cmim
+# The core without its mirror and enable switches, fed from an ideal bias at GB. cap_cmim
 # has no bottom plate, so each MIM's Metal5 plate to substrate is added where the layout
 # puts it: Cin's on G1, Cex's on SRC.
 proc ::wac::lna::CoreSubckt {dev} {
@@ -77,16 +74,14 @@ proc ::wac::lna::CoreSubckt {dev} {
         ".ends"]
 }
 
-# The bottom plate of a square MIM of side PARAM (um) as a deck expression.
+# bottom plate expression
 proc ::wac::lna::Bottom {param} {
     return "p_bot_area*$param*$param + p_bot_edge*4*$param"
 }
 
-# Control lines that find the gate voltage of SOURCE at which CURRENT (an expression read
-# after op) equals TARGET (A): bisection over CENTER +- 0.3 V, 20 operating points, each
-# with fixed sources. A current loop (F source into a high resistance) did not converge at
-# some widths; bisection always does. Leaves SOURCE at the result and prints wac: vg[D];
-# the caller checks that it lies inside the bracket (EdgeCheck).
+# The gate voltage for a current is bisected over CENTER +- 0.3 V in 20 operating points: a
+# current loop (an F source into a high resistance) did not converge at some widths. The
+# bracket lives in the const plot, which "destroy all" spares; EdgeCheck tests the result.
 proc ::wac::lna::BisectLines {source current target center d} {
     return [list \
         "setplot const" \
@@ -114,16 +109,14 @@ proc ::wac::lna::BisectLines {source current target center d} {
         "echo \"wac: vg\[$d\] = \$&vm\""]
 }
 
-# A bisection's result VG at the end of its bracket around CENTER means the current lies
-# outside it: fail.
+# fail at the bracket's ends
 proc ::wac::lna::EdgeCheck {vg center label} {
     if {abs($vg - $center) > 0.299} {
         Fail "$label: no gate voltage within 0.3 V of [Num $center] V gives the current; the bisection ends at [Num $vg] V"
     }
 }
 
-# Gate voltages of the designs at one corner: a copy of M1 and M2 with the DC drops of LS
-# and LD, M2's gate at VDD, the gate set for each design's core current.
+# gate bias of each design
 proc ::wac::lna::BiasDeck {net spec designs dev} {
     set m "l={p_lch*1e-6}"
     set deck [Head "wac_lna: gate bias of each design" $spec]
@@ -147,12 +140,12 @@ proc ::wac::lna::BiasDeck {net spec designs dev} {
     return [Close $deck]
 }
 
-# Gate feed and cascode gate of the decks that hold the core.
+# gate feed and cascode gate
 proc ::wac::lna::Supplies {} {
     return [list "VGB GB 0 dc {p_vg}" "VCAS VCAS 0 dc {p_vdd}"]
 }
 
-# Phase A: the core's Y parameters at f0 between RFIN, SRC and DRN, each design in turn.
+# phase A: the core's Y
 proc ::wac::lna::MatchDeck {net spec designs dev} {
     set deck [Head "wac_lna: Y parameters of the core at f0" $spec]
     lappend deck {*}[Params $net $spec [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies] \
@@ -165,6 +158,8 @@ proc ::wac::lna::MatchDeck {net spec designs dev} {
         lappend deck {*}[Alter $design] "op" \
             "let v = @n.xc.xm1.n$dev\[gm\]" "echo \"wac: gm\[$d\] = \$&v\"" \
             "let v = -i(vp3)" "echo \"wac: id\[$d\] = \$&v\""
+
+        # one port driven at a time
         foreach j {1 2 3} {
             lappend deck "alter vp$j acmag = 1" "ac lin 1 $f0 $f0"
             foreach i {1 2 3} {
@@ -180,9 +175,9 @@ proc ::wac::lna::MatchDeck {net spec designs dev} {
     return [Close $deck]
 }
 
-# Phase B: each design with the bench network at one corner: S parameters over the sweep
-# (copy S, 50 ohm ports) and NF at f0 from a noiseless source (copy N). SP_NOISE adds the sp
-# analysis's own noise figure at f0 (normalised to the circuit temperature, not 290 K).
+# Phase B has two copies of the bench network: copy S between Z0 ports for the S parameters
+# over the sweep, copy N between noiseless Z0 terminations for NF at f0. SP_NOISE adds the sp
+# analysis's own NF, which is normalised to the circuit temperature, not 290 K.
 proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
     set sp_noise [expr {$sp_noise ? 1 : 0}]
     variable sweep_points
@@ -190,6 +185,8 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
     variable band_half
     set deck [Head "wac_lna: S parameters and NF of the designs with the bench network" $spec]
     lappend deck {*}[Params $net $spec [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies]
+
+    # copies S and N
     foreach x {S N} {
         lappend deck \
             "* copy $x" \
@@ -203,6 +200,8 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
             "XCOUT_$x DRN_$x RFOUT_$x cap_cmim w={p_cout_s*1e-6} l={p_cout_s*1e-6}" \
             "CBOTOUT_$x RFOUT_$x 0 {[Bottom p_cout_s]}"
     }
+
+    # ports and terminations
     lappend deck \
         "VP1 PAD_S 0 dc 0 ac 1 portnum 1 z0 {p_z0}" "VP2 RFOUT_S 0 dc 0 ac 0 portnum 2 z0 {p_z0}" \
         "VS EMF 0 dc 0 ac 1" "RSRC EMF PAD_N {p_z0} noisy=0" "RLOAD RFOUT_N 0 {p_z0} noisy=0" \
@@ -211,6 +210,8 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
     set freqs [SweepFreqs $f0]
     set fa [Num [lindex $freqs 0]]
     set fb [Num [lindex $freqs end]]
+
+    # each design's figures
     set d 0
     foreach design $designs {
         lappend deck {*}[Alter $design] "op" \
@@ -223,15 +224,20 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
         if {$sp_noise} {
             lappend deck "let v = real(nf\[$sweep_center\])" "echo \"wac: nfsp\[$d\] = \$&v\""
         }
+
+        # S11 over the band
         for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
             lappend deck "let v = s11\[$k\]" "echo \"wac: s11\[$d,$k\] = \$&v\""
         }
-        # S11 as a complex number and S21 in dB over the whole sweep, for ZIN and the peak
+
+        # S11 and S21 over the sweep
         lappend deck "let k = 0" "while k < length(frequency)" \
             "  let v = real(S_1_1\[k\])" "  echo \"wac: s11re\[$d,\$&k\] = \$&v\"" \
             "  let v = imag(S_1_1\[k\])" "  echo \"wac: s11im\[$d,\$&k\] = \$&v\"" \
             "  let v = s21\[k\]" "  echo \"wac: s21sw\[$d,\$&k\] = \$&v\"" \
             "  let k = k + 1" "end"
+
+        # S21 at f0, then copy N
         lappend deck "let v = s21\[$sweep_center\]" "echo \"wac: s21\[$d\] = \$&v\"" \
             "noise v(rfout_n) vs lin 1 [Num $f0] [Num $f0]" \
             "let v = inoise_spectrum" "echo \"wac: nz\[$d\] = \$&v\"" \
@@ -245,9 +251,7 @@ proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
     return [Close $deck]
 }
 
-# Headroom at one corner: for each {NF1 NF2 CENTRE} of PAIRS, M1 of NF1 fingers set to the
-# core current (its gate found around CENTRE) under M2 of NF2 fingers with its gate and drain
-# at VDD; prints V(MID) and M1's VDSsat (PSP vdss).
+# headroom of each pair
 proc ::wac::lna::HeadroomDeck {net spec pairs icore dev} {
     set deck [Head "wac_lna: cascode headroom" $spec]
     set m "l=[Num [dict get $net l]]u"
@@ -274,9 +278,8 @@ proc ::wac::lna::HeadroomDeck {net spec pairs icore dev} {
     return [Close $deck]
 }
 
-# Step 3: a cascode of the test device at J_OPT and an M2 of NF2 fingers (the core's width
-# ratio) with LM between them (none at 0), |h21| from 1 GHz to 400 GHz for each LM. The gate
-# voltage is found once without LM (LM carries no DC) and kept across the resets.
+# Step 3's cascode at M1's density J. The gate voltage is found once without LM, which
+# carries no DC, and kept in reg[3] across the resets.
 proc ::wac::lna::LmDeck {net spec nf nf2 lms j dev} {
     set wf [dict get $net wf]
     set w [Num [expr {$nf * $wf}]]
@@ -312,7 +315,7 @@ proc ::wac::lna::LmDeck {net spec nf nf2 lms j dev} {
 
 # ---- runs ----
 
-# Runs decks side by side; JOBS is a list of {name deck}. Returns name -> figures.
+# run decks side by side
 proc ::wac::lna::Simulate {base jobs} {
     set list {}
     foreach job $jobs {
@@ -346,7 +349,7 @@ proc ::wac::lna::Get {figures name label} {
     return [dict get $figures $name]
 }
 
-# fT of the first downward crossing of |h21| = 1 (log-log between grid points).
+# fT at |h21| = 1
 proc ::wac::lna::CrossingFt {freqs mags label} {
     if {[lindex $mags 0] <= 1.0} {
         Fail "$label: |h21| is at or below 1 at the sweep's first point"

@@ -1,12 +1,10 @@
-# wacsizer: wac_lna's steps 5-7. LS, LG, LD and Cout of every design are solved on the chained
-# bench network around a core built from the characterisations' per-um figures (M1 at its VDS,
-# M2 at its own); the paper's lumped equations are worked out beside them, and the chosen
-# design's ZIN is predicted over the check sweep for comparison with the sp analysis.
+# wacsizer: wac_lna's steps 5-7. LG, LS, LD and Cout are solved on the chained bench network
+# around a core built from the characterisations' per-um figures, and the paper's lumped
+# equations are worked out beside them.
 
-# ---- the core's figures and the chained solve ----
+# ---- chained solve ----
 
-# Per-um figures of M1 and M2 of DESIGN at their densities, M1's from DATA (the
-# characterisation at M1's VDS) and M2's from DATA2 (at M2's): {m1 m2}.
+# per-um figures of M1, M2
 proc ::wac::lna::DeviceFigures {design net data data2 corner} {
     set f0 [dict get $net f0]
     set w2 [expr {[dict get $design nf2] * [dict get $net wf]}]
@@ -14,10 +12,9 @@ proc ::wac::lna::DeviceFigures {design net data data2 corner} {
     return [list [At $data $corner $f0 [dict get $design j_ma_um]] [At $data2 $corner $f0 $j2]]
 }
 
-# The characterisation for M2 at the 50 mV grid point nearest its VDS at the sizing corner,
-# VDD less M1's VDS: about 0.7 V at 1.2 V, where M2's Cdb and Cgd are 10% under their values
-# at M1's VDS, enough to detune the output at 6 GHz. M2's source stands about 0.5 V above its
-# bulk, which the characterisation (VSB 0) does not hold. Returns {vds path note}.
+# M2 is read at its own VDS, VDD less M1's (about 0.7 V at 1.2 V): its Cdb and Cgd there are
+# about 10% under their values at M1's VDS, which put the prediction up to 5% off near 6 GHz.
+# M2's source stands about 0.5 V above its bulk, which no characterisation holds (VSB 0).
 proc ::wac::lna::CharM2 {opts corners headroom wf cache} {
     variable vds_step
     set corner [dict get $opts -corner]
@@ -27,8 +24,8 @@ proc ::wac::lna::CharM2 {opts corners headroom wf cache} {
     return [list $vds2 $path $note]
 }
 
-# Steps 5-7 on the chained network for DESIGNS at CORNER: LG, LS, LD and Cout from the
-# characterisation's per-um figures scaled by W (design review R20).
+# Each design is sized on the per-um figures scaled by W, never on its own ngspice Y, so that
+# the prediction tests the characterisation (R20).
 proc ::wac::lna::SizeNetwork {net designs data data2 corner} {
     set sized {}
     foreach design $designs {
@@ -48,8 +45,7 @@ proc ::wac::lna::SizeNetwork {net designs data data2 corner} {
     return $sized
 }
 
-# Step 6 needs a chained solution for at least one Cex of the grid (DESIGNS); where none
-# has one, the request cannot be matched and wac_lna stops, with the reasons at the grid's ends.
+# stop unless a Cex matches
 proc ::wac::lna::ChainedSolutions {designs} {
     foreach d $designs {
         if {[dict get $d match status] eq "match"} return
@@ -58,11 +54,11 @@ proc ::wac::lna::ChainedSolutions {designs} {
     Fail "step 6: no Cex from [Num [expr {[dict get [lindex $designs 0] cex] * 1e15}]] to [Num [expr {[dict get [lindex $designs end] cex] * 1e15}]] fF gives LG and LS for ZIN = Z0 on the chained input network (at the grid's ends: [lindex $reasons 0]; [lindex $reasons end])"
 }
 
-# ---- the paper's lumped equations ----
+# ---- lumped equations ----
 
-# Step 5 by equation (5) with the inductor losses (R1): w_T*LS = Z0 - RS - RG - R_LG - R_LS,
-# iterated from the paper's LS; C is gm/w_T in series with Cin, w_T counts Cex and Cgd1's
-# Miller part. RS_OHM_UM defaults to the kit's. Status none where LS or LG would be negative.
+# Equation (5) with the inductor losses (R1), w_T*LS = Z0 - RS - RG - R_LG - R_LS, iterated
+# from the paper's LS. w_T counts Cex and Cgd1's Miller part; LG + LS resonate gm1/w_T in
+# series with Cin.
 proc ::wac::lna::Step5Lumped {design m1at m2at net {rs_ohm_um ""}} {
     set wf [dict get $net wf]
     set w0 [dict get $net w0]
@@ -72,6 +68,8 @@ proc ::wac::lna::Step5Lumped {design m1at m2at net {rs_ohm_um ""}} {
     set w2 [expr {[dict get $design nf2] * $wf}]
     set gm1 [expr {[dict get $m1at gm_ms_um] * 1e-3 * $w1}]
     set gm2 [expr {[dict get $m2at gm_ms_um] * 1e-3 * $w2}]
+
+    # gate capacitance and w_T
     set cgs [expr {[dict get $m1at cgs_ff_um] * 1e-15 * $w1}]
     set cgd_part [expr {[dict get $m1at cgd_ff_um] * 1e-15 * $w1 * (1.0 + $gm1 / $gm2)}]
     set cex [expr {[dict get $design cex_s] > 0 ? [MimCap [dict get $design cex_s]] : 0.0}]
@@ -79,10 +77,14 @@ proc ::wac::lna::Step5Lumped {design m1at m2at net {rs_ohm_um ""}} {
     set wt [expr {$gm1 / $cgate}]
     set cin [MimCap [dict get $design cin_s]]
     set c [expr {1.0 / (1.0 / $cgate + 1.0 / $cin)}]
+
+    # resistances and LG + LS
     if {$rs_ohm_um eq ""} {set rs_ohm_um [::wac::kit::fact nmos_rs_ohm_um]}
     set rs [expr {$rs_ohm_um / $w1}]
     set rg [dict get $design rg]
     set ltot [expr {1.0 / ($w0 * $w0 * $c)}]
+
+    # iterate LS with the losses
     set out [dict create gm1 $gm1 gm2 $gm2 cgs $cgs cgd_part $cgd_part cex $cex cgate $cgate wt $wt \
         cin $cin c $c rs $rs rg $rg ltot $ltot ls_paper [expr {($z0 - $rs - $rg) / $wt}]]
     set ls [dict get $out ls_paper]
@@ -102,11 +104,10 @@ proc ::wac::lna::Step5Lumped {design m1at m2at net {rs_ohm_um ""}} {
         r_lg [expr {$w0 * $lg / $q}] r_ls [expr {$w0 * $next / $q}]]
 }
 
-# Step 7 as the lumped tank: LD resonates DRN's capacitance (Cdb2 + Cgd2 of M2, LD's end
-# cap, and Cout's shunt part from the load), and Cout with the load is the L-match from Z0
-# to LD's parallel loss Rp = Q*w0*LD: Qm = sqrt(Rp/Z0 - 1), Cout = 1/(w0 Qm Z0), shunt part
-# Cout*Qm^2/(1 + Qm^2). Iterated from no shunt part. Cout's bottom plate sits on RFOUT and
-# the cascode's output conductance is left to the chained solve.
+# LD resonates DRN's capacitance, Cdb2 + Cgd2 + LD's end cap + Cout's shunt part
+# Cout*Qm^2/(1 + Qm^2); Cout and the load are the L-match from Z0 to Rp = Q*w0*LD, with
+# Qm = sqrt(Rp/Z0 - 1) and Cout = 1/(w0*Qm*Z0). Cout's bottom plate sits on RFOUT, and the
+# cascode's output conductance is left to the chained solve.
 proc ::wac::lna::Step7Lumped {design m2at net} {
     set w0 [dict get $net w0]
     set q [dict get $net q]
@@ -114,6 +115,8 @@ proc ::wac::lna::Step7Lumped {design m2at net} {
     set w2 [expr {[dict get $design nf2] * [dict get $net wf]}]
     set cdev [expr {([dict get $m2at cdb_ff_um] + [dict get $m2at cgd_ff_um]) * 1e-15 * $w2}]
     set cend [dict get $net c_end]
+
+    # iterate from no shunt part
     set cp 0.0
     for {set i 1} {$i <= 50} {incr i} {
         set cdrn [expr {$cdev + $cend + $cp}]
@@ -132,9 +135,9 @@ proc ::wac::lna::Step7Lumped {design m2at net} {
         qm $qm cout $cout iterations $i]
 }
 
-# ---- the prediction ----
+# ---- prediction ----
 
-# The frequencies of the check deck's sweep.
+# check sweep frequencies
 proc ::wac::lna::SweepFreqs {f0} {
     variable sweep_step
     variable sweep_points
@@ -146,8 +149,7 @@ proc ::wac::lna::SweepFreqs {f0} {
     return $out
 }
 
-# ZIN at the pad of DESIGN (with its LG, LS, LD, Cout) at each frequency of FREQS, on the
-# chained network with the core from the per-um figures M1AT and M2AT.
+# ZIN over the sweep
 proc ::wac::lna::PredictZin {design m1at m2at net freqs} {
     set out {}
     foreach f $freqs {
@@ -158,8 +160,7 @@ proc ::wac::lna::PredictZin {design m1at m2at net freqs} {
     return $out
 }
 
-# The frequency nearest F0 at which Im{Z} of ZS (on FREQS) crosses zero, linear between
-# points; "" when it does not cross in the sweep.
+# Im{Z} = 0 nearest f0
 proc ::wac::lna::ImZero {freqs zs f0} {
     set best ""
     for {set k 1} {$k < [llength $freqs]} {incr k} {
@@ -174,9 +175,7 @@ proc ::wac::lna::ImZero {freqs zs f0} {
     return $best
 }
 
-# Steps 5-7 of DESIGN: the lumped equations, the chained solve that sized it (SizeNetwork), the
-# solve on its own ngspice Y parameters (refined), and the prediction of ZIN over the check
-# sweep against the sp analysis at the sizing corner.
+# lumped steps and predicted ZIN
 proc ::wac::lna::Steps57 {design net data data2 corner} {
     lassign [DeviceFigures $design $net $data $data2 $corner] m1 m2
     set n [dict replace $net rg [dict get $design rg]]

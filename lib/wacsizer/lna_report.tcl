@@ -14,9 +14,12 @@ proc ::wac::lna::Report {result} {
     set f0 [dict get $net f0]
     set wf [dict get $net wf]
     set ghz [format %g [expr {$f0 / 1e9}]]
+
+    # request and notes
     set lines [list "wac_lna [dict get $opts -name]: f0 $ghz GHz, VDD [Num [dict get $opts -vdd]] V, IDD [Num [expr {[dict get $opts -idd] * 1e3}]] mA, Z0 [Num [dict get $opts -z0]] ohm, Q [Num [dict get $opts -q]], sized at $corner"]
     foreach note [dict get $result notes] {lappend lines "  note: $note"}
 
+    # steps 1 and 2
     lappend lines "" "Step 1. Bias at J_OPT, the density of least NFmin at f0 ($corner)" \
         [format "  J_OPT = %.4f mA/um, NFmin %.3f dB (%s, VDS %.2f V, L %s um, kit's default model)" \
             [dict get $result jopt] [dict get $s12 nfmin] [file tail [dict get $s12 char]] [dict get $result vds] [Num [dict get $net l]]]
@@ -28,6 +31,7 @@ proc ::wac::lna::Report {result} {
     }
     lappend lines "  Wf = [Num $wf] um: [dict get $s12 reason]"
 
+    # step 3, LM sweep
     set widened [llength [dict get $h widened]]
     set density [expr {$widened ? [format "M1's %.4f mA/um (step 4 widened M1)" [dict get $result chosen j_ma_um]] : "J_OPT"}]
     lappend lines "" "Step 3. LM: fT of a cascode of $::wac::lna::char_nf x [Num $wf] um at $density under [dict get $s3 nf2] x [Num $wf] um (the core's M2/M1 of step 4), LM scaled as 1/Nf" \
@@ -40,6 +44,7 @@ proc ::wac::lna::Report {result} {
         "  rule, checked on step 4's chosen design: LM is kept when it changes S21 at f0 by $::wac::lna::lm_keep_db dB or more" \
         "  [dict get $s3 reason]"
 
+    # step 4, devices and headroom
     set n $::wac::lna::mirror_ratio
     set nf_jopt [dict get $h nf1_jopt]
     lappend lines "" "Step 4. Devices under the current budget" \
@@ -66,6 +71,7 @@ proc ::wac::lna::Report {result} {
     }
     lappend lines "  [VdsKept $corner [dict get $h vds1] [dict get $result vds] [dict get $result vds_loop]]"
 
+    # paper's design and Cex grid
     set paper [dict get $result paper]
     lappend lines "" "  The paper's step 4: Nf for RSOPT = Z0 at J_OPT" \
         [format "    W = RSOPT*W / Z0 = %.0f ohm*um / %s ohm = %.0f um: %d fingers, core current J_OPT*W = %.2f mA" \
@@ -95,6 +101,7 @@ proc ::wac::lna::Report {result} {
         }
     }
 
+    # three designs side by side
     lappend lines "" "  Three designs, each simulated in ngspice with the bench network (Q [Num [dict get $net q]], pad and end caps, RG of equation (1))"
     set designs [list $paper $rsopt [dict get $result chosen]]
     set head [format "  %-34s" ""]
@@ -132,7 +139,7 @@ proc ::wac::lna::Report {result} {
     return [join $lines \n]
 }
 
-# Steps 5-7 of the chosen design as report lines.
+# chosen design's steps 5-7
 proc ::wac::lna::Steps57Report {result} {
     set net [dict get $result net]
     set opts [dict get $result opts]
@@ -149,6 +156,8 @@ proc ::wac::lna::Steps57Report {result} {
     set nH {apply {{l} {format %.3f [expr {$l * 1e9}]}}}
     set change {apply {{a b} {format %+.1f%% [expr {($b / $a - 1.0) * 100.0}]}}}
     set j2 [expr {[dict get $d icore] / ([dict get $d nf2] * $wf) * 1e3}]
+
+    # step 5, lumped LS
     set lines [list "" "Step 5. LS from equation (5) with the inductor losses at Q = $q (design review R1), chosen design" \
         [format "  w_T = gm1/(Cgs1 + Cex + Cgd1*(1 + gm1/gm2)) = %.2f mS/(%s + %s + %s fF) = 2*pi*%.2f GHz" \
             [expr {[dict get $s5 gm1] * 1e3}] [{*}$fF [dict get $s5 cgs]] [{*}$fF [dict get $s5 cex]] [{*}$fF [dict get $s5 cgd_part]] \
@@ -165,6 +174,7 @@ proc ::wac::lna::Steps57Report {result} {
         lappend lines "  w_T*LS = Z0 - RS - RG - R_LG - R_LS has no solution with LS and LG above 0: the losses of LG + LS alone reach Z0"
     }
 
+    # step 6, chained input
     set zp [dict get $s zin_f0_predicted]
     set zs [dict get $s zin_f0_simulated]
     set dz [expr {hypot([Re $zs] - [Re $zp], [Im $zs] - [Im $zp]) / hypot([Re $zs], [Im $zs]) * 100.0}]
@@ -192,6 +202,7 @@ proc ::wac::lna::Steps57Report {result} {
         [format "  Im{ZIN} = 0 at %s GHz predicted, %s GHz in the sp analysis" \
             [ShowGhz [dict get $s f0_predicted]] [ShowGhz [dict get $s f0_simulated]]]
 
+    # step 7, LD and Cout
     lappend lines "" "Step 7. LD and Cout: LD resonates DRN's capacitance, Cout and the load form the L-match to LD's loss at Q = $q (design review R11)"
     if {[dict get $s7 status] eq "solved"} {
         lappend lines \
@@ -213,8 +224,8 @@ proc ::wac::lna::Steps57Report {result} {
     return $lines
 }
 
-# Which characterisation's VDS M1 was sized on, and why: the grid point nearest M1's VDS, or
-# the one a cycle of the VDS loop kept (design review R18, R25)
+# Name the rule that kept M1's characterisation: a cycle of the VDS loop can keep the grid
+# point further from M1's VDS (R18, R25).
 proc ::wac::lna::VdsKept {corner vds1 vds loop} {
     set away [format "%.0f mV" [expr {abs($vds1 - $vds) * 1e3}]]
     set words [format "M1's VDS at %s is %.3f V; characterised at %.2f V, %s away" $corner $vds1 $vds $away]
@@ -226,7 +237,7 @@ proc ::wac::lna::VdsKept {corner vds1 vds loop} {
         $words [join $cycle { and }] $vds [dict get $loop mean]]
 }
 
-# A value of the refined solve, formatted by SHOW, or none where that solve failed
+# refined value or none
 proc ::wac::lna::Refined {refined key show} {
     if {![dict exists $refined $key]} {return none}
     return [{*}$show [dict get $refined $key]]
@@ -269,6 +280,8 @@ proc ::wac::lna::WriteSizing {path result} {
     set s3 [dict get $result step3]
     set chosen [dict get $result chosen]
     json::write indented 1
+
+    # request and steps 1-3
     set request [json::write object \
         f0_hz [JsonNum [dict get $opts -f0]] vdd_v [JsonNum [dict get $opts -vdd]] \
         idd_a [JsonNum [dict get $opts -idd]] z0_ohm [JsonNum [dict get $opts -z0]] \
@@ -291,6 +304,8 @@ proc ::wac::lna::WriteSizing {path result} {
         ds21_db [JsonNum [dict get $s3 ds21_db]] reason [json::write string [dict get $s3 reason]] \
         sweep [json::write array {*}[lmap r [dict get $s3 rows] {
             json::write object lm_nf_nh [JsonNum [dict get $r lm_nf_nh]] ft_ghz [JsonNum [dict get $r ft_ghz]]}]]]
+
+    # step 4
     set headroom [json::write object \
         corner [json::write string [dict get $h corner]] vdd_v [JsonNum [dict get $h vdd]] \
         m2_ratio [JsonNum [dict get $h ratio]] vds1_v [JsonNum [dict get $h vds1]] \
@@ -317,6 +332,8 @@ proc ::wac::lna::WriteSizing {path result} {
             paper [DesignJson [dict get $result paper]] rsopt [DesignJson [dict get $result rsopt]] \
             chosen [DesignJson $chosen]] \
         cex_grid [json::write array {*}[lmap d [dict get $result grid] {DesignJson $d}]]]
+
+    # steps 5-7
     set s57 [dict get $result steps57]
     set s5 [dict get $s57 step5]
     set s7 [dict get $s57 step7]
@@ -350,6 +367,8 @@ proc ::wac::lna::WriteSizing {path result} {
             {*}[expr {[dict get $s7 status] eq "solved" ? [list c_drn_f [JsonNum [dict get $s7 cdrn]] ld_h [JsonNum [dict get $s7 ld]] \
                 rp_ohm [JsonNum [dict get $s7 rp]] cout_f [JsonNum [dict get $s7 cout]]] : {}}]] \
         f_s21_peak_hz [JsonNum [dict get $chosen check [dict get $opts -corner] f_s21_peak]]]
+
+    # bench values and the file
     set bench [json::write object \
         f0_hz [JsonNum [dict get $net f0]] lg_h [JsonNum [dict get $chosen lg]] ls_h [JsonNum [dict get $chosen ls]] \
         ld_h [JsonNum [dict get $chosen ld]] rg_ohm [JsonNum [dict get $chosen rg]] cout_f [JsonNum [dict get $chosen cout]] \
@@ -363,7 +382,7 @@ proc ::wac::lna::WriteSizing {path result} {
     ::wac::char::WriteText $path "$text\n"
 }
 
-# The headroom's rows, one an M2 ratio, as report lines.
+# headroom rows, one per ratio
 proc ::wac::lna::HeadroomTable {rows} {
     set lines [list [format "  %-7s %-6s %-9s %-12s %-9s %s" "M2/M1" "M2 Nf" "VGS2 (V)" "VDSsat1 (V)" "sum (V)" "holds"]]
     foreach row $rows {
