@@ -1,14 +1,9 @@
-# wacsizer: the bench values of a sized core.
+# wacsizer: values.spice, the bench values that follow a core's sizing, and the benches' parasitics
 #
-#   ::wac::benches::write_values SIZING OUTDIR CHAR ?LIMITS?  -> OUTDIR/values.spice
-#
-# The benches (sp, noise, op, pd, tran) and their shared network.spice are sources; the values
-# that follow the sizing (f0, LG, LS, LD, RG, IBIAS) are written here from sizing.json, so that
-# the benches and every view read one file. The inductor Q is not among them: the specification
-# fixes Q = 10 in every bench that the sign-off runs (network.spice). The tran bench's step
-# window is written here too, five of the core's slowest bias time constants, which come from
-# the sizing, the kit's worst values and the characterisation CHAR (design review N5), and at
-# most the specification's t_en limit, read from the block's limits file (design review R22).
+# The inductor Q is not among them: the specification fixes Q = 10 in network.spice for every
+# bench the sign-off runs. The tran bench's step window is written here too, five times the
+# slowest bias time constant, which keeps the start-up runs short (N5), and at most the
+# specification's t_en limit (R22).
 
 package require Tcl 8.6
 package provide wacsizer::benches 0.1
@@ -21,7 +16,7 @@ foreach module {kit char} {
 
 namespace eval ::wac::benches {
     namespace export write_values
-    # sizing.json "bench" key -> SPICE parameter name, unit
+    # bench key, parameter, unit
     variable values {
         f0_hz    f0    Hz
         lg_h     lg    H
@@ -31,20 +26,18 @@ namespace eval ::wac::benches {
         ibias_a  ibias A
     }
 
-    # The step window: this many of the slowest bias time constant, rounded up to the grain,
-    # and at most the specification's t_en limit (the row of this figure, in us).
+    # tran step window
     variable window_taus 5
     variable window_grain 10e-9
     variable t_en_figure tran.t_en_us
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # Each time constant takes the worst of the specification's corners for every part at
-    # once: rppd at res_wcs and the hot corner's 125 C, cmim at cap_wcs, the pmos switch at
-    # its kit fact (ss, 125 C, 1.14 V), gm the least and Cgg the most of the
-    # characterisation's corners.
+    # Each time constant takes every part at its own worst corner at once: rppd at res_wcs and
+    # 125 C, cmim at cap_wcs, the pmos switch at ss, 125 C and 1.14 V (its kit fact), and the
+    # least gm and the most Cgg of the characterisation's corners.
     variable worst_res wcs
     variable worst_temp_c 125.0
 
-    # bench parasitics, set once in network.spice
+    # bench parasitics in network.spice
     variable network [file join $root benches lna_core network.spice]
     variable parasitic_params {c_pad c_pad c_ind c_end}
 }
@@ -100,8 +93,8 @@ proc ::wac::benches::Fail {sizing message} {
     return -level 2 -code error -errorcode {WAC BENCHES} "sizing of [dict get $sizing name]: $message"
 }
 
-# The device NAME of SIZING, or the one device of TYPE with pin PIN on NET (NAME empty; PIN
-# any for a pin of either end).
+# With NAME empty, the one device of TYPE with pin PIN on NET; PIN any takes a pin of
+# either end.
 proc ::wac::benches::Device {sizing name {type ""} {pin ""} {net ""}} {
     set found {}
     foreach device [dict get $sizing devices] {
@@ -122,12 +115,12 @@ proc ::wac::benches::Device {sizing name {type ""} {pin ""} {net ""}} {
     return [lindex $found 0]
 }
 
-# Gate width of a MOS, um
+# gate width, um
 proc ::wac::benches::Width {device} {
     expr {[dict get $device wf_um] * [dict get $device nf]}
 }
 
-# The MIM capacitance on NET at cap_wcs, F, and the names of the capacitors
+# MIM on NET at cap_wcs
 proc ::wac::benches::NetCaps {sizing net} {
     set total 0.0
     set names {}
@@ -144,8 +137,7 @@ proc ::wac::benches::NetCaps {sizing net} {
     return [list $total $names]
 }
 
-# KEY of the characterisation's per-J table at density J (mA/um), log J between rows: the
-# least (SENSE min) or the most (SENSE max) of its corners
+# SENSE of KEY over corners
 proc ::wac::benches::CharAt {sizing char key j sense} {
     set values {}
     dict for {corner data} [dict get $char corners] {
@@ -160,22 +152,18 @@ proc ::wac::benches::CharAt {sizing char key j sense} {
     return [tcl::mathfunc::$sense {*}$values]
 }
 
-# The most Cgg of DEVICE, a MOS carrying CURRENT (A), over the characterisation's corners, F
+# most Cgg over corners, F
 proc ::wac::benches::GateCap {sizing char device current} {
     set w [Width $device]
     expr {[CharAt $sizing $char cgg_ff_um [expr {$current * 1e3 / $w}] max] * 1e-15 * $w}
 }
 
-# The least gm of DEVICE, a MOS carrying CURRENT (A), over the characterisation's corners, S
+# least gm over corners, S
 proc ::wac::benches::Gm {sizing char device current} {
     set w [Width $device]
     expr {[CharAt $sizing $char gm_ms_um [expr {$current * 1e3 / $w}] min] * 1e-3 * $w}
 }
 
-# The bias time constants of the core: a list of dicts with name, net, r_ohm, c_f, tau_s and
-# about. The gate: RB and the mirror's 1/gm3 charging the MIM caps on M1's gate and its Cgg.
-# The mirror node: 1/gm3 with the caps there and M3's Cgg. The cascode gate: the pmos
-# switch's on-resistance with the caps there and the Cgg of the nmos gates on it.
 proc ::wac::benches::bias_time_constants {sizing char} {
     variable worst_res
     variable worst_temp_c
@@ -188,7 +176,7 @@ proc ::wac::benches::bias_time_constants {sizing char} {
     set gm3 [Gm $sizing $char $m3 $ibias]
     set taus {}
 
-    # gate
+    # gate: RB and 1/gm3
     set gate [dict get $m1 pins g]
     set rb [Device $sizing "" rppd any $gate]
     set r_rb [::wac::kit::rppd_ohm [dict get $rb w_um] [dict get $rb l_um] \
@@ -200,7 +188,7 @@ proc ::wac::benches::bias_time_constants {sizing char} {
     lappend taus [dict create name gate net $gate r_ohm $r c_f $c tau_s [expr {$r * $c}] \
         about "[dict get $rb name] and 1/gm of [dict get $m3 name] with [join $names {, }] and [dict get $m1 name]'s gate"]
 
-    # mirror node
+    # mirror node: 1/gm3
     if {[dict get $m3 pins g] ne $mirror} {
         Fail $sizing "the gate of [dict get $m3 name] is not on $mirror, the far end of [dict get $rb name]"
     }
@@ -209,7 +197,7 @@ proc ::wac::benches::bias_time_constants {sizing char} {
     lappend taus [dict create name mirror net $mirror r_ohm [expr {1.0 / $gm3}] c_f $c \
         tau_s [expr {$c / $gm3}] about "1/gm of [dict get $m3 name] with [join $names {, }] and its gate"]
 
-    # cascode gate
+    # cascode gate: switch on-resistance
     set cascode [dict get $m2 pins g]
     set switch [Device $sizing "" sg13_lv_pmos d $cascode]
     set r [expr {[::wac::kit::fact pmos_ron_ohm_um] / [Width $switch]}]
@@ -225,8 +213,7 @@ proc ::wac::benches::bias_time_constants {sizing char} {
     return $taus
 }
 
-# The tran bench's step window for TAUS, s: window_taus of the slowest, rounded up, and at
-# most LIMIT (s)
+# rounded up, at most LIMIT
 proc ::wac::benches::step_window {taus limit} {
     variable window_taus
     variable window_grain
@@ -235,8 +222,7 @@ proc ::wac::benches::step_window {taus limit} {
     return [expr {min($window, $limit)}]
 }
 
-# The specification's t_en limit in the limits file PATH, s: the max of the one [[spec]] row
-# whose figure is t_en_figure, given in us.
+# t_en row's max, in s
 proc ::wac::benches::t_en_limit {path} {
     variable t_en_figure
     if {[catch {::wac::kit::limits_tables $path spec} rows]} {
@@ -261,7 +247,6 @@ proc ::wac::benches::t_en_limit {path} {
     return [expr {$max * 1e-6}]
 }
 
-# LIMITS defaults to the project's signoff/NAME.limits.toml.
 proc ::wac::benches::write_values {sizing outdir char {limits ""}} {
     variable values
     variable root
@@ -271,6 +256,8 @@ proc ::wac::benches::write_values {sizing outdir char {limits ""}} {
     if {![dict exists $sizing bench]} {
         return -code error -errorcode {WAC BENCHES} "sizing of [dict get $sizing name]: no \"bench\" values"
     }
+
+    # sizing values
     set bench [dict get $sizing bench]
     set lines [list \
         "* values.spice: generated by wacsizer (lib/wacsizer/benches.tcl) from designs/[dict get $sizing name]/sizing.json." \
@@ -285,6 +272,8 @@ proc ::wac::benches::write_values {sizing outdir char {limits ""}} {
         }
         lappend lines "* $param in $unit" [format ".param %s = %.6g" $param $value]
     }
+
+    # bias time constants
     set taus [bias_time_constants $sizing [::wac::char::load $char]]
     lappend lines \
         "* Bias time constants at the worst of the corners for each part (rppd at res_wcs and 125 C," \
@@ -295,12 +284,16 @@ proc ::wac::benches::write_values {sizing outdir char {limits ""}} {
             [dict get $tau about] [expr {[dict get $tau r_ohm] / 1e3}] [expr {[dict get $tau c_f] * 1e12}] \
             [dict get $tau net]] [format ".param tau_%s = %.4g" [dict get $tau name] [dict get $tau tau_s]]
     }
+
+    # t_en cap and step window
     set limit [t_en_limit $limits]
     lappend lines \
         "* t_en_max in s: the specification's t_en limit, from [file tail $limits]; the step window's cap" \
         [format ".param t_en_max = %.6g" $limit] \
         "* t_window in s: the tran bench's step window, five of the slowest above rounded up to 10 ns, at most t_en_max" \
         [format ".param t_window = %.6g" [step_window $taus $limit]]
+
+    # write values.spice
     file mkdir $outdir
     set path [file join $outdir values.spice]
     set handle [open $path w]

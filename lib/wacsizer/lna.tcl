@@ -1,12 +1,11 @@
 # wacsizer: wac_lna, the paper's seven LNA sizing steps under a current budget.
 #
-# Step 1 reads J_OPT from a characterisation whose conditions match (running wac_char when
-# none does), step 2 picks the finger width, step 3 decides LM from a cascode fT sweep, and
-# step 4 sizes the devices under the budget and the cascode headroom. Steps 5-7 solve LS, LG,
-# LD and Cout on the chained bench network with the characterisation's per-um figures, for
-# every Cex of a grid; step 4 keeps the Cex of least NF at ss with S11 held at every corner.
-# The decks, the network algebra, steps 5-7 and the report live in lna_decks.tcl,
-# lna_network.tcl, lna_match.tcl and lna_report.tcl.
+# Steps 1-4 take J_OPT and the finger width from a characterisation (wac_char runs when none
+# matches), size M1 and M2 under the budget and the cascode headroom, repeated until M1's VDS
+# matches the characterisation's, and decide LM from a cascode fT sweep. Steps 5-7 solve LS,
+# LG, LD and Cout on the chained bench network for every Cex of a grid, and the Cex of least NF
+# at ss that holds S11 at every corner is kept. The decks, the network algebra, steps 5-7 and
+# the report are in lna_decks.tcl, lna_network.tcl, lna_match.tcl and lna_report.tcl.
 
 package require Tcl 8.6
 package require json
@@ -23,49 +22,46 @@ foreach module {kit spice noise char benches} {
 namespace eval ::wac::lna {
     namespace export run
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    # the committed characterisations, read only; those that wac_lna runs go into -out/char
+    # committed characterisations, read only
     variable char_dir [file join $root char]
 
     variable defaults [dict create \
         -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50 -q 10 -corner typ -name lna_core \
         -dev sg13_lv_nmos -kit ihp-sg13g2 -out ""]
 
-    # Finger widths of step 2, um; the first is the default
+    # step 2's finger widths, um
     variable wf_candidates {1.0 2.0}
-    # The characterisation's test device: fingers and the reference frequency set
+    # test device and reference frequencies
     variable char_nf 10
     variable char_freqs {1e9 2e9 2.44e9 3e9 4e9 5e9 6e9}
-    # Characterisations are kept on a 50 mV grid of VDS, so requests whose M1 sits within
-    # 25 mV of each other share one.
+    # characterisations' VDS grid, V
     variable vds_step 0.05
 
-    # Bias mirror 1:N; the bias branch takes IDD/(N + 1). N = 20 keeps at least 95% of the
-    # budget in the core (design review R16); the corner-check issue makes N a sizing choice.
+    # Bias mirror 1:N, the bias branch taking IDD/(N + 1): N = 20 keeps at least 95% of the
+    # budget in the core (R16).
     variable mirror_ratio 20
-    # Headroom (design review R3): VGS2 + VDSsat1 + 50 mV <= VDD, M2 widened by these ratios
-    # of M1; where none holds, M1 widened by these factors at the same current (R17), the
-    # last being the widest the tool tries before it refuses the request
+    # step 4's headroom search
     variable headroom_margin 0.05
     variable m2_ratios {1 1.5 2 2.5 3 4 5 6}
     variable m1_widths {1.25 1.5 2 2.5 3 4}
 
-    # Step 3: LM*Nf of the sweep in nH (LM scales as 1/Nf), and the rule's threshold
+    # step 3's sweep and threshold
     variable lm_nf_nh {0 0.25 0.5 1 2 4 8 16}
     variable lm_keep_db 0.5
 
-    # The exploration decks feed M1's gate through a 10 kohm resistor from an ideal bias, the
-    # value of the hand core's rppd RB.
+    # The exploration decks feed M1's gate from an ideal bias through 10 kohm, about the value
+    # of lna_core's rppd RB (0.5 x 20 um).
     variable rb 10e3
-    # Cin, the DC block: five times the gate's capacitance with Cex, at least 0.5 pF
+    # DC block Cin
     variable cin_ratio 5.0
     variable cin_min 0.5e-12
-    # Cex grid, F: 25 fF to 1.6 pF in steps of 2^(1/3)
+    # Cex grid, F
     variable cex_grid {}
     for {set k 0} {$k <= 18} {incr k} {
         lappend cex_grid [expr {25e-15 * pow(2.0, $k / 3.0)}]
     }
-    # S11 band and sweep around f0 (design review R13): steps of 0.41% of f0, the band
-    # f0*(1 +- 1.64%) on points 11-19 and f0 on point 15 of 33, f0*(0.9385-1.0697)
+    # The sweep around f0 (R13) has 33 points 0.41% of f0 apart, f0*(0.9385-1.0697), with f0
+    # on point 15 and the S11 band f0*(1 +- 1.64%) on points 11-19.
     variable sweep_step 0.0041
     variable sweep_points 33
     variable sweep_center 15
@@ -85,7 +81,6 @@ foreach part {lna_network lna_match lna_decks lna_report} {
 
 # ---- request ----
 
-# Options of wac_lna, checked; returns the option dict with every default filled in.
 proc ::wac::lna::Options {arguments} {
     variable defaults
     set opts [::wac::kit::Options wac_lna $arguments $defaults \
@@ -114,7 +109,7 @@ proc ::wac::lna::Options {arguments} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         Fail "-name \"$name\" is not a cell name (letters, digits, _)"
     }
-    # results go where the caller works, never into the checkout (design review R19)
+    # default -out in pwd (R19)
     if {[dict get $opts -out] eq ""} {
         dict set opts -out [file join [pwd] $name]
     }
@@ -126,8 +121,7 @@ proc ::wac::lna::CheckRange {option value low high unit} {
     ::wac::kit::CheckRange wac_lna $option $value $low $high $unit
 }
 
-# The binding corners of the limits file (typ, ff, ss), each supply scaled with the
-# request's VDD against typ's: name -> dict process temp vdd cap res.
+# corners at the request's VDD
 proc ::wac::lna::Corners {vdd} {
     variable root
     set all [::wac::kit::limits_corners [file join $root signoff lna_core.limits.toml]]
@@ -144,7 +138,6 @@ proc ::wac::lna::Corners {vdd} {
     return $out
 }
 
-# The corner with the lowest supply (ss in the limits file).
 proc ::wac::lna::LowestSupply {corners} {
     set best ""
     dict for {name spec} $corners {
@@ -157,7 +150,7 @@ proc ::wac::lna::LowestSupply {corners} {
 
 # ---- characterisation (step 1) ----
 
-# Conditions as wac_char writes them, for ::wac::char::Stem.
+# conditions as wac_char writes them
 proc ::wac::lna::CharConditions {dev wf vds corners freqs} {
     variable char_nf
     return [dict create dev $dev wf_um [expr {double($wf)}] \
@@ -165,9 +158,7 @@ proc ::wac::lna::CharConditions {dev wf vds corners freqs} {
         corners [concat {*}[lmap c $corners {list $c {}}]] freqs_hz $freqs]
 }
 
-# Path of the characterisation of DEV at finger width WF and VDS that holds CORNER at
-# frequency F0 with the limits file's process and temperature, or "" when none is found:
-# first among the committed ones, then in CACHE (those that wac_lna ran) when given. The
+# The committed characterisations are searched before CACHE, those that wac_lna ran; the
 # reference frequency set serves any F0 inside it.
 proc ::wac::lna::FindChar {dev wf vds corner f0 corners {cache ""}} {
     variable char_dir
@@ -189,15 +180,13 @@ proc ::wac::lna::FindChar {dev wf vds corner f0 corners {cache ""}} {
     return ""
 }
 
-# Whether characterisation DATA was made for DEV, WF, VDS and holds CORNER (its process
-# and temperature) and a frequency range that covers F0.
 proc ::wac::lna::CharMatches {data dev wf vds corner f0 corners} {
     set c [dict get $data conditions]
     if {[dict get $c kit] ne [::wac::kit::name] || [dict get $c dev] ne $dev} {return 0}
     if {abs([dict get $c wf_um] - $wf) > 1e-9 || abs([dict get $c vds_v] - $vds) > 1e-9} {return 0}
     if {abs([dict get $c l_um] - [dict get [::wac::kit::device $dev] lmin_um]) > 1e-9} {return 0}
     if {![dict exists $data corners $corner]} {return 0}
-    # a characterisation from before the per-J table held gmb is run again
+    # without gmb: run again
     if {![dict exists [lindex [dict get $data corners $corner table] 0] gmb_ms_um]} {return 0}
     set spec [dict get $corners $corner]
     if {[dict get $data corners $corner process] ne [dict get $spec process] ||
@@ -218,7 +207,6 @@ proc ::wac::lna::LoadChar {path} {
     return $data
 }
 
-# A characterisation that matches, run into CACHE when none does. Returns {path note}.
 proc ::wac::lna::Characterisation {dev wf vds corner f0 corners cache} {
     variable char_nf
     set path [FindChar $dev $wf $vds $corner $f0 $corners $cache]
@@ -232,7 +220,7 @@ proc ::wac::lna::Characterisation {dev wf vds corner f0 corners cache} {
     return [list $path "no characterisation of $dev at Wf [Num $wf] um, VDS [Num $vds] V, $corner, [Num [expr {$f0 / 1e9}]] GHz was found; ran wac_char [join $args { }], which wrote $path"]
 }
 
-# The two frequencies of FREQS around F0 and the weight of the second: {i k t}.
+# indices around F0, weight
 proc ::wac::lna::Bracket {freqs f0} {
     set n [llength $freqs]
     for {set i 0} {$i < $n} {incr i} {
@@ -248,7 +236,7 @@ proc ::wac::lna::Bracket {freqs f0} {
     Fail "frequency [Num $f0] Hz lies outside the characterisation's [Num [lindex $freqs 0]]-[Num [lindex $freqs end]] Hz"
 }
 
-# J_OPT (mA/um) and NFmin (dB) at CORNER and F0, linear in f between characterised frequencies.
+# linear in f between frequencies
 proc ::wac::lna::Jopt {data corner f0} {
     set freqs [dict get $data conditions freqs_hz]
     lassign [Bracket $freqs $f0] i k t
@@ -260,9 +248,8 @@ proc ::wac::lna::Jopt {data corner f0} {
     return [dict create j_ma_um $j nfmin_db $nf]
 }
 
-# Per-um figures at density J (mA/um), CORNER and F0 from the per-J table (design review
-# R14): log J between rows, linear f between frequencies. Noise: rn_w and rsopt_w in
-# ohm*um, xsopt_w in ohm*um at F0, nfmin_db.
+# Per-um figures at density J, log J between the per-J table's rows and linear in f between
+# frequencies (R14); rsopt_w and xsopt_w come out in ohm*um at F0.
 proc ::wac::lna::At {data corner f0 j} {
     set rows [dict get $data corners $corner table]
     if {[catch {::wac::char::density_axis $rows $j $corner} axis]} {
@@ -279,7 +266,7 @@ proc ::wac::lna::At {data corner f0 j} {
         set values {}
         foreach index [list $i $k] {
             set f [lindex $freqs $index]
-            # RSOPT scales about as 1/f, so RSOPT*W*f is what is interpolated
+            # RSOPT ~ 1/f: interpolate RSOPT*f
             set column [lmap row $rows {
                 set n [lindex [dict get $row noise] $index]
                 if {$key eq "rsopt_f"} {expr {[dict get $n rsopt_w] * $f / 1e9}} else {dict get $n $key}
@@ -294,10 +281,10 @@ proc ::wac::lna::At {data corner f0 j} {
     return $out
 }
 
-# ---- noise match with Cex (step 4) ----
+# ---- Cex noise match ----
 
 # A noiseless shunt Cex across the device's input leaves Gopt, Rn and NFmin and moves Bopt
-# by -w*Cex. RSOPT + jXSOPT with Cex, from the device's RSOPT + jXSOPT (ohm) at F.
+# by -w*Cex.
 proc ::wac::lna::ZoptWithCex {rsopt xsopt f cex} {
     set w [expr {2.0 * acos(-1.0) * $f}]
     set m [expr {$rsopt * $rsopt + $xsopt * $xsopt}]
@@ -307,7 +294,7 @@ proc ::wac::lna::ZoptWithCex {rsopt xsopt f cex} {
     return [list [expr {$g / $m2}] [expr {-$b / $m2}]]
 }
 
-# The Cex (F) that brings RSOPT to Z0: Bopt' = -sqrt(Gopt/Z0 - Gopt^2), Cex = (Bopt - Bopt')/w.
+# Cex for RSOPT = Z0: Bopt' = -sqrt(Gopt/Z0 - Gopt^2), Cex = (Bopt - Bopt')/w.
 proc ::wac::lna::CexForRsopt {rsopt xsopt f z0} {
     set w [expr {2.0 * acos(-1.0) * $f}]
     set m [expr {$rsopt * $rsopt + $xsopt * $xsopt}]
@@ -325,9 +312,7 @@ proc ::wac::lna::CexForRsopt {rsopt xsopt f z0} {
 
 # ---- pickers ----
 
-# Step 2: the finger width that has both the greatest fMAX and the least NFmin; when no
-# width has both, the first candidate (the default). ROWS: dicts with wf_um fmax_ghz
-# nfmin_db. Returns {wf reason}.
+# best at both, else default
 proc ::wac::lna::PickWf {rows} {
     if {[llength $rows] == 0} {Fail "step 2: no finger width to pick from"}
     set by_fmax 0
@@ -345,14 +330,14 @@ proc ::wac::lna::PickWf {rows} {
     return [list $default "[Num $a] um has the greatest fMAX and [Num $b] um the least NFmin; the default [Num $default] um is kept"]
 }
 
-# Step 3: LM is kept when it changes S21 at f0 by LIMIT dB or more either way.
+# step 3's keep rule
 proc ::wac::lna::KeepLm {delta_db {limit ""}} {
     variable lm_keep_db
     if {$limit eq ""} {set limit $lm_keep_db}
     return [expr {abs($delta_db) >= $limit}]
 }
 
-# Index of the greatest value of VALUES (the first of equals).
+# greatest's index, first of equals
 proc ::wac::lna::Greatest {values} {
     if {[llength $values] == 0} {Fail "no values to pick the greatest of"}
     set best 0
@@ -362,15 +347,13 @@ proc ::wac::lna::Greatest {values} {
     return $best
 }
 
-# Step 4, headroom: VGS2 + VDSsat1 + margin <= VDD.
 proc ::wac::lna::HeadroomHolds {vgs2 vdsat1 vdd {margin ""}} {
     variable headroom_margin
     if {$margin eq ""} {set margin $headroom_margin}
     return [expr {$vgs2 + $vdsat1 + $margin <= $vdd}]
 }
 
-# Step 4, headroom: the index of the narrowest M2 (the first of HOLDS, in the order of
-# growing width) that meets the headroom, or -1.
+# narrowest holding M2, or -1
 proc ::wac::lna::FirstHolding {holds} {
     for {set i 0} {$i < [llength $holds]} {incr i} {
         if {[lindex $holds $i]} {return $i}
@@ -378,9 +361,8 @@ proc ::wac::lna::FirstHolding {holds} {
     return -1
 }
 
-# Step 4, Cex: the index of the least NF at ss among ROWS (dicts with nf_ss_db and pass,
-# in the grid's order) that pass S11 at every corner. None passing, or the least on the
-# grid's first or last point, fails: the range is too narrow.
+# Step 4 keeps the Cex of least NF at ss among those that hold S11 at every corner. None
+# holding fails, and so does a least on the grid's first or last point: the grid is too narrow.
 proc ::wac::lna::PickCex {rows} {
     set best -1
     for {set i 0} {$i < [llength $rows]} {incr i} {
@@ -402,8 +384,6 @@ proc ::wac::lna::PickCex {rows} {
 
 # ---- steps ----
 
-# Steps 1 and 2 at VDS: J_OPT of each finger width and the pick. Returns dict notes,
-# rows (wf_um char j_ma_um nfmin_db fmax_ghz), wf, reason, char (path), jopt, nfmin.
 proc ::wac::lna::Steps12 {opts corners vds cache} {
     variable wf_candidates
     set dev [dict get $opts -dev]
@@ -426,14 +406,9 @@ proc ::wac::lna::Steps12 {opts corners vds cache} {
         jopt [dict get $row j_ma_um] nfmin [dict get $row nfmin_db]]
 }
 
-# Step 4's headroom (design review R3 and R17): VGS2 + VDSsat1 + 50 mV <= VDD at the lowest
-# supply, M2 widened first. Where no M2 up to the last ratio holds with M1 of NF1 fingers, M1
-# is widened at the same current (lower J, lower VDSsat1) and M2 widened again at each width;
-# past the last width the request is refused, naming the least supply for this current.
-# Returns dict corner and vdd (the lowest supply), rows (one an M2 ratio, at the final M1),
-# rows_jopt (the same at NF1), widened (one a wider M1 tried: nf1, j_ma_um, least_v, holds;
-# empty when NF1 holds), nf1_jopt (NF1), nf1 (M1's final fingers), ratio, nf2, vds1 (M1's
-# VDS at the sizing corner) and corners (the picked pair at every corner).
+# Step 4's headroom: VGS2 + VDSsat1 + 50 mV <= VDD at the lowest supply (R3). M1 is widened
+# at the same current, lowering VDSsat1, only where no M2 holds (R17); past the widest M1 the
+# request is refused, naming the least supply for this current.
 proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
     variable m2_ratios
     variable m1_widths
@@ -443,13 +418,13 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
     set wf [dict get $net wf]
     set nf1_jopt $nf1
 
-    # M2 widened, M1 at NF1
+    # widen M2 first
     set figures [HeadroomRun $opts $corners $net [list $nf1] $icore $data $base m1]
     set rows [dict get $figures $low $nf1]
     set rows_jopt $rows
     set pick [FirstHolding [lmap r $rows {dict get $r holds}]]
 
-    # M1 widened at the same current
+    # then widen M1
     set widened {}
     if {$pick < 0} {
         set nf1s {}
@@ -472,6 +447,7 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
             }
         }
     }
+    # refuse with the least supply
     if {$pick < 0} {
         set least [tcl::mathfunc::min {*}[lmap w $widened {dict get $w least_v}]]
         set widest [lindex $widened end]
@@ -481,8 +457,8 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
         if {$least == Inf} {
             Fail "$words; no pair leaves M1 the VDS to take a core current of [format %.3f [expr {$icore * 1e3}]] mA"
         }
-        # VGS2 grows with the supply through M2's body effect: the widest M1 is run again at
-        # each estimate, up to five times, until the least sum moves by under 1 mV
+        # VGS2 grows with the supply through M2's body effect, so the widest M1 is run again at
+        # each estimate, up to five times, until the least sum moves by under 1 mV.
         for {set k 0} {$k < 5} {incr k} {
             set spec [dict replace [dict get $corners $low] vdd $least]
             set rows [dict get [HeadroomRun $opts [dict create $low $spec] $net \
@@ -498,7 +474,7 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
             [format %.3f $request] V up ([format %.3f $least] V at $low)"
     }
 
-    # the picked pair at every corner: M1's VDS and the budget's margin
+    # picked pair at every corner
     set at [dict create]
     foreach c [dict keys $corners] {
         set row [lindex [dict get $figures $c $nf1] $pick]
@@ -511,8 +487,7 @@ proc ::wac::lna::Headroom {opts corners net nf1 icore data base} {
         vds1 [dict get $at [dict get $opts -corner] vds1] corners $at]
 }
 
-# The least VGS2 + VDSsat1 + 50 mV over headroom ROWS whose M1 takes its current, or Inf
-# when none does.
+# least unstarved sum, or Inf
 proc ::wac::lna::LeastSum {rows} {
     variable headroom_margin
     set least Inf
@@ -523,14 +498,13 @@ proc ::wac::lna::LeastSum {rows} {
     return $least
 }
 
-# The headroom decks, one a corner side by side, for M1 of each of NF1S fingers under M2 at
-# each ratio. Returns corner -> nf1 -> rows (ratio nf2 vgs2 vdsat1 vmid starved holds margin),
-# each judged against that corner's supply.
 proc ::wac::lna::HeadroomRun {opts corners net nf1s icore data base tag} {
     variable m2_ratios
     variable headroom_margin
     set corner [dict get $opts -corner]
     set wf [dict get $net wf]
+
+    # one deck a corner
     set jobs {}
     set pairs [dict create]
     foreach c [dict keys $corners] {
@@ -546,6 +520,8 @@ proc ::wac::lna::HeadroomRun {opts corners net nf1s icore data base tag} {
         lappend jobs [list ${tag}_$c [HeadroomDeck $net [dict get $corners $c] $list $icore [dict get $opts -dev]]]
     }
     set figures [Simulate $base $jobs]
+
+    # rows against their corner's supply
     set out [dict create]
     foreach c [dict keys $corners] {
         set f [dict get $figures ${tag}_$c]
@@ -555,8 +531,8 @@ proc ::wac::lna::HeadroomRun {opts corners net nf1s icore data base tag} {
         foreach pair [dict get $pairs $c] {
             lassign $pair nf1 nf2 centre ratio
             set label "headroom at $c, M1 of $nf1 and M2 of $nf2 fingers"
-            # a gate at the bracket's top means M2 leaves M1 too little VDS to take the
-            # current: that pair cannot hold, and its voltages are no measure of the budget
+            # A gate at the bracket's top means M2 leaves M1 too little VDS to take the
+            # current: that pair cannot hold, and its voltages are no measure of the budget.
             set vg [Get $f "vg\[$k\]" $label]
             set starved [expr {$vg - $centre > 0.299}]
             if {!$starved} {EdgeCheck $vg $centre $label}
@@ -573,8 +549,7 @@ proc ::wac::lna::HeadroomRun {opts corners net nf1s icore data base tag} {
     return $out
 }
 
-# Step 3: the LM sweep. Returns dict rows (lm_nf_nh lm_h ft_ghz), best (the index of the
-# greatest fT), nf2; LmRule applies the rule once step 4 has a design.
+# LM scales as 1/Nf
 proc ::wac::lna::Step3 {opts corners net j ratio base} {
     variable lm_nf_nh
     variable char_nf
@@ -584,6 +559,8 @@ proc ::wac::lna::Step3 {opts corners net j ratio base} {
     set figures [Simulate $base [list [list lm [LmDeck $net [dict get $corners $corner] $char_nf $nf2 $lms $j [dict get $opts -dev]]]]]
     set f [dict get $figures lm]
     EdgeCheck [Get $f "vg\[0\]" "LM sweep"] [dict get $net vg_est] "LM sweep"
+
+    # fT at each LM
     set rows {}
     for {set d 0} {$d < [llength $lms]} {incr d} {
         set n [expr {int([Get $f "nh\[$d\]" "LM sweep"])}]
@@ -600,10 +577,9 @@ proc ::wac::lna::Step3 {opts corners net j ratio base} {
     return [dict create rows $rows best $best nf2 $nf2]
 }
 
-# Step 3's rule, once step 4 has a design: the best LM, scaled to M1's fingers, put into
-# DESIGN's core and simulated with the bench network at the sizing corner beside the design
-# without it. S21 at f0 from the sp analysis decides; the AC run's S21 is kept as a second
-# reading. Returns STEP3 with lm_core_h, ds21_db, ds21_ac_db, keep and reason.
+# Step 3's rule, once step 4 has a design: the best LM, scaled to M1's fingers, is simulated
+# in DESIGN's core beside none at the sizing corner. S21 at f0 of the sp analysis decides; the
+# AC run's is kept as a second reading.
 proc ::wac::lna::LmRule {opts corners net step3 design data base} {
     variable char_nf
     variable lm_keep_db
@@ -614,9 +590,13 @@ proc ::wac::lna::LmRule {opts corners net step3 design data base} {
     }
     set corner [dict get $opts -corner]
     set lm [expr {[dict get [lindex [dict get $step3 rows] $best] lm_h] * $char_nf / [dict get $design nf1]}]
+
+    # bias with and without LM
     set designs [list [dict replace $design lm 0.0] [dict replace $design lm $lm]]
     set designs [Bias $net $corners [list $corner] $designs [dict get $opts -dev] $data [dict get $net f0] $base lm]
     set designs [lmap d $designs {dict set d vg [dict get $d vg,$corner]}]
+
+    # S21 change at f0
     set deck [CheckDeck $net [dict get $corners $corner] $designs [dict get $opts -dev]]
     set f [dict get [Simulate $base [list [list lm_rule $deck]]] lm_rule]
     set delta [expr {[Get $f "s21\[1\]" "LM rule"] - [Get $f "s21\[0\]" "LM rule"]}]
@@ -631,7 +611,6 @@ proc ::wac::lna::LmRule {opts corners net step3 design data base} {
     return [dict replace $step3 lm_core_h $lm ds21_db $delta ds21_ac_db $delta_ac keep $keep reason $reason]
 }
 
-# A design of step 4 from M1's fingers, the core current and Cex (F).
 proc ::wac::lna::Design {label net ratio nf1 icore cex data corner f0} {
     variable cin_ratio
     variable cin_min
@@ -640,6 +619,8 @@ proc ::wac::lna::Design {label net ratio nf1 icore cex data corner f0} {
     set j [expr {$icore / $w1 * 1e3}]
     set at [At $data $corner $f0 $j]
     set cgg [expr {[dict get $at cgg_ff_um] * $w1 * 1e-15}]
+
+    # Cex and Cin as drawn
     set cex_s [expr {$cex > 0 ? [MimSide $cex] : 0.0}]
     set cex_real [expr {$cex > 0 ? [MimCap $cex_s] : 0.0}]
     set cin_s [MimSide [expr {max($cin_min, $cin_ratio * ($cgg + $cex_real))}]]
@@ -650,9 +631,8 @@ proc ::wac::lna::Design {label net ratio nf1 icore cex data corner f0} {
         rsopt $rsopt xsopt $xsopt]
 }
 
-# Gate voltages of DESIGNS at each corner of CORNERS (names), from one bias deck a corner.
-# Returns the designs with vg,<corner> set. DATA gives each bisection's starting point.
 proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
+    # one bias deck a corner
     set jobs {}
     set jobs_centres [lmap d $designs {dict create}]
     foreach c $names {
@@ -662,6 +642,8 @@ proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
         lappend jobs [list bias_${tag}_$c [BiasDeck $net [dict get $corners $c] $list $dev]]
     }
     set figures [Simulate $base $jobs]
+
+    # check each gate voltage
     set out {}
     set k 0
     foreach design $designs {
@@ -677,15 +659,15 @@ proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
     return $out
 }
 
-# Phase A and phase B for DESIGNS, sized by SizeNetwork. Phase A's solve on the core's own
-# ngspice Y parameters is kept beside as "refined" and never replaces the sized values.
-# Returns the designs with refined and check figures.
+# Phase A solves on the core's own ngspice Y parameters at the sizing corner, SRC and DRN at
+# their DC levels without LS and LD; kept beside as "refined", it never replaces the values of
+# SizeNetwork. Phase B checks every corner, biased again with the DC drops of LS and LD.
 proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
     set dev [dict get $opts -dev]
     set corner [dict get $opts -corner]
     set f0 [dict get $net f0]
 
-    # Phase A at the sizing corner, SRC and DRN at their DC levels without LS and LD
+    # phase A, sizing corner
     set designs [Bias $net $corners [list $corner] $designs $dev $data $f0 $base a$tag]
     set list [lmap d $designs {dict set d vg [dict get $d vg,$corner]}]
     set f [dict get [Simulate $base [list [list match_$tag [MatchDeck $net [dict get $corners $corner] $list $dev]]]] match_$tag]
@@ -705,7 +687,7 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
         incr d
     }
 
-    # Phase B at every corner, biased again with the DC drops of LS and LD
+    # phase B at every corner
     set out [Bias $net $corners [dict keys $corners] $out $dev $data $f0 $base b$tag]
     set jobs {}
     foreach c [dict keys $corners] {
@@ -713,6 +695,8 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
         lappend jobs [list check_${tag}_$c [CheckDeck $net [dict get $corners $c] $list $dev]]
     }
     set figures [Simulate $base $jobs]
+
+    # figures and S11 rule
     set checked {}
     set d 0
     foreach design $out {
@@ -726,8 +710,8 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
     return $checked
 }
 
-# The solve on the core's own ngspice Y parameters: printed beside, never written, so a
-# failure leaves status failed with its reason and never stops the request (R21)
+# The refined solve is printed beside, never written: a failure leaves status failed with its
+# reason and never stops the request (R21).
 proc ::wac::lna::RefinedSolve {y gm cin net} {
     if {[catch {Match $y $gm $cin $net} match]} {
         return [dict create status failed reason [regsub {^wac_lna: } $match {}]]
@@ -735,10 +719,8 @@ proc ::wac::lna::RefinedSolve {y gm cin net} {
     return $match
 }
 
-# The figures of design D in the figures F of a check deck: S11 over the band (s11_band_db)
-# and its worst point, S21 from the sp and the AC runs, NF from the noiseless source at
-# 290 K, M1's VDS and VDSsat, and IDD with the bias branch. The sweep's middle point must
-# be f0 to within 1 ppm.
+# The sweep's centre point must be f0 to within 1 ppm. NF is taken behind a noiseless source
+# and referred to 290 K; IDD adds the bias branch.
 proc ::wac::lna::CheckFigures {f d net label} {
     variable sweep_center
     variable band_half
@@ -747,6 +729,8 @@ proc ::wac::lna::CheckFigures {f d net label} {
     if {abs([Get $f "f0\[$d\]" $label] / $f0 - 1.0) > 1e-6} {
         Fail "$label: the sweep's point $sweep_center is not f0"
     }
+
+    # S11 over the band
     set s11 {}
     for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
         lappend s11 [Get $f "s11\[$d,$k\]" $label]
@@ -754,6 +738,8 @@ proc ::wac::lna::CheckFigures {f d net label} {
     set factor [::wac::noise::factor [Get $f "nz\[$d\]" $label] [dict get $net z0]]
     set id [Get $f "id\[$d\]" $label]
     variable sweep_points
+
+    # ZIN and S21 sweep
     set zin {}
     set s21 {}
     for {set k 0} {$k < $sweep_points} {incr k} {
@@ -771,8 +757,7 @@ proc ::wac::lna::CheckFigures {f d net label} {
         idd_a [expr {$id * (1.0 + 1.0 / $mirror_ratio)}]]
 }
 
-# The S11 rule of step 4: every worst-of-band S11 of S11S (dB, one a corner) at or below
-# the specification's -10 dB.
+# every corner; a NaN fails
 proc ::wac::lna::S11Holds {s11s} {
     variable s11_max_db
     foreach s11 $s11s {
@@ -781,9 +766,8 @@ proc ::wac::lna::S11Holds {s11s} {
     return 1
 }
 
-# Runs wac_lna steps 1-7; returns the result dict (see Report and WriteSizing). A request
-# that fails writes no sizing.json; its run folder is kept only when the error names a log
-# in it (a failed ngspice run).
+# A request that fails writes no sizing.json, and keeps its run folder only when the error
+# names a log in it (a failed ngspice run).
 proc ::wac::lna::run {args} {
     set opts [Options $args]
     file mkdir [dict get $opts -out]
@@ -810,7 +794,7 @@ proc ::wac::lna::Run {opts base} {
     set icore [expr {$idd * $mirror_ratio / ($mirror_ratio + 1.0)}]
     set out [dict get $opts -out]
 
-    # Steps 1 and 2, the budget and the headroom, until M1's VDS matches the characterisation's
+    # steps 1, 2 and headroom
     set measure [list ::wac::lna::Pass $opts $corners $icore [file join $out char] $base]
     set loop [SettleVds [dict get $::wac::char::reference vds_v] $measure]
     set vds [dict get $loop vds]
@@ -822,7 +806,7 @@ proc ::wac::lna::Run {opts base} {
     set wf [dict get $s12 wf]
     set data [LoadChar [dict get $s12 char]]
 
-    # Step 3, at J_OPT or, where the headroom widened M1, at M1's lower density (R17)
+    # step 3 at M1's density
     set j_m1 $jopt
     if {[llength [dict get $headroom widened]]} {
         set j_m1 [expr {$icore / ($nf1 * $wf) * 1e3}]
@@ -830,7 +814,7 @@ proc ::wac::lna::Run {opts base} {
     set net_m1 [dict replace $net vg_est [dict get [At $data $corner $f0 $j_m1] vgs_v]]
     set step3 [Step3 $opts $corners $net_m1 $j_m1 [dict get $headroom ratio] $base]
 
-    # Step 4: the paper's, the RSOPT = Z0 and the Cex grid designs
+    # step 4's designs
     set ratio [dict get $headroom ratio]
     set at_opt [At $data $corner $f0 $jopt]
     set w_paper [expr {[dict get $at_opt rsopt_w] / [dict get $net z0]}]
@@ -838,7 +822,7 @@ proc ::wac::lna::Run {opts base} {
     set i_paper [expr {$jopt * 1e-3 * $nf_paper * $wf}]
     set w1 [expr {$nf1 * $wf}]
     set at_core [At $data $corner $f0 [expr {$icore / $w1 * 1e3}]]
-    # the RSOPT = Z0 column stays empty, with its reason, where no Cex can form it
+    # RSOPT column may be empty
     set designs [list [Design paper $net $ratio $nf_paper $i_paper 0.0 $data $corner $f0]]
     if {[catch {CexForRsopt [expr {[dict get $at_core rsopt_w] / $w1}] [expr {[dict get $at_core xsopt_w] / $w1}] $f0 [dict get $net z0]} cex_rsopt options]} {
         if {[dict get $options -errorcode] ne {WAC LNA}} {return -options $options $cex_rsopt}
@@ -850,12 +834,18 @@ proc ::wac::lna::Run {opts base} {
     foreach cex $cex_grid {
         lappend designs [Design grid $net $ratio $nf1 $icore $cex $data $corner $f0]
     }
+
+    # M2's characterisation
     lassign [CharM2 $opts $corners $headroom $wf [file join $out char]] vds2 char2 note
     if {$note ne ""} {lappend notes $note}
     set data2 [LoadChar $char2]
+
+    # size, solve and check
     set designs [SizeNetwork $net $designs $data $data2 $corner]
     ChainedSolutions [lrange $designs $first end]
     set designs [Evaluate $opts $corners $net $designs $data $base all]
+
+    # pick Cex, then LM
     set grid [lrange $designs $first end]
     if {$first == 2} {set rsopt [lindex $designs 1]}
     set rows [lmap d $grid {dict create cex_f [dict get $d cex] nf_ss_db [dict get $d check ss nf_db] \
@@ -865,9 +855,10 @@ proc ::wac::lna::Run {opts base} {
     dict set chosen label chosen
     set step3 [LmRule $opts $corners $net $step3 $chosen $data $base]
 
-    # Steps 5-7 of the chosen design: the lumped equations beside the chained solve
+    # steps 5-7, lumped beside chained
     set steps57 [dict replace [Steps57 $chosen $net $data $data2 $corner] vds2 $vds2 char2 $char2]
 
+    # result and sizing.json
     set result [dict create opts $opts corners $corners net $net notes $notes vds $vds vds_loop $vds_loop \
         icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
         paper [lindex $designs 0] rsopt $rsopt grid $grid pick $pick chosen $chosen \
@@ -890,8 +881,7 @@ proc ::wac::lna::Network {opts wf} {
     return [dict merge $net [::wac::benches::parasitics]]
 }
 
-# One pass of steps 1 and 2, the budget and the headroom on a characterisation at VDS.
-# Returns dict vds1 (M1's VDS at the sizing corner), notes, s12, net, jopt, nf1, headroom.
+# one pass of SettleVds
 proc ::wac::lna::Pass {opts corners icore cache base vds} {
     set corner [dict get $opts -corner]
     set f0 [expr {double([dict get $opts -f0])}]
@@ -900,7 +890,7 @@ proc ::wac::lna::Pass {opts corners icore cache base vds} {
     set net [Network $opts $wf]
     set jopt [dict get $s12 jopt]
     set data [LoadChar [dict get $s12 char]]
-    # the bias loops start from the gate voltage at J_OPT
+    # bias start at J_OPT
     dict set net vg_est [dict get [At $data $corner $f0 $jopt] vgs_v]
     set nf1 [expr {max(1, int(round($icore / ($jopt * 1e-3) / $wf)))}]
     set headroom [Headroom $opts $corners $net $nf1 $icore $data $base]
@@ -908,13 +898,10 @@ proc ::wac::lna::Pass {opts corners icore cache base vds} {
         net $net jopt $jopt nf1 [dict get $headroom nf1] headroom $headroom]
 }
 
-# M1's VDS loop (design review R18): MEASURE, a command prefix, takes the characterisation's
-# VDS and returns a dict with vds1 (and notes), M1's VDS in the circuit sized on it. The loop
-# moves to the 50 mV grid point nearest vds1 until that is the point it stands on. A return
-# to a point tried before is a cycle around a VDS near a boundary of the grid: the loop ends
-# on the cycle's point nearest the mean of their vds1, with a note. Only LIMIT passes without
-# either fail. Returns dict vds, state (MEASURE's result there), notes, cycle (the grid
-# points of the cycle, empty when the loop settled) and mean (the cycle's mean vds1).
+# M1's VDS loop (R18): MEASURE gives vds1, M1's VDS in the core sized on the characterisation
+# at VDS, and the loop moves to the 50 mV grid point nearest vds1 until it stands there. A
+# return to a point tried before is a cycle near a grid boundary: the loop ends on the cycle's
+# point nearest their mean vds1, with a note. LIMIT passes with neither fail.
 proc ::wac::lna::SettleVds {start measure {limit 4}} {
     variable vds_step
     set vds [expr {double($start)}]
@@ -929,9 +916,12 @@ proc ::wac::lna::SettleVds {start measure {limit 4}} {
         lappend tried $key
         dict set states $key $state
         set next [format %.2f [expr {round($vds1 / $vds_step) * $vds_step}]]
+        # settled on its point
         if {$next eq $key} {
             return [dict create vds $vds state $state notes $notes cycle {} mean $vds1]
         }
+
+        # cycle: nearest the mean
         if {[dict exists $states $next]} {
             set cycle [lrange $tried [lsearch -exact $tried $next] end]
             set mean [expr {[tcl::mathop::+ {*}[lmap k $cycle {dict get $states $k vds1}]] / [llength $cycle]}]
@@ -944,6 +934,8 @@ proc ::wac::lna::SettleVds {start measure {limit 4}} {
             return [dict create vds [expr {double($best)}] state [dict get $states $best] notes $notes \
                 cycle $cycle mean $mean]
         }
+
+        # on to the nearest point
         lappend notes "pass $pass: M1's VDS is [format %.3f $vds1] V, not the characterisation's $key V; steps 1-4 again on a characterisation at $next V"
         set vds [expr {double($next)}]
     }
