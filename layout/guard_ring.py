@@ -1,20 +1,8 @@
-"""Layout check of lna_core's guard ring: a closed p-tap ring on Metal1 around the RF devices.
+"""Layout check of lna_core: a closed p-tap ring, with Metal1 and Cont, around each RF device.
 
-Usage:  $PYTHON_EXE layout/guard_ring.py build/gds/lna_core.gds designs/lna_core/sizing.json
-
-Contract with the layout (layout/<name>.py): the top cell is named after sizing.json's "name";
-each device sits in an instance of its own cell dev_<NAME>; the ring is drawn in the top cell or
-in a cell named guard_ring. Every shape outside the dev_ cells counts as ring material.
-
-Pass (exit 0): one line `<DEV>.enclosure_um = <margin>` per RF device, then `guard_ring = pass`.
-Fail (exit 1): one line `guard_ring = fail: <what is wrong>`.  Usage error: exit 2.
-
-For each RF device (sizing.json "rf_devices"), its Activ flattened into the top cell must lie
-wholly inside the hole of a closed p-tap ring, must not touch p-tap, and the Metal1 on that ring
-must be closed around it too; the ring must carry Cont. Where rings nest, the innermost ring
-around the device is its guard ring. The kit's ptap1 PCell draws its Metal1 over its contact
-array only, inside the Activ edge, so the check asks for a closed Metal1 loop on the tap, not
-for Metal1 over every point of it.
+Each device sits in a cell dev_<NAME> of its own, and every shape outside those cells counts as
+ring material. The kit's ptap1 PCell keeps its Metal1 inside the Activ edge, so the check asks for
+a closed Metal1 loop on the tap, not for Metal1 over all of it.
 """
 
 import json
@@ -24,9 +12,7 @@ import sys
 
 import klayout.db as db
 
-# GDS layer/datatype of the drawing layers, as the kit's KLayout layer properties
-# (libs.tech/klayout/tech/sg13g2.lyp) give them: Activ.drawing 1/0, Cont.drawing 6/0,
-# Metal1.drawing 8/0, pSD.drawing 14/0, NWell.drawing 31/0.
+# drawing layers, from sg13g2.lyp
 ACTIV, CONT, METAL1, PSD, NWELL = (1, 0), (6, 0), (8, 0), (14, 0), (31, 0)
 
 
@@ -128,7 +114,7 @@ def check(gds_path, sizing_path):
     um = layout.dbu
     places = max(3, math.ceil(-math.log10(um)))
 
-    # the p-tap: p+ active outside any n-well, drawn outside the dev_ cells
+    # p-tap rings outside dev_ cells
     ptap = (flat(layout, top, ACTIV) & flat(layout, top, PSD)) - flat(layout, top, NWELL)
     if ptap.is_empty():
         raise CheckError("no p-tap ring: no Activ AND pSD NOT NWell outside the dev_ cells")
@@ -151,7 +137,7 @@ def check(gds_path, sizing_path):
             raise CheckError(f"cell {cell} of RF device {dev} holds no Activ")
         if not (act & ptap).is_empty():
             raise CheckError(f"RF device {dev} crosses the p-tap ring: its Activ overlaps the tap")
-        # the rings whose hole holds the whole device; the innermost one is its guard ring
+        # innermost ring around the device
         holders = []
         for ring in map(db.Region, rings.each()):
             hole = ring.holes().interacting(act)
@@ -160,6 +146,8 @@ def check(gds_path, sizing_path):
         if not holders:
             raise CheckError(f"RF device {dev} lies outside the hole of every closed p-tap ring")
         _, ring, hole = min(holders, key=lambda h: h[0])
+
+        # Metal1 loop and Cont
         if not (act - rings_of(ring & metal1).holes()).is_empty():
             raise CheckError(f"Metal1 does not cover the p-tap ring around RF device {dev}: "
                              f"the Metal1 on the tap is not a closed loop around it")

@@ -1,20 +1,9 @@
-# lna_core: layout of the inductively degenerated cascode LNA core on IHP SG13G2.
-#
-# Every device is the kit's SG13_dev PCell, sized from the sizing file; this file holds
-# layout rules of the kit (read from its technology file, by rule name) and the floorplan.
-#
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \
-#       -rd sizing=designs/lna_core/sizing.json -rd out=build/gds/lna_core.gds -r layout/lna_core.py
-#
-# Floorplan, top to bottom:
-#   band 1     CIN | CEX | G1 and SRC via stacks | guard ring around M1 M2 M4 M3 | COUT
-#   channel A  Metal4 tracks IBIAS, VCAS, VSS that the ring's Metal3 columns reach
-#   channel B  Metal4 tracks G1, IBIAS, VCAS, VSS that band 3 reaches; columns at the left join A and B
-#   band 3     enable logic (pMOS in an NWell on an n-tap rail, nMOS on a p-tap rail) | RB | CDCAS | CDBIAS
-# COUT moves right of band 3's caps when it would reach down to them.
-# Metal1 is local to devices, rails and the ring; Metal2 joins a device to its neighbours;
-# Metal3 runs vertical only, Metal4 horizontal only; Metal5 and TopMetal1 carry the MIMs
-# and the RF nets. A net check at the end refuses routed shapes of two nets that come too close.
+# lna_core: KLayout layout of the cascode LNA core, each device the kit's SG13_dev PCell sized
+# from the sizing file, with the kit's rules read by name from its technology file.
+# From the top: CIN, CEX, the guard ring around M1 M2 M4 M3, and COUT; two channels of Metal4
+# tracks; the enable logic, RB, CDCAS and CDBIAS. Metal1 stays local and Metal2 joins neighbours;
+# Metal3 runs vertical, Metal4 horizontal, Metal5 and TopMetal1 carry the MIMs and the RF nets.
+# A net check at the end refuses routed shapes of two nets that come too close.
 
 import json
 import math
@@ -43,7 +32,7 @@ def rule(name):
     return float(TECH[name])
 
 
-# The kit's layer map: "Metal1.drawing" -> (8, 0)
+# kit layer map, from sg13g2.lyp
 with open(os.path.join(KIT, "tech", "sg13g2.lyp")) as f:
     LAYERS = {m.group(1): tuple(int(v) for v in m.group(2).split("/"))
               for m in re.finditer(r"<name>([^<]*)</name>\s*<source>(\d+/\d+)[^<]*</source>", f.read())}
@@ -104,7 +93,7 @@ WIDE_SPACE = {"Metal1": M1_E, "Metal2": MN_E, "Metal3": MN_E, "Metal4": MN_E, "M
               "TopMetal1": TM1_B}
 MIN_AREA = {"Metal1": M1_D, "Metal2": MN_D, "Metal3": MN_D, "Metal4": MN_D, "Metal5": MN_D}
 
-# Widths and gaps of the floorplan, from the rules above
+# floorplan widths and gaps
 VIA_PAD = V1_A + 2 * V1_C1              # a Metal1-4 pad that holds one via with its endcaps
 RF_STRAP = 2 * VIA_PAD                  # gate and source straps of the RF devices: two via rows
 COLUMN = VIA_PAD                        # a Metal3 column
@@ -118,8 +107,8 @@ TAP_H = CNT_A + 2 * CNT_C               # p-tap and n-tap rail Activ height
 TM1_PAD = TV1_A + 2 * TV1_D             # a TopMetal1 pad that holds one TopVia1
 M5_PAD = TV1_A + 2 * TV1_C              # a Metal5 pad that holds one TopVia1
 RF_TM1 = 2 * TM1_A                      # TopMetal1 width of the RF routes
-# Tap rail under a row of devices whose Activ starts at y = 0: its Activ top keeps pSD.j + pSD.c1
-# from an nFET gate and pSD.d1 from a pFET's pSD; its Metal1 top follows from Cnt.c and M1.c1.
+# The tap rail under a row whose Activ starts at y = 0 keeps pSD.j + pSD.c1 from an nFET gate
+# and pSD.d1 from a pFET's pSD; its Metal1 top follows from Cnt.c and M1.c1.
 TAP_TOP = -max(PSD_J + PSD_C1, PSD_I + PSD_D1)
 RAIL_TOP = TAP_TOP - CNT_C + M1_C1
 
@@ -325,13 +314,9 @@ class Device:
 
 
 def mos(layout, dev, rail=None, strap=VIA_PAD, g_ext=(0.0, 0.0), d_ext=(0.0, 0.0)):
-    """An sg13_lv_nmos or sg13_lv_pmos with nf fingers of wf_um at l_um, and its hookup:
-    - gate: a GatPoly strap above the fingers, contacted to a Metal1 strap; port G on Metal2 over it;
-    - drain: Via1 on every drain strip, port D a Metal2 bus across them;
-    - source: strips run down to a Metal1 bus with port S on Metal2, or, with rail = y of a tap
-      rail's Metal1 top (device coordinates), down onto that rail.
-    strap is the height of the Metal2 gate and source ports; g_ext and d_ext extend the gate strap
-    and the drain bus (left, right)."""
+    """An sg13_lv_nmos or sg13_lv_pmos with Metal2 ports: G above the fingers, D across the drain
+    strips, and S below, or else the source strips run down onto a tap rail whose Metal1 top is at
+    y = rail."""
     d = Device(layout, dev)
     kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}[dev["type"]]
     nf = int(dev["nf"])
@@ -345,11 +330,11 @@ def mos(layout, dev, rail=None, strap=VIA_PAD, g_ext=(0.0, 0.0), d_ext=(0.0, 0.0
     src, drn = strips[0::2], strips[1::2]
     w = d.draw
     d.act, d.kind = act, kind
-    # a tap rail under the row (TAP_TOP) assumes the PCell's Activ, and a pMOS's pSD, where the rules put them
+    # TAP_TOP assumes the PCell's Activ at y = 0 and a pMOS's pSD where the rules put it
     if act[1] != 0.0 or (kind == "pmos" and hull(*boxes(layout, pc, "pSD"))[1] < TAP_TOP + PSD_D1 - 1e-6):
         raise RuntimeError(f"{d.name}: the {kind} PCell's Activ or pSD is not where TAP_TOP expects it")
 
-    # drain: a column of Via1 in every drain strip (V1.c1 endcaps), the strip widened to hold it
+    # drain vias and bus
     vias = []
     for s in drn:
         ys = starts(s[1] + V1_C1, s[3] - V1_C1, V1_A, V1_B) or [snap(cy(s) - V1_A / 2)]
@@ -364,7 +349,7 @@ def mos(layout, dev, rail=None, strap=VIA_PAD, g_ext=(0.0, 0.0), d_ext=(0.0, 0.0
     dbus = at_least(dbus, snap_up(MN_D / height(dbus)), height(dbus))  # Mn.d
     d.ports["D"] = w.rect("Metal2", dbus, d.pins["d"])
 
-    # gate: Metal1 strap at M1.e above the strips; its Metal2 port clears the drain bus by Mn.e
+    # gate strap and port
     g_y0 = m1[3] + M1_E
     g_y1 = max(g_y0 + CNT_A + 2 * M1_C1, max(g_y0, dbus[3] + MN_E) + strap)  # Via1 rows where M1 and M2 overlap
     span = polys[-1][2] - polys[0][0]
@@ -387,7 +372,7 @@ def mos(layout, dev, rail=None, strap=VIA_PAD, g_ext=(0.0, 0.0), d_ext=(0.0, 0.0
     w.cuts(0, B(max(gate[0], gx0), max(gate[1], g_y0), min(gate[2], gx1), gate[3]))
     d.ports["G"] = w.rect("Metal2", gate, d.pins["g"])
 
-    # source
+    # source rail or bus
     sx0, sx1 = src[0][0], src[-1][2]
     if rail is not None:
         for s in src:
@@ -473,6 +458,8 @@ def draw_guard_ring(w, inner, net, vss_track):
            - pya.Region(pya.DBox(*grow(inner, -PSD_C1)).to_itype(w.layout.dbu)))
     w.polygon("pSD", psd)
     w.polygon("Metal1", ring)
+
+    # contacts along each side
     for side in (B(outer[0], outer[1], outer[2], inner[1]), B(outer[0], inner[3], outer[2], outer[3])):
         w.nets.append(("Metal1", side, net))
         y = snap(cy(side) - CNT_A / 2)
@@ -483,7 +470,7 @@ def draw_guard_ring(w, inner, net, vss_track):
         x = snap(cx(side) - CNT_A / 2)
         for y in starts(side[1] + CNT_B, side[3] - CNT_B, CNT_A, CNT_B):
             w.rect("Cont", (x, y, x + CNT_A, y + CNT_A))
-    # the tie to VSS: Via1 on the side that faces the track, near its left end, and a column to the track
+    # tie to the VSS track
     x = inner[0] + VIA_PAD
     y = cy((0, inner[3], 0, outer[3])) if vss_track[1] > inner[3] else cy((0, outer[1], 0, inner[1]))
     via = w.rect("Via1", B(x - V1_A / 2, y - V1_A / 2, x + V1_A / 2, y + V1_A / 2))
@@ -515,7 +502,7 @@ def build(sizing_path, out_path):
     w = Drawer(layout, top)
     mos_ports = [("G", "Metal2", "g"), ("D", "Metal2", "d")]
 
-    # ---------------- band 1: the RF row inside the guard ring, y = 0 at the Activ bottom
+    # ---------------- band 1: RF row
     m1 = mos(layout, devs["M1"], strap=RF_STRAP)
     m2 = mos(layout, devs["M2"], strap=RF_STRAP, g_ext=(0.0, ROW_GAP / 2))
     m4 = mos(layout, devs["M4"], g_ext=(ROW_GAP / 2, 0.0))
@@ -527,7 +514,7 @@ def build(sizing_path, out_path):
     for d in (m1, m2, m4):
         register(w, d, mos_ports + [("S", "Metal2", "s")])
     register(w, m3, mos_ports)
-    # M3's source rail: a p-tap under it, reaching right for its VSS column
+    # M3's p-tap source rail
     vss = net("M3", "s")
     rail_box = B(m3.port("rail")[0] - CNT_C, TAP_TOP - TAP_H, m3.bbox()[2] + ROW_GAP, TAP_TOP)
     rail = tap(w, rail_box, vss)
@@ -540,26 +527,26 @@ def build(sizing_path, out_path):
         w.rect("Metal2", jog, n)
         w.rect("Metal2", B(jog[0], b[1], b[0] + GRID, b[3]), n)
 
-    # MID: M1's drain bus, a jog in the gap, M2's source strap
+    # MID from M1 to M2
     mid = net("M1", "d")
     jog_join(m1, m2, "D", "S", mid)
-    # VCAS: M2's gate strap and M4's gate strap, joined in the gap
+    # VCAS, M2 and M4 gates
     vcas = net("M2", "g")
     g2, g4 = m2.port("G"), m4.port("G")
     vcas_join = w.rect("Metal2", B(g2[2] - GRID, min(g2[1], g4[1]), g4[0] + GRID, max(g2[3], g4[3])), vcas)
-    # MIRD: M4's source strap, a jog in the gap, M3's drain bus
+    # MIRD from M4 to M3
     mird = net("M3", "d")
     jog_join(m4, m3, "S", "D", mird)
-    # DRN: M2's drain bus stacked up to TopMetal1
+    # DRN up to TopMetal1
     drn = net("M2", "d")
     dbus = m2.port("D")
     w.stack(dbus, 1, 5, drn)
 
-    # the guard ring's box (drawn once the VSS track is known)
+    # guard ring box, drawn later
     inner = grow(hull(m1.bbox(), m2.bbox(), m4.bbox(), m3.bbox(), rail_box), RING_GAP)
     ring_outer = grow(inner, RING_W)
 
-    # CEX left of the ring: G1 on its top plate, SRC on its bottom plate, each by a stack to Metal2
+    # CEX left of the ring
     g1, src = net("CEX", "top"), net("CEX", "bot")
     g_port, s_port = m1.port("G"), m1.port("S")
     y_g = cy(g_port)
@@ -567,22 +554,23 @@ def build(sizing_path, out_path):
     stack_x1 = ring_outer[0] - TRACK_GAP
     stack_x0 = stack_x1 - 2 * TM1_PAD
     g_tm1 = B(0, y_g - RF_TM1 / 2, 0, y_g + RF_TM1 / 2)
-    # its MIM reaches over the G1 TopMetal1 and the band's top; its Metal5 clears G1's Metal5 pad
+    # CEX's MIM reaches over the G1 TopMetal1 and the band's top; its Metal5 clears G1's Metal5 pad.
     mim_top = max(ring_outer[3] - MIM_C, g_tm1[3] + MIM_E)
     cex.place(top, stack_x0 - MN_E - cex.ports["bot"][2], mim_top - cex.ports["MIM"][3])
     if not (cex.port("MIM")[1] + MIM_E < min(g_tm1[1], s_port[1])):
         raise RuntimeError("CEX is too short to reach M1's gate and source levels")
     register(w, cex, [("top", "TopMetal1", "top"), ("bot", "Metal5", "bot")])
-    # SRC: CEX's bottom plate runs right at M1's source level
+    # SRC from CEX to M1
     src_y = (max(s_port[3] - RF_TM1, ring_outer[1]), s_port[3])  # the feed reaches down to the ring's bottom
     src_m5 = w.rect("Metal5", B(cex.port("bot")[2] - GRID, src_y[0], stack_x1, src_y[1]), src)
     src_x0 = stack_x0 + COLUMN + MN_E  # clear of the G1 column that passes down the stack's left edge
     w.stack(B(src_x0, src_y[0], stack_x1, src_y[1]), 1, 4, src)
     w.rect("Metal2", B(src_x0, s_port[1], s_port[0] + GRID, s_port[3]), src)
-    # M1's gate and source straps and their feeds are doubled on Metal3: less series resistance at the input
+    # Double M1's gate and source straps and their feeds on Metal3, for less series resistance at
+    # the input.
     w.stack(s_port, 1, 2, src)
     w.rect("Metal3", B(src_x0, s_port[1], s_port[0] + GRID, s_port[3]), src)
-    # G1: CEX's top plate runs right at M1's gate level
+    # G1 from CEX to M1
     g_stack = B(stack_x0, g_port[1], stack_x1, g_port[3])
     w.rect("TopMetal1", B(cex.port("top")[2] - GRID, g_tm1[1], stack_x1, g_tm1[3]), g1)
     w.stack(g_stack, 1, 4, g1)
@@ -591,11 +579,13 @@ def build(sizing_path, out_path):
     w.stack(g_port, 1, 2, g1)
     w.rect("Metal3", B(stack_x0, g_port[1], g_port[0] + GRID, g_port[3]), g1)
 
-    # CIN left of CEX, tops aligned; its bottom plate (G1) meets CEX's top plate over a TopMetal1 bridge
+    # CIN left of CEX
     cin = cmim(layout, devs["CIN"])
     cin_x = cex.port("bot")[0] - (TM1_B + max(TM1_A, TM1_PAD) + MN_F) - cin.ports["bot"][2]
     cin.place(top, cin_x, cex.port("MIM")[3] - cin.ports["MIM"][3])
     register(w, cin, [("top", "TopMetal1", "top"), ("bot", "Metal5", "bot")])
+
+    # G1 bridge to CEX
     over = (max(cin.port("MIM")[1], cex.port("MIM")[1]) + MIM_E, min(cin.port("MIM")[3], cex.port("MIM")[3]) - MIM_E)
     bridge_x0 = cin.port("top")[2] + TM1_B
     bridge_x1 = bridge_x0 + max(TM1_A, TM1_PAD)
@@ -605,9 +595,9 @@ def build(sizing_path, out_path):
 
     drn_y = (cy(dbus) - RF_TM1 / 2, cy(dbus) + RF_TM1 / 2)  # DRN's TopMetal1 route to COUT, placed last
 
-    # ---------------- channels: Metal4 tracks. Channel A, under the ring, takes the ring's columns;
-    # channel B, under A, takes band 3's columns and caps; a few columns at the left join the two.
-    # No column of the ring reaches B and none of band 3 reaches A, so their x never matter.
+    # ---------------- channels of Metal4 tracks: A, under the ring, takes the ring's columns; B,
+    # under A, takes band 3's columns and caps; a few columns at the left join the two. No ring
+    # column reaches B and no band 3 column reaches A, so their x never clash.
     ibias = net("M4", "d")
     chan = {"A": [ibias, vcas, vss], "B": [g1, ibias, vcas, vss]}
     track_y = {}
@@ -616,7 +606,8 @@ def build(sizing_path, out_path):
         for n in chan[c]:
             track_y[c, n] = (y - TRACK, y)
             y -= TRACK + TRACK_GAP
-    # the caps' TopMetal1 pads on B's IBIAS and VCAS tracks keep TM1.b from the DRN route above
+    # Lower the channels where needed: the caps' TopMetal1 pads on B's IBIAS and VCAS tracks must
+    # keep TM1.b from the DRN route above.
     low = drn_y[0] - TM1_B - (max(TM1_A, TM1_PAD) + TRACK) / 2 - track_y["B", ibias][1]
     if low < 0:
         track_y = {k: (a + low, b + low) for k, (a, b) in track_y.items()}
@@ -632,13 +623,13 @@ def build(sizing_path, out_path):
         tb = track(c, n)
         column(w, x, y_from, tb[3] if y_from < tb[1] else tb[1], n, port=port, track=tb, via=via)
 
-    # the ring's columns to channel A: VCAS from the gate join, IBIAS from M4's drain and M3's gate
+    # ring columns to channel A
     drop(cx((g2[2], 0, g4[0], 0)), cy(vcas_join), vcas, vcas_join, "A")
     d4 = m4.port("D")
     drop(d4[2] - COLUMN / 2, cy(d4), ibias, d4, "A")
     g3 = m3.port("G")
     drop(g3[0] + COLUMN / 2, cy(g3), ibias, g3, "A")
-    # M3's rail: Via1 at its right end, a Metal2 pad, a column to VSS
+    # M3's rail to VSS
     rx = rail[2] - VIA_PAD / 2
     via = w.rect("Via1", B(rx - V1_A / 2, cy(rail) - V1_A / 2, rx + V1_A / 2, cy(rail) + V1_A / 2))
     rpad = w.rect("Metal2", at_least(grow(via, MN_C1), VIA_PAD, snap_up(MN_D / VIA_PAD)), vss)
@@ -647,10 +638,10 @@ def build(sizing_path, out_path):
     draw_guard_ring(w, inner, vss, track("A", vss))
     ends["A", vss].append(inner[0] + VIA_PAD)
 
-    # G1 from its stack straight down to channel B, left of everything else
+    # G1 down to channel B
     x = stack_x0 + COLUMN / 2
     drop(x, y_g, g1, g_stack, "B", via=False)
-    # the joins of A and B, one column each, right of the G1 column
+    # channel joins, A to B
     for n in chan["A"]:
         x += COLUMN + MN_B
         a, b = track("A", n), track("B", n)
@@ -665,7 +656,7 @@ def build(sizing_path, out_path):
     vdd, en, enb = net("MPSW", "s"), net("MNEN", "d"), net("MPINV", "d")
     order = ["MPSW", "MPINV", "MNINV", "MNEN", "MNCAS", "MNG1", "MNBIAS"]
     side = VIA_PAD + ROW_GAP / 2  # each device's gate port reaches left, its drain port right
-    # local tracks of the logic under the channel: VDD, EN, ENB from the top
+    # local tracks of the logic
     local = {}
     y = channel_bottom - TRACK_GAP
     for n in (vdd, en, enb):
@@ -677,8 +668,7 @@ def build(sizing_path, out_path):
         if d.pins["s"] != (vdd if d.kind == "pmos" else vss):
             raise RuntimeError(f"{name}: its source must be on the {d.kind} rail")
     row_y = y - max(d.cell.dbbox().top for d in logic.values())  # the row's top one TRACK_GAP under the last track
-    # one row, pMOS (in an NWell, on an n-tap rail at VDD) then nMOS (on a p-tap rail at VSS); it starts
-    # right of the ring's VSS column
+    # logic row, pMOS then nMOS
     x = inner[0] + VIA_PAD + COLUMN / 2 + ROW_GAP
     nwell_x1 = None
     for name in order:
@@ -689,6 +679,8 @@ def build(sizing_path, out_path):
         d.place(top, x - d.cell.dbbox().left, row_y)
         register(w, d, mos_ports)
         x = d.bbox()[2] + ROW_GAP
+
+    # tap rails and NWell
     pm = [logic[n] for n in order if logic[n].kind == "pmos"]
     nm = [logic[n] for n in order if logic[n].kind == "nmos"]
     ntap_box = B(pm[0].port("rail")[0] - CNT_C, row_y + TAP_TOP - TAP_H, nwell_x1 - NW_E, row_y + TAP_TOP)
@@ -708,26 +700,28 @@ def build(sizing_path, out_path):
         else:
             drop(x, cy(port), n, port, "B")
 
+    # gate and drain columns
     for name in order:
         d = logic[name]
         up(d.port("G")[0] + COLUMN / 2, d.port("G"), d.pins["g"])
         up(d.port("D")[2] - COLUMN / 2, d.port("D"), d.pins["d"])
-    # rails: VDD to its local track, VSS to the channel, each from a Via1 at the rail's end
+    # rails to VDD and VSS
     for rl, n, x in ((vdd_rail, vdd, vdd_rail[0] + VIA_PAD / 2), (vss_rail, vss, vss_rail[2] - VIA_PAD / 2)):
         via = w.rect("Via1", B(x - V1_A / 2, cy(rl) - V1_A / 2, x + V1_A / 2, cy(rl) + V1_A / 2))
         up(x, w.rect("Metal2", at_least(grow(via, MN_C1), VIA_PAD, snap_up(MN_D / VIA_PAD)), n), n)
+
+    # draw the local tracks
     local_tracks = {}
     for n, t in local.items():
         local_tracks[n] = w.rect("Metal4", B(min(local_ends[n]) - COLUMN / 2, t[1], max(local_ends[n]) + COLUMN / 2, t[3]), n)
-    # EN: the pin sits on a short Metal4 piece left of the loads' track; one segment joins them
+    # EN pin left of loads
     en_track = local_tracks[en]
     en_pin = w.rect("Metal4", B(en_track[0] - TRACK_GAP - 2 * TRACK, en_track[1], en_track[0] - TRACK_GAP - TRACK, en_track[3]), en)
     w.label("Metal4", en_pin, en)
     w.rect("Metal4", B(en_pin[0], en_track[1], en_track[0] + TRACK, en_track[3]), en)  # EN route from the pin to its loads
     w.label("Metal4", local_tracks[vdd], vdd)
 
-    # RB, vertical, right of the logic, its top under the channel; the upper pad goes up to its track,
-    # the lower pad by a column beside RB
+    # RB right of the logic
     rb = rppd(layout, devs["RB"])
     rb_top = channel_bottom - TRACK_GAP
     rb_x = max(ptap_box[2], max(d.bbox()[2] for d in logic.values())) + ROW_GAP  # Sal.d, Sal.e: clear of the tap rail
@@ -739,7 +733,7 @@ def build(sizing_path, out_path):
         m2pad = w.rect("Metal2", at_least(grow(via, MN_C1), VIA_PAD, snap_up(MN_D / VIA_PAD)), n)
         drop(x, cy(m2pad), n, m2pad, "B")
 
-    # CDCAS and CDBIAS: bottom plates over B's VSS track, top plates up to their own tracks
+    # CDCAS and CDBIAS on B
     x = rb.bbox()[2] + ROW_GAP
     caps = []
     for name in ("CDCAS", "CDBIAS"):
@@ -761,8 +755,7 @@ def build(sizing_path, out_path):
         caps.append(hull(c.bbox(), grow(ext, 0, TM1_A)))
         x = c.bbox()[2] + MIM_E + TM1_B
 
-    # COUT right of the ring, and right of band 3's caps where it would reach down to them;
-    # DRN runs on TopMetal1 from M2's drain to its top plate
+    # COUT right of the ring, and further right where it would reach down to band 3's caps
     cout = cmim(layout, devs["COUT"])
     mim_top = max(ring_outer[3] - MIM_C, drn_y[1] + MIM_E)
     y = mim_top - cout.ports["MIM"][3]
@@ -775,15 +768,17 @@ def build(sizing_path, out_path):
     if not (cout.port("MIM")[1] + MIM_E < drn_y[0]):
         raise RuntimeError("COUT is too short to meet the DRN route")
     register(w, cout, [("top", "TopMetal1", "top"), ("bot", "Metal5", "bot")])
+
+    # DRN on TopMetal1 to COUT
     drn_route = w.rect("TopMetal1", B(cx(dbus), drn_y[0], cout.port("top")[0] + GRID, drn_y[1]), drn)
     rfout = net("COUT", "bot")
 
-    # the channel tracks, each across everything on it
+    # channel tracks across their ends
     tracks = {}
     for (c, n), xs in ends.items():
         tracks[c, n] = w.rect("Metal4", B(min(xs) - COLUMN / 2, track_y[c, n][0], max(xs) + COLUMN / 2, track_y[c, n][1]), n)
 
-    # ---------------- pins, each on a metal shape of its own net
+    # ---------------- pins
     w.label("TopMetal1", grow(cin.port("MIM"), -TM1_A), net("CIN", "top"))
     w.label("Metal5", src_m5, src)
     w.label("TopMetal1", drn_route, drn)
@@ -791,9 +786,12 @@ def build(sizing_path, out_path):
     w.label("Metal4", tracks["B", ibias], ibias)
     w.label("Metal4", tracks["B", vss], vss)
 
+    # pin and net checks
     if sorted(w.labels) != sorted(sizing["pins"]):
         raise RuntimeError(f"pins labelled {sorted(w.labels)}, the sizing file has {sorted(sizing['pins'])}")
     check_nets(w)
+
+    # write the GDS
     bb = top.dbbox()
     top.transform(pya.DTrans(-bb.left, -bb.bottom))  # the cell's corner at the origin
     out_dir = os.path.dirname(out_path)

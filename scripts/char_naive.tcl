@@ -1,8 +1,5 @@
-# The naive way to characterise, kept to time wac_char against: one ngspice process per bias
-# point (each loads the model library again), JOBS processes at a time.
-#   tclsh scripts/char_naive.tcl ?-jobs N? ?wac_char options?
-# Runs in build/char/naive/ and prints the process count and wall time; it fails when any
-# run fails. It writes no table: wac_char makes the same figures in one process a corner.
+# The naive characterisation, kept to time wac_char against: one ngspice process a bias point,
+# each loading the model library again. It writes no table.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] wacsizer.tcl]
 
@@ -13,6 +10,7 @@ if {[lindex $argv 0] eq "-jobs"} {
 }
 set conditions [::wac::char::Conditions [::wac::char::Options $argv]]
 set stem [::wac::char::Stem $conditions]
+# one deck a bias point
 set all {}
 foreach corner [dict keys [dict get $conditions corners]] {
     set k 0
@@ -26,11 +24,12 @@ foreach corner [dict keys [dict get $conditions corners]] {
     }
 }
 
+# run, JOBS at a time
 set start [clock milliseconds]
 set cpu 0.0
 for {set i 0} {$i < [llength $all]} {incr i $jobs} {
     foreach run [::wac::spice::run [lrange $all $i [expr {$i + $jobs - 1}]]] {
-        # a point past VGS_MAX stops its deck early with a "top" line; that is not a failure
+        # A point past VGS_MAX stops its deck early with a "top" line, which is not a failure.
         ::wac::spice::parse [dict get $run output] [dict get $run errors] [dict get $run dir]
         set cpu [expr {$cpu + [dict get $run cpu_s]}]
     }

@@ -1,15 +1,9 @@
 #!/usr/bin/env python3
 """iip3: input third-order intercept of lna_core (post script of the iip3 bench).
 
-Reads iip3_window.txt (ngspice wrdata: time, v(RFOUT)) from the run folder ($SIGNOFF_DIR, or --dir),
-and the input power per tone from the deck's line `iip3_pin_dbm = X` in run.log there (or --pin-dbm),
-which holds 100 ns of output: whole numbers of periods of the tones f1 = 2.440 GHz, f2 = 2.450 GHz
-and of the third-order products 2f1 - f2 = 2.430 GHz and 2f2 - f1 = 2.460 GHz. One DFT bin at each
-frequency gives the output amplitudes; with the load R = 50 ohm, P = A^2 / (2 R).
-  IIP3 = Pin + (P_fund - P_im3) / 2   at each side, with P_fund the mean of the two tones' powers;
-iip3_dbm is the lower of the two sides. Also printed: pout_dbm (mean tone power) and im3_dbc
-(the greater product against the tones). A missing or garbled file, a window that is not whole
-periods long, or a product at or above the tones is an error (exit 1), never a figure.
+One DFT bin at each tone and each third-order product over the bench's window gives the output
+powers into the load, P = A^2 / (2 R). At each side IIP3 = Pin + (P_fund - P_im3) / 2, with
+P_fund the mean of the two tones' powers, and the figure is the lower side.
 """
 import argparse
 import math
@@ -40,7 +34,7 @@ def amplitudes(time, volts, freqs, span=WINDOW_S):
     keep = time <= time[0] + span + 1e-15
     t, v = time[keep] - time[0], volts[keep]
     if t[-1] < span:
-        # the last point falls a little short of the window's end: extend it by the window's start value
+        # Close the window with its start value: the last point can fall a little short of its end.
         t, v = np.append(t, span), np.append(v, v[0])
     weights = np.zeros_like(t)
     weights[1:] += np.diff(t) / 2

@@ -1,10 +1,6 @@
 #!/usr/bin/env bash
-# Usage: scripts/layout_race.sh N ROUNDS [REPOSITORY]
-#
-# The study of design review R28, run outside CI: clones REPOSITORY (default: the checkout this
-# script is in, at its committed HEAD) into N folders, then ROUNDS times starts `make layout` in
-# all N at once and waits for them. Prints each failing build's error line and the count of
-# failed builds; exits 0 when none failed, 1 when any did, 2 when it cannot run.
+# The study of design review R28, run outside CI: N clones of REPOSITORY (by default this
+# checkout's committed HEAD), and ROUNDS times `make layout` in all N at once.
 set -uo pipefail
 
 usage() { echo "usage: $0 N ROUNDS [REPOSITORY]" >&2; exit 2; }
@@ -15,10 +11,10 @@ rounds=$2
 [[ $rounds =~ ^[1-9][0-9]*$ ]] || usage
 repository=${3:-$(git -C "$(dirname "$0")" rev-parse --show-toplevel)} || exit 2
 
-# each build a make of its own, whatever make started this script
+# Unset make's variables: each build must be a make of its own, whatever make started this script.
 unset MAKEFLAGS MAKELEVEL MFLAGS
 
-# clones
+# clone the repository
 work=$(mktemp -d "${TMPDIR:-/tmp}/layout_race.XXXXXX") || exit 2
 trap 'rm -rf "$work"' EXIT
 for clone in $(seq 1 "$count"); do
@@ -26,7 +22,7 @@ for clone in $(seq 1 "$count"); do
 done
 echo "layout_race: $count clones of $repository at $(git -C "$work/clone1" rev-parse --short HEAD)"
 
-# rounds
+# builds at once, each round
 failed=0
 for round in $(seq 1 "$rounds"); do
   pids=()
@@ -36,12 +32,13 @@ for round in $(seq 1 "$rounds"); do
     pids+=($!)
   done
 
+  # wait and report failures
   failed_now=0
   for clone in $(seq 1 "$count"); do
     wait "${pids[clone - 1]}" && continue
     failed_now=$((failed_now + 1))
     log="$work/round$round.clone$clone.log"
-    # the first error that KLayout printed, else the build's last line
+    # the build's error line
     line=$(grep -v '^make' "$log" | grep -m 1 -E '[A-Za-z]Error\b')
     [ -n "$line" ] || line=$(tail -n 1 "$log")
     echo "layout_race: round $round clone $clone failed: $line"

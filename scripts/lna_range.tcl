@@ -1,10 +1,8 @@
-# wac_lna over the specification's ranges, each request from a folder of its own, JOBS at a
-# time: each ends sized, refused in one line naming its step, or crashed. A study run outside CI.
-#   tclsh scripts/lna_range.tcl ?-out build/range? ?-jobs 3? ?-f0 LIST? ?-vdd LIST? ?-idd LIST?
+# wac_lna over the specification's ranges, a study run outside CI: each request runs in a folder
+# of its own and ends sized, refused at a named step, or crashed.
 
-# One request's end from its exit status and output: {outcome step message}. Refused means a
-# single line "wac_lna: step N: ..." on standard error; a wac_lna line without a step is an
-# unnamed stop, and counts as a crash.
+# Refused is a single line "wac_lna: step N: ..." on standard error; a wac_lna line without a
+# step is an unnamed stop and counts as a crash.
 proc Outcome {status stdout stderr} {
     set lines [split [string trim $stderr] \n]
     if {$status eq "0"} {
@@ -18,7 +16,7 @@ proc Outcome {status stdout stderr} {
     return [list crashed "" [expr {$last eq "" ? "exit $status with no message" : $last}]]
 }
 
-# M1's VDS against the characterisation it was sized on, from the report: {mV cycle}
+# M1's VDS against its characterisation
 proc VdsDistance {stdout} {
     if {[regexp {M1's VDS at \S+ is ([0-9.]+) V; characterised at ([0-9.]+) V, [0-9]+ mV away(: the VDS loop cycled)?} $stdout -> vds1 vds cycle]} {
         return [list [format %.0f [expr {abs($vds1 - $vds) * 1e3}]] [expr {$cycle ne ""}]]
@@ -26,13 +24,13 @@ proc VdsDistance {stdout} {
     return [list "" ""]
 }
 
-# one request in its own folder
+# start one request
 proc Launch {name request} {
     global out tclsh root running
     set folder [file join $out $name]
     file delete -force $folder
     file mkdir $folder
-    # the shell runs the request in its folder and reports its exit status on the pipe
+    # The shell runs the request in its folder and reports its exit status on the pipe.
     set command [list $tclsh [file join $root scripts wac_lna.tcl] {*}$request -out [file join $folder lna_core]]
     set channel [open |[list sh -c {cd "$1" && shift && "$@" >stdout.txt 2>stderr.txt; echo "status $?"} \
         sh $folder {*}$command] r]
@@ -41,7 +39,7 @@ proc Launch {name request} {
     dict set running $name [list $channel [clock milliseconds]]
 }
 
-# a request's end, once its pipe closes
+# when a request's pipe closes
 proc Finished {name channel} {
     global out running results
     append ::said($name) [read $channel]
@@ -63,9 +61,10 @@ proc Finished {name channel} {
     set ::wake 1
 }
 
-# ---- run ----
-
+# Stop here when sourced: the tests take only the procs above.
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
+# options and defaults
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set options [dict create -out [file join $root build range] -jobs 3 -f0 {} \
@@ -88,7 +87,7 @@ set ::env(PDK) ihp-sg13g2
 set ::env(OMP_NUM_THREADS) 1
 file mkdir $out
 
-# the grid: f0 1-6 GHz in 0.25 GHz steps, VDD 1.10-1.30 V, IDD 2-5 mA
+# the request grid
 set queue {}
 foreach f0 [dict get $options -f0] {
     foreach vdd [dict get $options -vdd] {

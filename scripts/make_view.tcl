@@ -1,9 +1,5 @@
-# Writes one generated view of a block from its sizing file.
-#   tclsh scripts/make_view.tcl schematic designs/lna_core/sizing.json xschem           (make schematic)
-#   tclsh scripts/make_view.tcl benches designs/lna_core/sizing.json benches/lna_core   (make benches)
-# schematic: the xschem schematic and symbol; benches: values.spice, the values the benches take,
-# with the tran bench's step window from the committed characterisation char/sg13_lv_nmos.json.
-# Exits 1 with a one-line error on bad input, 2 on a wrong call.
+# One generated view of a block from its sizing file: the xschem schematic and symbol, or the
+# benches' values.spice, whose tran step window comes from the committed characterisation.
 
 set lib [file join [file dirname [file dirname [file normalize [info script]]]] lib wacsizer]
 source [file join $lib kit.tcl]

@@ -1,22 +1,14 @@
 #!/usr/bin/env python3
 """rfmode_compare: the kit's RF model card against the sign-off's model choice (design review R24).
 
-`bench --variant signed|rfmode1` is the command of a study bench that `signoff sim` runs at one
-corner on one netlist ($SIGNOFF_NETLIST, $SIGNOFF_HEADER, $SIGNOFF_DIR). It runs the sign-off's
-own sp and noise decks (benches/lna_core) on that netlist as signed off (rfmode=0, equation (1)'s
-RG at RFIN) or with rfmode=1 on every sg13_lv_nmos instance and RG = 0, then M1's operating point
-in the same circuit, then M1's instances alone at that bias for the gate resistance at 2.44 GHz.
-It prints `name = value` lines. `table` gathers the logs of scripts/rfmode_compare.sh into tables.
-
-How rfmode enters sg13_lv_nmos (ihp-sg13g2/libs.tech/ngspice/models): sg13g2_moslv_mod.lib,
-line 74, `.if (rfmode == 0)` picks the model sg13g2_lv_nmos_psp (psp103va), else
-sg13g2_lv_nmos_psp_rf (pspnqs103va). The RF card, sg13g2_moslv_parm.lib lines 313-316, sets
-`rshg = rfmode * 3.0`, `rgo = rfmode * 40.0`, `swnqs = rfmode * 5.0`, cfrw and the bulk and
-junction resistances; line 197 moves the charge model's dlq and dwq with rfmode. Both cards
-carry `rint = 1.3025e-11` (lines 181 and 309). PSP 103.6 (verilog-a/psp103/PSP103_module.include,
-line 1568) gives each finger RG_p = RSHG*(W_f/(3*NGCON) + XGWE)/(NGCON*L_slif)
-+ (RINT + RVPOLY)/(W_f*L_f) + NF*RGO and puts NF fingers in parallel (line 1767, MULT_i = MULT*NF),
-so an instance has RGO = 40 ohm once, whatever its finger count, and RINT's part with rfmode=0 too.
+The `bench` command, run by `signoff sim` at one corner, runs the sign-off's sp and noise decks
+on its netlist as signed off (rfmode=0, equation (1)'s RG at RFIN) or with rfmode=1 on every
+sg13_lv_nmos and RG = 0, then measures M1's operating point and the gate resistance of M1's
+instances alone at that bias; `table` gathers the runs into tables. With rfmode=1 the kit's card
+switches to the NQS model pspnqs103va, adds the gate, bulk and junction resistances and moves the
+charge model's dlq and dwq (sg13g2_moslv_mod.lib line 74, sg13g2_moslv_parm.lib lines 197 and
+313-316). PSP 103.6 puts an instance's NF fingers in parallel (PSP103_module.include, line 1767),
+so RGO = 40 ohm adds once per instance whatever its finger count.
 """
 import argparse
 import csv
@@ -34,7 +26,7 @@ F_GATE_HZ = 2.44e9
 DEVICE = "sg13_lv_nmos"
 VARIANTS = ("signed", "rfmode1")
 
-# lines of an ngspice log that void its figures (as the sign-off reads them)
+# signoff's ngspice error lines
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|is not a valid .* line|"
                    r"^Undefined parameter|Unable to open input file|"
@@ -210,6 +202,8 @@ def bench(variant):
     header = os.environ["SIGNOFF_HEADER"]
     corner = os.environ["SIGNOFF_CORNER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+    # the variant's netlist and values
     values = (BENCHES / "values.spice").read_text()
     rg_eq1 = param(values, "rg")
     lv_nmos = len([line for line in logical_lines(netlist)
@@ -220,6 +214,7 @@ def bench(variant):
     (folder / "cells_variant.spice").write_text(netlist)
     title = f"* lna_core {variant} at {corner}"
 
+    # M1's instances in the netlist
     gate_net, nf = m1_sizing()
     m1 = m1_instances(netlist, gate_net)
     m1_fingers = sum(fingers(line) for _, line in m1)
@@ -231,17 +226,17 @@ def bench(variant):
     figures = {"lv_nmos_instances": lv_nmos, "m1_instances": len(m1), "m1_fingers": m1_fingers,
                "rg_eq1_ohm": rg_eq1}
 
-    # the sign-off's sp bench, with S11 at 2.44 GHz (point 14) beside its worst of the band
+    # sp bench, plus S11 at 2.44 GHz (point 14)
     sp = with_control(deck_body(BENCHES / "sp.sp", values),
                       ["let s11_f0_db = s11_all[14]", 'echo "s11_f0_db = $&s11_f0_db"'])
     figures |= run_deck(folder, "sp", title, header, "cells_variant.spice", sp,
                         ["s21_db", "s11_db", "s11_f0_db", "s12_db", "f_pk_ghz"])
 
-    # the sign-off's noise bench
+    # sign-off noise bench
     noise = deck_body(BENCHES / "noise.sp", values)
     figures |= run_deck(folder, "noise", title, header, "cells_variant.spice", noise, ["nf_db", "rg_ohm"])
 
-    # M1's operating point in the same circuit, and the model's gate resistance of its instances
+    # M1's bias and model RG
     op = circuit(noise) + [".control", "op",
                            "let m1_id = 0", "let m1_g = 0", "let m1_vds = 0", "let m1_vsb = 0"]
     for path in paths:
@@ -253,13 +248,15 @@ def bench(variant):
     op_figures = ["m1_id_ma", "m1_vds_v", "m1_vsb_v", "m1_rg_model_ohm"]
     op += [f'echo "{key} = $&{key}"' for key in op_figures] + [".endc"]
     figures |= run_deck(folder, "op", title, header, "cells_variant.spice", op, op_figures)
+
+    # card formula against the model
     card = 1 / sum(1 / card_rg(line, 1 if variant == "rfmode1" else 0) for _, line in m1)
     if abs(card / figures["m1_rg_model_ohm"] - 1) > 0.005:
         raise StudyError(f"M1's gate resistance by the card's formula, {card:.4g} ohm, is not "
                          f"the model's {figures['m1_rg_model_ohm']:.4g} ohm")
     figures["m1_rg_card_ohm"] = card
 
-    # M1's instances alone at that bias: Re and Im of 1/y11 with drain and source at AC ground
+    # M1 alone at that bias
     figures |= gate(folder, title, header, m1, figures["m1_id_ma"] / 1000, figures["m1_vds_v"])
 
     for key, value in figures.items():
@@ -273,18 +270,18 @@ def gate(folder, title, header, m1, id_a, vds_v):
     for name, line in m1:
         devices.append(" ".join([f"XG{name[1:]}", "D", "G", "0", "0", *line.split()[5:]]))
     devices.append(f"VD D 0 dc {vds_v:.6g}")
-    # the gate deck holds no cells: an empty netlist file stands for $SIGNOFF_NETLIST
+    # An empty netlist stands in for $SIGNOFF_NETLIST: the gate decks hold M1's instances themselves.
     (folder / "no_cells.spice").write_text("* M1's instances are in the deck\n")
 
-    # VGS: the current into NB settles where the drains take it all. At ngspice's default
-    # reltol of 1e-3 this loop left the drains 0.2% off the target current.
+    # VGS by a loop whose node NB settles where the drains take all of IREF. Tighten reltol to
+    # 1e-6: at ngspice's default of 1e-3 the loop left the drains 0.2% off the target current.
     loop = devices + [f"IREF 0 NB dc {id_a:.6g}", "FREF NB 0 VD -1", "RREF NB 0 1e9", "EREF G 0 NB 0 1",
                       ".option reltol=1e-6", ".nodeset v(NB)=0.6", ".control", "op", "let gate_vgs_v = v(G)",
                       'echo "gate_vgs_v = $&gate_vgs_v"', ".endc"]
     vgs = run_deck(folder, "gate_bias", title, header, "no_cells.spice", loop, ["gate_vgs_v"])
 
-    # Y11 with the gate on a plain source: a DC loop or a coupling capacitor of a farad beside
-    # the device's femtofarads costs the real part of Z11, which is 0.2% of its magnitude.
+    # Y11 with the gate on a plain source at that VGS: a DC loop, or a farad of coupling beside the
+    # device's femtofarads, would spoil Re{Z11}, which is only 0.2% of its magnitude.
     ac = devices + [f"VG G 0 dc {vgs['gate_vgs_v']:.9g} ac 1", ".control", "op",
                     "let gate_id_ma = -i(VD) * 1000", 'echo "gate_id_ma = $&gate_id_ma"',
                     f"ac lin 1 {F_GATE_HZ:g} {F_GATE_HZ:g}",
@@ -301,11 +298,11 @@ def gate(folder, title, header, m1, id_a, vds_v):
     return found
 
 
-# the study's runs: (netlist, signoff sim flag), corners and the two variants' benches
+# study runs
 NETLISTS = (("extracted", ""), ("schematic", "--schematic"))
 CORNERS = ("typ", "ss")
 STUDY_BENCHES = {"signed": "rf_signed", "rfmode1": "rf_mode1"}
-# the sign-off's own benches (deck form) that the signed variant must reproduce
+# sign-off figures to reproduce
 CHECKS = {"sp": ("s21_db", "s11_db"), "noise": ("nf_db",)}
 CHECK_DB = 0.002        # both print 5 significant digits
 
@@ -361,6 +358,8 @@ def table(out):
     runs = gather(out)
     model = {"signed": "rfmode=0, equation (1)'s RG at RFIN", "rfmode1": "rfmode=1, RG = 0"}
     drawn = {"extracted": "extracted: 40 instances of 1 finger", "schematic": "schematic: 1 instance of 40 fingers"}
+
+    # S21, NF and S11
     lines = ["| M1 in the netlist | model | corner | S21, dB | NF, dB | S11, worst of band, dB | S11 at 2.44 GHz, dB |",
              "|---|---|---|---|---|---|---|"]
     for netlist, _ in NETLISTS:
@@ -369,6 +368,8 @@ def table(out):
                 run = runs[netlist, corner, variant]
                 lines.append(f"| {drawn[netlist]} | {model[variant]} | {corner} | {run['s21_db']:.2f} | "
                              f"{run['nf_db']:.2f} | {run['s11_db']:.2f} | {run['s11_f0_db']:.2f} |")
+
+    # gate resistance
     lines += ["", "| M1 in the netlist | model | RG at RFIN, ohm | the model's RG of M1, ohm | "
               "Re{Z11} of M1, ohm (typ / ss) | Cgg of M1, fF (typ / ss) |",
               "|---|---|---|---|---|---|"]
@@ -379,6 +380,8 @@ def table(out):
                          f"{both(runs, netlist, variant, 'm1_rg_model_ohm', '{:.2f}')} | "
                          f"{both(runs, netlist, variant, 'gate_re_z11_ohm', '{:.2f}')} | "
                          f"{both(runs, netlist, variant, 'gate_cgg_ff', '{:.1f}')} |")
+
+    # shifts with rfmode=1
     lines += ["", "| M1 in the netlist | corner | M1's ID, mA | M1's VDS, V | shift of S21, NF, S11 worst, "
               "S11 at 2.44 GHz with rfmode=1, dB |", "|---|---|---|---|---|"]
     for netlist, _ in NETLISTS:
@@ -386,6 +389,8 @@ def table(out):
             a, b = runs[netlist, corner, "signed"], runs[netlist, corner, "rfmode1"]
             shifts = ", ".join(f"{b[key] - a[key]:+.2f}" for key in ("s21_db", "nf_db", "s11_db", "s11_f0_db"))
             lines.append(f"| {drawn[netlist]} | {corner} | {a['m1_id_ma']:.2f} | {a['m1_vds_v']:.2f} | {shifts} |")
+
+    # rfmode.md and figures.csv
     text = "\n".join(lines) + "\n"
     (out / "rfmode.md").write_text(text)
     with open(out / "figures.csv", "w", newline="") as handle:

@@ -1,11 +1,8 @@
 #!/usr/bin/env bash
-# The kit's RF model card against the sign-off's model choice (design review R24): a study run,
-# outside CI and make test. Builds the views, then runs the sign-off's sp and noise benches at typ
-# and ss on the extracted netlist (M1 as 40 one-finger instances) and on the schematic netlist (M1
-# as one 40-finger instance), each as signed off (rfmode=0, equation (1)'s RG at RFIN) and with
-# rfmode=1 on every sg13_lv_nmos and RG = 0. The benches are scripts/rfmode_compare.py's; the
+# The kit's RF model card against the sign-off's model choice (design review R24), a study run
+# outside CI. It runs scripts/rfmode_compare.py's two benches at typ and ss on the extracted netlist
+# (M1 as 40 one-finger instances) and on the schematic netlist (one 40-finger instance); the
 # sign-off's own sp and noise runs beside them must give the signed variant's figures.
-# Usage: bash scripts/rfmode_compare.sh     (from anywhere; writes build/rfmode)
 set -euo pipefail
 
 cd "$(dirname "$0")/.."
@@ -15,6 +12,7 @@ export OMP_NUM_THREADS=1
 out=build/rfmode
 fail() { echo "rfmode_compare: $*" >&2; exit 1; }
 
+# the run's commit and changes
 rm -rf "$out"
 mkdir -p "$out/runs"
 {
@@ -23,11 +21,11 @@ mkdir -p "$out/runs"
     git status --porcelain --untracked-files=no
 } >"$out/run.txt"
 
-# views
+# build the views
 make netlist layout
 signoff extract signoff/lna_core.toml
 
-# The study configuration is the sign-off's with two benches added; it is never the sign-off's.
+# study configuration, two benches added
 cat >"$out/lna_core_rfmode.toml" <<'EOF'
 # Study of design review R24, written by scripts/rfmode_compare.sh: not a sign-off configuration.
 include = "signoff/lna_core.toml"
@@ -44,10 +42,10 @@ command = "python3 scripts/rfmode_compare.py bench --variant rfmode1"
 EOF
 signoff validate "$out/lna_core_rfmode.toml"
 
-# One run at a time: signoff sim empties a bench's folder first, so the run folder is copied
-# out after each run. signoff sim exits 1 where a row is missed (the schematic's S21 peak sits
-# above the s21_peak row without the layout's capacitance), so a run counts when it printed
-# its bench's figures.
+# Copy each run folder out before the next run: signoff sim empties a bench's folder first. Its
+# exit status is not the test, since it exits 1 where a row is missed (the schematic's S21 peak
+# sits above the s21_peak row without the layout's capacitance); a run counts when it printed its
+# bench's figures.
 sim() {
     local config=$1 bench=$2 corner=$3 flag=$4 log=$5 dir
     signoff sim "$config" "$bench" --corner "$corner" --samples 0 $flag >"$log" 2>&1 || true
@@ -58,6 +56,7 @@ sim() {
     echo "$dir/$bench/$corner"
 }
 
+# benches on both netlists
 for pair in extracted: schematic:--schematic; do
     netlist=${pair%%:*}
     flag=${pair#*:}
@@ -75,5 +74,6 @@ for pair in extracted: schematic:--schematic; do
     done
 done
 
+# tables and run record
 python3 scripts/rfmode_compare.py table "$out"
 cat "$out/run.txt"

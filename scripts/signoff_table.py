@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Copies the specification table of the last sign-off run into doc/, with the run it came from.
-
-    python3 scripts/signoff_table.py lna_core      (make table)
-
-Reads build/signoff/NAME/report.json and build/signoff/NAME/spec/table.md, both written by
-`signoff run signoff/NAME.toml`; writes doc/NAME-signoff.md. Fails when either is missing."""
+"""Copies the specification table of the last sign-off run into doc/, with the run it came from."""
 import hashlib
 import json
 import subprocess
@@ -20,7 +15,7 @@ def main(name):
             sys.exit(f"signoff_table: {path} is missing: run make signoff first")
     data = json.loads(report.read_text())
     verdict = data.get("verdict")
-    # the run's inputs, by hash, against the files now: a table is only this commit's if they agree
+    # The run's input hashes must match the files now, or the table is not this commit's.
     changed = [path for path, digest in data.get("inputs", {}).items()
                if not Path(path).is_file() or hashlib.sha256(Path(path).read_bytes()).hexdigest() != digest]
     if changed:
@@ -28,9 +23,11 @@ def main(name):
     if not verdict:
         sys.exit(f"signoff_table: {report} holds no verdict")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    # the run's inputs that differ from the commit (the hashes above tie them to the files now)
+    # inputs changed since the commit
     dirty = subprocess.run(["git", "status", "--porcelain", "--", *data.get("inputs", {})], capture_output=True, text=True).stdout.strip()
     where = f"commit {commit}" + (" with uncommitted changes to its inputs" if dirty else "")
+
+    # checks table and document
     checks = ["| check | status | items |", "|---|---|---|"]
     for check, body in data.get("checks", {}).items():
         items = "; ".join(f"{item['name']}: {item['text']}" for item in body.get("items", [])) or "; ".join(body.get("notes", []))

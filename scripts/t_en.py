@@ -1,27 +1,12 @@
 #!/usr/bin/env python3
 """t_en: start-up time of lna_core from EN rising (post script of the tran bench).
 
-Reads two ngspice wrdata files from the run folder ($SIGNOFF_DIR, or --dir):
-  tran_reference.txt  time, v(RFOUT)          EN and the IBIAS reference high from DC
-  tran_en_step.txt    time, v(RFOUT), v(EN)   EN and the reference stepping from off to on
-and from the bench's values.spice (--values) the bias time constants and the specification's
-t_en limit, t_en_max. Prints `t_en_us = X`: the last time after the EN edge at which the output
-envelope lies outside +-1 dB of the reference run's settled envelope, in us (design review R4),
-then the step window and the time constants.
-
-A figure needs a steady tail: over the window's last fifth (one slowest time constant in a
-window of five) every carrier period lies within +-0.5 dB of the reference, and a line fitted
-there moves less than 0.1 dB. Otherwise, or when the core is not at least 20 dB below the
-reference before the edge, the script prints NOT_SETTLED_US, above the limit (design review
-R22). The window must hold five of the slowest time constant, or the limit where that is less
-(design review N5). A missing file, a short run, an unsteady reference or an unparsed line
-(any line of values.spice naming a time constant or the limit) is an error (exit 1), never a
-figure. The envelope is half the peak-to-peak output over each carrier period.
-
-The bench raises the reference with EN (the interface: the reference follows EN). The check
-before the edge therefore catches a core that EN cannot turn on, off in both runs (the en_open
-fault), and a core on with EN and its reference off; a core whose enable switches stay on starts
-from zero like a good one and is not caught here (design review R23).
+t_en is the last time after the EN edge at which the output envelope, half the peak-to-peak over
+each carrier period, lies outside +-1 dB of the reference run's settled envelope (R4). The bench
+raises the IBIAS reference with EN, so the power-down state before the edge is measured with both
+off. A core that is on there or that EN cannot turn on (off in both runs), and one still moving at
+the window's end, read 2 us, above the limit. A core whose enable switches stay on starts from zero
+like a good one and is not caught here (R23).
 """
 import argparse
 import os
@@ -38,8 +23,9 @@ OFF_DB = 20.0           # EN must hold the core at least this far below the refe
 REF_TAIL_S = 20e-9      # the reference envelope is the median over the last 20 ns of its run
 REF_STEADY_DB = 0.1     # and every period of that tail lies this close to the median
 WINDOW_TAUS = 5.0       # the step window holds at least five of the slowest bias time constant
-# The step run's last fifth lies within TAIL_DB of the reference, and a line fitted over it
-# moves less than TREND_DB: at that pace the envelope needs five more fifths to leave +-1 dB.
+# A settled core's last fifth of the window lies within TAIL_DB of the reference, and a line fitted
+# over it moves less than TREND_DB: at that pace the envelope needs five more fifths to leave
+# +-1 dB (R22).
 TAIL_DB = 0.5
 TREND_DB = 0.1
 NOT_SETTLED_US = 2.0    # the figure of an unsettled core, twice the limit (the bench's header)
@@ -91,7 +77,7 @@ def read_values(path):
             try:
                 name, value = match.group(1), float(match.group(2))
             except (AttributeError, ValueError):
-                # no match, or a value that is not a plain number
+                # AttributeError: no match
                 raise TenError(f"{path}: unparsed line: {text}")
             if not value > 0 or not np.isfinite(value):
                 raise TenError(f"{path}: {name} = {match.group(2)} is not above 0")
@@ -124,8 +110,8 @@ def reference_envelope(ref_time, ref_out):
 
 
 def t_en_seconds(ref_time, ref_out, time, out, en, taus, limit):
-    """The start-up time in seconds, or None for an unsettled core, and the step window in
-    seconds (see the module doc)."""
+    """The start-up time in seconds, or None for an unsettled core, and the step window."""
+    # step window long enough (N5)
     t_edge = edge_time(time, en)
     window = time[-1] - t_edge
     name, slowest = max(taus.items(), key=lambda item: item[1])
@@ -135,6 +121,8 @@ def t_en_seconds(ref_time, ref_out, time, out, en, taus, limit):
             needed = f"the t_en limit of {limit * 1e9:.4g} ns, which caps {needed}"
         raise TenError(f"the step window of {window * 1e9:.4g} ns is shorter than {needed}: "
                        "run make benches")
+
+    # envelope against the reference
     reference = reference_envelope(ref_time, ref_out)
     ends, env = envelope(time, out)
     env_db = 20 * np.log10(np.maximum(env, reference * 1e-6) / reference)
@@ -142,13 +130,15 @@ def t_en_seconds(ref_time, ref_out, time, out, en, taus, limit):
     after_ends, after_db = ends[ends > t_edge], env_db[ends > t_edge]
     if len(before) == 0 or len(after_db) == 0:
         raise TenError("no whole carrier period before or after the EN edge")
+
+    # off before the edge
     if before.max() > -OFF_DB:
         print(f"t_en: the envelope is {before.max():.3g} dB from the reference before the edge "
               "(on with EN and the reference off, or off in both runs): EN does not control the core",
               file=sys.stderr)
         return None, window
 
-    # the tail: the window's last fifth
+    # steady tail (R22)
     tail = window / WINDOW_TAUS
     in_tail = after_ends >= time[-1] - tail
     tail_ends, tail_db = after_ends[in_tail], after_db[in_tail]
@@ -165,6 +155,7 @@ def t_en_seconds(ref_time, ref_out, time, out, en, taus, limit):
               f"(at most {TREND_DB:g} dB): not settled", file=sys.stderr)
         return None, window
 
+    # last time outside +-1 dB
     outside = np.abs(after_db) > SETTLE_DB
     if not outside.any():
         return after_ends[0] - t_edge, window

@@ -1,5 +1,4 @@
-# Runs wac_lna from the shell: tclsh scripts/wac_lna.tcl ?wac_lna options?
-# Exits 1 with wac_lna's one-line error on a bad request or a failed run.
+# wac_lna from the shell
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] wacsizer.tcl]
 if {[catch {wac_lna {*}$argv} message]} {

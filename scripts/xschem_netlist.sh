@@ -1,19 +1,14 @@
 #!/usr/bin/env bash
-# Writes the SPICE netlist of an xschem schematic as one subcircuit (xschem's
-# top-level-subcircuit mode), for simulation and as the schematic side of LVS.
-# Usage: bash scripts/xschem_netlist.sh xschem/lna_core.sch netlist
-#        -> netlist/lna_core.spice  (.subckt lna_core <ports> ... .ends)
-# Fails (non-zero) when xschem fails, when the netlist is missing, when it lacks the
-# .subckt line with the schematic's ports or any device of the schematic, or when it holds
-# anything outside that subcircuit, model or library lines, or an element the schematic
-# does not have.
+# SPICE netlist of an xschem schematic as one subcircuit, for simulation and the schematic side
+# of LVS, checked against the schematic's ports and devices.
 set -euo pipefail
 
 usage() { echo "usage: bash scripts/xschem_netlist.sh SCHEMATIC.sch OUTDIR" >&2; exit 2; }
 netlist=""
-# A failed run leaves no netlist behind, so that make does not take it as built.
+# Remove the netlist on failure, so that make does not take a failed run as built.
 fail() { echo "xschem_netlist: $*" >&2; [ -z "$netlist" ] || rm -f "$netlist"; exit 1; }
 
+# arguments and tools
 [ $# -eq 2 ] || usage
 sch=$1
 outdir=$2
@@ -22,12 +17,13 @@ case "$sch" in *.sch) ;; *) fail "not an xschem schematic (.sch): $sch" ;; esac
 command -v xschem >/dev/null || fail "xschem is not on PATH"
 command -v tclsh >/dev/null || fail "tclsh is not on PATH"
 
-# The environment of this machine sets PDK=sky130A; the schematic uses the IHP kit.
+# The machine's environment sets PDK=sky130A; the schematic needs the IHP kit.
 export PDK=ihp-sg13g2
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || fail "the kit's xschemrc is missing: $rcfile"
 
+# output paths
 name=$(basename "$sch" .sch)
 mkdir -p "$outdir"
 sch_abs=$(cd "$(dirname "$sch")" && pwd)/$(basename "$sch")
@@ -36,13 +32,13 @@ netlist=$out_abs/$name.spice
 log=$out_abs/$name.xschem.log
 rm -f "$netlist" "$log"
 
-# xschem exits 1 without a netlist where HOME has no .xschem folder: run it with a
-# fresh HOME that has one (this also keeps a user's own xschemrc out of the netlist).
+# Run xschem with a fresh HOME holding an empty .xschem folder: without one it exits 1 and writes
+# no netlist, and a fresh HOME keeps a user's own xschemrc out of the netlist.
 xhome=$(mktemp -d)
 trap 'rm -rf "$xhome"' EXIT
 mkdir -p "$xhome/.xschem"
 
-# undo_type memory: some of many xschem runs started in one second fail without it.
+# undo_type memory: without it, some of many xschem runs started in one second fail.
 # top_is_subckt: the top level is written as .subckt NAME PORTS ... .ends.
 # lvs_netlist 0: the symbols' format (XM1 ... sg13_lv_nmos w= l= ng= m=), not lvs_format.
 status=0
@@ -55,8 +51,7 @@ if [ "$status" -ne 0 ]; then
 fi
 [ -s "$netlist" ] || { cat "$log" >&2; fail "xschem wrote no netlist $netlist (log: $log)"; }
 
-# Check the netlist against the schematic (and the symbol beside it, whose pin order
-# xschem uses for the .subckt line).
+# check against schematic and symbol
 cat >"$xhome/check.tcl" <<'TCL'
 lassign $argv sch netlist name
 proc fail {message} {

@@ -262,8 +262,7 @@ proc second_run {label body} {
     return [::wac::spice::parse [dict get $run output] [dict get $run errors] $label]
 }
 
-# Bias tees keep the 50 ohm ports of .sp out of the DC path (a port's z0 drops 60 mV of
-# VDS at 1.2 mA otherwise).
+# bias tees: a port's z0 would otherwise sit in the DC path and pull the drain down
 proc two_port {vgs rfmode} {
     return "X1 d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=10 rfmode=$rfmode
 V1 p1 0 dc 0 ac 1 portnum=1 z0=50
