@@ -81,6 +81,15 @@ line naming it.
 The command `wac_signoff` and `wac_lna`'s corner check, mirror ratio and writers of the views are
 not built yet; signoff/pending lists them.
 
+## Studies run outside CI
+
+| command | what it measures | where the figures are |
+|---|---|---|
+| `tclsh scripts/lna_range.tcl ?-jobs 3? ?-out build/range? ?-f0 LIST? ?-vdd LIST? ?-idd LIST?` | wac_lna over the specification's ranges (by default f0 1-6 GHz in 0.25 GHz steps, VDD 1.10, 1.20 and 1.30 V, IDD 2, 3.5 and 5 mA), each request sized, refused at a named step or crashed; writes `range.tsv` | doc/lna_study.md |
+| `tclsh scripts/char_naive.tcl ?-jobs 8?` | wac_char's decks cut to one ngspice process a bias point, the baseline of its run time | doc/char.md, Run time |
+| `bash scripts/rfmode_compare.sh` | the sign-off's sp and noise benches with the kit's RF card against the signed variant; writes `build/rfmode` | doc/char.md, Gate resistance |
+| `bash scripts/layout_race.sh N ROUNDS ?REPOSITORY?` | `make layout` in N clones at once, ROUNDS times, counting the failed builds | doc/ci.md, Layout builds at once |
+
 ## Tools the project needs
 
 | tool | use |
