@@ -7,6 +7,20 @@ once four blocks sign off). CPU time is user plus system time of the whole proce
 prints it for the sign-off step with bash's `time` keyword. Every ngspice run has `set
 num_threads=1` (design review R9).
 
+## Run of commit a28873d
+
+Commit a28873d brought the documents and comments to the team's style and added seven quick
+tests of the bench parasitics to `make test`. One run, on a clean clone in /work with an empty
+HOME and nothing else on the machine; no 2-core run was made for this commit.
+
+| run | cores | wall | CPU | result |
+|---|---|---|---|---|
+| `.ci/run` | 8 | 5 min 5 s (305 s) | 17 min 4 s (1025 s) | exit 0, SIGNOFF PASS |
+| its `make test` step | 8 | 152 s | | tcltest 304 of 304 in 54 s, pytest 142 passed in 97 s |
+| its `signoff run` step | 8 | 2 min 7 s (127 s) | 10 min 28 s (628 s) | spec 75 s, faults 51 s |
+
+    git clone -q /work/main /work/ci_z4m7/p && cd /work/ci_z4m7/p && HOME=$(mktemp -d) bash -c "time bash .ci/run"
+
 ## Runs of commit fc6739f
 
 Commit fc6739f repaired the findings of the review of steps 5-7 (R21-R28, T7-T9): `make test`
