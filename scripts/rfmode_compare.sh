@@ -1,8 +1,6 @@
 #!/usr/bin/env bash
-# The kit's RF model card against the sign-off's model choice (design review R24), a study run
-# outside CI. It runs scripts/rfmode_compare.py's two benches at typ and ss on the extracted netlist
-# (M1 as 40 one-finger instances) and on the schematic netlist (one 40-finger instance); the
-# sign-off's own sp and noise runs beside them must give the signed variant's figures.
+# The kit's RF card against the sign-off's model choice (R24), a study run outside CI, on the
+# extracted netlist (40 one-finger M1) and the schematic netlist (one 40-finger M1).
 set -euo pipefail
 
 cd "$(dirname "$0")/.."
@@ -42,10 +40,8 @@ command = "python3 scripts/rfmode_compare.py bench --variant rfmode1"
 EOF
 signoff validate "$out/lna_core_rfmode.toml"
 
-# Copy each run folder out before the next run: signoff sim empties a bench's folder first. Its
-# exit status is not the test, since it exits 1 where a row is missed (the schematic's S21 peak
-# sits above the s21_peak row without the layout's capacitance); a run counts when it printed its
-# bench's figures.
+# Copy each run folder out before the next run, which empties it. A run counts when it printed
+# its bench's figures: signoff sim exits 1 on a missed row, as the schematic's S21 peak is.
 sim() {
     local config=$1 bench=$2 corner=$3 flag=$4 log=$5 dir
     signoff sim "$config" "$bench" --corner "$corner" --samples 0 $flag >"$log" 2>&1 || true

@@ -104,10 +104,9 @@ proc ::wac::lna::Step5Lumped {design m1at m2at net {rs_ohm_um ""}} {
         r_lg [expr {$w0 * $lg / $q}] r_ls [expr {$w0 * $next / $q}]]
 }
 
-# LD resonates DRN's capacitance, Cdb2 + Cgd2 + LD's end cap + Cout's shunt part
-# Cout*Qm^2/(1 + Qm^2); Cout and the load are the L-match from Z0 to Rp = Q*w0*LD, with
-# Qm = sqrt(Rp/Z0 - 1) and Cout = 1/(w0*Qm*Z0). Cout's bottom plate sits on RFOUT, and the
-# cascode's output conductance is left to the chained solve.
+# LD resonates Cdb2 + Cgd2 + its end cap + Cout*Qm^2/(1 + Qm^2), and Cout with the load is the
+# L-match to Rp = Q*w0*LD: Qm = sqrt(Rp/Z0 - 1), Cout = 1/(w0*Qm*Z0). Cout's bottom plate sits
+# on RFOUT; the cascode's output conductance is left to the chained solve.
 proc ::wac::lna::Step7Lumped {design m2at net} {
     set w0 [dict get $net w0]
     set q [dict get $net q]

@@ -108,7 +108,7 @@ not built yet; signoff/pending lists them.
 | path | what |
 |---|---|
 | `wacsizer.tcl` | source this in tclsh for the commands |
-| `lib/wacsizer/` | the Tcl package: kit facts (`kit.tcl`), ngspice runs (`spice.tcl`), characterisation and noise fit (`char.tcl`, `noise.tcl`), LNA sizing (`lna.tcl` with its decks, network algebra, steps 5-7 and report in `lna_decks.tcl`, `lna_network.tcl`, `lna_match.tcl`, `lna_report.tcl`), the sizing reader (`sizing.tcl`), the schematic and bench writers (`schematic.tcl`, `benches.tcl`) |
+| `lib/wacsizer/` | the Tcl package: kit facts (`kit.tcl`), ngspice runs (`spice.tcl`), characterisation and noise fit (`char.tcl` with its writers in `char_files.tcl`, `noise.tcl`), LNA sizing (`lna.tcl` with its decks, network algebra, steps 5-7 and report in `lna_decks.tcl`, `lna_network.tcl`, `lna_match.tcl`, `lna_report.tcl`), the sizing reader (`sizing.tcl`), the schematic and bench writers (`schematic.tcl`, `benches.tcl`) |
 | `char/` | the committed characterisations of sg13_lv_nmos, 1 um and 2 um fingers (`make char`) |
 | `designs/lna_core/sizing.json` | device sizes, nets and bench values |
 | `xschem/` | generated schematic and symbol (committed) |
