@@ -26,9 +26,11 @@ views: schematic benches .WAIT netlist layout
 # never from timestamps, which a fresh clone leaves in any order (design review R26); the rules
 # below read those files as they are.
 
-# xschem schematic and symbol, drawn from sizing.json by lib/wacsizer/schematic.tcl
+# xschem schematic and symbol, drawn from sizing.json by lib/wacsizer/schematic.tcl, and the
+# schematic's SVG view, drawn by xschem
 schematic:
 	$(TCLSH) scripts/make_view.tcl schematic $(SIZING) xschem
+	bash scripts/xschem_svg.sh xschem/$(NAME).sch xschem/$(NAME).svg
 
 # the values that the benches take from the sizing (LG, LS, LD, RG, IBIAS, the bias time
 # constants and the tran bench's step window); the decks are sources

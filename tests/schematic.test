@@ -1,8 +1,9 @@
-# Tests of ::wac::schematic::write (lib/wacsizer/schematic.tcl) and of
-# scripts/xschem_netlist.sh: the schematic is generated into a temporary folder,
-# netlisted with xschem, and every device of the sizing file is looked for in the netlist
-# with its nets and sizes. Pin places are read from the kit's symbols, not from the
-# generator's table. Needs xschem and the kit; without them the tests fail.
+# Tests of ::wac::schematic::write (lib/wacsizer/schematic.tcl), scripts/xschem_netlist.sh
+# and scripts/xschem_svg.sh: the schematic is generated into a temporary folder, netlisted
+# with xschem, and every device of the sizing file is looked for in the netlist with its nets
+# and sizes. The drawing's nets are also read from its geometry here, with pin places from the
+# kit's symbols and xschem's rotation rule, not from the generator's table. Needs xschem and
+# the kit; without them the tests fail.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -14,6 +15,7 @@ source [file join $root lib wacsizer schematic.tcl]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit_xschem [file join $pdk_root ihp-sg13g2 libs.tech xschem]
 set netlister [file join $root scripts xschem_netlist.sh]
+set svg_script [file join $root scripts xschem_svg.sh]
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     wac_schematic_test_[pid]]
 file delete -force $tmp
@@ -71,7 +73,8 @@ proc same {a b} {
 
 # Pin name -> {x y} of a kit symbol, from its B 5 lines (box centres).
 proc kit_pins {symbol} {
-    global kit_xschem
+    global kit_xschem kit_pins_read
+    if {[info exists kit_pins_read($symbol)]} {return $kit_pins_read($symbol)}
     set result [dict create]
     foreach element [elements [file join $kit_xschem $symbol]] {
         if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}} $element -> x1 y1 x2 y2 body]} {
@@ -79,6 +82,7 @@ proc kit_pins {symbol} {
                 [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
         }
     }
+    set kit_pins_read($symbol) $result
     return $result
 }
 
@@ -89,15 +93,29 @@ set pin_map {sg13_lv_nmos {d D g G s S b B} sg13_lv_pmos {d D g G s S b B}
              cap_cmim {top c0 bot c1} rppd {p P m M}}
 set pin_order {sg13_lv_nmos {d g s b} sg13_lv_pmos {d g s b} cap_cmim {top bot} rppd {p m bn}}
 
-# Generates and netlists one sizing file; returns {sizing sch sym netlist log}.
+# Generates and netlists one sizing file; returns {sizing sch sym netlist status log}.
 proc build {label sizing_path} {
+    build_dict $label [::wac::sizing::read $sizing_path] $sizing_path
+}
+
+proc build_dict {label sizing source} {
     global tmp netlister
-    set sizing [::wac::sizing::read $sizing_path]
     set dir [file join $tmp $label]
-    lassign [::wac::schematic::write $sizing [file join $dir xschem] -source $sizing_path] sch sym
+    lassign [::wac::schematic::write $sizing [file join $dir xschem] -source $source] sch sym
     set status [catch {exec bash $netlister $sch [file join $dir netlist] 2>@1} log]
     set netlist [file join $dir netlist [dict get $sizing name].spice]
     return [list $sizing $sch $sym $netlist $status $log]
+}
+
+# A copy of SIZING with pin PIN of device DEVICE on NET.
+proc with_net {sizing device pin net} {
+    set devices {}
+    foreach dev [dict get $sizing devices] {
+        if {[dict get $dev name] eq $device} {dict set dev pins $pin $net}
+        lappend devices $dev
+    }
+    dict set sizing devices $devices
+    return $sizing
 }
 
 # Netlist cards inside the subcircuit: lower-case instance name -> tokens.
@@ -228,9 +246,10 @@ test schematic-sym-1 {the symbol's pins are the ports in port order} -body {
 # ---- devices, wires and labels ----
 
 # Checks, for each device of SIZING in SCH: the kit symbol, the parameters from the sizing
-# file, and on each pin (placed from the kit symbol) a wire with the pin's net whose other
-# end holds a lab_pin of that net. Returns the problems.
-proc check_drawing {sizing sch} {
+# file, and with STUBS, for a drawing of the spare area only, on each pin (placed from the
+# kit symbol) a wire with the pin's net whose other end holds a lab_pin of that net. Returns
+# the problems.
+proc check_drawing {sizing sch stubs} {
     global symbol_of pin_map
     set instances [dict create]
     set wires {}
@@ -254,7 +273,7 @@ proc check_drawing {sizing sch} {
         if {![dict exists $instances $name]} {lappend problems "$name: not drawn"; continue}
         lassign [dict get $instances $name] sym x y rot flip a
         if {$sym ne [dict get $symbol_of $type]} {lappend problems "$name: symbol $sym"}
-        if {$rot != 0 || $flip != 0} {lappend problems "$name: rotated or flipped"; continue}
+        if {$stubs && ($rot != 0 || $flip != 0)} {lappend problems "$name: rotated or flipped"; continue}
         # parameters
         switch -- $type {
             sg13_lv_nmos - sg13_lv_pmos {
@@ -278,6 +297,7 @@ proc check_drawing {sizing sch} {
             }
         }
         if {[dict get $a model] ne $type} {lappend problems "$name: model [dict get $a model]"}
+        if {!$stubs} continue
         # a wire and a label on every pin
         set places [kit_pins $sym]
         foreach {pin sympin} [dict get $pin_map $type] {
@@ -303,21 +323,359 @@ proc check_drawing {sizing sch} {
     return $problems
 }
 
-test schematic-draw-1 {the design: kit symbols, sizes from sizing.json, a wire and label on every pin} -body {
-    check_drawing [lindex $live 0] [lindex $live 1]
+# xschem's place of symbol point DX DY of an instance at X Y: the flip mirrors x first, then
+# each rotation step turns (x, y) into (-y, x).
+proc place {x y rot flip dx dy} {
+    if {$flip} {set dx [expr {-$dx}]}
+    for {set i 0} {$i < $rot} {incr i} {lassign [list [expr {-$dy}] $dx] dx dy}
+    list [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc on_wire {x y wire} {
+    lassign $wire x1 y1 x2 y2
+    expr {($x - $x1) * ($y2 - $y1) == ($y - $y1) * ($x2 - $x1)
+        && $x >= min($x1, $x2) && $x <= max($x1, $x2) && $y >= min($y1, $y2) && $y <= max($y1, $y2)}
+}
+
+# The drawing of SCH as xschem joins it: a wire joins another where one's end lies on the
+# other; a pin, label or port joins a wire anywhere on it and whatever sits at its place.
+# Returns a dict: instances (name -> symbol x y rot flip attributes), wires, and groups, each
+# {pins names wires}, pins as DEVICE.pin in the sizing's names, names the labels and ports.
+proc drawing {sch} {
+    global pin_map
+    set back [dict create]
+    dict for {type pairs} $pin_map {
+        foreach {pin sympin} $pairs {dict set back $type $sympin $pin}
+    }
+    set instances [dict create]
+    set wires {}
+    set items {}
+    foreach element [elements $sch] {
+        if {[regexp {^C \{(\S+)\} (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $element -> sym x y rot flip body]} {
+            set a [attrs $body]
+            if {$sym in {lab_pin.sym lab_wire.sym ipin.sym opin.sym iopin.sym}} {
+                lappend items [list $x $y name [dict get $a lab]]
+            } else {
+                dict set instances [dict get $a name] [list $sym $x $y $rot $flip $a]
+                set type [dict get $a model]
+                dict for {sympin point} [kit_pins $sym] {
+                    if {![dict exists $back $type $sympin]} continue
+                    lassign [place $x $y $rot $flip {*}$point] px py
+                    lappend items [list $px $py pin [dict get $a name].[dict get $back $type $sympin]]
+                }
+            }
+        } elseif {[regexp {^N (\S+) (\S+) (\S+) (\S+) } $element -> x1 y1 x2 y2]} {
+            lappend wires [list $x1 $y1 $x2 $y2]
+        }
+    }
+    # wires first, then the points; one union-find over both
+    set nodes [concat $wires $items]
+    set count [llength $nodes]
+    set nwires [llength $wires]
+    set parent {}
+    for {set i 0} {$i < $count} {incr i} {lappend parent $i}
+    set find {{parent i} {
+        while {[lindex $parent $i] != $i} {set i [lindex $parent $i]}
+        return $i
+    }}
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set a [lindex $nodes $i]
+            set b [lindex $nodes $j]
+            if {$j < $nwires} {
+                lassign $a x1 y1 x2 y2
+                lassign $b u1 v1 u2 v2
+                set joined [expr {[on_wire $x1 $y1 $b] || [on_wire $x2 $y2 $b]
+                    || [on_wire $u1 $v1 $a] || [on_wire $u2 $v2 $a]}]
+            } elseif {$i < $nwires} {
+                set joined [on_wire {*}[lrange $b 0 1] $a]
+            } else {
+                set joined [expr {[lrange $a 0 1] eq [lrange $b 0 1]}]
+            }
+            if {$joined} {
+                set ra [apply $find $parent $i]
+                set rb [apply $find $parent $j]
+                if {$ra != $rb} {lset parent $ra $rb}
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        set r [apply $find $parent $i]
+        if {![dict exists $groups $r]} {dict set groups $r {pins {} names {} wires {}}}
+        if {$i < $nwires} {
+            dict set groups $r wires [linsert [dict get $groups $r wires] end [lindex $nodes $i]]
+            continue
+        }
+        lassign [lindex $nodes $i] - - kind what
+        if {$kind eq "pin"} {
+            dict set groups $r pins [linsert [dict get $groups $r pins] end $what]
+        } elseif {$what ni [dict get $groups $r names]} {
+            dict set groups $r names [linsert [dict get $groups $r names] end $what]
+        }
+    }
+    dict create instances $instances wires $wires groups [dict values $groups]
+}
+
+# Checks the nets of SCH read from its drawing against SIZING: each device pin in a group
+# named by exactly one label or port, that name the pin's net. Returns the problems.
+proc check_nets {sizing sch} {
+    global pin_map
+    set problems {}
+    set net_of [dict create]
+    foreach group [dict get [drawing $sch] groups] {
+        set names [dict get $group names]
+        set pins [dict get $group pins]
+        if {[llength $names] > 1} {lappend problems "short: [join $names { and }] at [join $pins { }]"}
+        if {![llength $names] && [llength $pins]} {lappend problems "unnamed: [join $pins { }]"}
+        foreach pin $pins {dict set net_of $pin [lindex $names 0]}
+    }
+    foreach dev [dict get $sizing devices] {
+        foreach {pin -} [dict get $pin_map [dict get $dev type]] {
+            set key [dict get $dev name].$pin
+            set want [dict get $dev pins $pin]
+            if {![dict exists $net_of $key]} {
+                lappend problems "$key: not drawn"
+            } elseif {[dict get $net_of $key] ne $want} {
+                lappend problems "$key: on [dict get $net_of $key], expected $want"
+            }
+        }
+    }
+    return $problems
+}
+
+# The group of SCH holding pin KEY, or {} when none does.
+proc group_of {sch key} {
+    foreach group [dict get [drawing $sch] groups] {
+        if {$key in [dict get $group pins]} {return $group}
+    }
+    return {}
+}
+
+# lab_pin labels of SCH as {x y net}
+proc lab_pins {sch} {
+    set result {}
+    foreach element [elements $sch] {
+        if {[regexp {^C \{lab_pin\.sym\} (\S+) (\S+) \S+ \S+ \{(.*)\}$} $element -> x y body]} {
+            lappend result [list $x $y [dict get [attrs $body] lab]]
+        }
+    }
+    return $result
+}
+
+test schematic-draw-1 {the design: kit symbols and sizes from sizing.json} -body {
+    check_drawing [lindex $live 0] [lindex $live 1] 0
 } -result {}
 
-test schematic-draw-2 {the test case: the same} -body {
-    check_drawing [lindex $tiny 0] [lindex $tiny 1]
+test schematic-draw-2 {the test case, in the spare area: the same, and a wire and label on every pin} -body {
+    check_drawing [lindex $tiny 0] [lindex $tiny 1] 1
 } -result {}
 
-test schematic-draw-3 {one lab_pin per device pin} -body {
+test schematic-draw-3 {the test case: one lab_pin per device pin} -body {
     set pins 0
-    foreach dev [dict get [lindex $live 0] devices] {
+    foreach dev [dict get [lindex $tiny 0] devices] {
         incr pins [dict size [dict get $pin_map [dict get $dev type]]]
     }
-    expr {[regexp -all -line {^C \{lab_pin\.sym\}} [slurp [lindex $live 1]]] == $pins}
+    expr {[llength [lab_pins [lindex $tiny 1]]] == $pins}
 } -result 1
+
+test schematic-draw-4 {the design's nets, read from its wires, labels, ports and the kit's pins, are the sizing's} -body {
+    check_nets [lindex $live 0] [lindex $live 1]
+} -result {}
+
+test schematic-draw-5 {the test case's nets, read the same way} -body {
+    check_nets [lindex $tiny 0] [lindex $tiny 1]
+} -result {}
+
+test schematic-draw-6 {the net reading finds a short and an unnamed wire in edited copies of the design} -body {
+    set dir [file join $tmp reading]
+    file mkdir $dir
+    set text [slurp [lindex $live 1]]
+    spew [file join $dir short.sch] "$text\nN 860 460 880 460 \{lab=MID\}\nN 880 460 880 400 \{lab=MID\}\n"
+    set unlabelled [regsub -line {^C \{lab_wire\.sym\} 860 460 .*$} $text {}]
+    if {$unlabelled eq $text} {error "no MID label to remove"}
+    spew [file join $dir unnamed.sch] $unlabelled
+    set result {}
+    foreach copy {short unnamed} {
+        set problems [check_nets [lindex $live 0] [file join $dir $copy.sch]]
+        lappend result [lsearch -inline -glob $problems "$copy:*"]
+    }
+    set result
+} -result {{short: MID and VSS at M1.d M2.s M2.b} {unnamed: M1.d M2.s}}
+
+# ---- wires of the design ----
+
+test schematic-wires-1 {wires join M1's drain to M2's source and M3 to M4; no lab_pin on MID or MIRD} -body {
+    set sch [lindex $live 1]
+    set mid [group_of $sch M1.d]
+    set mird [group_of $sch M4.s]
+    set ibias [group_of $sch M4.d]
+    set local {}
+    foreach label [lab_pins $sch] {
+        if {[lindex $label 2] in {MID MIRD}} {lappend local $label}
+    }
+    list [expr {"M2.s" in [dict get $mid pins]}] [llength [dict get $mid wires]] \
+        [expr {"M3.d" in [dict get $mird pins]}] [llength [dict get $mird wires]] \
+        [expr {"M3.g" in [dict get $ibias pins]}] [dict get $mid names] [dict get $mird names] $local
+} -result {1 1 1 1 1 MID MIRD {}}
+
+test schematic-wires-2 {the design: the RF path and the enable block are wired, not labelled} -body {
+    set sch [lindex $live 1]
+    set result {}
+    foreach {a b} {CIN.top @RFIN CIN.bot M1.g CEX.top M1.g RB.m M1.g CEX.bot M1.s M2.d COUT.top
+                   MPSW.d M2.g CDCAS.top M2.g MPINV.d MNINV.d MNCAS.g MPINV.d MNG1.g MNINV.d
+                   MNBIAS.g MNINV.d MPINV.g MNINV.g MNEN.d MNINV.g} {
+        set group [group_of $sch $a]
+        if {[string index $b 0] eq "@"} {
+            lappend result [expr {[string range $b 1 end] in [dict get $group names]}]
+        } else {
+            lappend result [expr {$b in [dict get $group pins] && [llength [dict get $group wires]]}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# A wire crosses a device when it runs through the inside of the symbol's body: the MOS
+# channel and gate, the capacitor's plates, the resistor's zigzag, as boxes around the origin.
+set bodies {sg13_lv_nmos {-15 -25 15 25} sg13_lv_pmos {-15 -25 15 25}
+            cap_cmim {-10 -20 10 20} rppd {-8 -20 8 20}}
+
+proc crossings {sch} {
+    global bodies
+    set d [drawing $sch]
+    set problems {}
+    dict for {name instance} [dict get $d instances] {
+        lassign $instance sym x y rot flip a
+        lassign [dict get $bodies [dict get $a model]] bx1 by1 bx2 by2
+        lassign [place $x $y $rot $flip $bx1 $by1] ax1 ay1
+        lassign [place $x $y $rot $flip $bx2 $by2] ax2 ay2
+        set left [expr {min($ax1, $ax2)}]; set right [expr {max($ax1, $ax2)}]
+        set top [expr {min($ay1, $ay2)}]; set bottom [expr {max($ay1, $ay2)}]
+        foreach wire [dict get $d wires] {
+            lassign $wire x1 y1 x2 y2
+            if {$x1 == $x2} {
+                set hit [expr {$x1 > $left && $x1 < $right
+                    && min($y1, $y2) < $bottom && max($y1, $y2) > $top}]
+            } else {
+                set hit [expr {$y1 > $top && $y1 < $bottom
+                    && min($x1, $x2) < $right && max($x1, $x2) > $left}]
+            }
+            if {$hit} {lappend problems "$name: crossed by $wire"}
+        }
+    }
+    return $problems
+}
+
+test schematic-wires-3 {no wire of the design runs through a device} -body {
+    crossings [lindex $live 1]
+} -result {}
+
+test schematic-wires-4 {a wire through a device body is found (M1's gate wire drawn on through M1)} -body {
+    set dir [file join $tmp crossing]
+    file mkdir $dir
+    set text [slurp [lindex $live 1]]
+    spew [file join $dir lna_core.sch] "$text\nN 800 520 880 520 \{lab=G1\}\n"
+    crossings [file join $dir lna_core.sch]
+} -result {{M1: crossed by 800 520 880 520}}
+
+# M2's source moved to a net of its own: the wire from M1's drain is not drawn.
+set edited [build_dict edited [with_net [lindex $live 0] M2 s MID2] edited.json]
+
+test schematic-wires-5 {a planned wire between two nets is not drawn; both pins get a label of their net} -body {
+    set sch [lindex $edited 1]
+    set m1 [group_of $sch M1.d]
+    set m2 [group_of $sch M2.s]
+    set labels {}
+    foreach label [lab_pins $sch] {
+        if {[lindex $label 2] in {MID MID2}} {lappend labels $label}
+    }
+    list [expr {"M2.s" in [dict get $m1 pins]}] [dict get $m1 names] [dict get $m2 names] $labels \
+        [expr {[llength [lab_pins $sch]] - [llength [lab_pins [lindex $live 1]]]}] \
+        [check_nets [lindex $edited 0] $sch]
+} -result {0 MID MID2 {{860 470 MID} {860 450 MID2}} 2 {}}
+
+test schematic-wires-6 {the netlist of the edited copy holds the edited nets} -body {
+    list [lindex $edited 4] [check_devices [lindex $edited 0] [lindex $edited 3]] \
+        [regexp -line {^XM2 DRN VCAS MID2 VSS } [slurp [lindex $edited 3]]] \
+        [regexp -line {^XM1 MID G1 SRC VSS } [slurp [lindex $edited 3]]]
+} -result {0 {} 1 1}
+
+test schematic-wires-7 {every pin of the design moved alone to a net of its own: the drawing keeps the edited nets} -body {
+    set problems {}
+    set count 0
+    foreach dev [dict get [lindex $live 0] devices] {
+        foreach {pin -} [dict get $pin_map [dict get $dev type]] {
+            set copy [with_net [lindex $live 0] [dict get $dev name] $pin NEWNET]
+            set dir [file join $tmp sweep [dict get $dev name].$pin]
+            if {[catch {::wac::schematic::write $copy $dir} message]} {
+                lappend problems "[dict get $dev name].$pin: $message"
+                continue
+            }
+            foreach problem [check_nets $copy [file join $dir lna_core.sch]] {
+                lappend problems "[dict get $dev name].$pin: $problem"
+            }
+            incr count
+        }
+    }
+    list $count $problems
+} -result {56 {}}
+
+test schematic-spare-1 {devices the drawing has no place for, or of another type, go to the spare area on labelled stubs} -body {
+    set copy [lindex $live 0]
+    set devices {}
+    foreach dev [dict get $copy devices] {
+        if {[dict get $dev name] eq "MNEN"} {dict set dev type sg13_lv_pmos}
+        lappend devices $dev
+    }
+    lappend devices {name CX type cap_cmim pins {top G1 bot VSS} w_um 10.0 l_um 10.0}
+    dict set copy devices $devices
+    set sch [lindex [::wac::schematic::write $copy [file join $tmp spare]] 0]
+    set spare [dict create name lna_core devices {}]
+    foreach dev $devices {
+        if {[dict get $dev name] in {MNEN CX}} {dict lappend spare devices $dev}
+    }
+    set places {}
+    dict for {name instance} [dict get [drawing $sch] instances] {
+        if {$name in {MNEN CX}} {lappend places $name [lrange $instance 1 2]}
+    }
+    list [check_nets $copy $sch] [check_drawing $spare $sch 1] $places
+} -result {{} {} {MNEN {100 1340} CX {500 1340}}}
+
+# ---- the writer's net check ----
+
+test schematic-check-1 {a wire ending on a wire of another net fails} -body {
+    ::wac::schematic::CheckNets {{0 0 100 0 A} {50 0 50 50 B}} {}
+} -returnCodes error -result {schematic: a wire of B at 50 0 touches a wire of A}
+
+test schematic-check-2 {a wire ending one unit short of another net passes} -body {
+    ::wac::schematic::CheckNets {{0 0 100 0 A} {50 1 50 50 B}} {}
+} -result {}
+
+test schematic-check-3 {wires of two nets that cross pass; a pin of one on the other fails} -body {
+    list [catch {::wac::schematic::CheckNets {{0 0 100 0 A} {50 -50 50 50 B}} {}} m1] $m1 \
+        [catch {::wac::schematic::CheckNets {{0 0 100 0 A}} {{40 0 B {pin M1.g}}}} m2] $m2
+} -result {0 {} 1 {schematic: pin M1.g at 40 0 touches a wire of A}}
+
+test schematic-check-4 {two labels of two nets at one place fail, in either order} -body {
+    list [catch {::wac::schematic::CheckNets {} {{0 0 A {a label A}} {0 0 B {a label B}}}} m1] $m1 \
+        [catch {::wac::schematic::CheckNets {} {{0 0 B {a label B}} {0 0 A {a label A}}}} m2] $m2
+} -result {1 {schematic: a label A at 0 0 touches a label B of B} 1 {schematic: a label B at 0 0 touches a label A of A}}
+
+test schematic-check-5 {collinear wires of one net are joined; of two nets they are kept apart} -body {
+    list [lsort [::wac::schematic::Merge {{0 0 50 0 A} {30 0 100 0 A} {0 10 0 40 A}}]] \
+        [lsort [::wac::schematic::Merge {{0 0 50 0 A} {60 0 100 0 B}}]]
+} -result {{{0 0 100 0 A} {0 10 0 40 A}} {{0 0 50 0 A} {60 0 100 0 B}}}
+
+test schematic-check-6 {a drawn wire of the table that meets another net makes the writer fail} -setup {
+    set saved $::wac::schematic::drawings
+    dict set ::wac::schematic::drawings lna_core wires \
+        [linsert [dict get $::wac::schematic::drawings lna_core wires] end \
+            {CEX.bot @SRC {{700 640} {760 640} {760 520} {760 680}}}]
+} -body {
+    ::wac::schematic::write [lindex $live 0] [file join $tmp short]
+} -cleanup {
+    set ::wac::schematic::drawings $saved
+} -returnCodes error -result {schematic: a wire of SRC at 760 520 touches a wire of G1}
 
 # ---- netlist ----
 
@@ -385,6 +743,44 @@ test schematic-bad-5 {a symbol that lacks a port makes the netlister fail} -body
 test schematic-bad-6 {a schematic with an unbalanced brace makes the netlister fail} -body {
     netlist_edited [file join $tmp bad6] sch [list "b=0 m=1\}" "b=0 m=1"]
 } -result {1 1 0}
+
+# ---- SVG view ----
+
+# the lines a script printed, less the one exec adds on a non-zero exit
+proc lines_of {message} {
+    lsearch -all -inline -not -exact [split [string trim $message] \n] {child process exited abnormally}
+}
+
+set svg_live [file join $tmp live lna_core.svg]
+set svg_status [catch {exec bash $svg_script [lindex $live 1] $svg_live 2>@1} svg_log]
+
+test schematic-svg-1 {the SVG view of the design: generated by xschem, says so and from which file, small} -body {
+    set text [slurp $svg_live]
+    set head [split [string range $text 0 600] \n]
+    list $svg_status [lindex $head 0] \
+        [regexp {^<!-- Generated by scripts/xschem_svg\.sh \(XSCHEM V3\.4\.7 SVG export\) from \S*lna_core\.sch\. Do not edit} [lindex $head 1]] \
+        [string match {<svg *} [lindex $head 2]] [expr {[file size $svg_live] < 60000}] \
+        [regexp {>M1<} $text] [regexp {>RFIN<} $text] [regexp {>MID<} $text]
+} -result {0 {<?xml version="1.0" encoding="UTF-8"?>} 1 1 1 1 1 1}
+
+test schematic-svg-2 {the SVG step fails on a missing schematic, in one line, and writes nothing} -body {
+    set out [file join $tmp svg2 none.svg]
+    set status [catch {exec bash $svg_script [file join $tmp no_such.sch] $out 2>@1} message]
+    list $status [llength [lines_of $message]] [string match {xschem_svg: no such schematic:*} $message] \
+        [file exists $out]
+} -result {1 1 1 0}
+
+test schematic-svg-3 {the SVG step fails on a symbol missing from the kit, and removes the old view} -body {
+    set dir [file join $tmp svg3]
+    file mkdir $dir
+    spew [file join $dir lna_core.sch] [string map {sg13g2_pr/cap_cmim.sym sg13g2_pr/nokit_cmim.sym} \
+        [slurp [lindex $live 1]]]
+    spew [file join $dir lna_core.svg] "old view"
+    set status [catch {exec bash $svg_script [file join $dir lna_core.sch] [file join $dir lna_core.svg] 2>@1} message]
+    list $status [llength [lines_of $message]] \
+        [string match {xschem_svg: xschem found no symbol sg13g2_pr/nokit_cmim.sym in *} $message] \
+        [file exists [file join $dir lna_core.svg]]
+} -result {1 1 1 0}
 
 file delete -force $tmp
 cleanupTests

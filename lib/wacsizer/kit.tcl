@@ -62,6 +62,14 @@ namespace eval ::wac::kit {
     # corners at once. An ngspice .op gives 1307.6 ohm at W = 2 um (tests/kit.test, kit-pmos-1).
     dict set facts pmos_ron_ohm_um 2615.0
 
+    # sg13_lv_nmos mismatch (sg13g2_moslv_mismatch.lib): one sigma of VT and of the mobility
+    # factor for a device of W*L = 1 um^2, each scaling as 1/sqrt(W*L), and of L and W, which
+    # do not scale with area
+    dict set facts nmos_mismatch_vt_v 0.0039
+    dict set facts nmos_mismatch_u 0.005
+    dict set facts nmos_mismatch_dl_um 0.002
+    dict set facts nmos_mismatch_dw_um 0.004
+
     # corner libraries and .LIB sections
     variable corners [dict create \
         mos [dict create file cornerMOSlv.lib sections {tt mos_tt ff mos_ff ss mos_ss}] \

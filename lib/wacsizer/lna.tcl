@@ -13,7 +13,7 @@ package require json::write
 package require math::complexnumbers
 package provide wacsizer::lna 0.1
 
-foreach module {kit spice noise char benches} {
+foreach module {kit spice noise char sizing schematic benches} {
     if {[info commands ::wac::${module}::*] eq ""} {
         source [file join [file dirname [info script]] $module.tcl]
     }
@@ -75,7 +75,7 @@ proc ::wac::lna::Fail {message} {
 
 interp alias {} ::wac::lna::Num {} ::wac::char::Num
 
-foreach part {lna_network lna_match lna_decks lna_report} {
+foreach part {lna_network lna_match lna_decks lna_check lna_report} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 
@@ -364,14 +364,7 @@ proc ::wac::lna::FirstHolding {holds} {
 # Step 4 keeps the Cex of least NF at ss among those that hold S11 at every corner. None
 # holding fails, and so does a least on the grid's first or last point: the grid is too narrow.
 proc ::wac::lna::PickCex {rows} {
-    set best -1
-    for {set i 0} {$i < [llength $rows]} {incr i} {
-        set row [lindex $rows $i]
-        if {![dict get $row pass]} continue
-        if {$best < 0 || [dict get $row nf_ss_db] < [dict get [lindex $rows $best] nf_ss_db]} {
-            set best $i
-        }
-    }
+    set best [LeastHolding $rows]
     if {$best < 0} {
         Fail "step 4: no Cex of the grid holds S11 <= -10 dB over the band at every corner"
     }
@@ -611,7 +604,8 @@ proc ::wac::lna::LmRule {opts corners net step3 design data base} {
     return [dict replace $step3 lm_core_h $lm ds21_db $delta ds21_ac_db $delta_ac keep $keep reason $reason]
 }
 
-proc ::wac::lna::Design {label net ratio nf1 icore cex data corner f0} {
+# NF2, where given, holds M2's fingers instead of RATIO times M1's
+proc ::wac::lna::Design {label net ratio nf1 icore cex data corner f0 {nf2 ""}} {
     variable cin_ratio
     variable cin_min
     set wf [dict get $net wf]
@@ -625,7 +619,8 @@ proc ::wac::lna::Design {label net ratio nf1 icore cex data corner f0} {
     set cex_real [expr {$cex > 0 ? [MimCap $cex_s] : 0.0}]
     set cin_s [MimSide [expr {max($cin_min, $cin_ratio * ($cgg + $cex_real))}]]
     lassign [ZoptWithCex [expr {[dict get $at rsopt_w] / $w1}] [expr {[dict get $at xsopt_w] / $w1}] $f0 $cex_real] rsopt xsopt
-    return [dict create label $label nf1 $nf1 nf2 [expr {max($nf1, int(round($ratio * $nf1)))}] \
+    if {$nf2 eq ""} {set nf2 [expr {max($nf1, int(round($ratio * $nf1)))}]}
+    return [dict create label $label nf1 $nf1 nf2 $nf2 \
         icore $icore j_ma_um $j cex $cex_real cex_s $cex_s cin_s $cin_s cin [MimCap $cin_s] \
         rg [::wac::kit::rg_eq1 -wf $wf -nf $nf1 -lg [dict get $net l]] \
         rsopt $rsopt xsopt $xsopt]
@@ -663,11 +658,15 @@ proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
 # their DC levels without LS and LD; kept beside as "refined", it never replaces the values of
 # SizeNetwork. Phase B checks every corner, biased again with the DC drops of LS and LD.
 proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
+    set ctx [dict create opts $opts corners $corners net $net data $data base $base]
+    return [PhaseB $ctx [PhaseA $ctx $designs $tag] $tag]
+}
+
+proc ::wac::lna::PhaseA {ctx designs tag} {
+    dict with ctx {}
     set dev [dict get $opts -dev]
     set corner [dict get $opts -corner]
     set f0 [dict get $net f0]
-
-    # phase A, sizing corner
     set designs [Bias $net $corners [list $corner] $designs $dev $data $f0 $base a$tag]
     set list [lmap d $designs {dict set d vg [dict get $d vg,$corner]}]
     set f [dict get [Simulate $base [list [list match_$tag [MatchDeck $net [dict get $corners $corner] $list $dev]]]] match_$tag]
@@ -686,9 +685,14 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
         lappend out $design
         incr d
     }
+    return $out
+}
 
-    # phase B at every corner
-    set out [Bias $net $corners [dict keys $corners] $out $dev $data $f0 $base b$tag]
+proc ::wac::lna::PhaseB {ctx designs tag} {
+    dict with ctx {}
+    set dev [dict get $opts -dev]
+    set f0 [dict get $net f0]
+    set out [Bias $net $corners [dict keys $corners] $designs $dev $data $f0 $base b$tag]
     set jobs {}
     foreach c [dict keys $corners] {
         set list [lmap d $out {dict set d vg [dict get $d vg,$c]}]
@@ -700,8 +704,9 @@ proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
     set checked {}
     set d 0
     foreach design $out {
+        set ratio [expr {[dict exists $design mirror] ? [dict get $design mirror ratio] : ""}]
         foreach c [dict keys $corners] {
-            dict set design check $c [CheckFigures [dict get $figures check_${tag}_$c] $d $net "phase B at $c"]
+            dict set design check $c [CheckFigures [dict get $figures check_${tag}_$c] $d $net "phase B at $c" $ratio]
         }
         dict set design pass [S11Holds [lmap c [dict keys $corners] {dict get $design check $c s11_db}]]
         lappend checked $design
@@ -720,11 +725,12 @@ proc ::wac::lna::RefinedSolve {y gm cin net} {
 }
 
 # The sweep's centre point must be f0 to within 1 ppm. NF is taken behind a noiseless source
-# and referred to 290 K; IDD adds the bias branch.
-proc ::wac::lna::CheckFigures {f d net label} {
+# and referred to 290 K; IDD adds the bias branch of a mirror 1:RATIO.
+proc ::wac::lna::CheckFigures {f d net label {ratio ""}} {
     variable sweep_center
     variable band_half
     variable mirror_ratio
+    if {$ratio eq ""} {set ratio $mirror_ratio}
     set f0 [dict get $net f0]
     if {abs([Get $f "f0\[$d\]" $label] / $f0 - 1.0) > 1e-6} {
         Fail "$label: the sweep's point $sweep_center is not f0"
@@ -754,7 +760,7 @@ proc ::wac::lna::CheckFigures {f d net label} {
         s21_db [Get $f "s21\[$d\]" $label] s21_ac_db [Get $f "s21ac\[$d\]" $label] \
         vds1 [Get $f "vds1\[$d\]" $label] vdsat1 [Get $f "vdsat1\[$d\]" $label] \
         nf_db [::wac::noise::nf_db $factor] \
-        idd_a [expr {$id * (1.0 + 1.0 / $mirror_ratio)}]]
+        idd_a [expr {$id * (1.0 + 1.0 / $ratio)}]]
 }
 
 # every corner; a NaN fails
@@ -831,28 +837,60 @@ proc ::wac::lna::Run {opts base} {
         lappend designs [Design rsopt $net $ratio $nf1 $icore $cex_rsopt $data $corner $f0]
     }
     set first [llength $designs]
+    set ctx [dict create opts $opts corners $corners net $net data $data corner $corner base $base \
+        limits [Limits] idd $idd jopt $jopt]
     foreach cex $cex_grid {
-        lappend designs [Design grid $net $ratio $nf1 $icore $cex $data $corner $f0]
+        lappend designs [SizedDesign $ctx grid $nf1 [dict get $headroom nf2] $cex]
     }
 
     # M2's characterisation
     lassign [CharM2 $opts $corners $headroom $wf [file join $out char]] vds2 char2 note
     if {$note ne ""} {lappend notes $note}
     set data2 [LoadChar $char2]
+    dict set ctx data2 $data2
 
     # size, solve and check
     set designs [SizeNetwork $net $designs $data $data2 $corner]
     ChainedSolutions [lrange $designs $first end]
-    set designs [Evaluate $opts $corners $net $designs $data $base all]
+    set designs [PhaseB $ctx $designs all]
 
-    # pick Cex, then LM
+    # pick Cex at the first width
     set grid [lrange $designs $first end]
     if {$first == 2} {set rsopt [lindex $designs 1]}
-    set rows [lmap d $grid {dict create cex_f [dict get $d cex] nf_ss_db [dict get $d check ss nf_db] \
-        pass [expr {[dict get $d pass] && [dict get $d match status] eq "match"}]}]
-    set pick [PickCex $rows]
-    set chosen [lindex $grid $pick]
+    set pick [PickCex [lmap d $grid {CexRow $d}]]
+    set r2 [R2Note $grid $pick [dict get $ctx limits]]
+    if {$r2 ne ""} {lappend notes $r2}
+
+    # corner check around that pick, then wider M1 where NF or S21 misses
+    set w [dict get [ExploreWidths $ctx [list $nf1] [dict get $headroom nf2] $pick first] $nf1]
+    if {[dict exists $w reason]} {
+        Fail "corner check: at M1 $nf1 x [Num $wf] um on the schematic core, [dict get $w reason]"
+    }
+    set checked [WidthPick $w]
+    dict set checked label [expr {[llength [dict get $headroom widened]] ? "headroom's M1" : "M1 at J_OPT"}]
+    set widen [dict create tried [dict create [dict get $checked nf1] $checked] unusable {} \
+        kept [dict get $checked nf1] reason "NF and S21 hold at every corner: no return to step 4"]
+    if {[llength [RowMisses $checked [dict get $ctx limits] {nf s21}]]} {
+        set widen [Widen $ctx $checked $pick widen]
+        dict set widen cause [RowMisses $checked [dict get $ctx limits] {nf s21}]
+    }
+    set chosen [dict get $widen tried [dict get $widen kept]]
+
+    # a request that no core under it holds
+    set misses [Misses $chosen [dict get $ctx limits]]
+    if {[llength $misses]} {
+        set least [LeastIdd $ctx $checked $pick]
+        puts [join [TriedReport $net $widen $least [dict get $ctx limits]] \n]
+        set words "corner check: no core within IDD [Num [expr {$idd * 1e3}]] mA holds every row ([join $misses {, }] for the best, M1 [dict get $chosen nf1] x [Num $wf] um)"
+        if {[dict get $least least] eq ""} {
+            Fail "$words; none up to [format %.2f [expr {[dict get [lindex [dict get $least probes] end] idd] * 1e3}]] mA does either"
+        }
+        Fail "$words; the least IDD that holds them is about [format %.2f [expr {[dict get $least least] * 1e3}]] mA"
+    }
+
+    # the chosen on the exploration decks, its refined solve, then LM
     dict set chosen label chosen
+    set chosen [lindex [PhaseB $ctx [PhaseA $ctx [list $chosen] chosen] chosen] 0]
     set step3 [LmRule $opts $corners $net $step3 $chosen $data $base]
 
     # steps 5-7, lumped beside chained
@@ -861,12 +899,29 @@ proc ::wac::lna::Run {opts base} {
     # result and sizing.json
     set result [dict create opts $opts corners $corners net $net notes $notes vds $vds vds_loop $vds_loop \
         icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
-        paper [lindex $designs 0] rsopt $rsopt grid $grid pick $pick chosen $chosen \
+        paper [lindex $designs 0] rsopt $rsopt grid $grid pick $pick chosen $chosen widen $widen limits [dict get $ctx limits] \
         steps57 $steps57 w_paper $w_paper wall_s [expr {([clock milliseconds] - $start) / 1000.0}]]
     set path [file join $out sizing.json]
     WriteSizing $path $result
     dict set result sizing $path
+    dict set result views [WriteViews $path $out]
     return $result
+}
+
+# the schematic, symbol and bench values from the written sizing.json, as make schematic and
+# make benches build them from the committed one
+proc ::wac::lna::WriteViews {path out} {
+    variable root
+    variable limits_path
+    if {[catch {
+        set sizing [::wac::sizing::read $path]
+        set views [::wac::schematic::write $sizing [file join $out xschem] -source [file tail $path]]
+        lappend views [::wac::benches::write_values $sizing [file join $out benches] \
+            [file join $root char sg13_lv_nmos.json] $limits_path]
+    } message]} {
+        Fail "writing the views of $path: $message"
+    }
+    return $views
 }
 
 # The bench network around the core, with the pad and inductor-end capacitances of the

@@ -3,16 +3,21 @@
 
 # ---- decks ----
 
-# title, models and temperature
-proc ::wac::lna::Head {title spec} {
+# title, models and temperature; RES adds the resistor corner for rppd
+proc ::wac::lna::Head {title spec {res 0}} {
     lassign [::wac::kit::corner_lib mos [dict get $spec process]] mosfile mossection
     lassign [::wac::kit::corner_lib cap [dict get $spec cap]] capfile capsection
-    return [list \
+    set lines [list \
         "* $title" \
         "* Written by wac_lna (lib/wacsizer/lna.tcl); data lines start with \"wac: \"." \
         ".lib $mosfile $mossection" \
-        ".lib $capfile $capsection" \
-        ".temp [dict get $spec temp]"]
+        ".lib $capfile $capsection"]
+    if {$res} {
+        lassign [::wac::kit::corner_lib res [dict get $spec res]] resfile ressection
+        lappend lines ".lib $resfile $ressection"
+    }
+    lappend lines ".temp [dict get $spec temp]"
+    return $lines
 }
 
 # end mark for spice::parse
@@ -47,9 +52,10 @@ proc ::wac::lna::DesignParams {design} {
     return $out
 }
 
-proc ::wac::lna::Alter {design} {
+# alterparam lines and reset; EXTRA adds parameter-value pairs
+proc ::wac::lna::Alter {design {extra {}}} {
     set lines {}
-    foreach {key value} [DesignParams $design] {lappend lines "alterparam $key=$value"}
+    foreach {key value} [concat [DesignParams $design] $extra] {lappend lines "alterparam $key=$value"}
     lappend lines "reset"
     return $lines
 }
@@ -179,76 +185,90 @@ proc ::wac::lna::MatchDeck {net spec designs dev} {
 # over the sweep, copy N between noiseless Z0 terminations for NF at f0. SP_NOISE adds the sp
 # analysis's own NF, which is normalised to the circuit temperature, not 290 K.
 proc ::wac::lna::CheckDeck {net spec designs dev {sp_noise 0}} {
-    set sp_noise [expr {$sp_noise ? 1 : 0}]
+    set deck [Head "wac_lna: S parameters and NF of the designs with the bench network" $spec]
+    lappend deck {*}[Params $net $spec [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies]
+    foreach x {S N} {
+        lappend deck {*}[BenchCopy $x [list "XC_$x RFIN_$x SRC_$x DRN_$x GB VCAS wac_core"] 1]
+    }
+    lappend deck {*}[Ports] ".control"
+    set d 0
+    foreach design $designs {
+        lappend deck {*}[Alter $design] {*}[FigureLines $net $d $dev $sp_noise]
+        incr d
+    }
+    return [Close $deck]
+}
+
+# One copy X of the bench network around CORE (its instance lines); COUT adds Cout and its
+# bottom plate on RFOUT, which the schematic core holds itself.
+proc ::wac::lna::BenchCopy {x core cout} {
+    set lines [list \
+        "* copy $x" \
+        "CPAD_$x PAD_$x 0 {p_cpad}" "CLGA_$x PAD_$x 0 {p_cend}" \
+        "LG_$x PAD_$x LGR_$x {p_lg}" "RLG_$x LGR_$x LGB_$x {r_lg}" "CLGB_$x LGB_$x 0 {p_cend}" \
+        "RG_$x LGB_$x RFIN_$x {p_rg}" \
+        {*}$core \
+        "CLS_$x SRC_$x 0 {p_cend}" "LS_$x SRC_$x LSR_$x {p_ls}" "RLS_$x LSR_$x 0 {r_ls}" \
+        "VDD_$x VDD_$x 0 dc {p_vdd}" \
+        "LD_$x VDD_$x LDR_$x {p_ld}" "RLD_$x LDR_$x DRN_$x {r_ld}" "CLDB_$x DRN_$x 0 {p_cend}"]
+    if {$cout} {
+        lappend lines "XCOUT_$x DRN_$x RFOUT_$x cap_cmim w={p_cout_s*1e-6} l={p_cout_s*1e-6}" \
+            "CBOTOUT_$x RFOUT_$x 0 {[Bottom p_cout_s]}"
+    }
+    return $lines
+}
+
+# ports and terminations
+proc ::wac::lna::Ports {} {
+    return [list \
+        "VP1 PAD_S 0 dc 0 ac 1 portnum 1 z0 {p_z0}" "VP2 RFOUT_S 0 dc 0 ac 0 portnum 2 z0 {p_z0}" \
+        "VS EMF 0 dc 0 ac 1" "RSRC EMF PAD_N {p_z0} noisy=0" "RLOAD RFOUT_N 0 {p_z0} noisy=0"]
+}
+
+# one design's figures; EXTRA lines print more at the operating point
+proc ::wac::lna::FigureLines {net d dev sp_noise {extra {}}} {
     variable sweep_points
     variable sweep_center
     variable band_half
-    set deck [Head "wac_lna: S parameters and NF of the designs with the bench network" $spec]
-    lappend deck {*}[Params $net $spec [lindex $designs 0]] {*}[CoreSubckt $dev] {*}[Supplies]
-
-    # copies S and N
-    foreach x {S N} {
-        lappend deck \
-            "* copy $x" \
-            "CPAD_$x PAD_$x 0 {p_cpad}" "CLGA_$x PAD_$x 0 {p_cend}" \
-            "LG_$x PAD_$x LGR_$x {p_lg}" "RLG_$x LGR_$x LGB_$x {r_lg}" "CLGB_$x LGB_$x 0 {p_cend}" \
-            "RG_$x LGB_$x RFIN_$x {p_rg}" \
-            "XC_$x RFIN_$x SRC_$x DRN_$x GB VCAS wac_core" \
-            "CLS_$x SRC_$x 0 {p_cend}" "LS_$x SRC_$x LSR_$x {p_ls}" "RLS_$x LSR_$x 0 {r_ls}" \
-            "VDD_$x VDD_$x 0 dc {p_vdd}" \
-            "LD_$x VDD_$x LDR_$x {p_ld}" "RLD_$x LDR_$x DRN_$x {r_ld}" "CLDB_$x DRN_$x 0 {p_cend}" \
-            "XCOUT_$x DRN_$x RFOUT_$x cap_cmim w={p_cout_s*1e-6} l={p_cout_s*1e-6}" \
-            "CBOTOUT_$x RFOUT_$x 0 {[Bottom p_cout_s]}"
-    }
-
-    # ports and terminations
-    lappend deck \
-        "VP1 PAD_S 0 dc 0 ac 1 portnum 1 z0 {p_z0}" "VP2 RFOUT_S 0 dc 0 ac 0 portnum 2 z0 {p_z0}" \
-        "VS EMF 0 dc 0 ac 1" "RSRC EMF PAD_N {p_z0} noisy=0" "RLOAD RFOUT_N 0 {p_z0} noisy=0" \
-        ".control"
+    set sp_noise [expr {$sp_noise ? 1 : 0}]
     set f0 [dict get $net f0]
     set freqs [SweepFreqs $f0]
     set fa [Num [lindex $freqs 0]]
     set fb [Num [lindex $freqs end]]
-
-    # each design's figures
-    set d 0
-    foreach design $designs {
-        lappend deck {*}[Alter $design] "op" \
-            "let v = -i(vdd_s)" "echo \"wac: id\[$d\] = \$&v\"" \
-            "let v = v(xc_s.mid) - v(src_s)" "echo \"wac: vds1\[$d\] = \$&v\"" \
-            "let v = @n.xc_s.xm1.n$dev\[vdss\]" "echo \"wac: vdsat1\[$d\] = \$&v\"" \
-            "sp lin $sweep_points $fa $fb $sp_noise" \
-            "let v = real(frequency\[$sweep_center\])" "echo \"wac: f0\[$d\] = \$&v\"" \
-            "let s11 = db(S_1_1)" "let s21 = db(S_2_1)"
-        if {$sp_noise} {
-            lappend deck "let v = real(nf\[$sweep_center\])" "echo \"wac: nfsp\[$d\] = \$&v\""
-        }
-
-        # S11 over the band
-        for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
-            lappend deck "let v = s11\[$k\]" "echo \"wac: s11\[$d,$k\] = \$&v\""
-        }
-
-        # S11 and S21 over the sweep
-        lappend deck "let k = 0" "while k < length(frequency)" \
-            "  let v = real(S_1_1\[k\])" "  echo \"wac: s11re\[$d,\$&k\] = \$&v\"" \
-            "  let v = imag(S_1_1\[k\])" "  echo \"wac: s11im\[$d,\$&k\] = \$&v\"" \
-            "  let v = s21\[k\]" "  echo \"wac: s21sw\[$d,\$&k\] = \$&v\"" \
-            "  let k = k + 1" "end"
-
-        # S21 at f0, then copy N
-        lappend deck "let v = s21\[$sweep_center\]" "echo \"wac: s21\[$d\] = \$&v\"" \
-            "noise v(rfout_n) vs lin 1 [Num $f0] [Num $f0]" \
-            "let v = inoise_spectrum" "echo \"wac: nz\[$d\] = \$&v\"" \
-            "setplot const" "destroy all" \
-            "* S21 again from copy N: 2 v(RFOUT)/v(EMF) between equal terminations" \
-            "ac lin 1 [Num $f0] [Num $f0]" \
-            "let v = db(2 * v(rfout_n))" "echo \"wac: s21ac\[$d\] = \$&v\"" \
-            "setplot const" "destroy all"
-        incr d
+    set lines [list "op" \
+        "let v = -i(vdd_s)" "echo \"wac: id\[$d\] = \$&v\"" \
+        "let v = v(xc_s.mid) - v(src_s)" "echo \"wac: vds1\[$d\] = \$&v\"" \
+        "let v = @n.xc_s.xm1.n$dev\[vdss\]" "echo \"wac: vdsat1\[$d\] = \$&v\"" \
+        {*}$extra \
+        "sp lin $sweep_points $fa $fb $sp_noise" \
+        "let v = real(frequency\[$sweep_center\])" "echo \"wac: f0\[$d\] = \$&v\"" \
+        "let s11 = db(S_1_1)" "let s21 = db(S_2_1)"]
+    if {$sp_noise} {
+        lappend lines "let v = real(nf\[$sweep_center\])" "echo \"wac: nfsp\[$d\] = \$&v\""
     }
-    return [Close $deck]
+
+    # S11 over the band
+    for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
+        lappend lines "let v = s11\[$k\]" "echo \"wac: s11\[$d,$k\] = \$&v\""
+    }
+
+    # S11 and S21 over the sweep
+    lappend lines "let k = 0" "while k < length(frequency)" \
+        "  let v = real(S_1_1\[k\])" "  echo \"wac: s11re\[$d,\$&k\] = \$&v\"" \
+        "  let v = imag(S_1_1\[k\])" "  echo \"wac: s11im\[$d,\$&k\] = \$&v\"" \
+        "  let v = s21\[k\]" "  echo \"wac: s21sw\[$d,\$&k\] = \$&v\"" \
+        "  let k = k + 1" "end"
+
+    # S21 at f0, then copy N
+    lappend lines "let v = s21\[$sweep_center\]" "echo \"wac: s21\[$d\] = \$&v\"" \
+        "noise v(rfout_n) vs lin 1 [Num $f0] [Num $f0]" \
+        "let v = inoise_spectrum" "echo \"wac: nz\[$d\] = \$&v\"" \
+        "setplot const" "destroy all" \
+        "* S21 again from copy N: 2 v(RFOUT)/v(EMF) between equal terminations" \
+        "ac lin 1 [Num $f0] [Num $f0]" \
+        "let v = db(2 * v(rfout_n))" "echo \"wac: s21ac\[$d\] = \$&v\"" \
+        "setplot const" "destroy all"
+    return $lines
 }
 
 # headroom of each pair

@@ -228,9 +228,10 @@ proc ::wac::lna::SolveInput {ymatrix ld cout net} {
     # scan LS
     for {set k 0} {$k <= 80} {incr k} {
         set ls [expr {1e-11 * pow(10.0, $k / 20.0)}]
-        set lg [SolveLg [Yrfin $ymatrix $ls $ld $cout $net] $net]
+        set y [Yrfin $ymatrix $ls $ld $cout $net]
+        set lg [SolveLg $y $net]
         if {$lg eq ""} {set gap 1; continue}
-        set r [Re [Zin [Yrfin $ymatrix $ls $ld $cout $net] $lg $net]]
+        set r [Re [Zin $y $lg $net]]
         lappend lows $r
         if {$previous ne "" && [lindex $previous 1] < $z0 && $r >= $z0} {
             # LG can vanish inside the bracket where it falls towards zero just as Re{ZIN}
@@ -243,13 +244,14 @@ proc ::wac::lna::SolveInput {ymatrix ld cout net} {
             } else {
                 # bisect the crossing
                 set b $ls
-                for {set i 0} {$i < 60} {incr i} {
+                for {set i 0} {$i < 40} {incr i} {
                     set m [expr {sqrt($a * $b)}]
-                    set lgm [SolveLg [Yrfin $ymatrix $m $ld $cout $net] $net]
+                    set y [Yrfin $ymatrix $m $ld $cout $net]
+                    set lgm [SolveLg $y $net]
                     if {$lgm eq ""} {
                         return [dict create status nomatch reason $words]
                     }
-                    if {[Re [Zin [Yrfin $ymatrix $m $ld $cout $net] $lgm $net]] < $z0} {set a $m} else {set b $m}
+                    if {[Re [Zin $y $lgm $net]] < $z0} {set a $m} else {set b $m}
                 }
                 set ls [expr {sqrt($a * $b)}]
                 set lg [SolveLg [Yrfin $ymatrix $ls $ld $cout $net] $net]

@@ -33,7 +33,8 @@ proc ::wac::lna::Report {result} {
 
     # step 3, LM sweep
     set widened [llength [dict get $h widened]]
-    set density [expr {$widened ? [format "M1's %.4f mA/um (step 4 widened M1)" [dict get $result chosen j_ma_um]] : "J_OPT"}]
+    set j_first [dict get [lindex [dict get $result grid] 0] j_ma_um]
+    set density [expr {$widened ? [format "M1's %.4f mA/um (step 4 widened M1)" $j_first] : "J_OPT"}]
     lappend lines "" "Step 3. LM: fT of a cascode of $::wac::lna::char_nf x [Num $wf] um at $density under [dict get $s3 nf2] x [Num $wf] um (the core's M2/M1 of step 4), LM scaled as 1/Nf" \
         [format "  %-12s %-10s %s" "LM*Nf (nH)" "LM (pH)" "fT (GHz)"]
     foreach row [dict get $s3 rows] {
@@ -48,7 +49,7 @@ proc ::wac::lna::Report {result} {
     set n $::wac::lna::mirror_ratio
     set nf_jopt [dict get $h nf1_jopt]
     lappend lines "" "Step 4. Devices under the current budget" \
-        [format "  core current = IDD*N/(N + 1) = %.3f mA (mirror 1:%d; the bias branch takes IDD/(N + 1))" [expr {[dict get $result icore] * 1e3}] $n] \
+        [format "  core current = IDD*N/(N + 1) = %.3f mA (first estimate, mirror 1:%d; the corner check draws each design's mirror and trims IBIAS)" [expr {[dict get $result icore] * 1e3}] $n] \
         [format "  W1 = I_core/J_OPT = %.2f um: M1 %d x %s um" [expr {[dict get $result icore] / ([dict get $result jopt] * 1e-3)}] $nf_jopt [Num $wf]] \
         "  headroom at [dict get $h corner] ([Num [dict get $h vdd]] V): VGS2 + VDSsat1 + 50 mV <= VDD, M2 widened (design review R3)"
     if {$widened} {
@@ -59,9 +60,9 @@ proc ::wac::lna::Report {result} {
             lappend lines [format "  %-7d %-11.4f %-17.3f %s" [dict get $row nf1] [dict get $row j_ma_um] [dict get $row least_v] [expr {[dict get $row holds] ? "yes" : "no"}]]
         }
         lappend lines [format "  M1 = %d x %s um at J = %.4f mA/um, %.2f x its width at J_OPT, carried into the rest of the sizing; M2 at that width:" \
-            [dict get $result nf1] [Num $wf] [dict get $result chosen j_ma_um] [expr {double([dict get $result nf1]) / $nf_jopt}]]
+            [dict get $result nf1] [Num $wf] $j_first [expr {double([dict get $result nf1]) / $nf_jopt}]]
     } else {
-        lappend lines [format "  M1 = %d x %s um at J = %.4f mA/um" [dict get $result nf1] [Num $wf] [dict get $result chosen j_ma_um]]
+        lappend lines [format "  M1 = %d x %s um at J = %.4f mA/um" [dict get $result nf1] [Num $wf] $j_first]
     }
     lappend lines {*}[HeadroomTable [dict get $h rows]]
     lappend lines [format "  M2 = %d x %s um (%s x M1); at each corner:" [dict get $h nf2] [Num $wf] [dict get $h ratio]] \
@@ -101,8 +102,10 @@ proc ::wac::lna::Report {result} {
         }
     }
 
+    lappend lines {*}[TriedReport $net [dict get $result widen] "" [dict get $result limits]]
+
     # three designs side by side
-    lappend lines "" "  Three designs, each simulated in ngspice with the bench network (Q [Num [dict get $net q]], pad and end caps, RG of equation (1))"
+    lappend lines "" "  Three designs, each simulated in ngspice with the bench network (Q [Num [dict get $net q]], pad and end caps, RG of equation (1)), M1's gate fed ideally for the core current"
     set designs [list $paper $rsopt [dict get $result chosen]]
     set head [format "  %-34s" ""]
     foreach title {"paper (RSOPT = Z0 by W)" "RSOPT = Z0 by Cex" "chosen"} {append head [format "%-26s" $title]}
@@ -320,8 +323,11 @@ proc ::wac::lna::WriteSizing {path result} {
         m1_widths [json::write array {*}[lmap r [dict get $h widened] {
             json::write object nf1 [dict get $r nf1] j_ma_um [JsonNum [dict get $r j_ma_um]] \
                 least_sum_v [JsonNum [dict get $r least_v]] holds [expr {[dict get $r holds] ? "true" : "false"}]}]]]
+    set m [dict get $chosen mirror]
     set step4 [json::write object \
-        mirror_ratio $::wac::lna::mirror_ratio icore_a [JsonNum [dict get $result icore]] \
+        j_opt_ma_um [JsonNum [dict get $result jopt]] j_core_ma_um [JsonNum [dict get $chosen j_ma_um]] \
+        mirror_ratio [JsonNum [dict get $m ratio]] mirror_ratio_first_estimate $::wac::lna::mirror_ratio \
+        icore_a [JsonNum [dict get $chosen icore]] icore_first_estimate_a [JsonNum [dict get $result icore]] \
         headroom $headroom \
         m1 [json::write object nf [dict get $chosen nf1] wf_um [JsonNum [dict get $net wf]] l_um [JsonNum [dict get $net l]] j_ma_um [JsonNum [dict get $chosen j_ma_um]]] \
         m2 [json::write object nf [dict get $chosen nf2] wf_um [JsonNum [dict get $net wf]] l_um [JsonNum [dict get $net l]]] \
@@ -368,18 +374,79 @@ proc ::wac::lna::WriteSizing {path result} {
                 rp_ohm [JsonNum [dict get $s7 rp]] cout_f [JsonNum [dict get $s7 cout]]] : {}}]] \
         f_s21_peak_hz [JsonNum [dict get $chosen check [dict get $opts -corner] f_s21_peak]]]
 
-    # bench values and the file
+    # corner check
+    set widen [dict get $result widen]
+    set check [json::write object \
+        corners [json::write array {*}[lmap c [dict keys [dict get $result corners]] {json::write string $c}]] \
+        rows [json::write object {*}[concat {*}[lmap {k v} [dict get $result limits] {list $k [JsonNum $v]}]]] \
+        widened [expr {[dict exists $widen cause] ? "true" : "false"}] \
+        cause [json::write array {*}[lmap m [expr {[dict exists $widen cause] ? [dict get $widen cause] : {}}] {json::write string $m}]] \
+        stop [json::write string [dict get $widen reason]] kept_m1_nf [dict get $widen kept] \
+        tried [json::write array {*}[lmap n [lsort -integer [dict keys [dict get $widen tried]]] {CheckedJson [dict get $widen tried $n]}]] \
+        no_design [json::write array {*}[lmap {n reason} [dict get $widen unusable] {
+            json::write object m1_nf $n reason [json::write string $reason]}]]]
+
+    # views: devices and bench values
+    set devices [json::write array {*}[lmap dev [ViewDevices $chosen $net] {DeviceJson $dev}]]
+    set ibias [dict get $chosen ibias]
     set bench [json::write object \
-        f0_hz [JsonNum [dict get $net f0]] lg_h [JsonNum [dict get $chosen lg]] ls_h [JsonNum [dict get $chosen ls]] \
-        ld_h [JsonNum [dict get $chosen ld]] rg_ohm [JsonNum [dict get $chosen rg]] cout_f [JsonNum [dict get $chosen cout]] \
-        q_sized [JsonNum [dict get $net q]]]
+        f0_hz [JsonNum [dict get $net f0]] q 10 lg_h [JsonNum [dict get $chosen lg]] ls_h [JsonNum [dict get $chosen ls]] \
+        ld_h [JsonNum [dict get $chosen ld]] rg_ohm [JsonNum [dict get $chosen rg]] ibias_a [JsonNum $ibias] \
+        cout_f [JsonNum [dict get $chosen cout]] q_sized [JsonNum [dict get $net q]]]
     set text [json::write object \
-        about [json::write string "generated by wac_lna (lib/wacsizer/lna.tcl), steps 1-7 of the request below; do not edit. The inductors and Cout are solved on the chained bench network with the characterisation's per-um figures (steps 5-7); the sign-off benches hold Q = 10 whatever q_sized says."] \
+        about [json::write string "generated by wac_lna (lib/wacsizer/lna.tcl), steps 1-7 and the corner check of the request below; do not edit. The devices and bench values feed the schematic, benches and layout; the inductors and Cout are solved on the chained bench network with the characterisation's per-um figures (steps 5-7); the sign-off benches hold Q = 10 whatever q_sized says."] \
         generator [json::write string wac_lna] steps [json::write array 1 2 3 4 5 6 7] \
         name [json::write string [dict get $opts -name]] kit [json::write string [::wac::kit::name]] \
-        request $request step1 $step1 step2 $step2 step3 $step3 step4 $step4 \
-        step5 $step5 step6 $step6 step7 $step7 bench $bench]
+        request $request characterisation [CharJson $result] \
+        pins [json::write array {*}[lmap p $::wac::lna::ports {json::write string $p}]] \
+        rf_devices [json::write array {*}[lmap p {M1 M2 M3 M4} {json::write string $p}]] \
+        devices $devices bench $bench \
+        step1 $step1 step2 $step2 step3 $step3 step4 $step4 \
+        step5 $step5 step6 $step6 step7 $step7 corner_check $check]
     ::wac::char::WriteText $path "$text\n"
+}
+
+# conditions of the characterisations that sized M1 and M2
+proc ::wac::lna::CharJson {result} {
+    set out {}
+    foreach {key path} [list m1 [dict get $result step12 char] m2 [dict get $result steps57 char2]] {
+        set c [dict get [LoadChar $path] conditions]
+        lappend out $key [json::write object file [json::write string [file tail $path]] \
+            dev [json::write string [dict get $c dev]] wf_um [JsonNum [dict get $c wf_um]] l_um [JsonNum [dict get $c l_um]] \
+            nf [dict get $c nf] vds_v [JsonNum [dict get $c vds_v]] \
+            corners [json::write array {*}[lmap n [dict keys [dict get [LoadChar $path] corners]] {json::write string $n}]] \
+            freqs_hz [json::write array {*}[lmap f [dict get $c freqs_hz] {JsonNum $f}]]]
+    }
+    return [json::write object {*}$out]
+}
+
+# a device of the views, keys in the sizing file's order
+proc ::wac::lna::DeviceJson {dev} {
+    set pairs [list name [json::write string [dict get $dev name]] type [json::write string [dict get $dev type]] \
+        pins [json::write object {*}[concat {*}[lmap {k v} [dict get $dev pins] {list $k [json::write string $v]}]]]]
+    foreach key {wf_um nf w_um l_um b} {
+        if {[dict exists $dev $key]} {
+            lappend pairs $key [expr {$key in {nf b} ? [dict get $dev $key] : [JsonNum [dict get $dev $key]]}]
+        }
+    }
+    lappend pairs role [json::write string [dict get $dev role]]
+    return [json::write object {*}$pairs]
+}
+
+# a design of the corner check
+proc ::wac::lna::CheckedJson {d} {
+    set m [dict get $d mirror]
+    set corners {}
+    dict for {c f} [dict get $d corner] {
+        lappend corners $c [json::write object {*}[concat {*}[lmap k {s11_db s21_db nf_db idd_a icore_a vds1 vdsat1 vds3} {list $k [JsonNum [dict get $f $k]]}]]]
+    }
+    return [json::write object label [json::write string [dict get $d label]] \
+        m1_nf [dict get $d nf1] m2_nf [dict get $d nf2] j_ma_um [JsonNum [dict get $d j_ma_um]] \
+        mirror [json::write object ratio [JsonNum [dict get $m ratio]] m3_nf [dict get $m nf3] m3_wf_um [JsonNum [dict get $m wf3]] m4_nf [dict get $m nf4]] \
+        cex_f [JsonNum [dict get $d cex]] lg_h [JsonNum [dict get $d lg]] ls_h [JsonNum [dict get $d ls]] \
+        ld_h [JsonNum [dict get $d ld]] cout_f [JsonNum [dict get $d cout]] ibias_a [JsonNum [dict get $d ibias]] \
+        idd_3sigma_a [JsonNum [dict get $d mc idd_a]] corners [json::write object {*}$corners] \
+        notes [json::write array {*}[lmap n [dict get $d notes] {json::write string $n}]]]
 }
 
 # headroom rows, one per ratio
@@ -389,6 +456,77 @@ proc ::wac::lna::HeadroomTable {rows} {
         lappend lines [format "  %-7s %-6d %-9.3f %-12.3f %-9.3f %s" [dict get $row ratio] [dict get $row nf2] [dict get $row vgs2] \
             [dict get $row vdsat1] [expr {[dict get $row vgs2] + [dict get $row vdsat1] + $::wac::lna::headroom_margin}] \
             [expr {[dict get $row holds] ? "yes" : "no"}]]
+    }
+    return $lines
+}
+
+# ---- the corner check ----
+
+# every design of the return to step 4 side by side, widths without a design named below
+proc ::wac::lna::TriedReport {net widen least limits} {
+    set wf [Num [dict get $net wf]]
+    set tried [dict get $widen tried]
+    set nfs [lsort -integer [dict keys $tried]]
+    set lines [list "" "  Corner check: each design on the schematic core (mirror, RB, enable switches) with the bench network at typ, ff and ss;" \
+        "  IBIAS trimmed at typ for IDD = the request; rows S11 <= [Num [dict get $limits s11_max]] dB, NF <= [Num [dict get $limits nf_max]] dB, S21 >= [Num [dict get $limits s21_min]] dB"]
+    set head [format "  %-24s" ""]
+    foreach n $nfs {append head [format "%-22s" [dict get $tried $n label]]}
+    lappend lines $head
+    set table {
+        "M1"                    {format "%d x %s um" [dict get $d nf1] $wf}
+        "J (mA/um)"             {format %.4f [dict get $d j_ma_um]}
+        "M2"                    {format "%d x %s um" [dict get $d nf2] $wf}
+        "mirror 1:N, M3, M4"    {format "%.3g, %d x %s, %d" [dict get $d mirror ratio] [dict get $d mirror nf3] [Num [dict get $d mirror wf3]] [dict get $d mirror nf4]}
+        "Cex (fF)"              {format %.1f [expr {[dict get $d cex] * 1e15}]}
+        "LG, LS (nH)"           {format "%.2f, %.3f" [expr {[dict get $d lg] * 1e9}] [expr {[dict get $d ls] * 1e9}]}
+        "LD (nH), Cout (fF)"    {format "%.2f, %.1f" [expr {[dict get $d ld] * 1e9}] [expr {[dict get $d cout] * 1e15}]}
+        "IBIAS (uA)"            {format %.1f [expr {[dict get $d ibias] * 1e6}]}
+        "core at typ (mA)"      {format %.3f [expr {[dict get $d corner typ icore_a] * 1e3}]}
+        "IDD typ/ff/ss (mA)"    {join [lmap c {typ ff ss} {format %.2f [expr {[dict get $d corner $c idd_a] * 1e3}]}] /}
+        "IDD, 3 sigma (mA)"     {format %.2f [expr {[dict get $d mc idd_a] * 1e3}]}
+        "NF typ/ff/ss (dB)"     {join [lmap c {typ ff ss} {format %.2f [dict get $d corner $c nf_db]}] /}
+        "S21 typ/ff/ss (dB)"    {join [lmap c {typ ff ss} {format %.2f [dict get $d corner $c s21_db]}] /}
+        "S11 typ/ff/ss (dB)"    {join [lmap c {typ ff ss} {format %.1f [dict get $d corner $c s11_db]}] /}
+        "rows"                  {expr {[llength [Misses $d $limits]] ? "[llength [Misses $d $limits]] missed" : "all hold"}}
+    }
+    foreach {title script} $table {
+        set line [format "  %-24s" $title]
+        foreach n $nfs {
+            set d [dict get $tried $n]
+            append line [format "%-22s" [eval $script]]
+        }
+        lappend lines $line
+    }
+    foreach n $nfs {
+        set d [dict get $tried $n]
+        foreach note [dict get $d notes] {lappend lines "  [dict get $d label]: $note"}
+        set misses [Misses $d $limits]
+        if {[llength $misses]} {lappend lines "  [dict get $d label] misses [join $misses {, }]"}
+    }
+    dict for {n reason} [dict get $widen unusable] {
+        lappend lines "  M1 $n x $wf um: no design ($reason)"
+    }
+    if {[dict exists $widen cause]} {
+        lappend lines "  back to step 4 with M1 wider at the same current ([join [dict get $widen cause] {, }] with the first M1; design review R16);" \
+            "  the walk from the narrowest stops where NF at ss stops falling or S21 at ss starts to: [dict get $widen reason]; kept M1 [dict get $widen kept] x $wf um"
+    } else {
+        lappend lines "  [dict get $widen reason]"
+    }
+
+    # least IDD probes
+    if {$least ne ""} {
+        lappend lines "" "  Least IDD: step 4 and the corner check again at higher budgets, M1 and M2 at the first design's densities" \
+            [format "  %-10s %-14s %-10s %-10s %-10s %s" "IDD (mA)" "M1" "Cex (fF)" "NF ss" "S21 ss" "rows"]
+        foreach p [dict get $least probes] {
+            set d [dict get $p design]
+            if {$d eq ""} {
+                lappend lines [format "  %-10.3f %s" [expr {[dict get $p idd] * 1e3}] [join [dict get $p misses] {, }]]
+                continue
+            }
+            lappend lines [format "  %-10.3f %-14s %-10.1f %-10.2f %-10.2f %s" [expr {[dict get $p idd] * 1e3}] \
+                "[dict get $d nf1] x $wf um" [expr {[dict get $d cex] * 1e15}] [dict get $d corner ss nf_db] [dict get $d corner ss s21_db] \
+                [expr {[llength [dict get $p misses]] ? [join [dict get $p misses] {, }] : "all hold"}]]
+        }
     }
     return $lines
 }
