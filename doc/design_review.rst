@@ -52,8 +52,8 @@ A finding whose part is not built yet stands in signoff/pending under the row th
 covered-by cell names, until that test or run exists. The cell names in brackets the work that
 will build it:
 
-- corner-check work: *The corner check, its return to step 4, the mirror ratio and the drawn
-  schematic*;
+- closure work: *lna_core closure: the CS-width faults, the corner crossings, IIP3 and the mirror
+  after extraction*;
 - cases work: *The sizing cases over 1-6 GHz and the scikit-rf cross-check*;
 - wac_signoff work: *wac_signoff, the demo and the two README commands*.
 
@@ -87,9 +87,11 @@ will build it:
        and ss and adds Cex until it holds
      - row s11 at ff (cap bcs) and ss (cap wcs) in ``signoff run``; wac_lna's step 4 keeps only
        a Cex whose input holds S11 over the band at typ, ff (cap bcs) and ss (cap wcs)
-       (``tests/lna.test`` lna-cex-2, lna-run-7); the wac_lna test of a high-Q request:
-       ``review:R2`` (corner-check work)
-     - block and step 4 built; high-Q test open
+       (``tests/lna.test`` lna-cex-2, lna-run-7), and the corner check does the same on the
+       schematic core, saying so where S11 moved the pick (``tests/check.test``
+       check-window-4); the high-Q request ``-q 60`` takes more Cex on both and says why
+       (``tests/lna.test`` lna-r2-1)
+     - built
    * - R3
      - equal M1 and M2, VCAS = VDD: M1's VDS 0.23 V at ss, S21 down about 3.9 dB
      - high
@@ -211,9 +213,9 @@ will build it:
      - medium
      - band f0·(1 +- 1.64%), sweep f0·(0.94-1.07); the sign-off benches keep 2.40-2.48 GHz
      - ``tests/lna.test`` lna-band-1 (the check deck's sweep and band at 1 and 6 GHz), the
-       6 GHz request of lna-step6-1; the corner check at 1 and 6 GHz: ``review:R13``
-       (corner-check work)
-     - sweep built; corner check open
+       6 GHz request of lna-step6-1, lna-r13-1 (the corner check's deck at 1 and 6 GHz, and
+       both requests sized with S11 held over their band at every corner)
+     - built
    * - R14
      - a widened M1 at 0.074 mA/um sized from J_OPT's per-um figures: gm 1.5x high, LS 33% short
      - medium
@@ -228,19 +230,26 @@ will build it:
      - medium
      - one ngspice per corner for the sizing loop, a coarse J grid refined once, one shared
        sizing in the tests
-     - ``review:R15``: wac_lna with the corner check timed under ``taskset -c 0,1`` (corner-check
-       work; steps 1-7 without it take 12.0-17.4 s on 2 cores, doc/lna_study.md, Run time); the
-       cases' time (cases work); ``.ci/run`` in doc/ci.md
-     - open
+     - the corner check runs one schematic deck a corner for every design of a round, its sizes
+       as parameters (alterparam, reset), on a coarse grid of M1 widths refined once; wac_lna
+       for the user's request timed under ``taskset -c 0,1`` (doc/lna_study.md, Run time); the
+       tests share one sizing of the user's request (``tests/lna.test``); the cases' time:
+       ``review:R15`` (cases work); ``.ci/run`` in doc/ci.md
+     - wac_lna built; cases open
    * - R16
      - the bias branch counted in ``-idd 3e-3`` with a 1:10 mirror leaves a 2.73 mA core:
        NF 3.56 dB at the slow-hot crossing
      - medium
      - mirror ratio a sizing parameter (core >= 95% of ``-idd``); least IDD printed when none
        holds
-     - ``review:R16``: a core of at least 2.85 mA for the user's request, a 2 mA request
-       (corner-check work)
-     - open
+     - the mirror drawn per design, N at least 20, IBIAS trimmed at typ for IDD = the request,
+       and the core current's mismatch estimated against the IDD Monte Carlo row
+       (``tests/check.test`` check-mirror-1 to -3, check-sigma-1; ``tests/mirror.test`` against
+       a 30-sample ngspice Monte Carlo); the user's request keeps a core of at least 2.85 mA
+       (``tests/lna.test`` lna-check-1); a 2 mA request holds the rows or prints the least IDD
+       (lna-idd2-1; the search itself in check-leastidd-1 and -2); the check at the crossings:
+       ``review:R16`` (closure work)
+     - built but for the crossings
    * - R17
      - requests at 1.10 and 1.15 V (2.5-3 mA) stop at step 4: with M1 at J_OPT, VDSsat1 is about
        0.36 V at ss and no M2 up to 6 x M1 holds the headroom
@@ -336,11 +345,12 @@ will build it:
        most of it six trans of 1.4 us (t_en in the spec and in the en_open fault)
      - high
      - budgets of 15 CPU-minutes and 10 min on 2 cores a sign-off; t_en on a 40 ns reference and
-       a step window of five times the slowest bias time constant, worked out from sizing.json;
-       an envelope not settled at the window's end prints 2 us
+       a step window of six times the slowest bias time constant (one for G1 to charge to M1's
+       threshold, five to settle), worked out from sizing.json; an envelope not settled at the
+       window's end prints 2 us
      - ``tests/benches.test`` benches-tau-1 to benches-tau-3 (the three time constants against a
        hand calculation), benches-window-1 to benches-window-7 (RB ten times longer asks
-       1.07 us, capped at the 1 us limit); ``tests/py/test_t_en.py`` (the window rule just
+       1.28 us, capped at the 1 us limit); ``tests/py/test_t_en.py`` (the window rule just
        inside and outside, settled just before the window's tail, not settled in it, the window
        at the limit); ``tests/py/test_t_en_bench.py`` (the short bench against the long one at
        typ, to six digits); the CPU and wall times of ``signoff run`` in doc/ci.md

@@ -22,10 +22,13 @@ SETTLE_DB = 1.0         # the specification's +-1 dB band
 OFF_DB = 20.0           # EN must hold the core at least this far below the reference
 REF_TAIL_S = 20e-9      # the reference envelope is the median over the last 20 ns of its run
 REF_STEADY_DB = 0.1     # and every period of that tail lies this close to the median
-WINDOW_TAUS = 5.0       # the step window holds at least five of the slowest bias time constant
+# The step window holds at least six of the slowest bias time constant: G1 takes about one to
+# charge to M1's threshold before the core conducts, and the core needs five more to settle.
+WINDOW_TAUS = 6.0
 # A settled core's last fifth of the window lies within TAIL_DB of the reference, and a line fitted
 # over it moves less than TREND_DB: at that pace the envelope needs five more fifths to leave
-# +-1 dB (R22).
+# +-1 dB (R22). The tail is a fifth of the window whatever WINDOW_TAUS is.
+TAIL_PARTS = 5
 TAIL_DB = 0.5
 TREND_DB = 0.1
 NOT_SETTLED_US = 2.0    # the figure of an unsettled core, twice the limit (the bench's header)
@@ -139,7 +142,7 @@ def t_en_seconds(ref_time, ref_out, time, out, en, taus, limit):
         return None, window
 
     # steady tail (R22)
-    tail = window / WINDOW_TAUS
+    tail = window / TAIL_PARTS
     in_tail = after_ends >= time[-1] - tail
     tail_ends, tail_db = after_ends[in_tail], after_db[in_tail]
     if len(tail_db) < 4:

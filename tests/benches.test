@@ -173,11 +173,11 @@ test benches-tau-3 {tau_cascode: MPSW on with CDCAS and the gates of M2 and M4, 
     expr {abs([tau_ns $design cascode] - 1.5914) < 0.0016}
 } -result 1
 
-test benches-window-1 {the window: five of 22.387 ns, 111.9 ns, rounded up to 120 ns} -body {
+test benches-window-1 {the window: six of 22.387 ns, 134.3 ns, rounded up to 140 ns} -body {
     format %.6g [window_ns $design]
-} -result 120
+} -result 140
 
-# RB ten times longer: 115361 + 639 = 116000 ohm * 1838.73 fF = 213.29 ns; 5 x = 1066.5 ns,
+# RB ten times longer: 115361 + 639 = 116000 ohm * 1838.73 fF = 213.29 ns; 6 x = 1279.7 ns,
 # past the specification's 1 us (design review R22)
 test benches-window-2 {RB ten times longer: tau_gate 213.29 ns, and the window stops at the 1 us limit} -body {
     set sizing [with_device RB l_um 200.0]
@@ -191,20 +191,22 @@ test benches-window-3 {the limit and the window as written into values.spice} -b
     list $limit_written $window
 } -result {1e-06 1e-06}
 
-test benches-window-4 {five of exactly 20 ns is 100 ns; a hair more rounds up to 110 ns} -body {
+test benches-window-4 {six of exactly 20 ns is 120 ns; a hair more rounds up to 130 ns} -body {
     list [window_of 20 1000] [window_of 20.001 1000]
-} -result {100 110}
+} -result {120 130}
 
 test benches-window-5 {the slowest sets the window, in either order} -body {
     list [window_of {30 20} 1000] [window_of {20 30} 1000]
-} -result {150 150}
+} -result {180 180}
 
-test benches-window-6 {five of the slowest just inside and just past the limit} -body {
-    list [window_of 197.9 1000] [window_of 200 1000] [window_of 200.001 1000] [window_of 2000 1000]
+# Six of 166.6666 ns is 999.9996 ns, which rounds up to the limit; six of 166.667 ns rounds past
+# it to 1010 ns and is capped
+test benches-window-6 {six of the slowest just inside and just past the limit} -body {
+    list [window_of 164.9 1000] [window_of 166.6666 1000] [window_of 166.667 1000] [window_of 2000 1000]
 } -result {990 1000 1000 1000}
 
 test benches-window-7 {the cap is the limit given, not a number of its own} -body {
-    list [window_of 200.001 500] [window_of 99.9 500]
+    list [window_of 200.001 500] [window_of 83.3 500]
 } -result {500 500}
 
 test benches-limit-1 {the project's limits file gives t_en at most 1 us} -body {

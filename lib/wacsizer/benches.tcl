@@ -1,7 +1,7 @@
 # wacsizer: values.spice, the bench values that follow a core's sizing, and the benches' parasitics
 #
 # The inductor Q is not among them: the specification fixes Q = 10 in network.spice for every
-# bench the sign-off runs. The tran bench's step window is written here too, five times the
+# bench the sign-off runs. The tran bench's step window is written here too, six times the
 # slowest bias time constant, which keeps the start-up runs short (N5), and at most the
 # specification's t_en limit (R22).
 
@@ -26,8 +26,9 @@ namespace eval ::wac::benches {
         ibias_a  ibias A
     }
 
-    # tran step window
-    variable window_taus 5
+    # Tran step window. Six taus: G1 takes about one to charge to M1's threshold before the core
+    # conducts, and the core needs five more to settle.
+    variable window_taus 6
     variable window_grain 10e-9
     variable t_en_figure tran.t_en_us
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -290,7 +291,7 @@ proc ::wac::benches::write_values {sizing outdir char {limits ""}} {
     lappend lines \
         "* t_en_max in s: the specification's t_en limit, from [file tail $limits]; the step window's cap" \
         [format ".param t_en_max = %.6g" $limit] \
-        "* t_window in s: the tran bench's step window, five of the slowest above rounded up to 10 ns, at most t_en_max" \
+        "* t_window in s: the tran bench's step window, six of the slowest above rounded up to 10 ns, at most t_en_max" \
         [format ".param t_window = %.6g" [step_window $taus $limit]]
 
     # write values.spice

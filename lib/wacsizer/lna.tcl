@@ -3,9 +3,10 @@
 # Steps 1-4 take J_OPT and the finger width from a characterisation (wac_char runs when none
 # matches), size M1 and M2 under the budget and the cascode headroom, repeated until M1's VDS
 # matches the characterisation's, and decide LM from a cascode fT sweep. Steps 5-7 solve LS,
-# LG, LD and Cout on the chained bench network for every Cex of a grid, and the Cex of least NF
-# at ss that holds S11 at every corner is kept. The decks, the network algebra, steps 5-7 and
-# the report are in lna_decks.tcl, lna_network.tcl, lna_match.tcl and lna_report.tcl.
+# LG, LD and Cout on the chained bench network for every Cex of a grid. The corner check then
+# picks Cex on the schematic core and widens M1 where NF or S21 misses at ss. The decks, the
+# network algebra, steps 5-7, the corner check and the report are in lna_decks.tcl,
+# lna_network.tcl, lna_match.tcl, lna_check.tcl and lna_report.tcl.
 
 package require Tcl 8.6
 package require json
@@ -37,8 +38,8 @@ namespace eval ::wac::lna {
     # characterisations' VDS grid, V
     variable vds_step 0.05
 
-    # Bias mirror 1:N, the bias branch taking IDD/(N + 1): N = 20 keeps at least 95% of the
-    # budget in the core (R16).
+    # Bias mirror 1:N for steps 1-4, the bias branch taking IDD/(N + 1); the corner check
+    # draws each design's own mirror, N at least 20 (R16).
     variable mirror_ratio 20
     # step 4's headroom search
     variable headroom_margin 0.05

@@ -3,8 +3,8 @@
 Each case writes the two wrdata files that the tran bench writes, with a 2.44 GHz tone whose
 amplitude follows a chosen envelope, and a values.spice with the bias time constants and the t_en
 limit, and runs the script as signoff does (cwd = project root, SIGNOFF_DIR = the run folder). The
-timing is the bench's: a 40 ns reference, EN rising at 25 ns, a step window of 120 ns for a
-slowest time constant of 22.39 ns, a limit of 1 us. The window's last fifth, 24 ns, is its tail."""
+timing is the bench's: a 40 ns reference, EN rising at 25 ns, a step window of 140 ns for a
+slowest time constant of 22.39 ns, a limit of 1 us. The window's last fifth, 28 ns, is its tail."""
 import json
 import os
 import subprocess
@@ -19,7 +19,7 @@ F0 = 2.44e9
 PERIOD = 1 / F0
 STEP = 20e-12
 EDGE = 25e-9
-WINDOW = 120e-9
+WINDOW = 140e-9
 REF_STOP = 40e-9
 LIMIT = 1e-6
 AMP = 0.02   # 20 mV settled output amplitude
@@ -99,7 +99,7 @@ def test_settles_early(tmp_path):
     code, value, _, figures = run(tmp_path)
     assert code == 0
     assert value == pytest.approx(0.040 * X_1DB, abs=PERIOD * 1e6)
-    assert figures["t_window_us"] == pytest.approx(0.120, abs=0.001)
+    assert figures["t_window_us"] == pytest.approx(0.140, abs=0.001)
     assert figures["tau_gate_ns"] == pytest.approx(22.39)
 
 
@@ -119,7 +119,7 @@ def test_not_settled_in_the_tail(tmp_path):
     write(tmp_path, steady, step_down(TAIL_START - EDGE + 4 * PERIOD))
     code, value, err, _ = run(tmp_path)
     assert code == 0 and value == NOT_SETTLED
-    assert "in the window's last 24 ns" in err
+    assert "in the window's last 28 ns" in err
 
 
 @pytest.mark.parametrize("db, settled", [(-0.45, True), (-0.55, False), (0.45, True), (0.55, False)])
@@ -151,7 +151,7 @@ def test_trend_in_the_tail(tmp_path, change_db, steady_enough):
 
 def test_ringing_envelope(tmp_path):
     # 3 dB * exp(-t / 2 us) * cos(2 pi t / 53 ns): inside +-1 dB only after 2.2 us; the last
-    # point outside the band in the window is at 0.117 us
+    # point outside the band is the window's end, 0.140 us
     write(tmp_path, steady, in_db(lambda s: 3 * np.exp(-s / 2e-6) * np.cos(2 * np.pi * s / 53e-9)))
     code, value, err, _ = run(tmp_path)
     assert code == 0 and value == NOT_SETTLED
@@ -261,28 +261,28 @@ def test_just_inside_and_just_past_one_us(tmp_path):
 # ---- the step window ----
 
 @pytest.mark.parametrize("ratio, passes", [(0.99, True), (1.01, False)])
-def test_window_just_inside_and_just_outside_five_taus(tmp_path, ratio, passes):
+def test_window_just_inside_and_just_outside_six_taus(tmp_path, ratio, passes):
     # the data's window runs from the EN edge to the run's end
-    tau = WINDOW * ratio / 5
+    tau = WINDOW * ratio / 6
     write(tmp_path, steady, ramp(40e-9), taus={"gate": tau, "mirror": 1e-9})
     code, value, err, _ = run(tmp_path)
     if passes:
         assert code == 0 and value < 0.05
     else:
         assert code == 1 and value is None
-        assert "shorter than 5 times tau_gate" in err and "make benches" in err
+        assert "shorter than 6 times tau_gate" in err and "make benches" in err
 
 
 @pytest.mark.parametrize("order", [("gate", "mirror"), ("mirror", "gate")])
 def test_slowest_constant_in_either_order(tmp_path, order):
-    # 30 ns slowest (5 x = 150 ns > 120 ns) fails whichever line comes first
+    # 30 ns slowest (6 x = 180 ns > 140 ns) fails whichever line comes first
     taus = {name: (30e-9 if name == "gate" else 20e-9) for name in order}
     write(tmp_path, steady, ramp(40e-9), taus=taus)
     code, value, err, _ = run(tmp_path)
     assert code == 1 and "tau_gate = 30 ns" in err
 
 
-# five times tau_gate is 1066.5 ns, above either limit
+# six times tau_gate is 1279.8 ns, above either limit
 SLOW = {"gate": 213.3e-9, "mirror": 0.6656e-9}
 
 
@@ -303,13 +303,13 @@ def test_window_just_under_the_limit(tmp_path, limit):
     write(tmp_path, steady, ramp(40e-9), window=limit - 10e-9, taus=SLOW, limit=limit)
     code, value, err, _ = run(tmp_path)
     assert code == 1 and value is None
-    assert f"shorter than the t_en limit of {limit * 1e9:.4g} ns, which caps 5 times tau_gate = 213.3 ns" in err
+    assert f"shorter than the t_en limit of {limit * 1e9:.4g} ns, which caps 6 times tau_gate = 213.3 ns" in err
 
 
 def test_rb_ten_times_larger(tmp_path):
     # values.spice written by make_view.tcl from a copy of the sizing with RB ten times longer:
-    # five of its tau_gate (1.07 us) pass the specification's 1 us, so the window is 1 us; the
-    # bench's 120 ns fails and says why, a 1 us run gives a figure
+    # six of its tau_gate (1.28 us) pass the specification's 1 us, so the window is 1 us; the
+    # bench's 140 ns fails and says why, a 1 us run gives a figure
     with open(os.path.join(ROOT, "designs", "lna_core", "sizing.json")) as handle:
         sizing = json.load(handle)
     for device in sizing["devices"]:
@@ -327,7 +327,7 @@ def test_rb_ten_times_larger(tmp_path):
     write(tmp_path, steady, ramp(40e-9))
     code, value, err, _ = run(tmp_path, values=values)
     assert code == 1 and value is None
-    assert "shorter than the t_en limit of 1000 ns, which caps 5 times tau_gate = 213.3 ns" in err
+    assert "shorter than the t_en limit of 1000 ns, which caps 6 times tau_gate = 213.3 ns" in err
     write(tmp_path, steady, ramp(40e-9), window=1e-6)
     code, value, _, _ = run(tmp_path, values=values)
     assert code == 0 and value < 0.05
@@ -380,7 +380,7 @@ def test_values_without_or_with_garbled_time_constants_fail(tmp_path):
 @pytest.mark.parametrize("line", [".param tau_gate = 2.239e-08 $ RB with the gate's caps",
                                   ".PARAM tau_gate = 2.239e-08"])
 def test_garbled_spellings_of_a_time_constant(tmp_path, line):
-    # a 60 ns window, where five of tau_gate need 112 ns: read without tau_gate, the window
+    # a 60 ns window, where six of tau_gate need 134 ns: read without tau_gate, the window
     # would pass on tau_cascode
     taus = {"mirror": TAUS["mirror"], "cascode": TAUS["cascode"]}
     write(tmp_path, steady, ramp(40e-9), window=60e-9, taus=taus, values_lines=[line])
@@ -443,7 +443,7 @@ def test_wrong_column_count_fails(tmp_path, name, extra):
 
 
 def test_short_files_fail(tmp_path):
-    # a step file cut at 60 ns after the edge no longer holds five time constants
+    # a step file cut at 60 ns after the edge no longer holds six time constants
     write(tmp_path, steady, ramp(40e-9))
     lines = (tmp_path / "tran_en_step.txt").read_text().splitlines(True)
     (tmp_path / "tran_en_step.txt").write_text("".join(lines[: int((EDGE + 60e-9) / STEP)]))

@@ -16,8 +16,8 @@ schematic, the benches and the KLayout layout.
 | stage | command | reads | writes |
 |---|---|---|---|
 | characterisation | `make char` (or `wac_char`) | the kit's models, the corners of `signoff/lna_core.limits.toml` | `char/*.json` and `doc/char/*.svg` (`wac_char`: its table, plots and summary into `-out`) |
-| sizing | `wac_lna` | a characterisation whose conditions match, else its own wac_char run; the pad and inductor-end capacitances of `benches/lna_core/network.spice` | `<out>/<name>/sizing.json` and `<out>/char/` |
-| schematic | `make schematic` | `designs/lna_core/sizing.json` | `xschem/lna_core.sch`, `xschem/lna_core.sym` |
+| sizing | `wac_lna` | a characterisation whose conditions match, else its own wac_char run; the pad and inductor-end capacitances of `benches/lna_core/network.spice`; the rows and corners of the limits file | `<out>/sizing.json`, `<out>/xschem/<name>.sch` and `.sym`, `<out>/benches/values.spice`, `<out>/char/` |
+| schematic | `make schematic` | `designs/lna_core/sizing.json` | `xschem/lna_core.sch`, `xschem/lna_core.sym`, and `xschem/lna_core.svg`, xschem's own SVG view of it |
 | bench values | `make benches` | `designs/lna_core/sizing.json`, `char/sg13_lv_nmos.json`, the limits file | `benches/lna_core/values.spice` |
 | netlist | `make netlist` | `xschem/` | `netlist/lna_core.spice` (not committed) |
 | layout | `make layout` | `designs/lna_core/sizing.json` | `build/gds/lna_core.gds` (not committed) |
@@ -25,9 +25,10 @@ schematic, the benches and the KLayout layout.
 | sign-off | `make signoff` | `signoff/lna_core.toml`: the netlist, the GDS, the benches, the limits | `build/signoff/lna_core/report.json` |
 | sign-off table | `make table` | the last sign-off report | `doc/lna_core-signoff.md` |
 
-The tool's `sizing.json` and `designs/lna_core/sizing.json` are two files today: the committed one
-is the hand core, and the views read only it. They become one when the writers of the corner
-check land (signoff/pending, `wac_lna:*`).
+The tool's `sizing.json` has the form of `designs/lna_core/sizing.json`, and wac_lna writes the
+schematic and bench values from it as `make schematic` and `make benches` do. The committed file
+is still the hand core of doc/lna_core-first-cut.md, whose inductors were tuned after extraction;
+it becomes the tool's output with step 5 after extraction (signoff/pending, `wac_lna:*`).
 
 ## Set up and run
 
@@ -56,8 +57,12 @@ same from the shell.
 
 prints steps 1-7 of the sizing, each with its figure and equation, and NF, S21, IDD and RSOPT of
 three designs side by side: the paper's, the one whose Cex brings RSOPT to Z0, and the chosen one.
-Steps 5-7 print the paper's lumped equations beside the values solved on the whole bench network
-(doc/lna_study.md). `tclsh scripts/wac_lna.tcl OPTIONS` does the same from the shell.
+Steps 5-7 print the paper's lumped equations beside the values solved on the whole bench network.
+Before anything is written, the corner check simulates each design on the schematic core, bias
+mirror and enable switches included, at typ, ff and ss against the S11, NF and S21 rows; where NF
+or S21 misses, M1 is made wider at the same current and every design tried is printed side by
+side. A request that no core within its budget can meet is refused with the least IDD that
+would (doc/lna_study.md). `tclsh scripts/wac_lna.tcl OPTIONS` does the same from the shell.
 
 | option | default | meaning |
 |---|---|---|
@@ -67,9 +72,9 @@ Steps 5-7 print the paper's lumped equations beside the values solved on the who
 | `-z0` | 50 | source and load resistance, 10-200 ohm |
 | `-q` | 10 | inductor Q of wac_lna's own decks, 2-100; the sign-off benches keep Q = 10 |
 | `-corner` | typ | the sizing corner: J_OPT, Wf and LM are read and steps 5-7 solved there |
-| `-name` | lna_core | the cell; the sizing goes to `<out>/<name>/sizing.json` |
+| `-name` | lna_core | the cell; the sizing goes to `<out>/sizing.json` |
 | `-dev`, `-kit` | sg13_lv_nmos, ihp-sg13g2 | the device and kit; any other name is an error |
-| `-out` | the folder it runs from | where the sizing and the characterisations it ran go |
+| `-out` | `<name>` in the folder it runs from | where the sizing, its views and the characterisations it ran go |
 
 Neither command writes into the checkout, and two runs started at once from one folder do not
 disturb each other: each keeps its ngspice decks in a run folder of its own, removed when the
@@ -78,8 +83,8 @@ line naming it.
 
 `signoff`'s last line is the verdict. Only `SIGNOFF PASS` is signed off.
 
-The command `wac_signoff` and `wac_lna`'s corner check, mirror ratio and writers of the views are
-not built yet; signoff/pending lists them.
+The command `wac_signoff` and wac_lna's step 5 after extraction are not built yet;
+signoff/pending lists them.
 
 ## Studies run outside CI
 
@@ -89,6 +94,7 @@ not built yet; signoff/pending lists them.
 | `tclsh scripts/char_naive.tcl ?-jobs 8?` | wac_char's decks cut to one ngspice process a bias point, the baseline of its run time | doc/char.md, Run time |
 | `bash scripts/rfmode_compare.sh` | the sign-off's sp and noise benches with the kit's RF card against the signed variant; writes `build/rfmode` | doc/char.md, Gate resistance |
 | `bash scripts/layout_race.sh N ROUNDS ?REPOSITORY?` | `make layout` in N clones at once, ROUNDS times, counting the failed builds | doc/ci.md, Layout builds at once |
+| `bash scripts/tool_core_compare.sh ?OUT? ?-- wac_lna options?` | wac_lna's core for a request (by default the user's) against the committed core, both on the schematic with the sign-off's benches (`signoff sim --schematic`); writes `OUT/compare.md` | doc/lna_study.md, The tool's core against the hand core |
 
 ## Tools the project needs
 
@@ -108,10 +114,10 @@ not built yet; signoff/pending lists them.
 | path | what |
 |---|---|
 | `wacsizer.tcl` | source this in tclsh for the commands |
-| `lib/wacsizer/` | the Tcl package: kit facts (`kit.tcl`), ngspice runs (`spice.tcl`), characterisation and noise fit (`char.tcl` with its writers in `char_files.tcl`, `noise.tcl`), LNA sizing (`lna.tcl` with its decks, network algebra, steps 5-7 and report in `lna_decks.tcl`, `lna_network.tcl`, `lna_match.tcl`, `lna_report.tcl`), the sizing reader (`sizing.tcl`), the schematic and bench writers (`schematic.tcl`, `benches.tcl`) |
+| `lib/wacsizer/` | the Tcl package: kit facts (`kit.tcl`), ngspice runs (`spice.tcl`), characterisation and noise fit (`char.tcl` with its writers in `char_files.tcl`, `noise.tcl`), LNA sizing (`lna.tcl` with its decks, network algebra, steps 5-7, corner check and report in `lna_decks.tcl`, `lna_network.tcl`, `lna_match.tcl`, `lna_check.tcl`, `lna_report.tcl`), the sizing reader (`sizing.tcl`), the schematic and bench writers (`schematic.tcl`, `benches.tcl`) |
 | `char/` | the committed characterisations of sg13_lv_nmos, 1 um and 2 um fingers (`make char`) |
 | `designs/lna_core/sizing.json` | device sizes, nets and bench values |
-| `xschem/` | generated schematic and symbol (committed) |
+| `xschem/` | generated schematic, symbol and SVG view (committed) |
 | `benches/lna_core/` | ngspice decks: sp, noise, op, pd, tran, iip3; `network.spice` holds the bench inductors and the pad and inductor-end capacitances (read by wac_lna too), `values.spice` the values from sizing.json with the bias time constants and the tran bench's step window, capped at the t_en limit of the limits file |
 | `layout/` | `lna_core.py` (KLayout layout) and `guard_ring.py` (the layout check) |
 | `signoff/` | `lna_core.toml`, the locked `lna_core.limits.toml`, and `pending` |
