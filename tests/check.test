@@ -121,6 +121,23 @@ test check-least-1 {the least NF among those that hold S11, in both orders; none
         [::wac::lna::LeastHolding [list [dict create nf_ss_db 3.0 pass 0]]]
 } -result {2 0 -1}
 
+proc tried {pairs} {
+    set out [dict create]
+    foreach {n nf s21} $pairs {
+        dict set out $n [dict create corner [dict create ss [dict create s11_db -12.0 nf_db $nf s21_db $s21]]]
+    }
+    return $out
+}
+
+# The walk can stop on an S21 dip while its width still misses NF; a width tried on the way
+# that holds every row is kept then, the least NF at ss of those that hold.
+test check-holding-1 {the holding width of least NF at ss, unequal values in both orders; none holds gives ""} -body {
+    set limits [::wac::lna::Limits]
+    list [::wac::lna::HoldingLeast [tried {21 3.75 12.8  25 3.58 12.2  36 3.28 13.1  42 3.30 13.0}] $limits] \
+        [::wac::lna::HoldingLeast [tried {21 3.75 12.8  36 3.30 13.1  42 3.28 13.0}] $limits] \
+        [::wac::lna::HoldingLeast [tried {21 3.75 12.8  36 3.28 11.9}] $limits]
+} -result {36 42 {}}
+
 # ---- the Cex window on the schematic ----
 
 # The sizing and the corner check stand in for their simulations: NF at ss falls to its least
@@ -197,7 +214,7 @@ test check-window-4 {S11 moves the pick to more Cex, and the pick's note says so
 # Probe stands in: every budget from HOLDS times the request up holds.
 proc probe_from {holds} {
     rename ::wac::lna::Probe ::wac::lna::ProbeAsBuilt
-    proc ::wac::lna::Probe {ctx idd first centre tag} [string map [list @H $holds] {
+    proc ::wac::lna::Probe {ctx idd tag} [string map [list @H $holds] {
         lappend ::probed [format %.4g [expr {$idd * 1e3}]]
         set misses [expr {$idd >= @H * 2e-3 * (1 - 1e-9) ? {} : {{NF 3.60 dB at ss}}}]
         dict create idd $idd design {} misses $misses
@@ -208,25 +225,33 @@ proc probe_down {} {
     rename ::wac::lna::ProbeAsBuilt ::wac::lna::Probe
 }
 
-test check-leastidd-1 {probes up to the first that holds, then once between it and the last miss} -setup {
+test check-leastidd-1 {a probe at the IDD row's limit, then four halvings between the last miss and the least hold} -setup {
     probe_from 1.39
     set ::probed {}
 } -body {
-    set least [::wac::lna::LeastIdd [dict create idd 2e-3] {} 10]
+    set least [::wac::lna::LeastIdd [dict create idd 2e-3 limits [::wac::lna::Limits]]]
     list $::probed [format %.4g [expr {[dict get $least least] * 1e3}]] \
         [lmap p [dict get $least probes] {format %.4g [expr {[dict get $p idd] * 1e3}]}]
-} -cleanup {probe_down} -result {{2.3 2.6 3 2.793} 2.793 {2.3 2.6 2.793 3}}
+} -cleanup {probe_down} -result {{4 2.828 2.378 2.594 2.709} 2.828 {2.378 2.594 2.709 2.828 4}}
 
-test check-leastidd-2 {the refinement that misses keeps the probe above; none holding gives no least} -body {
+test check-leastidd-2 {the least hold after misses and holds in turn; a miss at the limit ends with no least} -body {
     set out {}
     foreach holds {1.5 3.0} {
         probe_from $holds
         set ::probed {}
-        set least [::wac::lna::LeastIdd [dict create idd 2e-3] {} 10]
-        lappend out [expr {[dict get $least least] eq "" ? "none" : [format %.4g [expr {[dict get $least least] * 1e3}]]}] [llength $::probed]
+        set least [::wac::lna::LeastIdd [dict create idd 2e-3 limits [::wac::lna::Limits]]]
+        lappend out [expr {[dict get $least least] eq "" ? "none" : [format %.4g [expr {[dict get $least least] * 1e3}]]}] $::probed
         probe_down
     }
     set out
-} -result {3 4 none 6}
+} -result {3.084 {4 2.828 3.364 3.084 2.954} none 4}
+
+test check-leastidd-3 {a request over the IDD row's limit probes twice the request first} -setup {
+    probe_from 1.0
+    set ::probed {}
+} -body {
+    ::wac::lna::LeastIdd [dict create idd 5e-3 limits [::wac::lna::Limits]]
+    lindex $::probed 0
+} -cleanup {probe_down} -result {10}
 
 cleanupTests

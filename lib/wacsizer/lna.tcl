@@ -658,11 +658,6 @@ proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
 # Phase A solves on the core's own ngspice Y parameters at the sizing corner, SRC and DRN at
 # their DC levels without LS and LD; kept beside as "refined", it never replaces the values of
 # SizeNetwork. Phase B checks every corner, biased again with the DC drops of LS and LD.
-proc ::wac::lna::Evaluate {opts corners net designs data base tag} {
-    set ctx [dict create opts $opts corners $corners net $net data $data base $base]
-    return [PhaseB $ctx [PhaseA $ctx $designs $tag] $tag]
-}
-
 proc ::wac::lna::PhaseA {ctx designs tag} {
     dict with ctx {}
     set dev [dict get $opts -dev]
@@ -790,9 +785,47 @@ proc ::wac::lna::run {args} {
 }
 
 proc ::wac::lna::Run {opts base} {
+    set start [clock milliseconds]
+    set state [Size $opts $base]
+    dict with state {}
+
+    # a request that no core under it holds
+    set misses [Misses $chosen [dict get $ctx limits]]
+    if {[llength $misses]} {
+        set least [LeastIdd $ctx]
+        puts [join [TriedReport $net $widen $least [dict get $ctx limits]] \n]
+        set words "corner check: no core within IDD [Num [expr {$idd * 1e3}]] mA holds every row ([join $misses {, }] for the best, M1 [dict get $chosen nf1] x [Num $wf] um)"
+        if {[dict get $least least] eq ""} {
+            Fail "$words; none up to [format %.2f [expr {[dict get [lindex [dict get $least probes] end] idd] * 1e3}]] mA does either"
+        }
+        Fail "$words; the least IDD that holds them is about [format %.2f [expr {[dict get $least least] * 1e3}]] mA"
+    }
+
+    # the chosen on the exploration decks, its refined solve, then LM
+    dict set chosen label chosen
+    set chosen [lindex [PhaseB $ctx [PhaseA $ctx [list $chosen] chosen] chosen] 0]
+    set step3 [LmRule $opts $corners $net $step3 $chosen $data $base]
+
+    # steps 5-7, lumped beside chained
+    set steps57 [dict replace [Steps57 $chosen $net $data $data2 $corner] vds2 $vds2 char2 $char2]
+
+    # result and sizing.json
+    set result [dict create opts $opts corners $corners net $net notes $notes vds $vds vds_loop $vds_loop \
+        icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
+        paper $paper rsopt $rsopt grid $grid pick $pick chosen $chosen widen $widen limits [dict get $ctx limits] \
+        steps57 $steps57 w_paper $w_paper wall_s [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set path [file join $out sizing.json]
+    WriteSizing $path $result
+    dict set result sizing $path
+    dict set result views [WriteViews $path $out]
+    return $result
+}
+
+# Steps 1-4 and the corner check with its return to step 4; the least IDD search runs it
+# again at other budgets. Returns the state that the rest of the sizing needs.
+proc ::wac::lna::Size {opts base} {
     variable mirror_ratio
     variable cex_grid
-    set start [clock milliseconds]
     set corners [Corners [dict get $opts -vdd]]
     set corner [dict get $opts -corner]
     set f0 [expr {double([dict get $opts -f0])}]
@@ -876,37 +909,13 @@ proc ::wac::lna::Run {opts base} {
         dict set widen cause [RowMisses $checked [dict get $ctx limits] {nf s21}]
     }
     set chosen [dict get $widen tried [dict get $widen kept]]
-
-    # a request that no core under it holds
-    set misses [Misses $chosen [dict get $ctx limits]]
-    if {[llength $misses]} {
-        set least [LeastIdd $ctx $checked $pick]
-        puts [join [TriedReport $net $widen $least [dict get $ctx limits]] \n]
-        set words "corner check: no core within IDD [Num [expr {$idd * 1e3}]] mA holds every row ([join $misses {, }] for the best, M1 [dict get $chosen nf1] x [Num $wf] um)"
-        if {[dict get $least least] eq ""} {
-            Fail "$words; none up to [format %.2f [expr {[dict get [lindex [dict get $least probes] end] idd] * 1e3}]] mA does either"
-        }
-        Fail "$words; the least IDD that holds them is about [format %.2f [expr {[dict get $least least] * 1e3}]] mA"
+    set paper [lindex $designs 0]
+    set state [dict create]
+    foreach key {corners corner f0 idd icore out notes vds vds_loop s12 net jopt nf1 headroom step3 wf
+                 paper rsopt grid pick widen chosen ctx data data2 vds2 char2 w_paper} {
+        dict set state $key [set $key]
     }
-
-    # the chosen on the exploration decks, its refined solve, then LM
-    dict set chosen label chosen
-    set chosen [lindex [PhaseB $ctx [PhaseA $ctx [list $chosen] chosen] chosen] 0]
-    set step3 [LmRule $opts $corners $net $step3 $chosen $data $base]
-
-    # steps 5-7, lumped beside chained
-    set steps57 [dict replace [Steps57 $chosen $net $data $data2 $corner] vds2 $vds2 char2 $char2]
-
-    # result and sizing.json
-    set result [dict create opts $opts corners $corners net $net notes $notes vds $vds vds_loop $vds_loop \
-        icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
-        paper [lindex $designs 0] rsopt $rsopt grid $grid pick $pick chosen $chosen widen $widen limits [dict get $ctx limits] \
-        steps57 $steps57 w_paper $w_paper wall_s [expr {([clock milliseconds] - $start) / 1000.0}]]
-    set path [file join $out sizing.json]
-    WriteSizing $path $result
-    dict set result sizing $path
-    dict set result views [WriteViews $path $out]
-    return $result
+    return $state
 }
 
 # the schematic, symbol and bench values from the written sizing.json, as make schematic and

@@ -11,8 +11,8 @@ namespace eval ::wac::lna {
     variable widen_factors {1.4142 2.0 2.8284 4.0}
     # Cex grid points each side of the first design's pick
     variable cex_window 3
-    # least IDD search, multiples of the request
-    variable idd_factors {1.15 1.3 1.5 1.75 2.0 2.5}
+    # the least IDD search's halvings of the ratio between miss and hold
+    variable least_halvings 4
     # the IDD Monte Carlo estimate's sigmas
     variable mc_sigmas 3.0
     variable limits_path [file join $root signoff lna_core.limits.toml]
@@ -538,50 +538,63 @@ proc ::wac::lna::Widen {ctx first centre tag} {
         lassign [Walk $rows] k reason
         set add [expr {$pass == 0 ? [Midpoints $nfs $k] : {}}]
     }
-    return [dict create tried $tried unusable $unusable kept [lindex $nfs $k] reason $reason]
+    set kept [lindex $nfs $k]
+
+    # a width that holds where the walk's does not
+    set limits [dict get $ctx limits]
+    set misses [Misses [dict get $tried $kept] $limits]
+    set held [HoldingLeast $tried $limits]
+    if {[llength $misses] && $held ne ""} {
+        append reason "; M1 $kept x [Num [dict get $ctx net wf]] um misses [join $misses {, }], and M1 $held x [Num [dict get $ctx net wf]] um, tried on the way, holds every row with the least NF at ss of those that do: kept instead"
+        set kept $held
+    }
+    return [dict create tried $tried unusable $unusable kept $kept reason $reason]
+}
+
+# M1's fingers of the tried design that holds every row with the least NF at ss, or ""
+proc ::wac::lna::HoldingLeast {tried limits} {
+    set best ""
+    dict for {n d} $tried {
+        if {[llength [Misses $d $limits]]} continue
+        if {$best eq "" || [dict get $d corner ss nf_db] < [dict get $tried $best corner ss nf_db]} {set best $n}
+    }
+    return $best
 }
 
 # ---- the least IDD ----
 
-# Step 4 and the corner check at another budget IDD: M1 and M2 scaled from the request's
-# first design at the same densities, so that the headroom holds as it did.
-proc ::wac::lna::Probe {ctx idd first centre tag} {
-    set scale [expr {$idd / [dict get $ctx idd]}]
-    dict set ctx idd $idd
-    set nf1 [expr {max(1, int(round([dict get $first nf1] * $scale)))}]
-    set nf2 [expr {max(1, int(round([dict get $first nf2] * $scale)))}]
-    set w [dict get [ExploreWidths $ctx [list $nf1] $nf2 $centre $tag] $nf1]
-    if {[dict exists $w reason]} {
-        return [dict create idd $idd design {} misses [list [dict get $w reason]]]
+# The whole of steps 1-4 and the corner check at another budget IDD, as if it were the request
+proc ::wac::lna::Probe {ctx idd tag} {
+    set opts [dict replace [dict get $ctx opts] -idd $idd]
+    if {[catch {Size $opts [dict get $ctx base]} state options]} {
+        if {[dict get $options -errorcode] ne {WAC LNA}} {return -options $options $state}
+        return [dict create idd $idd design {} misses [list [regsub {^wac_lna: } $state {}]]]
     }
-    set checked [dict replace [WidthPick $w] label "IDD x[format %.2f $scale]"]
-    if {[llength [RowMisses $checked [dict get $ctx limits] {nf s21}]]} {
-        set widen [Widen $ctx $checked $centre ${tag}w]
-        set checked [dict get $widen tried [dict get $widen kept]]
-    }
-    return [dict create idd $idd design $checked misses [Misses $checked [dict get $ctx limits]]]
+    set chosen [dict replace [dict get $state chosen] label "IDD [format %.3g [expr {$idd * 1e3}]] mA"]
+    return [dict create idd $idd design $chosen misses [Misses $chosen [dict get $ctx limits]]]
 }
 
-# Probes at multiples of the request until one holds every row, then once between the last
-# miss and the first hold. Returns the probes in order of IDD and the least that held, or "".
-proc ::wac::lna::LeastIdd {ctx first centre} {
-    variable idd_factors
-    set probes {}
+# The least IDD: a probe at the IDD row's limit (twice the request where the request is over
+# it), then four halvings of the ratio between the last miss and the least hold. Widths move
+# in steps and the walk can stop on an S21 dip, so the rows need not hold at every budget above
+# the least found. Returns the probes in order of IDD and the least that held, or "".
+proc ::wac::lna::LeastIdd {ctx} {
+    variable least_halvings
     set low [dict get $ctx idd]
-    set held ""
-    foreach f $idd_factors {
-        set probe [Probe $ctx [expr {[dict get $ctx idd] * $f}] $first $centre p[llength $probes]]
-        lappend probes $probe
-        if {![llength [dict get $probe misses]]} {
-            set held [dict get $probe idd]
-            break
-        }
-        set low [dict get $probe idd]
+    set high [expr {max([dict get $ctx limits idd_max], 2.0 * $low)}]
+    set probes [list [Probe $ctx $high p0]]
+    if {[llength [dict get [lindex $probes 0] misses]]} {
+        return [dict create probes $probes least ""]
     }
-    if {$held ne ""} {
-        set probe [Probe $ctx [expr {sqrt($low * $held)}] $first $centre p[llength $probes]]
+    set held $high
+    for {set k 1} {$k <= $least_halvings} {incr k} {
+        set probe [Probe $ctx [expr {sqrt($low * $held)}] p$k]
         lappend probes $probe
-        if {![llength [dict get $probe misses]]} {set held [dict get $probe idd]}
+        if {[llength [dict get $probe misses]]} {
+            set low [dict get $probe idd]
+        } else {
+            set held [dict get $probe idd]
+        }
     }
     # each probe's second element is its IDD
     return [dict create probes [lsort -real -index 1 $probes] least $held]

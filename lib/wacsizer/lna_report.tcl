@@ -515,7 +515,7 @@ proc ::wac::lna::TriedReport {net widen least limits} {
 
     # least IDD probes
     if {$least ne ""} {
-        lappend lines "" "  Least IDD: step 4 and the corner check again at higher budgets, M1 and M2 at the first design's densities" \
+        lappend lines "" "  Least IDD: steps 1-4 and the corner check again, each as a request of that IDD: the IDD row's limit, then halvings" \
             [format "  %-10s %-14s %-10s %-10s %-10s %s" "IDD (mA)" "M1" "Cex (fF)" "NF ss" "S21 ss" "rows"]
         foreach p [dict get $least probes] {
             set d [dict get $p design]

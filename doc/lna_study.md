@@ -9,7 +9,9 @@ below comes from one run unless it says otherwise:
     tclsh scripts/wac_lna.tcl -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
 
 on a clean clone of commit 31d6e46 (the "study run"). Its printed report and the `sizing.json` it
-wrote are the sources; figures marked "hand" are worked out here from them.
+wrote are the sources; figures marked "hand" are worked out here from them. The corner check came
+later; its sections name a second run of the same command, on a clean clone of commit 7caf3d7
+(the "check run").
 
 ## What the tool simulates
 
@@ -17,9 +19,10 @@ Each design of step 4 is simulated in ngspice on a schematic-level circuit: M1 a
 sg13_lv_nmos, Cin and Cex as the kit's cap_cmim, and around them the bench network of
 `benches/lna_core/network.spice` (100 fF at the pad, 50 fF at each inductor end, each inductor in
 series with w0·L/Q at Q = 10, RG of equation (1) in series at RFIN, noisy at the corner
-temperature). Two things differ from the sign-off benches: M1's gate is biased from an ideal
-source through 10 kohm, set by bisection at each corner so that M1 takes exactly the core current
-(the mirror comes with the corner-check work), and M2's gate sits at VDD directly.
+temperature). In steps 1-4 two things differ from the sign-off benches: M1's gate is biased from
+an ideal source through 10 kohm, set by bisection at each corner so that M1 takes exactly the core
+current, and M2's gate sits at VDD directly. The corner check then simulates the whole schematic
+core, mirror and enable switches included (The corner check, below).
 
 cap_cmim has no bottom plate, so the tool's decks add each MIM's Metal5 plate to substrate where
 the layout puts it (Cin's on G1, Cex's on SRC, Cout's on RFOUT), 7.136 aF/um² and 27.5 aF/um of
@@ -147,9 +150,124 @@ M1 at J_OPT and the whole 2.857 mA, no Cex of the grid brings NF at ss under 3.5
 cut's hand sizing went the other way, 40 x 1 um at 0.074 mA/um, and read 2.86 dB at ss with the
 sign-off's own benches on the schematic, though with a 1:10 mirror and 3.3 mA (*lna_core: the
 first cut*, Schematic figures). Under a fixed current a wider M1 gives more gm per mA, and with Cex
-in the input its larger Cgs costs little. The next step is the corner check's return to step 4
-with M1 wider at the same current, which the corner-check work builds; this study's figures are
-its starting point.
+in the input its larger Cgs costs little. The corner check's return to step 4, below, finds the
+same.
+
+## The corner check
+
+Before anything is written, wac_lna simulates its designs on the schematic core: the 17 devices
+that `sizing.json` gives the schematic, the layout and LVS (M1 to M4, RB in rppd, Cin, Cex, Cout,
+the decoupling MIMs, the enable switch, its inverter and the pull-downs), each MIM with its
+bottom plate, in the bench network with IBIAS from a current source and EN at VDD. The check runs
+typ first and trims IBIAS there so that IDD, the current from VDD plus IBIAS, is the request; ff
+(cap bcs) and ss (cap wcs) follow with that IBIAS, as the sign-off benches hold it. Each design
+must hold S11 over f0·(1 ± 1.64%), NF and S21 at f0 at all three corners, against the rows of the
+locked limits file. Cex is picked again on the schematic, the least NF at ss among the seven grid
+points around step 4's pick that hold S11, and the window grows where the least lands on its edge.
+One deck a corner carries every design of a round, its sizes as parameters.
+
+The bias mirror is drawn per design. M3 takes the most whole fingers of M1's width that keep
+N = W1/W3 at 20 or more, so the core keeps at least 95% of the budget (design review R16), and M4
+the fingers nearest W2/N. The report prints, beside IDD at each corner, IDD at typ with three
+sigmas of the core current's mismatch, estimated from the kit's mismatch terms of M1 and M3 (VT
+through gm/ID, the mobility factor, L and W). `tests/mirror.test` holds that estimate against a
+30-sample ngspice Monte Carlo of the mirror and core: 6.68% against 6.87% simulated for the
+check run's core, 4.06% against 4.00% for the first cut's mirror.
+
+Where NF or S21 misses a row with M1 at J_OPT, step 4 runs again with M1 wider at the same
+current and M2 as it was: 1.41, 2, 2.83 and 4 times M1's fingers, then once more at the geometric
+means beside the best. The walk goes from the narrowest M1 and stops where NF at ss stops falling
+or S21 at ss starts to (R16). For the user's request (check run):
+
+| | M1 at J_OPT | x1.19 | x1.43 | x1.67 (kept) | x2.00 | x2.81 | x4.00 |
+|---|---|---|---|---|---|---|---|
+| M1 (x 1 um) | 21 | 25 | 30 | 35 | 42 | 59 | 84 |
+| J (mA/um) | 0.1364 | 0.1154 | 0.0968 | 0.0833 | 0.0682 | 0.0492 | 0.0341 |
+| mirror 1:N, M3 fingers | 21, 1 | 25, 1 | 30, 1 | 35, 1 | 21, 2 | 29.5, 2 | 21, 4 |
+| Cex (fF) | 251.7 | 251.7 | 251.7 | 251.7 | 317.7 | 317.7 | 317.7 |
+| core current at typ (mA) | 2.861 | 2.883 | 2.900 | 2.915 | 2.860 | 2.897 | 2.859 |
+| IDD at typ + 3 sigma (mA) | 3.47 | 3.51 | 3.55 | 3.59 | 3.47 | 3.53 | 3.44 |
+| NF typ / ff / ss (dB) | 2.77 / 2.14 / 3.64 | 2.64 / 2.06 / 3.40 | 2.52 / 1.98 / 3.18 | 2.43 / 1.92 / 3.03 | 2.27 / 1.76 / 2.87 | 2.11 / 1.65 / 2.61 | 1.98 / 1.56 / 2.41 |
+| S21 typ / ff / ss (dB) | 15.73 / 16.60 / 13.41 | 16.43 / 17.21 / 14.31 | 17.03 / 17.75 / 15.11 | 17.45 / 18.11 / 15.69 | 16.55 / 17.11 / 14.99 | 17.08 / 17.55 / 15.80 | 17.16 / 17.61 / 16.09 |
+| S11 worst typ / ff / ss (dB) | -20.1 / -13.2 / -12.0 | -20.0 / -13.6 / -12.3 | -19.9 / -14.1 / -12.7 | -19.7 / -14.6 / -13.0 | -21.2 / -15.5 / -14.0 | -20.8 / -16.8 / -14.8 | -20.6 / -18.6 / -15.9 |
+
+IDD reads 3.00 mA at every corner of every design (3.01 mA at ff for the widest). M1 at J_OPT
+misses NF by 0.14 dB at ss. The walk keeps M1 35 x 1 um at 0.083 mA/um, NF 3.03 dB at ss: at 42
+fingers S21 at ss falls by 0.70 dB, because the least NF there sits one Cex grid step higher and
+the mirror drops to 1:21. The wider M1 goes on lowering NF, to 2.41 dB at 84 fingers, and S21
+rises again; the rule as written stops at the first fall, and the tool follows it. The hand cut's
+40 x 1 um at 0.074 mA/um sits between the kept width and the next.
+
+At 2 mA (the same command with `-idd 2e-3`, check run) M1 at J_OPT, 14 x 1 um, misses NF at ss
+by 0.70 dB; NF keeps falling over the whole grid, and the walk keeps the widest, 56 x 1 um at
+0.0345 mA/um: NF 2.78 dB and S21 15.51 dB at ss. At 1.2 mA (a working-tree run after 7caf3d7)
+the walk stopped on an S21 dip at 21 x 1 um, still 0.25 dB over the NF row, while 36 x 1 um,
+tried on the way, held every row; the tool now keeps such a width and says why, the holding
+design of least NF at ss.
+
+A request that no width holds is refused in one line, after the designs tried are printed, with
+the least IDD that holds the rows: steps 1-4 and the check run again as requests at the IDD row's
+limit of 4 mA and then at four halvings of the ratio between the last miss and the least hold.
+At 0.6 mA (a working-tree run after 7caf3d7) the probes read 0.964 mA missing NF by 0.09 dB and
+1.085 mA holding, so the request is refused with "the least IDD that holds them is about
+1.09 mA". The widths move in steps, so a budget above the least found need not hold as well.
+
+### What the check changed
+
+- **More Cex (design review R2).** At `-q 60` the least NF at ss of step 4's grid lies at 200.2 fF,
+  whose S11 reads -7.81 dB at ff; on the schematic the least is at 317.7 fF with -8.82 dB at ff.
+  The check takes 800.6 fF and says so in a note on each design (check run). With Q = 10 the least
+  NF holds S11 and no Cex is added.
+- **CDCAS follows M2.** With the first cut's 25 um decoupling MIM on VCAS, the 50 mA request's
+  M2 of 1790 fingers saw a cascode gate of about 70 ohm at f0, and its S11 read -6.1 dB at typ on
+  the schematic while step 4's decks, with VCAS ideal, held it (a working-tree run before
+  e1b3906). CDCAS is now ten times M2's gate capacitance, and no smaller than 25 um: the 50 mA
+  request's is 124.2 um square, and its S11 reads -15.6 dB at worst (check run).
+- **The start-up window.** The check run's core needs one tau of its gate node before M1
+  conducts, and the tran bench's five-tau window left it marginal at ss (t_en read 2 us, "not
+  settled"); the window is now six taus (design review N5), and the core reads 0.073 us at ss.
+
+## The tool's core against the hand core
+
+We ran both cores through the sign-off's own benches on the schematic with
+
+    bash scripts/tool_core_compare.sh build/tool_core
+
+on a clean clone of commit 7caf3d7: the user's request through wac_lna into a folder, its
+schematic netlisted by xschem, and `signoff sim --schematic` on a copy of the sign-off
+configuration that points at that folder, beside the same benches on the committed core. The
+committed core's inductors were tuned on its extracted netlist, so its own sign-off figures after
+extraction are given too (*lna_core: sign-off after extraction*, the run of 8f83486).
+
+| row | committed core, extracted | committed core, schematic | wac_lna's core, schematic |
+|---|---|---|---|
+| S21 at ss (dB) | 13.17 | 13.07 | 15.85 |
+| S21 least of typ, ff, ss (dB) | 13.17 | 11.48 (ff) | 15.85 (ss) |
+| NF at ss (dB) | 3.10 | 2.78 | 2.99 |
+| NF at typ (dB) | | 2.29 | 2.42 |
+| S11 worst of typ, ff, ss (dB) | -12.49 (ff) | -7.70 (ff) | -12.80 (ff) |
+| IDD at typ (mA) | | 3.205 | 2.999 |
+| IDD under mismatch, 30 samples (mA) | 3.25-3.64 | 3.03-3.36 | 2.61-3.60 |
+| S21 under mismatch, 30 samples (dB) | 14.56-14.72 | 12.41-12.75 | 17.22-17.93 |
+| t_en at ss (us) | 0.047 | 0.054 | 0.073 |
+| power-down current at hot (uA) | 0.115 | 0.116 | 0.106 |
+| S12 worst (dB) | -33.24 | -38.84 | -39.60 |
+
+On the schematic the committed core misses S21 and S11 at ff: its inductors fit the extracted
+netlist. wac_lna's core holds every row there with margin on S21 (3.85 dB) and S11 (2.8 dB), and
+its NF at ss is 0.11 dB under the committed core's extracted figure. It is worse in three places:
+
+- **NF on the schematic**, by 0.21 dB at ss and 0.13 dB at typ against the committed core on the
+  same benches: its M1 is 35 x 1 um at 0.083 mA/um against 40 x 1 um at 0.074 mA/um, where the
+  walk stopped (above).
+- **IDD under mismatch**: a spread of 0.20 mA (sigma) against 0.089 mA, because its M3 is one
+  finger (1:35) against four (1:10); the worst sample is 3.60 mA against the 4 mA row.
+- **Start-up**, 0.073 us against 0.054 us at ss: RB with the gate node settles through 1/gm of the
+  one-finger M3 (tau_gate 27.7 ns against 22.4 ns).
+
+Extraction adds the wiring's capacitance and resistance, which moved the committed core's S11
+and S21 by several dB; the tool's core is checked after extraction with the regenerate work
+(signoff/pending, `wac_lna:*`).
 
 ## Steps 5-7: the inductors and Cout
 
@@ -404,25 +522,33 @@ user's request:
 | IDD | the request, IDD = core current·(N + 1)/N | 0.5% |
 | the pickers (Wf, Cex, the narrowest M2, the greatest) | unequal values in both orders, the first M2 holding; the least NF on either end of the Cex grid fails | exact |
 | the tool's own limits (the bisection's 0.3 V bracket, the sweep's f0 point to 1 ppm, four passes of the VDS loop, a negative Cex) | a case just inside and just outside each; the f0 point on the check deck's saved output, edited | exact |
+| the corner check's core | the xschem netlist of the schematic that wac_lna writes (`tests/lna.test` lna-check-4) | every device line, sizes included |
+| IDD and the mirror ratio at typ (corner check) | the sign-off's op bench in plain ngspice on the written netlist and bench values (lna-check-5) | 0.5% |
+| IDD under mismatch, the 3-sigma estimate | a 30-sample ngspice Monte Carlo of the mirror and core, at the check run's core and the first cut's mirror (`tests/mirror.test`) | sigma within 35% |
+| the rows, the walk, the mirror, the Cex window, the least IDD | rows at and just past each limit, NaN; NF and S21 in both orders, the best width at either end, an S21 dip; 19 and 20 fingers of M1; a least on the window's edge either side and on the grid's end; probes that miss and hold in turn (`tests/check.test`) | exact |
 
 ## Run time
 
-Whole-process figures of the study command, median of five runs after one warm-up, on a clean
-clone of 31d6e46, on this machine's 8 cores and pinned to processors 0 and 1 (`taskset -c 0,1`);
-CPU is user plus system time. "First" runs begin with an empty `-out`, so the tool characterises
-sg13_lv_nmos at typ and 2.44 GHz three times: at M1's 0.50 V for both finger widths, and at M2's
-0.70 V; "again" runs find those characterisations in `-out`'s `char/` folder.
+Whole-process figures of the study command with the corner check, median of three runs, on a
+clean clone of 7caf3d7, on this machine's 8 cores and pinned to processors 0 and 1
+(`taskset -c 0,1`), with nothing else running; CPU is user plus system time. "First" runs begin
+with an empty `-out`, so the tool characterises sg13_lv_nmos at typ and 2.44 GHz three times: at
+M1's 0.50 V for both finger widths, and at M2's 0.70 V; "again" runs find those in `-out`'s
+`char/` folder.
 
 | run | cores | wall | CPU |
 |---|---|---|---|
-| first | 8 | 17.0 s | 22.1 s |
-| again | 8 | 11.1 s | 16.7 s |
-| first | 2 | 17.4 s | 21.1 s |
-| again | 2 | 12.0 s | 16.1 s |
+| first | 8 | 30.3 s | 41.6 s |
+| again | 8 | 25.4 s | 36.3 s |
+| first | 2 | 27.2 s | 36.8 s |
+| again | 2 | 22.1 s | 31.3 s |
 
-The stages run one after another (the characterisations, the headroom at three corners side by
-side, the LM sweep, M2's characterisation, the Y parameters, the bias and the check at three
-corners side by side, the LM rule), so two cores cost little. Steps 5-7 themselves are network
-algebra in Tcl; they cost M2's characterisation (about 3 s) and the longer check decks, which now
-print S11 and S21 over the whole sweep. The budget for a whole request is 45 s on 2 cores
-(design review R15); the corner check is still to come.
+The three runs of each kind spread by up to 25% (23.96 to 31.71 s for the first run on 8
+cores), more than the two core counts differ. The stages run one after another, and only the
+decks of a stage's corners run side by side, so two cores cost little; the budget for a request
+is 45 s on 2 cores (design review R15). Before the corner check the same command took 17.4 s
+first and 12.0 s again on 2 cores (a clean clone of 31d6e46). The corner check's rounds are
+the first width's seven Cex, the four coarse widths and the two refinements, each with a typ
+deck that trims IBIAS and the ff and ss decks after it. A request refused for its budget runs
+the whole sizing five more times for the least IDD: 0.6 mA took 118 s on 8 cores (a
+working-tree run after 7caf3d7).
