@@ -67,7 +67,6 @@ namespace eval ::wac::lna {
     variable sweep_points 33
     variable sweep_center 15
     variable band_half 4
-    variable s11_max_db -10.0
 }
 
 proc ::wac::lna::Fail {message} {
@@ -704,7 +703,7 @@ proc ::wac::lna::PhaseB {ctx designs tag} {
         foreach c [dict keys $corners] {
             dict set design check $c [CheckFigures [dict get $figures check_${tag}_$c] $d $net "phase B at $c" $ratio]
         }
-        dict set design pass [S11Holds [lmap c [dict keys $corners] {dict get $design check $c s11_db}]]
+        dict set design pass [S11Holds [lmap c [dict keys $corners] {dict get $design check $c s11_db}] [dict get $limits s11_max]]
         lappend checked $design
         incr d
     }
@@ -759,11 +758,10 @@ proc ::wac::lna::CheckFigures {f d net label {ratio ""}} {
         idd_a [expr {$id * (1.0 + 1.0 / $ratio)}]]
 }
 
-# every corner; a NaN fails
-proc ::wac::lna::S11Holds {s11s} {
-    variable s11_max_db
+# every corner at the S11 row's LIMIT; a NaN fails
+proc ::wac::lna::S11Holds {s11s limit} {
     foreach s11 $s11s {
-        if {!($s11 <= $s11_max_db)} {return 0}
+        if {!($s11 <= $limit)} {return 0}
     }
     return 1
 }

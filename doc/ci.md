@@ -7,6 +7,26 @@ once four blocks sign off). CPU time is user plus system time of the whole proce
 prints it for the sign-off step with bash's `time` keyword. Every ngspice run has `set
 num_threads=1` (design review R9).
 
+## Runs of commit 19012d2
+
+Commit 19012d2 added wac_lna's corner check: `make test` now sizes eleven requests side by side
+in `tests/lna.test` (the 1 GHz, 2 mA and 0.6 mA requests are new and `-q 60` took the place of `-q 20`; 0.6 mA runs the least IDD
+search, five more sizings), the pure tests of the check in `tests/check.test` and the 62-run
+mismatch comparison of `tests/mirror.test`; `tests/lna.test` also builds the layout from two of
+the tool's sizings. Both runs were on clean clones in /work with an empty HOME and nothing else
+on the machine.
+
+| run | cores | wall | CPU | result |
+|---|---|---|---|---|
+| `.ci/run` | 8 | 7 min 29 s (449 s) | 24 min 21 s (1461 s) | exit 0, SIGNOFF PASS |
+| its `make test` step | 8 | 296 s | | tcltest 364 of 364 in 188 s, pytest 142 passed in 107 s |
+| its `signoff run` step | 8 | 2 min 10 s (130 s) | 11 min 0 s (660 s) | spec 70 s, faults 58 s |
+| `.ci/run` under `taskset -c 0,1` | 2 | 11 min 39 s (699 s) | 18 min 30 s (1110 s) | exit 0, SIGNOFF PASS |
+| its `make test` step | 2 | 370 s | | tcltest 364 of 364 in 274 s, pytest 142 passed in 95 s |
+| its `signoff run` step | 2 | 4 min 55 s (295 s) | 7 min 57 s (477 s) | spec 182 s, faults 112 s |
+
+    git clone -q /work/main /work/ci_wfXO/p && cd /work/ci_wfXO/p && HOME=$(mktemp -d) bash .ci/run
+
 ## Run of commit a28873d
 
 Commit a28873d brought the documents and comments to the team's style and added seven quick
