@@ -9,12 +9,12 @@ num_threads=1` (design review R9).
 
 ## Runs of commit 19012d2
 
-Commit 19012d2 added wac_lna's corner check: `make test` now sizes eleven requests side by side
-in `tests/lna.test` (the 1 GHz, 2 mA and 0.6 mA requests are new and `-q 60` took the place of `-q 20`; 0.6 mA runs the least IDD
-search, five more sizings), the pure tests of the check in `tests/check.test` and the 62-run
-mismatch comparison of `tests/mirror.test`; `tests/lna.test` also builds the layout from two of
-the tool's sizings. Both runs were on clean clones in /work with an empty HOME and nothing else
-on the machine.
+Commit 19012d2 added wac_lna's corner check: `make test` now sizes eleven requests side by side in
+`tests/lna.test` (the 1 GHz, 2 mA and 0.6 mA requests are new and `-q 60` took the place of `-q
+20`; 0.6 mA runs the least IDD search, five more sizings), the pure tests of the check in
+`tests/check.test` and the 62-run mismatch comparison of `tests/mirror.test`; `tests/lna.test`
+also builds the layout from two of the tool's sizings. Both runs were on clean clones in /work
+with an empty HOME and nothing else on the machine.
 
 | run | cores | wall | CPU | result |
 |---|---|---|---|---|
