@@ -39,7 +39,7 @@ benches:
 
 # SPICE netlist of the schematic, written by xschem -n (built, not committed)
 netlist: netlist/$(NAME).spice
-netlist/$(NAME).spice: xschem/$(NAME).sch xschem/$(NAME).sym scripts/xschem_netlist.sh
+netlist/$(NAME).spice: xschem/$(NAME).sch xschem/$(NAME).sym scripts/xschem_netlist.sh scripts/xschem_setup.sh
 	bash scripts/xschem_netlist.sh xschem/$(NAME).sch netlist
 
 # GDS from the KLayout Python layout with the kit's SG13_dev PCells (built, never committed)

@@ -12,31 +12,15 @@ fail() { echo "xschem_netlist: $*" >&2; [ -z "$netlist" ] || rm -f "$netlist"; e
 [ $# -eq 2 ] || usage
 sch=$1
 outdir=$2
-[ -f "$sch" ] || fail "no such schematic: $sch"
-case "$sch" in *.sch) ;; *) fail "not an xschem schematic (.sch): $sch" ;; esac
-command -v xschem >/dev/null || fail "xschem is not on PATH"
-command -v tclsh >/dev/null || fail "tclsh is not on PATH"
-
-# The machine's environment sets PDK=sky130A; the schematic needs the IHP kit.
-export PDK=ihp-sg13g2
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
-[ -f "$rcfile" ] || fail "the kit's xschemrc is missing: $rcfile"
+. "$(dirname "$0")/xschem_setup.sh"
 
 # output paths
 name=$(basename "$sch" .sch)
 mkdir -p "$outdir"
-sch_abs=$(cd "$(dirname "$sch")" && pwd)/$(basename "$sch")
 out_abs=$(cd "$outdir" && pwd)
 netlist=$out_abs/$name.spice
 log=$out_abs/$name.xschem.log
 rm -f "$netlist" "$log"
-
-# Run xschem with a fresh HOME holding an empty .xschem folder: without one it exits 1 and writes
-# no netlist, and a fresh HOME keeps a user's own xschemrc out of the netlist.
-xhome=$(mktemp -d)
-trap 'rm -rf "$xhome"' EXIT
-mkdir -p "$xhome/.xschem"
 
 # undo_type memory: without it, some of many xschem runs started in one second fail.
 # top_is_subckt: the top level is written as .subckt NAME PORTS ... .ends.

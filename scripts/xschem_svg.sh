@@ -11,27 +11,12 @@ fail() { echo "xschem_svg: $*" >&2; [ -z "$svg" ] || rm -f "$svg"; exit 1; }
 [ $# -eq 2 ] || usage
 sch=$1
 out=$2
-[ -f "$sch" ] || fail "no such schematic: $sch"
-case "$sch" in *.sch) ;; *) fail "not an xschem schematic (.sch): $sch" ;; esac
-command -v xschem >/dev/null || fail "xschem is not on PATH"
-command -v tclsh >/dev/null || fail "tclsh is not on PATH"
+. "$(dirname "$0")/xschem_setup.sh"
 
-# The machine's environment sets PDK=sky130A; the schematic needs the IHP kit.
-export PDK=ihp-sg13g2
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
-[ -f "$rcfile" ] || fail "the kit's xschemrc is missing: $rcfile"
-
-sch_abs=$(cd "$(dirname "$sch")" && pwd)/$(basename "$sch")
 mkdir -p "$(dirname "$out")"
 svg=$(cd "$(dirname "$out")" && pwd)/$(basename "$out")
 rm -f "$svg"
 
-# A fresh HOME with an empty .xschem, as for the netlist: without it xschem exits 1, and it keeps
-# a user's own xschemrc out of the view.
-xhome=$(mktemp -d)
-trap 'rm -rf "$xhome"' EXIT
-mkdir -p "$xhome/.xschem"
 raw=$xhome/raw.svg
 log=$xhome/xschem.log
 

@@ -22,7 +22,7 @@ test check-limits-2 {a limits file without the nf row, or with S21 in another un
     list [error_of {::wac::lna::Limits [file join $root tests cases limits_no_nf.toml]}] \
         [error_of {::wac::lna::Limits [file join $root tests cases limits_s21_unit.toml]}] \
         [string match "wac_lna: limits file *: no such file" [error_of {::wac::lna::Limits [file join $root tests cases none.toml]}]]
-} -match glob -result {{wac_lna: limits file */limits_no_nf.toml: no spec row nf} {wac_lna: limits file */limits_s21_unit.toml: the s21 row needs a number as its min in dB, not "12" in "mdB"} 1}
+} -match glob -result {{wac_lna: limits file */limits_no_nf.toml: no spec row of nf} {wac_lna: limits file */limits_s21_unit.toml: the s21 row needs a number as its min in dB, not "12" in "mdB"} 1}
 
 proc checked {s11 nf s21} {
     dict create corner [dict create ss [dict create s11_db $s11 nf_db $nf s21_db $s21]]

@@ -226,17 +226,9 @@ proc ::wac::benches::step_window {taus limit} {
 # t_en row's max, in s
 proc ::wac::benches::t_en_limit {path} {
     variable t_en_figure
-    if {[catch {::wac::kit::limits_tables $path spec} rows]} {
-        return -code error -errorcode {WAC BENCHES} $rows
+    if {[catch {::wac::kit::spec_row $path figure $t_en_figure} row]} {
+        return -code error -errorcode {WAC BENCHES} $row
     }
-    set found [lmap row $rows {
-        expr {[dict exists $row figure] && [dict get $row figure] eq $t_en_figure ? $row : [continue]}
-    }]
-    if {[llength $found] != 1} {
-        return -code error -errorcode {WAC BENCHES} \
-            "limits file $path: [expr {[llength $found] ? "more than one" : "no"}] spec row of $t_en_figure"
-    }
-    set row [lindex $found 0]
     set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
     set max [expr {[dict exists $row max] ? [dict get $row max] : ""}]
     if {$unit ne "us"} {

@@ -277,6 +277,18 @@ proc ::wac::kit::limits_tables {path kind} {
     return $rows
 }
 
+# the one spec row whose KEY is VALUE
+proc ::wac::kit::spec_row {path key value} {
+    set found [lmap row [limits_tables $path spec] {
+        expr {[dict exists $row $key] && [dict get $row $key] eq $value ? $row : [continue]}
+    }]
+    if {[llength $found] != 1} {
+        return -code error -errorcode {WAC KIT} \
+            "limits file $path: [expr {[llength $found] ? "more than one" : "no"}] spec row of $value"
+    }
+    return [lindex $found 0]
+}
+
 proc ::wac::kit::limits_corners {path} {
     set corners [dict create]
     foreach row [limits_tables $path corner] {

@@ -1,8 +1,6 @@
-# wacsizer: wac_lna's corner check (step 6) and its return to step 4. A design is simulated on
-# the schematic core, bias mirror and enable switches included, at typ, ff (cap bcs) and ss
-# (cap wcs), with IBIAS trimmed at typ so that IDD is the request. Where NF or S21 misses at ss,
-# step 4 runs again with M1 wider at the same current (R16); where no width holds the rows, the
-# least IDD that does is searched for and the request is refused.
+# wacsizer: wac_lna's corner check (step 6) on the schematic core at typ, ff and ss, IBIAS
+# trimmed at typ for IDD = the request. Where NF or S21 misses, step 4 runs again with M1 wider
+# at the same current (R16); where no width holds, the request is refused with the least IDD.
 
 namespace eval ::wac::lna {
     # bias mirror 1:N, N at least 20: the core keeps 95% of the budget (R16)
@@ -41,14 +39,9 @@ namespace eval ::wac::lna {
 proc ::wac::lna::Limits {{path ""}} {
     variable limits_path
     if {$path eq ""} {set path $limits_path}
-    if {[catch {::wac::kit::limits_tables $path spec} rows]} {Fail $rows}
     set out [dict create]
     foreach {name bound unit key} {s11 max dB s11_max nf max dB nf_max s21 min dB s21_min idd max mA idd_max idd_mc max mA idd_mc_max} {
-        set found [lmap row $rows {expr {[dict exists $row name] && [dict get $row name] eq $name ? $row : [continue]}}]
-        if {[llength $found] != 1} {
-            Fail "limits file $path: [expr {[llength $found] ? "more than one" : "no"}] spec row $name"
-        }
-        set row [lindex $found 0]
+        if {[catch {::wac::kit::spec_row $path name $name} row]} {Fail $row}
         set value [expr {[dict exists $row $bound] ? [dict get $row $bound] : ""}]
         set got [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         if {![::wac::kit::IsFinite $value] || $got ne $unit} {
@@ -203,11 +196,9 @@ proc ::wac::lna::SchematicParams {design} {
         p_cdcas_s [Num [dict get $design cdcas_s]] p_ibias [Num [dict get $design ibias]]]
 }
 
-# The corner check's deck: the schematic core, its sizes as parameters, in the bench network,
-# IBIAS from a current source and EN at VDD. The operating point starts from a nodeset: from
-# zero the mirror and enable nodes need gmin stepping, which doubles the run. TRIM, where
-# given, is the IDD that each design's IBIAS is scaled to from a first operating point; the
-# mirror is linear enough that one step lands within 0.1%.
+# The schematic core in the bench network, IBIAS from a source, EN at VDD. A nodeset starts the
+# operating point: from zero, gmin stepping doubles the run. TRIM scales IBIAS for IDD = TRIM in
+# one step from a first operating point; the mirror is linear enough to land within 0.1%.
 proc ::wac::lna::SchematicDeck {net spec designs dev {trim ""}} {
     variable ports
     set first [lindex $designs 0]
@@ -371,10 +362,9 @@ proc ::wac::lna::DecouplingSide {ctx nf2 icore} {
     return [expr {max(25.0, $side)}]
 }
 
-# Step 4 again at each M1 of NF1S, M2 held at NF2, on the schematic core: the Cex grid from
-# CENTRE - cex_window to CENTRE + cex_window, widened by as much again where the least NF at
-# ss lands on the window's edge. Each width gets its pick, the least NF at ss of the designs
-# that hold S11 at every corner, or a reason it has none.
+# Step 4 on the schematic core at each M1 of NF1S, M2 held: Cex within cex_window of CENTRE,
+# widened where the least NF at ss lands on an edge. Each width gets its pick (the least NF of
+# the designs that hold S11 at every corner) or the reason it has none.
 proc ::wac::lna::ExploreWidths {ctx nf1s nf2 centre tag} {
     variable cex_grid
     variable cex_window
@@ -574,10 +564,9 @@ proc ::wac::lna::Probe {ctx idd tag} {
     return [dict create idd $idd design $chosen misses [Misses $chosen [dict get $ctx limits]]]
 }
 
-# The least IDD: a probe at the IDD row's limit (twice the request where the request is over
-# it), then four halvings of the ratio between the last miss and the least hold. Widths move
-# in steps and the walk can stop on an S21 dip, so the rows need not hold at every budget above
-# the least found. Returns the probes in order of IDD and the least that held, or "".
+# A probe at the IDD row's limit (twice a request above it), then halvings of the ratio between
+# the last miss and the least hold. Widths move in steps, so a budget above the least found need
+# not hold. Returns the probes by IDD and the least that held, or "".
 proc ::wac::lna::LeastIdd {ctx} {
     variable least_halvings
     set low [dict get $ctx idd]

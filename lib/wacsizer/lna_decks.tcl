@@ -333,6 +333,148 @@ proc ::wac::lna::LmDeck {net spec nf nf2 lms j dev} {
     return [Close $deck]
 }
 
+# ---- the designs' runs ----
+
+proc ::wac::lna::Bias {net corners names designs dev data f0 base tag} {
+    # one bias deck a corner
+    set jobs {}
+    set jobs_centres [lmap d $designs {dict create}]
+    foreach c $names {
+        set source [expr {[dict exists $data corners $c] ? $c : [dict get $net corner]}]
+        set list [lmap d $designs {dict set d vg_est [dict get [At $data $source $f0 [dict get $d j_ma_um]] vgs_v]}]
+        set jobs_centres [lmap centres $jobs_centres d $list {dict set centres $c [dict get $d vg_est]}]
+        lappend jobs [list bias_${tag}_$c [BiasDeck $net [dict get $corners $c] $list $dev]]
+    }
+    set figures [Simulate $base $jobs]
+
+    # check each gate voltage
+    set out {}
+    set k 0
+    foreach design $designs {
+        foreach c $names {
+            set f [dict get $figures bias_${tag}_$c]
+            set vg [Get $f "vg\[$k\]" "bias at $c"]
+            EdgeCheck $vg [dict get [lindex $jobs_centres $k] $c] "bias at $c, [dict get $design label]"
+            dict set design vg,$c $vg
+        }
+        lappend out $design
+        incr k
+    }
+    return $out
+}
+
+# Phase A solves on the core's own ngspice Y parameters at the sizing corner, SRC and DRN at
+# their DC levels without LS and LD; kept beside as "refined", it never replaces the values of
+# SizeNetwork. Phase B checks every corner, biased again with the DC drops of LS and LD.
+proc ::wac::lna::PhaseA {ctx designs tag} {
+    dict with ctx {}
+    set dev [dict get $opts -dev]
+    set corner [dict get $opts -corner]
+    set f0 [dict get $net f0]
+    set designs [Bias $net $corners [list $corner] $designs $dev $data $f0 $base a$tag]
+    set list [lmap d $designs {dict set d vg [dict get $d vg,$corner]}]
+    set f [dict get [Simulate $base [list [list match_$tag [MatchDeck $net [dict get $corners $corner] $list $dev]]]] match_$tag]
+    set out {}
+    set d 0
+    foreach design $designs {
+        set y [dict create]
+        foreach i {1 2 3} {
+            foreach j {1 2 3} {
+                dict set y $i,$j [Cx [Get $f "y_re\[$d,$i,$j\]" "phase A"] [Get $f "y_im\[$d,$i,$j\]" "phase A"]]
+            }
+        }
+        set n [dict replace $net rg [dict get $design rg]]
+        dict set design refined [RefinedSolve $y [Get $f "gm\[$d\]" "phase A"] [dict get $design cin] $n]
+        dict set design y_spice $y
+        lappend out $design
+        incr d
+    }
+    return $out
+}
+
+proc ::wac::lna::PhaseB {ctx designs tag} {
+    dict with ctx {}
+    set dev [dict get $opts -dev]
+    set f0 [dict get $net f0]
+    set out [Bias $net $corners [dict keys $corners] $designs $dev $data $f0 $base b$tag]
+    set jobs {}
+    foreach c [dict keys $corners] {
+        set list [lmap d $out {dict set d vg [dict get $d vg,$c]}]
+        lappend jobs [list check_${tag}_$c [CheckDeck $net [dict get $corners $c] $list $dev]]
+    }
+    set figures [Simulate $base $jobs]
+
+    # figures and S11 rule
+    set checked {}
+    set d 0
+    foreach design $out {
+        set ratio [expr {[dict exists $design mirror] ? [dict get $design mirror ratio] : ""}]
+        foreach c [dict keys $corners] {
+            dict set design check $c [CheckFigures [dict get $figures check_${tag}_$c] $d $net "phase B at $c" $ratio]
+        }
+        dict set design pass [S11Holds [lmap c [dict keys $corners] {dict get $design check $c s11_db}] [dict get $limits s11_max]]
+        lappend checked $design
+        incr d
+    }
+    return $checked
+}
+
+# The refined solve is printed beside, never written: a failure leaves status failed with its
+# reason and never stops the request (R21).
+proc ::wac::lna::RefinedSolve {y gm cin net} {
+    if {[catch {Match $y $gm $cin $net} match]} {
+        return [dict create status failed reason [regsub {^wac_lna: } $match {}]]
+    }
+    return $match
+}
+
+# The sweep's centre point must be f0 to within 1 ppm. NF is taken behind a noiseless source
+# and referred to 290 K; IDD adds the bias branch of a mirror 1:RATIO.
+proc ::wac::lna::CheckFigures {f d net label {ratio ""}} {
+    variable sweep_center
+    variable band_half
+    variable mirror_ratio
+    if {$ratio eq ""} {set ratio $mirror_ratio}
+    set f0 [dict get $net f0]
+    if {abs([Get $f "f0\[$d\]" $label] / $f0 - 1.0) > 1e-6} {
+        Fail "$label: the sweep's point $sweep_center is not f0"
+    }
+
+    # S11 over the band
+    set s11 {}
+    for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
+        lappend s11 [Get $f "s11\[$d,$k\]" $label]
+    }
+    set factor [::wac::noise::factor [Get $f "nz\[$d\]" $label] [dict get $net z0]]
+    set id [Get $f "id\[$d\]" $label]
+    variable sweep_points
+
+    # ZIN and S21 sweep
+    set zin {}
+    set s21 {}
+    for {set k 0} {$k < $sweep_points} {incr k} {
+        set gamma [Cx [Get $f "s11re\[$d,$k\]" $label] [Get $f "s11im\[$d,$k\]" $label]]
+        lappend zin [Mul [Cx [dict get $net z0]] [Div [Add [Cx 1.0] $gamma] [Sub [Cx 1.0] $gamma]]]
+        lappend s21 [Get $f "s21sw\[$d,$k\]" $label]
+    }
+    set peak [Greatest $s21]
+    return [dict create zin $zin s21_sweep_db $s21 \
+        f_s21_peak [lindex [SweepFreqs $f0] $peak] \
+        s11_db [lindex $s11 [Greatest $s11]] s11_f0_db [lindex $s11 $band_half] s11_band_db $s11 \
+        s21_db [Get $f "s21\[$d\]" $label] s21_ac_db [Get $f "s21ac\[$d\]" $label] \
+        vds1 [Get $f "vds1\[$d\]" $label] vdsat1 [Get $f "vdsat1\[$d\]" $label] \
+        nf_db [::wac::noise::nf_db $factor] \
+        idd_a [expr {$id * (1.0 + 1.0 / $ratio)}]]
+}
+
+# every corner at the S11 row's LIMIT; a NaN fails
+proc ::wac::lna::S11Holds {s11s limit} {
+    foreach s11 $s11s {
+        if {!($s11 <= $limit)} {return 0}
+    }
+    return 1
+}
+
 # ---- runs ----
 
 # run decks side by side

@@ -39,12 +39,9 @@ namespace eval ::wac::schematic {
     variable row_pitch 320
     variable stub 20
 
-    # The drawings, by cell. devices: name -> type, x, y, rotation, flip, and the offset and
-    # alignment (l, r or c) of its text. ports: name -> x, y, rotation, flip.
-    # wires: from, to, the corners between them, and where the net's name goes when no port
-    # names it: {x y flip} for a wire label there, a pin for a label on its stub, or nothing for
-    # a label on the stub of the first pin. An end is DEVICE.pin or @PORT; a corner is {x y} or
-    # {END dx dy}, that end's place moved by dx, dy.
+    # Drawings by cell. devices: type x y rotation flip, text offset and alignment (l r c).
+    # wires: two ends (DEVICE.pin or @PORT), corners ({x y} or {END dx dy}), and the net's label
+    # where no port names it ({x y flip}, a pin's stub, or by default the first pin's stub).
     variable drawings [dict create lna_core [dict create \
         title {100 -60} \
         spare {100 1340} \
