@@ -1,7 +1,7 @@
 Design review
 =============
 
-wacsizer has been through six reviews. This table keeps one row for each finding: the failing
+wacsizer has been through seven reviews. This table keeps one row for each finding: the failing
 case in a sentence, its severity, the fix and the test or run that covers it. Every finding was
 accepted and the plan changed to meet it; no requirement or limit was eased.
 
@@ -35,6 +35,12 @@ accepted and the plan changed to meet it; no requirement or limit was eased.
      - steps 1-7 run on ten requests the project had not seen, each design rebuilt in a deck
        written apart from the project, the product changed to see which tests still passed, the
        start-up bench probed with slow-bias plants, the sign-off benches run with the kit's RF card
+   * - the corner check
+     - R29-R33, T10
+     - 37 requests the project had not seen through wac_lna with the check; the tool's core for
+       the user's request laid out, extracted and signed off, run at the crossings; the check's
+       code changed to see which tests still passed; the documents read as a new colleague reads
+       them
    * - the next-release plan
      - N1-N5
      - N5 has its row here with lna_core's sign-off budget; N1-N4 belong to blocks not begun and
@@ -55,7 +61,11 @@ will build it:
 - closure work: *lna_core closure: the CS-width faults, the corner crossings, IIP3 and the mirror
   after extraction*;
 - cases work: *The sizing cases over 1-6 GHz and the scikit-rf cross-check*;
-- wac_signoff work: *wac_signoff, the demo and the two README commands*.
+- wac_signoff work: *wac_signoff, the demo and the two README commands*;
+- regenerate work: *Step 5 after extraction in the tool, and lna_core regenerated from the
+  user's command*;
+- documents work: *The review table as a short table, documents true of the tree, a schematic
+  that shows what lies outside the cell, and the comparison script at other frequencies*.
 
 .. list-table::
    :header-rows: 1
@@ -247,9 +257,9 @@ will build it:
        (``tests/check.test`` check-mirror-1 to -3, check-sigma-1; ``tests/mirror.test`` against
        a 30-sample ngspice Monte Carlo); the user's request keeps a core of at least 2.85 mA
        (``tests/lna.test`` lna-check-1); a 2 mA request holds the rows or prints the least IDD
-       (lna-idd2-1; the search itself in check-leastidd-1 and -2); the check at the crossings:
-       ``review:R16`` (closure work)
-     - built but for the crossings
+       (lna-idd2-1; the search itself in check-leastidd-1 and -2); the check runs the
+       crossings, ss at 1.14 V and 125 C among them (R30, ``tests/check.test`` check-corners-1)
+     - built
    * - R17
      - requests at 1.10 and 1.15 V (2.5-3 mA) stop at step 4: with M1 at J_OPT, VDSsat1 is about
        0.36 V at ss and no M2 up to 6 x M1 holds the headroom
@@ -471,4 +481,63 @@ will build it:
      - ``scripts/layout_race.sh 8 6`` (a study run outside CI): 6 and 5 of 48 builds failed on
        clones of 2c79c4b, 0 of 48 (and 0 of 240 over 30 rounds) with the change of 5edcc4a;
        doc/ci.md, section Layout builds at once; ``tests/py/test_layout_race.py``
+     - built
+   * - R29
+     - the tool's core for the user's request, laid out and extracted as sized, fails the
+       sign-off: S11 -8.46 dB at ss and the S21 peak at 2.30 GHz; the input resonance falls by
+       120 MHz and the output's by 160 MHz
+     - high
+     - step 5 after extraction is part of the tool's flow; the committed core is regenerated
+       through it
+     - ``review:R29`` (regenerate work)
+     - not built
+   * - R30
+     - the width walk stopped on a 0.70 dB S21 dip at 42 fingers and kept 35, the narrowest
+       margin; after extraction that core read NF 3.503 dB at ss, 1.14 V, 125 C and S11 above
+       -10 dB at the bcs crossings
+     - high
+     - the check runs the locked corners and eight crossings; the walk runs for every request
+       in sqrt(2) steps while the smallest margin grows, up to eight times, and keeps the
+       largest smallest margin; LG is placed for the largest smallest S11 margin over every
+       corner
+     - ``tests/check.test`` check-walk-1 to -5, check-margin-1 and -2, check-corners-1 and -2,
+       check-widths-1; ``tests/lna.test`` lna-check-2, lna-place-1 and -2; the extracted pass
+       with the same rule: ``review:R29``
+     - built
+   * - R31
+     - eight of 37 requests read "all hold" at 4.03-5.00 mA against the 4 mA row; eight more
+       read IDD + 3 sigma 4.09-4.63 mA against idd_mc, unchecked
+     - high
+     - IDD at every corner and IDD + 3 sigma are checked rows; a budget that breaks either is
+       lowered to the largest that holds both, and the report says so
+     - ``tests/check.test`` check-idd-1 to -3, check-budget-1; ``tests/lna.test`` lna-budget-1
+       (5 mA and 4 mA), lna-check-1
+     - built
+   * - R32
+     - the check and ``signoff sim --schematic`` read S11 -14.6 against -12.80 dB at ff and
+       -13.0 against -14.76 dB at ss on the same schematic
+     - medium
+     - a second simulation names each term: CIN's bottom plate on G1 (10.6 fF), which the
+       extracted core holds and the schematic netlist lacks, accounts for all of it
+     - ``bash scripts/check_bench_terms.sh`` (a study run outside CI), table in doc/lna_study.md;
+       ``tests/py/test_check_bench_terms.py``
+     - built
+   * - R33
+     - ``scripts/tool_core_compare.sh`` runs the 2.44 GHz benches on requests at 1.06 and
+       5.8 GHz and then crashes on them
+     - low
+     - refuse a request whose f0 is not the benches' in one line
+     - ``review:R33`` (documents work)
+     - not built
+   * - T10
+     - four mutations of the check pass every test (S11Misses with <, WalkRow reading ff, IDD
+       - 3 sigma, the two-nets check probing one end); six tests compare the tool with itself
+     - medium
+     - a case with hand-set figures for each mutation, each mutation a deliberate test-bug
+       patch; the six tests rewritten with expected values written out; lna.test's requests
+       run with a job count
+     - ``tests/mutations/*.patch`` applied to a copy by ``tests/py/test_mutations.py``
+       (check-misses-3; check-margin-1, where WalkRow's mutation now reads ff for every
+       corner of the margin; check-idd-3; schematic-check-7); lna-check-1 and -2,
+       lna-least-1, lna-idd2-1, lna-run-7, schematic-netlist-3 rewritten
      - built

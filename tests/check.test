@@ -1,5 +1,5 @@
-# Tests of lib/wacsizer/lna_check.tcl without a simulation: the rows, the mirror, the walk of the
-# return to step 4, the Cex window and the least IDD search.
+# Tests of lib/wacsizer/lna_check.tcl without a simulation: the rows, the margins, the crossings,
+# the mirror, the walk of the return to step 4, LG's placement, the Cex window and the least IDD.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -28,21 +28,164 @@ proc checked {s11 nf s21} {
     dict create corner [dict create ss [dict create s11_db $s11 nf_db $nf s21_db $s21]]
 }
 
-test check-misses-1 {each row at its limit holds and just past it misses; NaN misses} -body {
+test check-misses-1 {each RF row at its limit holds and just past it misses; NaN misses} -body {
     set limits [::wac::lna::Limits]
-    list [::wac::lna::Misses [checked -10.0 3.5 12.0] $limits] \
-        [::wac::lna::Misses [checked -9.99 3.5 12.0] $limits] \
-        [::wac::lna::Misses [checked -10.0 3.51 12.0] $limits] \
-        [::wac::lna::Misses [checked -10.0 3.5 11.99] $limits] \
-        [::wac::lna::Misses [checked NaN NaN NaN] $limits]
+    list [::wac::lna::RfMisses [checked -10.0 3.5 12.0] $limits] \
+        [::wac::lna::RfMisses [checked -9.99 3.5 12.0] $limits] \
+        [::wac::lna::RfMisses [checked -10.0 3.51 12.0] $limits] \
+        [::wac::lna::RfMisses [checked -10.0 3.5 11.99] $limits] \
+        [::wac::lna::RfMisses [checked NaN NaN NaN] $limits]
 } -result {{} {{S11 -9.99 dB at ss}} {{NF 3.51 dB at ss}} {{S21 11.99 dB at ss}} {{S11 NaN dB at ss} {NF NaN dB at ss} {S21 NaN dB at ss}}}
 
-test check-misses-2 {the rows asked for, and S11 alone by corner} -body {
+test check-misses-2 {the RF rows by corner, and S11 alone by corner} -body {
     set limits [::wac::lna::Limits]
-    set d [dict create corner [dict create typ [dict create s11_db -9.0 nf_db 2.0 s21_db 15.0] \
-        ss [dict create s11_db -12.0 nf_db 3.6 s21_db 11.0]]]
-    list [::wac::lna::RowMisses $d $limits {nf s21}] [::wac::lna::S11Misses $d $limits]
-} -result {{{NF 3.60 dB at ss} {S21 11.00 dB at ss}} typ}
+    set d [dict create label x mc [dict create idd_a 3.5e-3] corner [dict create \
+        typ [dict create s11_db -9.0 nf_db 2.0 s21_db 15.0 idd_a 3e-3] \
+        ss [dict create s11_db -12.0 nf_db 3.6 s21_db 11.0 idd_a 3e-3]]]
+    list [::wac::lna::RfMisses $d $limits] [::wac::lna::S11Misses $d $limits]
+} -result {{{S11 -9.00 dB at typ} {NF 3.60 dB at ss} {S21 11.00 dB at ss}} typ}
+
+# S11 at exactly the limit holds: -10.0 dB at typ, -9.99 at ff, -10.01 at ss is ff alone. A
+# strict < would add typ.
+test check-misses-3 {S11 by corner: the limit itself holds, just past it at ff misses, just inside at ss holds} -body {
+    set d [dict create corner [dict create typ [dict create s11_db -10.0] ff [dict create s11_db -9.99] ss [dict create s11_db -10.01]]]
+    ::wac::lna::S11Misses $d [::wac::lna::Limits]
+} -result {ff}
+
+# The IDD rows (R31): IDD at every corner against the idd row, IDD + 3 sigma against idd_mc.
+proc idd_design {typ ff mc} {
+    dict create label x mc [dict create idd_a $mc] corner [dict create \
+        typ [dict create s11_db -15.0 nf_db 2.0 s21_db 15.0 idd_a $typ] \
+        ff [dict create s11_db -15.0 nf_db 2.0 s21_db 15.0 idd_a $ff]]
+}
+
+test check-idd-1 {IDD and IDD + 3 sigma at 4 mA hold, 4.001 mA misses, at either corner; NaN misses} -body {
+    set limits [::wac::lna::Limits]
+    list [::wac::lna::IddMisses [idd_design 4e-3 4e-3 4e-3] $limits] \
+        [::wac::lna::IddMisses [idd_design 4.001e-3 3.9e-3 3.9e-3] $limits] \
+        [::wac::lna::IddMisses [idd_design 3.9e-3 4.001e-3 3.9e-3] $limits] \
+        [::wac::lna::IddMisses [idd_design 3.9e-3 3.9e-3 4.001e-3] $limits] \
+        [::wac::lna::IddMisses [idd_design NaN 3.9e-3 NaN] $limits] \
+        [::wac::lna::Misses [idd_design 4.001e-3 3.9e-3 3.9e-3] $limits]
+} -result {{} {{IDD 4.001 mA at typ}} {{IDD 4.001 mA at ff}} {{IDD + 3 sigma 4.001 mA at typ}} {{IDD NaN mA at typ} {IDD + 3 sigma NaN mA at typ}} {{IDD 4.001 mA at typ}}}
+
+test check-idd-2 {a design without its IDD + 3 sigma estimate fails the IDD rows} -body {
+    set d [idd_design 3e-3 3e-3 3e-3]
+    dict unset d mc
+    error_of {::wac::lna::IddMisses $d [::wac::lna::Limits]}
+} -result {wac_lna: the x design has no IDD + 3 sigma estimate to check against the idd_mc row}
+
+# IBIAS 0.1 mA and a core of 2.9 mA whose spread is 5%: 0.1 + 2.9 * (1 + 3 * 0.05) = 3.435 mA.
+# IDD - 3 sigma would read 2.565 mA.
+test check-idd-3 {IDD + 3 sigma of the mirror against a hand calculation} -body {
+    format %.4f [expr {[::wac::lna::McIdd 0.1e-3 2.9e-3 0.05] * 1e3}]
+} -result {3.4350}
+
+# A 5 mA design reading 5.0 mA at typ, 5.05 at ff and 5.8 mA at typ + 3 sigma scales by
+# 4/5.8 (the worse ratio), less the trim's 0.1%, to 3.444 mA; with the ratios swapped (ff 5.8,
+# 3 sigma 5.05) the same budget is set by ff.
+test check-budget-1 {the lowered budget holds both IDD rows and names the row that set it, in both orders} -body {
+    set limits [::wac::lna::Limits]
+    set a [::wac::lna::LoweredBudget [idd_design 5.0e-3 5.05e-3 5.8e-3] 5e-3 $limits]
+    set b [::wac::lna::LoweredBudget [idd_design 5.0e-3 5.8e-3 5.05e-3] 5e-3 $limits]
+    list [format %.6f [lindex $a 0]] [lindex $a 1] [format %.6f [lindex $b 0]] [lindex $b 1]
+} -result {0.003444 {IDD + 3 sigma 5.800 mA at typ against the idd_mc row's 4.000 mA} 0.003444 {IDD 5.800 mA at ff against the idd row's 4.000 mA}}
+
+# ---- the smallest margin ----
+
+proc margin_design {corners} {
+    set c [dict create]
+    foreach {name s11 nf s21} $corners {dict set c $name [dict create s11_db $s11 nf_db $nf s21_db $s21]}
+    dict create label x corner $c
+}
+
+# S11 -14 dB is 4 dB inside, NF 3.40 dB 0.10 dB, S21 13.5 dB 1.5 dB: NF at ss sets 0.10 dB.
+# Reading ff's figures for every corner would give 1.00 dB (S21 at ff); the corners in the
+# other order give the same answer.
+test check-margin-1 {the smallest margin, its row and corner, each row's sense, corners in both orders} -body {
+    set limits [::wac::lna::Limits]
+    set a [::wac::lna::Margin [margin_design {typ -14.0 2.5 15.0  ff -12.0 2.0 13.0  ss -14.0 3.40 13.5}] $limits]
+    set b [::wac::lna::Margin [margin_design {ss -14.0 3.40 13.5  ff -12.0 2.0 13.0  typ -14.0 2.5 15.0}] $limits]
+    set c [::wac::lna::Margin [margin_design {typ -10.5 2.5 15.0  ss -14.0 2.0 12.8}] $limits]
+    set d [::wac::lna::Margin [margin_design {typ -14.0 2.5 11.9  ss -9.9 2.0 12.8}] $limits]
+    lmap m [list $a $b $c $d] {list [format %.2f [dict get $m margin_db]] [dict get $m row] [dict get $m corner]}
+} -result {{0.10 NF ss} {0.10 NF ss} {0.50 S11 typ} {-0.10 S21 typ}}
+
+test check-margin-2 {a NaN figure is the smallest margin; a design without corners fails} -body {
+    set limits [::wac::lna::Limits]
+    set m [::wac::lna::Margin [margin_design {typ -14.0 NaN 15.0  ss -20.0 2.0 14.0}] $limits]
+    list [dict get $m margin_db] [dict get $m row] [dict get $m corner] \
+        [error_of {::wac::lna::Margin [dict create label x corner {}] $limits}]
+} -result {-Inf NF typ {wac_lna: the x design has no corner to take a margin over}}
+
+# ---- the crossings ----
+
+# Each crossing's supply and temperature are the limits file's: ss_hot is ss at 1.14 V with
+# hot's 125 C, ff_hot_low_vdd ff devices at ss's 1.14 V and 125 C with ff's bcs passives. At a
+# 1.3 V request every supply scales by 1.3/1.2.
+test check-corners-1 {the locked corners and the crossings from the limits file, at 1.2 V and at 1.3 V} -body {
+    set c [::wac::lna::CheckCorners 1.2]
+    set d [::wac::lna::CheckCorners 1.3]
+    list [dict keys $c] [dict get $c ss_hot] [dict get $c ff_hot_low_vdd] [dict get $c typ_cap_bcs] \
+        [format %.4f [dict get $d ss_cold vdd]] [format %.4f [dict get $d ff_res_cap_wcs vdd]] \
+        [::wac::lna::CornerLabel ss_cold [dict get $c ss_cold]]
+} -result {{typ ff ss ss_hot ss_cold ff_hot_low_vdd ff_hot ss_res_cap_bcs ff_res_cap_wcs typ_cap_bcs typ_cap_wcs} {process ss vdd 1.14 temp 125 res wcs cap wcs} {process ff vdd 1.14 temp 125 res bcs cap bcs} {process tt vdd 1.2 temp 27 res typ cap bcs} 1.2350 1.3650 {ss_cold (ss, 1.14 V, -40 C, res wcs, cap wcs)}}
+
+test check-corners-2 {a crossing that names a corner the limits file lacks fails, naming both} -body {
+    set saved $::wac::lna::crossings
+    set ::wac::lna::crossings {ss_warm {process ss vdd ss temp warm res ss cap ss}}
+    set message [error_of {::wac::lna::CheckCorners 1.2}]
+    set ::wac::lna::crossings $saved
+    set message
+} -result {wac_lna: crossing ss_warm takes its temp from corner "warm", which the limits file does not give one}
+
+# ---- the walk of the return to step 4 ----
+
+proc margins {values} {
+    lmap m $values {dict create usable 1 margin_db $m}
+}
+
+test check-walk-1 {the margin grows then falls: the last width before the fall, at either place} -body {
+    list [::wac::lna::Walk [margins {-0.5 0.3 0.6 0.4}]] [::wac::lna::Walk [margins {-0.5 0.6 0.3 0.7}]]
+} -result {{2 {the smallest margin stops growing (0.60 dB, then 0.40 dB)} 1} {1 {the smallest margin stops growing (0.60 dB, then 0.30 dB)} 1}}
+
+test check-walk-2 {two widths of unequal margins in both orders; growing to the last row is not a stop} -body {
+    list [::wac::lna::Walk [margins {0.4 0.6}]] [::wac::lna::Walk [margins {0.6 0.4}]] \
+        [::wac::lna::Walk [margins {-0.5 0.3 0.6 0.9}]]
+} -result {{1 {} 0} {0 {the smallest margin stops growing (0.60 dB, then 0.40 dB)} 1} {3 {} 0}}
+
+# Margins within 0.01 dB tie and the narrower is kept: 0.5099 stops after 0.50, 0.5101 goes on.
+test check-walk-3 {a tie keeps the narrower: just inside and just past the tie} -body {
+    list [lindex [::wac::lna::Walk [margins {0.50 0.5099}]] 0] [lindex [::wac::lna::Walk [margins {0.50 0.5101}]] 0] \
+        [lindex [::wac::lna::Walk [margins {0.50 0.50}]] 0]
+} -result {0 1 0}
+
+test check-walk-4 {a width without a design stops the walk; none to walk, or none at the first width, fails} -body {
+    set r [margins {-0.5 0.3 0.6}]
+    lset r 2 [dict create usable 0 reason "no Cex holds S11"]
+    list [::wac::lna::Walk $r] [error_of {::wac::lna::Walk {}}] \
+        [error_of {::wac::lna::Walk [list [dict create usable 0 reason x]]}]
+} -result {{1 {the next width has no design: no Cex holds S11} 1} {wac_lna: the return to step 4 has no design to walk} {wac_lna: the return to step 4 has no design at its first width}}
+
+# S21 at ss falls 0.70 dB from the first width to the second, as the review's 35 and 42 fingers
+# did, while NF at ss, which sets the smallest margin, improves: the walk keeps the wider (R30).
+test check-walk-5 {a walk whose S21 dips one step while the smallest margin grows keeps the wider width} -body {
+    set limits [::wac::lna::Limits]
+    set a [margin_design {typ -19.0 2.4 17.5  ss -13.0 3.03 15.69}]
+    set b [margin_design {typ -21.0 2.3 16.6  ss -14.0 2.87 14.99}]
+    set rows [lmap d [list $a $b] {dict create usable 1 margin_db [dict get [::wac::lna::Margin $d $limits] margin_db]}]
+    ::wac::lna::Walk $rows
+} -result {1 {} 0}
+
+test check-widths-1 {the sqrt(2) grid over 21 fingers, up to eight times} -body {
+    ::wac::lna::WidthSteps 21
+} -result {30 42 59 84 119 168}
+
+test check-least-1 {the least NF among those that hold S11, in both orders; none gives -1} -body {
+    set a [list [dict create nf_ss_db 3.2 pass 1] [dict create nf_ss_db 3.0 pass 0] [dict create nf_ss_db 3.1 pass 1]]
+    list [::wac::lna::LeastHolding $a] [::wac::lna::LeastHolding [lreverse $a]] \
+        [::wac::lna::LeastHolding [list [dict create nf_ss_db 3.0 pass 0]]]
+} -result {2 0 -1}
 
 # ---- the bias mirror ----
 
@@ -78,65 +221,6 @@ test check-sigma-1 {the mirror's spread: VT through gm/ID, mobility, L and W} -b
         + 2 * (0.002 / 0.13) ** 2 + (0.004 / 35) ** 2 + 0.004 ** 2)}]
     list [format %.6f $hand] [expr {abs([::wac::lna::MirrorSigma $d $at 0.13] / $hand - 1) < 1e-9}]
 } -result {0.060793 1}
-
-# ---- the walk of the return to step 4 ----
-
-proc rows {nfs {s21s ""}} {
-    set k 0
-    lmap nf $nfs {
-        set s21 [expr {$s21s eq "" ? 14.0 + $k : [lindex $s21s $k]}]
-        incr k
-        dict create usable 1 nf_db $nf s21_db $s21
-    }
-}
-
-test check-walk-1 {NF falls then rises: the last width before the rise, at either place} -body {
-    list [::wac::lna::Walk [rows {3.66 3.40 3.18 3.25}]] [::wac::lna::Walk [rows {3.66 3.30 3.40 3.18}]]
-} -result {{2 {NF at ss stops falling}} {1 {NF at ss stops falling}}}
-
-test check-walk-2 {the best width at either end: NF rising from the first, or falling to the last} -body {
-    list [::wac::lna::Walk [rows {3.40 3.66 3.18}]] [::wac::lna::Walk [rows {3.66 3.40 3.18}]]
-} -result {{0 {NF at ss stops falling}} {2 {NF at ss still falls at the widest M1 of the grid}}}
-
-test check-walk-3 {equal NF stops; S21 falling stops while NF still falls} -body {
-    list [::wac::lna::Walk [rows {3.66 3.40 3.40}]] \
-        [::wac::lna::Walk [rows {3.66 3.40 3.18} {13.3 14.3 14.2}]] \
-        [::wac::lna::Walk [rows {3.66 3.40 3.18} {13.3 14.3 14.3}]]
-} -result {{1 {NF at ss stops falling}} {1 {S21 at ss starts to fall}} {2 {NF at ss still falls at the widest M1 of the grid}}}
-
-test check-walk-4 {a width without a design stops the walk; none to walk fails} -body {
-    set r [rows {3.66 3.40 3.18}]
-    lset r 2 [dict create usable 0 reason "no Cex holds S11"]
-    list [::wac::lna::Walk $r] [error_of {::wac::lna::Walk {}}]
-} -result {{1 {the next width has no design: no Cex holds S11}} {wac_lna: the return to step 4 has no design to walk}}
-
-test check-widths-1 {the coarse grid over 21 fingers, and the refinement beside each kept width} -body {
-    set nfs [concat 21 [::wac::lna::WidthSteps 21]]
-    list $nfs [::wac::lna::Midpoints $nfs 2] [::wac::lna::Midpoints $nfs 0] [::wac::lna::Midpoints $nfs 4]
-} -result {{21 30 42 59 84} {35 50} 25 70}
-
-test check-least-1 {the least NF among those that hold S11, in both orders; none gives -1} -body {
-    set a [list [dict create nf_ss_db 3.2 pass 1] [dict create nf_ss_db 3.0 pass 0] [dict create nf_ss_db 3.1 pass 1]]
-    list [::wac::lna::LeastHolding $a] [::wac::lna::LeastHolding [lreverse $a]] \
-        [::wac::lna::LeastHolding [list [dict create nf_ss_db 3.0 pass 0]]]
-} -result {2 0 -1}
-
-proc tried {pairs} {
-    set out [dict create]
-    foreach {n nf s21} $pairs {
-        dict set out $n [dict create corner [dict create ss [dict create s11_db -12.0 nf_db $nf s21_db $s21]]]
-    }
-    return $out
-}
-
-# The walk can stop on an S21 dip while its width still misses NF; a width tried on the way
-# that holds every row is kept then, the least NF at ss of those that hold.
-test check-holding-1 {the holding width of least NF at ss, unequal values in both orders; none holds gives ""} -body {
-    set limits [::wac::lna::Limits]
-    list [::wac::lna::HoldingLeast [tried {21 3.75 12.8  25 3.58 12.2  36 3.28 13.1  42 3.30 13.0}] $limits] \
-        [::wac::lna::HoldingLeast [tried {21 3.75 12.8  36 3.30 13.1  42 3.28 13.0}] $limits] \
-        [::wac::lna::HoldingLeast [tried {21 3.75 12.8  36 3.28 11.9}] $limits]
-} -result {36 42 {}}
 
 # ---- the Cex window on the schematic ----
 

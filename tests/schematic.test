@@ -677,6 +677,13 @@ test schematic-check-6 {a drawn wire of the table that meets another net makes t
     set ::wac::schematic::drawings $saved
 } -returnCodes error -result {schematic: a wire of SRC at 760 520 touches a wire of G1}
 
+# B's end on the middle of A is given once as B's first end and once as its second: a check
+# that probed one end of each wire would pass one of the two.
+test schematic-check-7 {a wire of another net ending on a wire's middle fails, whichever of its ends it is} -body {
+    list [catch {::wac::schematic::CheckNets {{0 0 100 0 A} {50 0 50 50 B}} {}} m1] $m1 \
+        [catch {::wac::schematic::CheckNets {{0 0 100 0 A} {50 50 50 0 B}} {}} m2] $m2
+} -result {1 {schematic: a wire of B at 50 0 touches a wire of A} 1 {schematic: a wire of B at 50 0 touches a wire of A}}
+
 # ---- netlist ----
 
 test schematic-netlist-1 {the .subckt line holds the eight ports in order} -body {
@@ -687,10 +694,63 @@ test schematic-netlist-2 {every device of the design's sizing file, with its net
     check_devices [lindex $live 0] [lindex $live 3]
 } -result {}
 
-test schematic-netlist-3 {every device of the test case, with its nets and sizes (w = 0.5 um * 3)} -body {
-    list [check_devices [lindex $tiny 0] [lindex $tiny 3]] \
-        [regexp -line {^XMP1 G1 EN VDD VDD sg13_lv_pmos w=1\.5u l=0\.2u ng=3 m=1$} [slurp [lindex $tiny 3]]]
-} -result {{} 1}
+# Mismatches of the device cards of NETLIST against EXPECTED: instance -> {nets model
+# parameters}, the parameters as name value pairs in SI units. A card or parameter missing,
+# extra or of another value is one problem each.
+proc card_mismatches {netlist expected} {
+    set cards [netlist_cards $netlist]
+    set problems {}
+    dict for {name card} $expected {
+        lassign $card nets model params
+        set key [string tolower $name]
+        if {![dict exists $cards $key]} {
+            lappend problems "$name: not in the netlist"
+            continue
+        }
+        set tokens [dict get $cards $key]
+        set n [llength $nets]
+        if {[lrange $tokens 1 $n] ne $nets} {
+            lappend problems "$name: nets [lrange $tokens 1 $n], expected $nets"
+        }
+        if {[lindex $tokens [expr {$n + 1}]] ne $model} {
+            lappend problems "$name: model [lindex $tokens [expr {$n + 1}]], expected $model"
+        }
+        set found [dict create]
+        foreach token [lrange $tokens [expr {$n + 2}] end] {
+            if {[regexp {^(\w+)=(.*)$} $token -> k v]} {
+                dict set found [string tolower $k] $v
+            } else {
+                lappend problems "$name: stray token $token"
+            }
+        }
+        if {[lsort [dict keys $found]] ne [lsort [dict keys $params]]} {
+            lappend problems "$name: parameters [dict keys $found], expected [dict keys $params]"
+        }
+        dict for {k v} $params {
+            if {[dict exists $found $k] && ![same [spice_num [dict get $found $k]] $v]} {
+                lappend problems "$name: $k=[dict get $found $k], expected $v"
+            }
+        }
+    }
+    foreach key [dict keys $cards] {
+        if {[string toupper $key] ni [string toupper [dict keys $expected]]} {
+            lappend problems "$key: in the netlist, not expected"
+        }
+    }
+    return $problems
+}
+
+# The values of tests/cases/sizing_ok.json written out by hand, not derived from the sizing
+# dict: a MOS w is the finger width times the fingers (M1 20 x 1 um, MP1 3 x 0.5 um).
+test schematic-netlist-3 {every device of the test case, with its nets and sizes as written here} -body {
+    card_mismatches [lindex $tiny 3] {
+        XM1  {{DRN G1 VSS VSS} sg13_lv_nmos {w 20e-6 l 0.13e-6 ng 20 m 1}}
+        XMP1 {{G1 EN VDD VDD}  sg13_lv_pmos {w 1.5e-6 l 0.2e-6 ng 3 m 1}}
+        XC1  {{RFIN G1}        cap_cmim     {w 30e-6 l 25e-6 m 1}}
+        XC2  {{DRN RFOUT}      cap_cmim     {w 8.7e-6 l 9.1e-6 m 1}}
+        XR1  {{VDD DRN VSUB}   rppd         {w 0.5e-6 l 20e-6 b 0 m 1}}
+    }
+} -result {}
 
 test schematic-netlist-4 {no model, library or option lines; nothing after .ends} -body {
     set text [slurp [lindex $live 3]]

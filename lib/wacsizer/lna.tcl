@@ -35,6 +35,8 @@ namespace eval ::wac::lna {
     # Bias mirror 1:N for steps 1-4, the bias branch taking IDD/(N + 1); the corner check
     # draws each design's own mirror, N at least 20 (R16).
     variable mirror_ratio 20
+    # the IDD rows' lowerings of the budget before a request fails (R31)
+    variable budget_rounds 4
     # step 4's headroom search
     variable headroom_margin 0.05
     variable m2_ratios {1 1.5 2 2.5 3 4 5 6}
@@ -598,6 +600,17 @@ proc ::wac::lna::LmRule {opts corners net step3 design data base} {
     return [dict replace $step3 lm_core_h $lm ds21_db $delta ds21_ac_db $delta_ac keep $keep reason $reason]
 }
 
+# The design whose Cex brings RSOPT to Z0 at M1's width, or a column that says why it stays
+# empty (R27)
+proc ::wac::lna::RsoptColumn {net ratio nf1 icore at data corner f0} {
+    set w1 [expr {$nf1 * [dict get $net wf]}]
+    if {[catch {CexForRsopt [expr {[dict get $at rsopt_w] / $w1}] [expr {[dict get $at xsopt_w] / $w1}] $f0 [dict get $net z0]} cex options]} {
+        if {[dict get $options -errorcode] ne {WAC LNA}} {return -options $options $cex}
+        return [dict create label rsopt empty [regsub {^wac_lna: } $cex {}]]
+    }
+    return [Design rsopt $net $ratio $nf1 $icore $cex $data $corner $f0]
+}
+
 # NF2, where given, holds M2's fingers instead of RATIO times M1's
 proc ::wac::lna::Design {label net ratio nf1 icore cex data corner f0 {nf2 ""}} {
     variable cin_ratio
@@ -637,20 +650,40 @@ proc ::wac::lna::run {args} {
 }
 
 proc ::wac::lna::Run {opts base} {
+    variable budget_rounds
     set start [clock milliseconds]
+    set request [expr {double([dict get $opts -idd])}]
     set state [Size $opts $base]
+
+    # IDD rows lower the budget (R31)
+    set lowerings {}
+    while {[llength [IddMisses [dict get $state chosen] [dict get $state ctx limits]]]} {
+        set chosen [dict get $state chosen]
+        set limits [dict get $state ctx limits]
+        set idd [dict get $state idd]
+        if {[llength $lowerings] == $budget_rounds} {
+            Fail "IDD rows: the design at [MilliAmps $idd] mA, after $budget_rounds lowerings of the [MilliAmps $request] mA request, still misses [join [IddMisses $chosen $limits] {, }]"
+        }
+        lassign [LoweredBudget $chosen $idd $limits] next row
+        lappend lowerings [dict create idd $idd next $next row $row misses [IddMisses $chosen $limits]]
+        set state [Size [dict replace $opts -idd $next] $base]
+    }
     dict with state {}
+    set budget [dict create request $request used $idd lowerings $lowerings]
 
     # a request that no core under it holds
-    set misses [Misses $chosen [dict get $ctx limits]]
+    set misses [RfMisses $chosen [dict get $ctx limits]]
     if {[llength $misses]} {
         set least [LeastIdd $ctx]
-        puts [join [TriedReport $net $widen $least [dict get $ctx limits]] \n]
+        puts [join [TriedReport $net $widen $least [dict get $ctx limits] $budget [dict get $ctx check_corners]] \n]
         set words "corner check: no core within IDD [Num [expr {$idd * 1e3}]] mA holds every row ([join $misses {, }] for the best, M1 [dict get $chosen nf1] x [Num $wf] um)"
-        if {[dict get $least least] eq ""} {
-            Fail "$words; none up to [format %.2f [expr {[dict get [lindex [dict get $least probes] end] idd] * 1e3}]] mA does either"
+        if {[llength $lowerings]} {
+            append words "; the IDD rows lowered the [MilliAmps $request] mA request to [MilliAmps $idd] mA"
         }
-        Fail "$words; the least IDD that holds them is about [format %.2f [expr {[dict get $least least] * 1e3}]] mA"
+        if {[dict get $least least] eq ""} {
+            Fail "$words; none up to [format %.2f [expr {[dict get [lindex [dict get $least probes] end] idd] * 1e3}]] mA holds S11, NF and S21 either"
+        }
+        Fail "$words; the least IDD that holds S11, NF and S21 is about [format %.2f [expr {[dict get $least least] * 1e3}]] mA"
     }
 
     # the chosen on the exploration decks, its refined solve, then LM
@@ -665,6 +698,7 @@ proc ::wac::lna::Run {opts base} {
     set result [dict create opts $opts corners $corners net $net notes $notes vds $vds vds_loop $vds_loop \
         icore $icore step12 $s12 jopt $jopt nf1 $nf1 headroom $headroom step3 $step3 \
         paper $paper rsopt $rsopt grid $grid pick $pick chosen $chosen widen $widen limits [dict get $ctx limits] \
+        budget $budget check_corners [dict get $ctx check_corners] \
         steps57 $steps57 w_paper $w_paper wall_s [expr {([clock milliseconds] - $start) / 1000.0}]]
     set path [file join $out sizing.json]
     WriteSizing $path $result
@@ -716,15 +750,11 @@ proc ::wac::lna::Size {opts base} {
     set at_core [At $data $corner $f0 [expr {$icore / $w1 * 1e3}]]
     # RSOPT column may be empty
     set designs [list [Design paper $net $ratio $nf_paper $i_paper 0.0 $data $corner $f0]]
-    if {[catch {CexForRsopt [expr {[dict get $at_core rsopt_w] / $w1}] [expr {[dict get $at_core xsopt_w] / $w1}] $f0 [dict get $net z0]} cex_rsopt options]} {
-        if {[dict get $options -errorcode] ne {WAC LNA}} {return -options $options $cex_rsopt}
-        set rsopt [dict create label rsopt empty [regsub {^wac_lna: } $cex_rsopt {}]]
-    } else {
-        lappend designs [Design rsopt $net $ratio $nf1 $icore $cex_rsopt $data $corner $f0]
-    }
+    set rsopt [RsoptColumn $net $ratio $nf1 $icore $at_core $data $corner $f0]
+    if {![dict exists $rsopt empty]} {lappend designs $rsopt}
     set first [llength $designs]
     set ctx [dict create opts $opts corners $corners net $net data $data corner $corner base $base \
-        limits [Limits] idd $idd jopt $jopt]
+        limits [Limits] idd $idd jopt $jopt check_corners [CheckCorners [dict get $opts -vdd]]]
     foreach cex $cex_grid {
         lappend designs [SizedDesign $ctx grid $nf1 [dict get $headroom nf2] $cex]
     }
@@ -747,19 +777,19 @@ proc ::wac::lna::Size {opts base} {
     set r2 [R2Note $grid $pick [dict get $ctx limits]]
     if {$r2 ne ""} {lappend notes $r2}
 
-    # corner check around that pick, then wider M1 where NF or S21 misses
+    # corner check around that pick, crossings and LG placed, then M1 wider while the smallest
+    # margin grows (R30)
     set w [dict get [ExploreWidths $ctx [list $nf1] [dict get $headroom nf2] $pick first] $nf1]
     if {[dict exists $w reason]} {
         Fail "corner check: at M1 $nf1 x [Num $wf] um on the schematic core, [dict get $w reason]"
     }
     set checked [WidthPick $w]
     dict set checked label [expr {[llength [dict get $headroom widened]] ? "headroom's M1" : "M1 at J_OPT"}]
-    set widen [dict create tried [dict create [dict get $checked nf1] $checked] unusable {} \
-        kept [dict get $checked nf1] reason "NF and S21 hold at every corner: no return to step 4"]
-    if {[llength [RowMisses $checked [dict get $ctx limits] {nf s21}]]} {
-        set widen [Widen $ctx $checked $pick widen]
-        dict set widen cause [RowMisses $checked [dict get $ctx limits] {nf s21}]
-    }
+    set checked [lindex [Place $ctx [list $checked] first] 0]
+    set widen [Widen $ctx $checked $pick widen]
+    dict set widen first $nf1
+    set kept [dict get $widen kept]
+    dict set widen tried $kept [Verify $ctx [dict get $widen tried $kept] kept]
     set chosen [dict get $widen tried [dict get $widen kept]]
     set paper [lindex $designs 0]
     set state [dict create]

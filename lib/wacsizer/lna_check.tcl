@@ -1,12 +1,23 @@
-# wacsizer: wac_lna's corner check (step 6) on the schematic core at typ, ff and ss, IBIAS
-# trimmed at typ for IDD = the request. Where NF or S21 misses, step 4 runs again with M1 wider
-# at the same current (R16); where no width holds, the request is refused with the least IDD.
+# wacsizer: wac_lna's corner check on the schematic core, IBIAS trimmed at typ for IDD = the
+# request, at the locked corners and their crossings. LG is placed for the largest smallest S11
+# margin over them; M1 is walked wider at the same current while the smallest margin grows
+# (R30); IDD rows lower the budget (R31); a request that no width holds is refused with the least IDD.
 
 namespace eval ::wac::lna {
     # bias mirror 1:N, N at least 20: the core keeps 95% of the budget (R16)
     variable mirror_min 20
-    # M1's width over the first design's; refined once between neighbours
-    variable widen_factors {1.4142 2.0 2.8284 4.0}
+    # M1's width over the first design's: sqrt(2) steps up to eight times
+    variable widen_factors {1.4142 2.0 2.8284 4.0 5.6569 8.0}
+    # Widths simulated a round of the walk. Three a round take the user's request to eight times
+    # in two rounds; a walk that stops early has simulated up to two widths past its stop.
+    variable walk_batch 3
+    # margins closer than this tie, the report's resolution (dB)
+    variable margin_tie 0.01
+    # LG's placement over the solved LG: the span, the step of the S11 search and the step of
+    # the simulated grid on which NF and S21 are interpolated
+    variable lg_span {0.90 1.10}
+    variable lg_step 0.0025
+    variable lg_grid_step 0.02
     # Cex grid points each side of the first design's pick
     variable cex_window 3
     # the least IDD search's halvings of the ratio between miss and hold
@@ -14,6 +25,22 @@ namespace eval ::wac::lna {
     # the IDD Monte Carlo estimate's sigmas
     variable mc_sigmas 3.0
     variable limits_path [file join $root signoff lna_core.limits.toml]
+    # IBIAS's trim at typ lands within this share of the request
+    variable trim_accuracy 1e-3
+
+    # The crossings that the check runs beside the locked corners (R30). Each takes its
+    # process, supply, temperature and resistor and MIM corners from the named corner of the
+    # limits file, so no supply or temperature is written here.
+    variable crossings {
+        ss_hot          {process ss  vdd ss  temp hot res ss  cap ss}
+        ss_cold         {process ss  vdd ss  temp ff  res ss  cap ss}
+        ff_hot_low_vdd  {process ff  vdd ss  temp hot res ff  cap ff}
+        ff_hot          {process ff  vdd ff  temp hot res ff  cap ff}
+        ss_res_cap_bcs  {process ss  vdd ss  temp ss  res ff  cap ff}
+        ff_res_cap_wcs  {process ff  vdd ff  temp ff  res ss  cap ss}
+        typ_cap_bcs     {process typ vdd typ temp typ res typ cap ff}
+        typ_cap_wcs     {process typ vdd typ temp typ res typ cap ss}
+    }
 
     # The parts of the core that no step sizes: the enable switch and its inverter, the
     # pull-downs, the decoupling MIMs and RB, as drawn in the first cut.
@@ -52,19 +79,51 @@ proc ::wac::lna::Limits {{path ""}} {
     return $out
 }
 
-# The rows a design misses, as text, from its corner check figures; NaN misses
+# The rows a design misses, as text: S11, NF and S21 at every corner it ran, then IDD at
+# every corner and IDD + 3 sigma at typ (R31); NaN misses
 proc ::wac::lna::Misses {design limits} {
+    return [concat [RfMisses $design $limits] [IddMisses $design $limits]]
+}
+
+proc ::wac::lna::RfMisses {design limits} {
     set out {}
     dict for {c f} [dict get $design corner] {
         foreach {row key bound sense} {S11 s11_db s11_max max NF nf_db nf_max max S21 s21_db s21_min min} {
             set value [dict get $f $key]
-            set holds [expr {$sense eq "max" ? $value <= [dict get $limits $bound] : $value >= [dict get $limits $bound]}]
-            if {$holds} continue
+            if {[Holds $value $sense [dict get $limits $bound]]} continue
             if {[::wac::kit::IsFinite $value]} {set value [format %.2f $value]}
             lappend out "$row $value dB at $c"
         }
     }
     return $out
+}
+
+proc ::wac::lna::IddMisses {design limits} {
+    set out {}
+    dict for {c f} [dict get $design corner] {
+        if {![Holds [dict get $f idd_a] max [dict get $limits idd_max]]} {
+            lappend out "IDD [MilliAmps [dict get $f idd_a]] mA at $c"
+        }
+    }
+    if {![dict exists $design mc]} {
+        Fail "the [dict get $design label] design has no IDD + 3 sigma estimate to check against the idd_mc row"
+    }
+    set mc [dict get $design mc idd_a]
+    if {![Holds $mc max [dict get $limits idd_mc_max]]} {
+        lappend out "IDD + 3 sigma [MilliAmps $mc] mA at typ"
+    }
+    return $out
+}
+
+# a figure against its bound; NaN never holds
+proc ::wac::lna::Holds {value sense bound} {
+    if {![::wac::kit::IsFinite $value]} {return 0}
+    return [expr {$sense eq "max" ? $value <= $bound : $value >= $bound}]
+}
+
+proc ::wac::lna::MilliAmps {a} {
+    if {![::wac::kit::IsFinite $a]} {return $a}
+    return [format %.3f [expr {$a * 1e3}]]
 }
 
 proc ::wac::lna::S11Misses {design limits} {
@@ -73,6 +132,60 @@ proc ::wac::lna::S11Misses {design limits} {
         if {!([dict get $f s11_db] <= [dict get $limits s11_max])} {lappend out $c}
     }
     return $out
+}
+
+# The smallest margin in dB over the S11, NF and S21 rows at every corner of DESIGN, with the
+# row and corner that set it; a NaN figure is -Inf. The first of equal margins is kept.
+proc ::wac::lna::Margin {design limits} {
+    set best [dict create margin_db Inf row "" corner ""]
+    dict for {c f} [dict get $design corner] {
+        foreach {row key bound sense} {S11 s11_db s11_max max NF nf_db nf_max max S21 s21_db s21_min min} {
+            set value [dict get $f $key]
+            set limit [dict get $limits $bound]
+            if {![::wac::kit::IsFinite $value]} {
+                set m -Inf
+            } else {
+                set m [expr {$sense eq "max" ? $limit - $value : $value - $limit}]
+            }
+            if {$m < [dict get $best margin_db]} {
+                set best [dict create margin_db $m row $row corner $c]
+            }
+        }
+    }
+    if {[dict get $best row] eq ""} {Fail "the [dict get $design label] design has no corner to take a margin over"}
+    return $best
+}
+
+# ---- corners and crossings ----
+
+# The locked corners typ, ff and ss, then the crossings, at the request's VDD: a supply scales
+# as the limits file's corners scale from typ's.
+proc ::wac::lna::CheckCorners {vdd} {
+    variable root
+    variable crossings
+    set all [::wac::kit::limits_corners [file join $root signoff lna_core.limits.toml]]
+    set out [Corners $vdd]
+    foreach {name from} $crossings {
+        set spec [dict create]
+        foreach key {process vdd temp res cap} {
+            set source [dict get $from $key]
+            if {[dict exists $out $source]} {
+                dict set spec $key [dict get $out $source $key]
+            } elseif {[dict exists $all $source $key]} {
+                dict set spec $key [dict get $all $source $key]
+            } else {
+                Fail "crossing $name takes its $key from corner \"$source\", which the limits file does not give one"
+            }
+        }
+        dict set out $name $spec
+    }
+    return $out
+}
+
+# a corner as the report names it
+proc ::wac::lna::CornerLabel {name spec} {
+    return [format "%s (%s, %.2f V, %s C, res %s, cap %s)" $name [dict get $spec process] \
+        [dict get $spec vdd] [Num [dict get $spec temp]] [dict get $spec res] [dict get $spec cap]]
 }
 
 # ---- bias mirror ----
@@ -199,7 +312,7 @@ proc ::wac::lna::SchematicParams {design} {
 # The schematic core in the bench network, IBIAS from a source, EN at VDD. A nodeset starts the
 # operating point: from zero, gmin stepping doubles the run. TRIM scales IBIAS for IDD = TRIM in
 # one step from a first operating point; the mirror is linear enough to land within 0.1%.
-proc ::wac::lna::SchematicDeck {net spec designs dev {trim ""}} {
+proc ::wac::lna::SchematicDeck {net spec designs dev {trim ""} {lg_grid {}}} {
     variable ports
     set first [lindex $designs 0]
     set deck [Head "wac_lna: corner check of the schematic core with the bench network" $spec 1]
@@ -226,7 +339,7 @@ proc ::wac::lna::SchematicDeck {net spec designs dev {trim ""}} {
                 "setplot const" "destroy all"
         }
         lappend deck {*}[FigureLines $net $d $dev 0 [list \
-            "let v = v(xc_s.mird)" "echo \"wac: vds3\[$d\] = \$&v\""]]
+            "let v = v(xc_s.mird)" "echo \"wac: vds3\[$d\] = \$&v\""] $lg_grid $design]
         incr d
     }
     return [Close $deck]
@@ -270,35 +383,65 @@ proc ::wac::lna::CornerCheck {opts corners net designs base tag} {
 }
 
 # the check's figures; IDD is VDD's current and IBIAS
-proc ::wac::lna::SchematicFigures {f d net design label} {
+proc ::wac::lna::SchematicFigures {f d net design label {lg_grid {}}} {
     set figures [CheckFigures $f $d $net $label]
     set id [Get $f "id\[$d\]" $label]
     set ibias [dict get $design ibias]
+    set grid {}
+    set k 0
+    foreach factor $lg_grid {
+        lappend grid [dict create factor $factor s11_db [Get $f "s11g\[$d,$k\]" $label] s21_db [Get $f "s21g\[$d,$k\]" $label] \
+            nf_db [::wac::noise::nf_db [::wac::noise::factor [Get $f "nzg\[$d,$k\]" $label] [dict get $net z0]]]]
+        incr k
+    }
     return [dict replace $figures idd_a [expr {$id + $ibias}] icore_a $id ibias_a $ibias \
-        vds3 [Get $f "vds3\[$d\]" $label] mirror_ratio [expr {$id / $ibias}]]
+        vds3 [Get $f "vds3\[$d\]" $label] mirror_ratio [expr {$id / $ibias}] lg_grid $grid]
+}
+
+# the LG factors of the corner check's decks: lg_grid_step over lg_span
+proc ::wac::lna::LgGrid {} {
+    variable lg_span
+    variable lg_grid_step
+    lassign $lg_span low high
+    set out {}
+    for {set i 0} {$low + $i * $lg_grid_step <= $high + 1e-12} {incr i} {
+        lappend out [expr {double([format %.6f [expr {$low + $i * $lg_grid_step}]])}]
+    }
+    return $out
 }
 
 # ---- the return to step 4 ----
 
-# Walk ROWS (dicts with nf_db and s21_db at ss, usable) from the narrowest M1 and stop where NF
-# stops falling or S21 starts to, keeping the design before (R16); an unusable width stops the
-# walk too.
+# Walk ROWS (dicts with usable and margin_db, from the first width up) while the smallest
+# margin grows by more than margin_tie. Returns the index kept, which has the largest margin
+# walked (ties to the narrower), why the walk stopped, and 0 where it reached the last row
+# still growing.
 proc ::wac::lna::Walk {rows} {
+    variable margin_tie
     if {![llength $rows]} {Fail "the return to step 4 has no design to walk"}
+    if {![dict get [lindex $rows 0] usable]} {Fail "the return to step 4 has no design at its first width"}
+    set kept 0
     for {set k 1} {$k < [llength $rows]} {incr k} {
-        set a [lindex $rows [expr {$k - 1}]]
+        set a [lindex $rows $kept]
         set b [lindex $rows $k]
         if {![dict get $b usable]} {
-            return [list [expr {$k - 1}] "the next width has no design: [dict get $b reason]"]
+            return [list $kept "the next width has no design: [dict get $b reason]" 1]
         }
-        if {[dict get $b nf_db] >= [dict get $a nf_db]} {
-            return [list [expr {$k - 1}] "NF at ss stops falling"]
+        if {!([dict get $b margin_db] > [dict get $a margin_db] + $margin_tie)} {
+            return [list $kept [format "the smallest margin stops growing (%.2f dB, then %.2f dB)" \
+                [dict get $a margin_db] [dict get $b margin_db]] 1]
         }
-        if {[dict get $b s21_db] < [dict get $a s21_db]} {
-            return [list [expr {$k - 1}] "S21 at ss starts to fall"]
-        }
+        set kept $k
     }
-    return [list [expr {[llength $rows] - 1}] "NF at ss still falls at the widest M1 of the grid"]
+    return [list $kept "" 0]
+}
+
+# a width as the walk sees it
+proc ::wac::lna::WalkEntry {n tried unusable} {
+    if {[dict exists $tried $n]} {
+        return [dict create usable 1 margin_db [dict get $tried $n margin margin_db]]
+    }
+    return [dict create usable 0 reason [dict get $unusable $n]]
 }
 
 # M1's fingers for the coarse grid over NF1
@@ -310,17 +453,6 @@ proc ::wac::lna::WidthSteps {nf1} {
         if {$n > $nf1 && $n ni $out} {lappend out $n}
     }
     return $out
-}
-
-# the refinement: geometric means beside the kept width
-proc ::wac::lna::Midpoints {nfs k} {
-    set out {}
-    foreach other [list [expr {$k - 1}] [expr {$k + 1}]] {
-        if {$other < 0 || $other >= [llength $nfs]} continue
-        set n [expr {int(round(sqrt(double([lindex $nfs $k]) * [lindex $nfs $other])))}]
-        if {$n ni $nfs && $n ni $out} {lappend out $n}
-    }
-    return [lsort -integer $out]
 }
 
 # Least NF at ss among ROWS that hold S11, -1 for none
@@ -469,13 +601,17 @@ proc ::wac::lna::WidthPick {w} {
 
 # IDD under mismatch: IBIAS and the core at typ with mc_sigmas of the mirror's spread
 proc ::wac::lna::MonteCarlo {ctx d} {
-    variable mc_sigmas
     set net [dict get $ctx net]
     set at [At [dict get $ctx data] [dict get $ctx corner] [dict get $net f0] [dict get $d j_ma_um]]
     set sigma [MirrorSigma $d $at [dict get $net l]]
     set typ [dict get $d corner typ]
-    return [dict replace $d mc [dict create sigma $sigma \
-        idd_a [expr {[dict get $typ ibias_a] + [dict get $typ icore_a] * (1.0 + $mc_sigmas * $sigma)}]]]
+    return [dict replace $d mc [dict create sigma $sigma idd_a [McIdd [dict get $typ ibias_a] [dict get $typ icore_a] $sigma]]]
+}
+
+# IBIAS plus the core current mc_sigmas of SIGMA above its mean
+proc ::wac::lna::McIdd {ibias icore sigma} {
+    variable mc_sigmas
+    return [expr {$ibias + $icore * (1.0 + $mc_sigmas * $sigma)}]
 }
 
 # R2's note: where S11 moved the pick from the least NF at ss of the matched designs
@@ -495,60 +631,219 @@ proc ::wac::lna::R2Note {grid pick limits} {
         [dict get $d check ss nf_db] [expr {[dict get $d cex] * 1e15}] [join $missed {, }] [expr {[dict get [lindex $grid $pick] cex] * 1e15}]]
 }
 
-# walk row of a checked design
-proc ::wac::lna::WalkRow {d} {
-    return [dict create usable 1 nf_db [dict get $d corner ss nf_db] s21_db [dict get $d corner ss s21_db]]
-}
-
-# The return to step 4 from FIRST, the corner-checked design at the first width: a coarse
-# grid of wider M1 at the same current, walked, then refined once beside the kept width.
-# Returns the designs tried by M1's fingers and the kept one.
+# The return to step 4 from FIRST, the placed design at the first width: M1 wider at the same
+# current on WidthSteps, walk_batch widths a round, while the smallest margin grows. A round can
+# simulate a width past the walk's stop; it is printed and never kept. Returns the designs
+# tried by M1's fingers, the widths without a design, the kept width and the stop.
 proc ::wac::lna::Widen {ctx first centre tag} {
+    variable walk_batch
+    set nf1 [dict get $first nf1]
     set nf2 [dict get $first nf2]
-    set tried [dict create [dict get $first nf1] $first]
+    set tried [dict create $nf1 $first]
     set unusable [dict create]
-    set add [WidthSteps [dict get $first nf1]]
-    for {set pass 0} {$pass < 2 && [llength $add]} {incr pass} {
-        set widths [ExploreWidths $ctx $add $nf2 $centre $tag$pass]
-        foreach nf1 $add {
-            set w [dict get $widths $nf1]
+    set order [list $nf1]
+    set grid [WidthSteps $nf1]
+    set round 0
+    while 1 {
+        lassign [Walk [lmap n $order {WalkEntry $n $tried $unusable}]] k reason stopped
+        if {$stopped} break
+        if {![llength $grid]} {
+            set reason "the smallest margin still grows at the grid's widest M1, [Num [lindex $::wac::lna::widen_factors end]] times the first"
+            break
+        }
+
+        # the next widths
+        set batch [lrange $grid 0 [expr {$walk_batch - 1}]]
+        set grid [lrange $grid $walk_batch end]
+        set widths [ExploreWidths $ctx $batch $nf2 $centre $tag$round]
+        set picks {}
+        foreach n $batch {
+            set w [dict get $widths $n]
             if {[dict exists $w reason]} {
-                dict set unusable $nf1 [dict get $w reason]
+                dict set unusable $n [dict get $w reason]
                 continue
             }
             set d [WidthPick $w]
-            dict set tried $nf1 [dict set d label "M1 x[format %.2f [expr {double($nf1) / [dict get $first nf1]}]]"]
+            lappend picks [dict set d label "M1 x[format %.2f [expr {double($n) / $nf1}]]"]
         }
-
-        # walk every width so far
-        set nfs [lsort -integer [concat [dict keys $tried] [dict keys $unusable]]]
-        set rows [lmap n $nfs {
-            expr {[dict exists $tried $n] ? [WalkRow [dict get $tried $n]] : [dict create usable 0 reason [dict get $unusable $n]]}
-        }]
-        lassign [Walk $rows] k reason
-        set add [expr {$pass == 0 ? [Midpoints $nfs $k] : {}}]
+        foreach d [Place $ctx $picks $tag$round] {dict set tried [dict get $d nf1] $d}
+        lappend order {*}$batch
+        incr round
     }
-    set kept [lindex $nfs $k]
-
-    # a width that holds where the walk's does not
-    set limits [dict get $ctx limits]
-    set misses [Misses [dict get $tried $kept] $limits]
-    set held [HoldingLeast $tried $limits]
-    if {[llength $misses] && $held ne ""} {
-        append reason "; M1 $kept x [Num [dict get $ctx net wf]] um misses [join $misses {, }], and M1 $held x [Num [dict get $ctx net wf]] um, tried on the way, holds every row with the least NF at ss of those that do: kept instead"
-        set kept $held
-    }
-    return [dict create tried $tried unusable $unusable kept $kept reason $reason]
+    return [dict create tried $tried unusable $unusable order $order kept [lindex $order $k] \
+        reason $reason past [lrange $order [expr {$k + 2}] end]]
 }
 
-# M1's fingers of the tried design that holds every row with the least NF at ss, or ""
-proc ::wac::lna::HoldingLeast {tried limits} {
-    set best ""
-    dict for {n d} $tried {
-        if {[llength [Misses $d $limits]]} continue
-        if {$best eq "" || [dict get $d corner ss nf_db] < [dict get $tried $best corner ss nf_db]} {set best $n}
+# ---- LG placed on the corners' spread ----
+
+# Each DESIGN (corner-checked at typ, ff and ss at its solved LG, IBIAS trimmed) is run at every
+# corner and crossing with the LG grid, and LG is placed for the largest smallest S11 margin over
+# them (PlaceLg). At the placed LG, S11 is PlaceLg's and NF and S21 are interpolated on the grid;
+# the margin and the IDD rows follow. The figures at the solved LG stay as corner_solved.
+proc ::wac::lna::Place {ctx designs tag} {
+    if {![llength $designs]} {return {}}
+    set net [dict get $ctx net]
+    set dev [dict get $ctx opts -dev]
+    set limits [dict get $ctx limits]
+    set all [dict get $ctx check_corners]
+
+    # every corner at the solved LG, with the grid
+    set figures [Simulate [dict get $ctx base] [lmap c [dict keys $all] {
+        list place_${tag}_$c [SchematicDeck $net [dict get $all $c] $designs $dev "" [LgGrid]]}]]
+    set out {}
+    set k 0
+    foreach d $designs {
+        set corner [dict create]
+        foreach c [dict keys $all] {
+            dict set corner $c [SchematicFigures [dict get $figures place_${tag}_$c] $k $net $d "$c at the solved LG" [LgGrid]]
+        }
+        dict set d corner $corner
+
+        # LG placed
+        set p [PlaceLg $d $net $limits]
+        set factor [dict get $p factor]
+        dict set d placement $p
+        dict set d corner_solved $corner
+        dict set d lg_solved [dict get $d lg]
+        dict set d lg [expr {[dict get $d lg] * $factor}]
+        dict for {c f} $corner {
+            dict set d corner $c [PlacedFigures $f [dict get $p s11_db $c] $factor]
+        }
+        set d [MonteCarlo $ctx $d]
+        dict set d margin [Margin $d $limits]
+        lappend out $d
+        incr k
     }
+    return $out
+}
+
+# a corner's figures at LG scaled by FACTOR: the operating point's, S11 given, NF and S21 on
+# the LG grid
+proc ::wac::lna::PlacedFigures {f s11 factor} {
+    set grid [dict get $f lg_grid]
+    set out [dict create s11_db $s11 \
+        nf_db [GridValue [lmap g $grid {dict get $g factor}] [lmap g $grid {dict get $g nf_db}] $factor] \
+        s21_db [GridValue [lmap g $grid {dict get $g factor}] [lmap g $grid {dict get $g s21_db}] $factor]]
+    foreach key {idd_a icore_a ibias_a vds1 vdsat1 vds3 mirror_ratio} {dict set out $key [dict get $f $key]}
+    return $out
+}
+
+# Y at X by a parabola through the three grid points nearest X, inside the grid only
+proc ::wac::lna::GridValue {xs ys x} {
+    set n [llength $xs]
+    if {$n < 3 || $n != [llength $ys]} {Fail "the LG grid has [llength $xs] factors and [llength $ys] figures; three or more of each are needed"}
+    if {$x < [lindex $xs 0] - 1e-9 || $x > [lindex $xs end] + 1e-9} {
+        Fail "LG factor [Num $x] lies outside the simulated grid [Num [lindex $xs 0]]-[Num [lindex $xs end]]"
+    }
+    set i 0
+    while {$i < $n - 3 && abs([lindex $xs [expr {$i + 3}]] - $x) < abs([lindex $xs $i] - $x)} {incr i}
+    lassign [lrange $xs $i [expr {$i + 2}]] x0 x1 x2
+    lassign [lrange $ys $i [expr {$i + 2}]] y0 y1 y2
+    return [expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2)) +
+                  $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2)) +
+                  $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
+# The kept DESIGN simulated again at its placed LG at every corner: these figures replace the
+# placement's, which stay as corner_placed, and the margin and the IDD rows are taken again.
+proc ::wac::lna::Verify {ctx design tag} {
+    set net [dict get $ctx net]
+    set all [dict get $ctx check_corners]
+    set figures [Simulate [dict get $ctx base] [lmap c [dict keys $all] {
+        list verify_${tag}_$c [SchematicDeck $net [dict get $all $c] [list $design] [dict get $ctx opts -dev]]}]]
+    set corner [dict create]
+    foreach c [dict keys $all] {
+        dict set corner $c [SchematicFigures [dict get $figures verify_${tag}_$c] 0 $net $design "$c at the placed LG"]
+    }
+    dict set design corner_placed [dict get $design corner]
+    dict set design corner $corner
+    set design [MonteCarlo $ctx $design]
+    dict set design margin [Margin $design [dict get $ctx limits]]
+    return $design
+}
+
+# The impedance behind LG at each corner's band points, from the corner's ZIN at the pad at
+# DESIGN's LG: Zb = 1/(1/ZIN - jw(Cpad + Cend)) - (jw*LG + R_LG). LG carries no DC, so Zb is
+# the same for any LG; R_LG is w0*LG/Q at f0, as in the benches. Returns corner -> {re im w}.
+proc ::wac::lna::LgBehind {design net} {
+    variable sweep_center
+    variable band_half
+    set lg [dict get $design lg]
+    set rlg [expr {[dict get $net w0] * $lg / [dict get $net q]}]
+    set cp [expr {[dict get $net c_pad] + [dict get $net c_end]}]
+    set freqs [SweepFreqs [dict get $net f0]]
+    set behind [dict create]
+    dict for {c f} [dict get $design corner] {
+        set points {}
+        for {set k [expr {$sweep_center - $band_half}]} {$k <= $sweep_center + $band_half} {incr k} {
+            set w [expr {2.0 * acos(-1.0) * [lindex $freqs $k]}]
+            set y [Sub [Inv [lindex [dict get $f zin] $k]] [Cx 0 [expr {$w * $cp}]]]
+            set zb [Sub [Inv $y] [Cx $rlg [expr {$w * $lg}]]]
+            lappend points [list [Re $zb] [Im $zb] $w]
+        }
+        dict set behind $c $points
+    }
+    return $behind
+}
+
+# The worst S11 over the band at each corner of BEHIND with LG scaled by FACTOR (its loss too):
+# ZIN = 1/(jw*Cp + 1/(Zb + FACTOR*(R_LG + jw*LG)))
+proc ::wac::lna::S11WithLg {behind lg factor net} {
+    set z0 [dict get $net z0]
+    set rlg [expr {[dict get $net w0] * $lg / [dict get $net q]}]
+    set cp [expr {[dict get $net c_pad] + [dict get $net c_end]}]
+    set out [dict create]
+    dict for {c points} $behind {
+        set worst -Inf
+        foreach point $points {
+            lassign $point rb xb w
+            set zr [expr {$rb + $factor * $rlg}]
+            set zx [expr {$xb + $factor * $w * $lg}]
+            set m [expr {$zr * $zr + $zx * $zx}]
+            set yr [expr {$zr / $m}]
+            set yx [expr {-$zx / $m + $w * $cp}]
+            set m [expr {$yr * $yr + $yx * $yx}]
+            set re [expr {$yr / $m}]
+            set im [expr {-$yx / $m}]
+            set worst [expr {max($worst, 20.0 * log10(hypot($re - $z0, $im) / hypot($re + $z0, $im)))}]
+        }
+        dict set out $c $worst
+    }
+    return $out
+}
+
+# LG's factor over the lg_span grid in lg_step with the largest smallest S11 margin over every
+# corner of DESIGN, ties to the factor nearest 1. Returns the factor, that margin, the worst
+# S11 at each corner there, and whether it lies on the span's edge.
+proc ::wac::lna::PlaceLg {design net limits} {
+    variable lg_span
+    variable lg_step
+    set behind [LgBehind $design $net]
+    set limit [dict get $limits s11_max]
+    lassign $lg_span low high
+    set factors {}
+    for {set i [expr {int(ceil(($low - 1.0) / $lg_step - 1e-9))}]} {1.0 + $i * $lg_step <= $high + 1e-12} {incr i} {
+        lappend factors [expr {1.0 + $i * $lg_step}]
+    }
+    set best ""
+    foreach factor [lsort -command NearerOne $factors] {
+        set worst [S11WithLg $behind [dict get $design lg] $factor $net]
+        set margin [expr {$limit - [tcl::mathfunc::max {*}[dict values $worst]]}]
+        if {$best eq "" || $margin > [dict get $best margin_db]} {
+            set best [dict create factor $factor margin_db $margin s11_db $worst]
+        }
+    }
+    set factor [dict get $best factor]
+    dict set best edge [expr {abs($factor - $low) < 1e-9 || abs($factor - $high) < 1e-9}]
     return $best
+}
+
+# order of factors by their distance from 1, the shorter first of equals
+proc ::wac::lna::NearerOne {a b} {
+    set da [expr {abs($a - 1.0)}]
+    set db [expr {abs($b - 1.0)}]
+    if {$da != $db} {return [expr {$da < $db ? -1 : 1}]}
+    return [expr {$a < $b ? -1 : $a > $b}]
 }
 
 # ---- the least IDD ----
@@ -561,12 +856,13 @@ proc ::wac::lna::Probe {ctx idd tag} {
         return [dict create idd $idd design {} misses [list [regsub {^wac_lna: } $state {}]]]
     }
     set chosen [dict replace [dict get $state chosen] label "IDD [format %.3g [expr {$idd * 1e3}]] mA"]
-    return [dict create idd $idd design $chosen misses [Misses $chosen [dict get $ctx limits]]]
+    return [dict create idd $idd design $chosen misses [RfMisses $chosen [dict get $ctx limits]]]
 }
 
 # A probe at the IDD row's limit (twice a request above it), then halvings of the ratio between
-# the last miss and the least hold. Widths move in steps, so a budget above the least found need
-# not hold. Returns the probes by IDD and the least that held, or "".
+# the last miss and the least hold, each judged on the S11, NF and S21 rows; the IDD rows set
+# the budget's ceiling, not its floor. Widths move in steps, so a budget above the least found
+# need not hold. Returns the probes by IDD and the least that held, or "".
 proc ::wac::lna::LeastIdd {ctx} {
     variable least_halvings
     set low [dict get $ctx idd]
@@ -589,14 +885,29 @@ proc ::wac::lna::LeastIdd {ctx} {
     return [dict create probes [lsort -real -index 1 $probes] least $held]
 }
 
-# misses of the rows named in KINDS (s11 nf s21)
-proc ::wac::lna::RowMisses {design limits kinds} {
-    set words [dict create s11 S11 nf NF s21 S21]
-    set out {}
-    foreach miss [Misses $design $limits] {
-        foreach kind $kinds {
-            if {[string match "[dict get $words $kind] *" $miss]} {lappend out $miss}
+# ---- the IDD rows as a ceiling (R31) ----
+
+# The budget that DESIGN, sized at IDD, scales to so that IDD at every corner and IDD + 3 sigma
+# hold: IDD over the limit's worst ratio, less the trim's accuracy, down to 1 uA. Returns the
+# budget and the row that set it.
+proc ::wac::lna::LoweredBudget {design idd limits} {
+    variable trim_accuracy
+    set ratio Inf
+    set row ""
+    dict for {c f} [dict get $design corner] {
+        set r [expr {[dict get $limits idd_max] / [dict get $f idd_a]}]
+        if {$r < $ratio} {
+            set ratio $r
+            set row "IDD [MilliAmps [dict get $f idd_a]] mA at $c against the idd row's [MilliAmps [dict get $limits idd_max]] mA"
         }
     }
-    return $out
+    set r [expr {[dict get $limits idd_mc_max] / [dict get $design mc idd_a]}]
+    if {$r < $ratio} {
+        set ratio $r
+        set row "IDD + 3 sigma [MilliAmps [dict get $design mc idd_a]] mA at typ against the idd_mc row's [MilliAmps [dict get $limits idd_mc_max]] mA"
+    }
+    if {!($ratio > 0) || $ratio == Inf} {
+        Fail "IDD rows: no budget scales the [dict get $design label] design's IDD under the rows"
+    }
+    return [list [expr {floor($idd * $ratio * (1.0 - $trim_accuracy) * 1e6) / 1e6}] $row]
 }

@@ -225,8 +225,10 @@ proc ::wac::lna::Ports {} {
         "VS EMF 0 dc 0 ac 1" "RSRC EMF PAD_N {p_z0} noisy=0" "RLOAD RFOUT_N 0 {p_z0} noisy=0"]
 }
 
-# one design's figures; EXTRA lines print more at the operating point
-proc ::wac::lna::FigureLines {net d dev sp_noise {extra {}}} {
+# One design's figures; EXTRA lines print more at the operating point. LG_GRID, a list of
+# factors with DESIGN's LG, adds S11's worst over the band, S21 and the noise at f0 with LG
+# scaled by each factor, its series loss with it (alter, no new operating point).
+proc ::wac::lna::FigureLines {net d dev sp_noise {extra {}} {lg_grid {}} {design {}}} {
     variable sweep_points
     variable sweep_center
     variable band_half
@@ -268,6 +270,26 @@ proc ::wac::lna::FigureLines {net d dev sp_noise {extra {}}} {
         "ac lin 1 [Num $f0] [Num $f0]" \
         "let v = db(2 * v(rfout_n))" "echo \"wac: s21ac\[$d\] = \$&v\"" \
         "setplot const" "destroy all"
+
+    # LG scaled
+    if {[llength $lg_grid]} {
+        set lg [dict get $design lg]
+        set k 0
+        foreach factor [concat $lg_grid 1.0] {
+            set l [Num [expr {$lg * $factor}]]
+            set r [Num [expr {[dict get $net w0] * $lg * $factor / [dict get $net q]}]]
+            lappend lines "alter lg_s = $l" "alter rlg_s = $r" "alter lg_n = $l" "alter rlg_n = $r"
+            if {$k == [llength $lg_grid]} break
+            lappend lines "sp lin $sweep_points $fa $fb 0" \
+                "let s11 = db(S_1_1)" "let v = vecmax(s11\[[expr {$sweep_center - $band_half}],[expr {$sweep_center + $band_half}]\])" \
+                "echo \"wac: s11g\[$d,$k\] = \$&v\"" \
+                "let s21 = db(S_2_1)" "let v = s21\[$sweep_center\]" "echo \"wac: s21g\[$d,$k\] = \$&v\"" \
+                "noise v(rfout_n) vs lin 1 [Num $f0] [Num $f0]" \
+                "let v = inoise_spectrum" "echo \"wac: nzg\[$d,$k\] = \$&v\"" \
+                "setplot const" "destroy all"
+            incr k
+        }
+    }
     return $lines
 }
 

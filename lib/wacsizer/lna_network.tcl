@@ -334,9 +334,16 @@ proc ::wac::lna::Match {ymatrix gm cin net} {
         set ls [dict get $match ls]
     }
 
-    # matched: output once more
+    # Matched: the output once more, then LG against it. The output reaches back to the input
+    # through Cgd, so without the last LG a wide M1 (168 fingers) kept 3e-4 ohm of Im{ZIN}.
     if {[dict get $match status] eq "match"} {
         lassign [SolveOutput [Ydrn $ymatrix $lg $ls $net] $net] ld cout
+        set y [Yrfin $ymatrix $ls $ld $cout $net]
+        set tuned [SolveLg $y $net]
+        if {$tuned ne ""} {
+            dict set match lg $tuned
+            dict set match zin [Zin $y $tuned $net]
+        }
         dict set match ld $ld
         dict set match cout $cout
         dict set match lumped 0

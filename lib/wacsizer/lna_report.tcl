@@ -102,7 +102,8 @@ proc ::wac::lna::Report {result} {
         }
     }
 
-    lappend lines {*}[TriedReport $net [dict get $result widen] "" [dict get $result limits]]
+    lappend lines {*}[TriedReport $net [dict get $result widen] "" [dict get $result limits] \
+        [dict get $result budget] [dict get $result check_corners]]
 
     # three designs side by side
     lappend lines "" "  Three designs, each simulated in ngspice with the bench network (Q [Num [dict get $net q]], pad and end caps, RG of equation (1)), M1's gate fed ideally for the core current"
@@ -188,19 +189,23 @@ proc ::wac::lna::Steps57Report {result} {
             [dict get $d nf1] [Num $wf] [dict get $d j_ma_um] [dict get $result vds] [dict get $d nf2] [Num $wf] $j2 [dict get $s vds2] [file tail [dict get $s char2]]] \
         "  Cex with its bottom plate ([{*}$fF [MimBottom [dict get $d cex_s]]] fF on SRC), LS with R_LS and its end cap, DRN loaded by LD and Cout" \
         [format "  %-10s %-24s %-12s %-8s %s" "" "lumped, equation (5)" "chained" "change" "on the core's ngspice Y (not written)"]
-    foreach {name key} {LG lg LS ls} {
+    foreach {name key solved} {LG lg lg_solved LS ls ls} {
         set lumped none
         set delta ""
         if {[dict get $s5 status] eq "solved"} {
             set lumped [{*}$nH [dict get $s5 $key]]
-            set delta [{*}$change [dict get $s5 $key] [dict get $d $key]]
+            set delta [{*}$change [dict get $s5 $key] [dict get $d $solved]]
         }
-        lappend lines [format "  %-10s %-24s %-12s %-8s %s" "$name (nH)" $lumped [{*}$nH [dict get $d $key]] $delta [Refined $refined $key $nH]]
+        lappend lines [format "  %-10s %-24s %-12s %-8s %s" "$name (nH)" $lumped [{*}$nH [dict get $d $solved]] $delta [Refined $refined $key $nH]]
     }
     if {![dict exists $refined lg]} {
         lappend lines "  on the core's ngspice Y: no solve ([dict get $refined reason])"
     }
-    lappend lines [format "  ZIN at f0: predicted %.2f %+.2fj ohm; the sp analysis at %s %.2f %+.2fj ohm (%.1f%% apart)" \
+    set p [dict get $d placement]
+    lappend lines [format "  LG placed on the corners' spread (design review R30): %s nH, %s on the chained solve, for the largest smallest S11 margin over every corner and crossing, %.2f dB%s" \
+            [{*}$nH [dict get $d lg]] [{*}$change [dict get $d lg_solved] [dict get $d lg]] [dict get $p margin_db] \
+            [expr {[dict get $p edge] ? " (on the edge of its span)" : ""}]] \
+        [format "  ZIN at f0 with the placed LG: predicted %.2f %+.2fj ohm; the sp analysis at %s %.2f %+.2fj ohm (%.1f%% apart)" \
             [Re $zp] [Im $zp] $corner [Re $zs] [Im $zs] $dz] \
         [format "  Im{ZIN} = 0 at %s GHz predicted, %s GHz in the sp analysis" \
             [ShowGhz [dict get $s f0_predicted]] [ShowGhz [dict get $s f0_simulated]]]
@@ -358,7 +363,9 @@ proc ::wac::lna::WriteSizing {path result} {
     set step6 [json::write object \
         network [json::write string "chained: pad, LG's end caps, LG with R_LG, RG, Cin with its bottom plate, M1 and M2 from the characterisations' per-um figures, Cex with its bottom plate, LS with R_LS and its end cap"] \
         m2_characterisation [json::write string [file tail [dict get $s57 char2]]] m2_vds_v [JsonNum [dict get $s57 vds2]] \
-        lg_h [JsonNum [dict get $chosen lg]] ls_h [JsonNum [dict get $chosen ls]] \
+        lg_h [JsonNum [dict get $chosen lg]] lg_solved_h [JsonNum [dict get $chosen lg_solved]] \
+        lg_placement [json::write string "LG placed for the largest smallest S11 margin over every corner and crossing"] \
+        ls_h [JsonNum [dict get $chosen ls]] \
         zin_f0_predicted_ohm [json::write array [JsonNum [Re $zp]] [JsonNum [Im $zp]]] \
         zin_f0_simulated_ohm [json::write array [JsonNum [Re $zs]] [JsonNum [Im $zs]]] \
         f_im_zero_predicted_hz [JsonNum [dict get $s57 f0_predicted]] \
@@ -376,12 +383,24 @@ proc ::wac::lna::WriteSizing {path result} {
 
     # corner check
     set widen [dict get $result widen]
+    set budget [dict get $result budget]
     set check [json::write object \
         corners [json::write array {*}[lmap c [dict keys [dict get $result corners]] {json::write string $c}]] \
+        crossings [json::write object {*}[concat {*}[lmap {c spec} [dict get $result check_corners] {
+            expr {[dict exists [dict get $result corners] $c] ? [continue] :
+                [list $c [json::write object process [json::write string [dict get $spec process]] vdd_v [JsonNum [dict get $spec vdd]] \
+                    temp_c [JsonNum [dict get $spec temp]] res [json::write string [dict get $spec res]] cap [json::write string [dict get $spec cap]]]]}}]]] \
         rows [json::write object {*}[concat {*}[lmap {k v} [dict get $result limits] {list $k [JsonNum $v]}]]] \
-        widened [expr {[dict exists $widen cause] ? "true" : "false"}] \
-        cause [json::write array {*}[lmap m [expr {[dict exists $widen cause] ? [dict get $widen cause] : {}}] {json::write string $m}]] \
+        budget [json::write object request_a [JsonNum [dict get $budget request]] used_a [JsonNum [dict get $budget used]] \
+            lowerings [json::write array {*}[lmap step [dict get $budget lowerings] {
+                json::write object idd_a [JsonNum [dict get $step idd]] next_a [JsonNum [dict get $step next]] \
+                    set_by [json::write string [dict get $step row]] \
+                    misses [json::write array {*}[lmap m [dict get $step misses] {json::write string $m}]]}]]] \
+        first_m1_nf [dict get $widen first] \
+        widened [expr {[dict get $widen kept] != [dict get $widen first] ? "true" : "false"}] \
         stop [json::write string [dict get $widen reason]] kept_m1_nf [dict get $widen kept] \
+        walked_m1_nf [json::write array {*}[dict get $widen order]] \
+        past_stop_m1_nf [json::write array {*}[dict get $widen past]] \
         tried [json::write array {*}[lmap n [lsort -integer [dict keys [dict get $widen tried]]] {CheckedJson [dict get $widen tried $n]}]] \
         no_design [json::write array {*}[lmap {n reason} [dict get $widen unusable] {
             json::write object m1_nf $n reason [json::write string $reason]}]]]
@@ -443,7 +462,10 @@ proc ::wac::lna::CheckedJson {d} {
     return [json::write object label [json::write string [dict get $d label]] \
         m1_nf [dict get $d nf1] m2_nf [dict get $d nf2] j_ma_um [JsonNum [dict get $d j_ma_um]] \
         mirror [json::write object ratio [JsonNum [dict get $m ratio]] m3_nf [dict get $m nf3] m3_wf_um [JsonNum [dict get $m wf3]] m4_nf [dict get $m nf4]] \
-        cex_f [JsonNum [dict get $d cex]] lg_h [JsonNum [dict get $d lg]] ls_h [JsonNum [dict get $d ls]] \
+        cex_f [JsonNum [dict get $d cex]] lg_h [JsonNum [dict get $d lg]] lg_solved_h [JsonNum [dict get $d lg_solved]] \
+        lg_factor [JsonNum [dict get $d placement factor]] ls_h [JsonNum [dict get $d ls]] \
+        margin_db [JsonNum [dict get $d margin margin_db]] margin_row [json::write string [dict get $d margin row]] \
+        margin_corner [json::write string [dict get $d margin corner]] \
         ld_h [JsonNum [dict get $d ld]] cout_f [JsonNum [dict get $d cout]] ibias_a [JsonNum [dict get $d ibias]] \
         idd_3sigma_a [JsonNum [dict get $d mc idd_a]] corners [json::write object {*}$corners] \
         notes [json::write array {*}[lmap n [dict get $d notes] {json::write string $n}]]]
@@ -462,15 +484,24 @@ proc ::wac::lna::HeadroomTable {rows} {
 
 # ---- the corner check ----
 
-# every design of the return to step 4 side by side, widths without a design named below
-proc ::wac::lna::TriedReport {net widen least limits} {
+# every design of the return to step 4 side by side, widths without a design named below, the
+# kept design at every corner and crossing, the budget's lowerings and the least IDD probes
+proc ::wac::lna::TriedReport {net widen least limits budget corners} {
     set wf [Num [dict get $net wf]]
     set tried [dict get $widen tried]
     set nfs [lsort -integer [dict keys $tried]]
-    set lines [list "" "  Corner check: each design on the schematic core (mirror, RB, enable switches) with the bench network at typ, ff and ss;" \
-        "  IBIAS trimmed at typ for IDD = the request; rows S11 <= [Num [dict get $limits s11_max]] dB, NF <= [Num [dict get $limits nf_max]] dB, S21 >= [Num [dict get $limits s21_min]] dB"]
+    set kept [dict get $widen kept]
+    set locked {typ ff ss}
+    set lines [list "" "  Corner check: each design on the schematic core (mirror, RB, enable switches) with the bench network at typ, ff, ss" \
+        "  and the crossings below; IBIAS trimmed at typ for IDD = the budget; LG placed for the largest smallest S11 margin" \
+        "  over every corner; rows S11 <= [Num [dict get $limits s11_max]] dB, NF <= [Num [dict get $limits nf_max]] dB, S21 >= [Num [dict get $limits s21_min]] dB, IDD <= [MilliAmps [dict get $limits idd_max]] mA," \
+        "  IDD + 3 sigma at typ <= [MilliAmps [dict get $limits idd_mc_max]] mA"]
     set head [format "  %-24s" ""]
-    foreach n $nfs {append head [format "%-22s" [dict get $tried $n label]]}
+    foreach n $nfs {
+        set label [dict get $tried $n label]
+        if {$n in [dict get $widen past]} {append label " (past)"}
+        append head [format "%-22s" $label]
+    }
     lappend lines $head
     set table {
         "M1"                    {format "%d x %s um" [dict get $d nf1] $wf}
@@ -478,15 +509,18 @@ proc ::wac::lna::TriedReport {net widen least limits} {
         "M2"                    {format "%d x %s um" [dict get $d nf2] $wf}
         "mirror 1:N, M3, M4"    {format "%.3g, %d x %s, %d" [dict get $d mirror ratio] [dict get $d mirror nf3] [Num [dict get $d mirror wf3]] [dict get $d mirror nf4]}
         "Cex (fF)"              {format %.1f [expr {[dict get $d cex] * 1e15}]}
-        "LG, LS (nH)"           {format "%.2f, %.3f" [expr {[dict get $d lg] * 1e9}] [expr {[dict get $d ls] * 1e9}]}
+        "LG solved, placed (nH)" {format "%.2f, %.2f" [expr {[dict get $d lg_solved] * 1e9}] [expr {[dict get $d lg] * 1e9}]}
+        "LS (nH)"               {format "%.3f" [expr {[dict get $d ls] * 1e9}]}
         "LD (nH), Cout (fF)"    {format "%.2f, %.1f" [expr {[dict get $d ld] * 1e9}] [expr {[dict get $d cout] * 1e15}]}
         "IBIAS (uA)"            {format %.1f [expr {[dict get $d ibias] * 1e6}]}
         "core at typ (mA)"      {format %.3f [expr {[dict get $d corner typ icore_a] * 1e3}]}
-        "IDD typ/ff/ss (mA)"    {join [lmap c {typ ff ss} {format %.2f [expr {[dict get $d corner $c idd_a] * 1e3}]}] /}
+        "IDD typ/ff/ss (mA)"    {join [lmap c $locked {format %.2f [expr {[dict get $d corner $c idd_a] * 1e3}]}] /}
         "IDD, 3 sigma (mA)"     {format %.2f [expr {[dict get $d mc idd_a] * 1e3}]}
-        "NF typ/ff/ss (dB)"     {join [lmap c {typ ff ss} {format %.2f [dict get $d corner $c nf_db]}] /}
-        "S21 typ/ff/ss (dB)"    {join [lmap c {typ ff ss} {format %.2f [dict get $d corner $c s21_db]}] /}
-        "S11 typ/ff/ss (dB)"    {join [lmap c {typ ff ss} {format %.1f [dict get $d corner $c s11_db]}] /}
+        "NF typ/ff/ss (dB)"     {join [lmap c $locked {format %.2f [dict get $d corner $c nf_db]}] /}
+        "S21 typ/ff/ss (dB)"    {join [lmap c $locked {format %.2f [dict get $d corner $c s21_db]}] /}
+        "S11 typ/ff/ss (dB)"    {join [lmap c $locked {format %.1f [dict get $d corner $c s11_db]}] /}
+        "smallest margin (dB)"  {format "%.2f %s" [dict get $d margin margin_db] [dict get $d margin row]}
+        "  set at"              {dict get $d margin corner}
         "rows"                  {expr {[llength [Misses $d $limits]] ? "[llength [Misses $d $limits]] missed" : "all hold"}}
     }
     foreach {title script} $table {
@@ -500,22 +534,46 @@ proc ::wac::lna::TriedReport {net widen least limits} {
     foreach n $nfs {
         set d [dict get $tried $n]
         foreach note [dict get $d notes] {lappend lines "  [dict get $d label]: $note"}
+        if {[dict get $d placement edge]} {
+            lappend lines [format "  %s: LG placed on its grid's edge, %.4g times the solved LG" [dict get $d label] [dict get $d placement factor]]
+        }
         set misses [Misses $d $limits]
         if {[llength $misses]} {lappend lines "  [dict get $d label] misses [join $misses {, }]"}
     }
     dict for {n reason} [dict get $widen unusable] {
         lappend lines "  M1 $n x $wf um: no design ($reason)"
     }
-    if {[dict exists $widen cause]} {
-        lappend lines "  back to step 4 with M1 wider at the same current ([join [dict get $widen cause] {, }] with the first M1; design review R16);" \
-            "  the walk from the narrowest stops where NF at ss stops falling or S21 at ss starts to: [dict get $widen reason]; kept M1 [dict get $widen kept] x $wf um"
-    } else {
-        lappend lines "  [dict get $widen reason]"
+    set first [dict get $tried [dict get $widen first]]
+    set cause [expr {[llength [RfMisses $first $limits]] ? "[join [RfMisses $first $limits] {, }] with the first M1" : "the first M1 holds S11, NF and S21"}]
+    lappend lines "  back to step 4 for every request with M1 wider at the same current ($cause; design review R30):" \
+        "  the walk goes on in sqrt(2) steps while the smallest margin grows and stops where [dict get $widen reason]; kept M1 $kept x $wf um"
+    if {[llength [dict get $widen past]]} {
+        lappend lines "  simulated in the walk's last round past its stop, never kept: M1 [join [dict get $widen past] {, }] fingers"
+    }
+
+    # the kept design at every corner and crossing
+    set d [dict get $tried $kept]
+    lappend lines "" [format "  M1 %d x %s um at every corner and crossing, LG %.2f nH placed (%+.1f%% on the solved %.2f nH)" \
+        $kept $wf [expr {[dict get $d lg] * 1e9}] [expr {([dict get $d placement factor] - 1.0) * 100}] [expr {[dict get $d lg_solved] * 1e9}]] \
+        [format "  %-58s %-9s %-9s %-9s %-9s" corner "S11 (dB)" "NF (dB)" "S21 (dB)" "IDD (mA)"]
+    dict for {c f} [dict get $d corner] {
+        lappend lines [format "  %-58s %-9.2f %-9.2f %-9.2f %-9.3f" [CornerLabel $c [dict get $corners $c]] \
+            [dict get $f s11_db] [dict get $f nf_db] [dict get $f s21_db] [expr {[dict get $f idd_a] * 1e3}]]
+    }
+
+    # the budget's lowerings
+    foreach step [dict get $budget lowerings] {
+        lappend lines [format "  IDD rows: the budget of %s mA misses %s; lowered to %s mA, set by %s (design review R31)" \
+            [MilliAmps [dict get $step idd]] [join [dict get $step misses] {, }] [MilliAmps [dict get $step next]] [dict get $step row]]
+    }
+    if {[llength [dict get $budget lowerings]]} {
+        lappend lines "  the request of [MilliAmps [dict get $budget request]] mA is sized at [MilliAmps [dict get $budget used]] mA, the largest budget found that holds the IDD rows"
     }
 
     # least IDD probes
     if {$least ne ""} {
-        lappend lines "" "  Least IDD: steps 1-4 and the corner check again, each as a request of that IDD: the IDD row's limit, then halvings" \
+        lappend lines "" "  Least IDD: steps 1-4 and the corner check again, each as a request of that IDD: the IDD row's limit, then halvings;" \
+            "  each probe is judged on S11, NF and S21, the IDD rows being the budget's ceiling" \
             [format "  %-10s %-14s %-10s %-10s %-10s %s" "IDD (mA)" "M1" "Cex (fF)" "NF ss" "S21 ss" "rows"]
         foreach p [dict get $least probes] {
             set d [dict get $p design]
@@ -525,7 +583,7 @@ proc ::wac::lna::TriedReport {net widen least limits} {
             }
             lappend lines [format "  %-10.3f %-14s %-10.1f %-10.2f %-10.2f %s" [expr {[dict get $p idd] * 1e3}] \
                 "[dict get $d nf1] x $wf um" [expr {[dict get $d cex] * 1e15}] [dict get $d corner ss nf_db] [dict get $d corner ss s21_db] \
-                [expr {[llength [dict get $p misses]] ? [join [dict get $p misses] {, }] : "all hold"}]]
+                [expr {[llength [dict get $p misses]] ? [join [dict get $p misses] {, }] : "S11, NF and S21 hold"}]]
         }
     }
     return $lines

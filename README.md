@@ -59,9 +59,13 @@ prints steps 1-7 of the sizing, each with its figure and equation, and NF, S21, 
 three designs side by side: the paper's, the one whose Cex brings RSOPT to Z0, and the chosen one.
 Steps 5-7 print the paper's lumped equations beside the values solved on the whole bench network.
 Before anything is written, the corner check simulates each design on the schematic core, bias
-mirror and enable switches included, at typ, ff and ss against the S11, NF and S21 rows; where NF
-or S21 misses, M1 is made wider at the same current and every design tried is printed side by
-side. A request that no core within its budget can meet is refused with the least IDD that
+mirror and enable switches included, at typ, ff and ss and at eight crossings of them (ss at
+1.14 V and 125 C, the passives' corners against the devices' and the like), against the S11,
+NF, S21 and IDD rows and IDD + 3 sigma of the mirror. LG is placed for the largest smallest S11
+margin over all eleven. M1 is then made wider at the same current in sqrt(2) steps while the
+smallest margin grows, up to eight times, and every width tried is printed side by side with
+the row and corner that set its margin. A budget that breaks an IDD row is lowered until both
+hold, and a request that no core within its budget can meet is refused with the least IDD that
 would (doc/lna_study.md). `tclsh scripts/wac_lna.tcl OPTIONS` does the same from the shell.
 
 | option | default | meaning |
@@ -94,6 +98,7 @@ signoff/pending lists them.
 | `tclsh scripts/char_naive.tcl ?-jobs 8?` | wac_char's decks cut to one ngspice process a bias point, the baseline of its run time | doc/char.md, Run time |
 | `bash scripts/rfmode_compare.sh` | the sign-off's sp and noise benches with the kit's RF card against the signed variant; writes `build/rfmode` | doc/char.md, Gate resistance |
 | `bash scripts/layout_race.sh N ROUNDS ?REPOSITORY?` | `make layout` in N clones at once, ROUNDS times, counting the failed builds | doc/ci.md, Layout builds at once |
+| `bash scripts/check_bench_terms.sh WAC_LNA_OUT OUT` | the corner check's S11, NF and S21 against the sign-off's sp and noise benches on the same schematic, each part that the check's decks add put in alone and in turn; writes `OUT/terms.md` | doc/lna_study.md, The check's S11 against the sign-off bench |
 | `bash scripts/tool_core_compare.sh ?OUT? ?-- wac_lna options?` | wac_lna's core for a request (by default the user's) against the committed core, both on the schematic with the sign-off's benches (`signoff sim --schematic`); writes `OUT/compare.md` | doc/lna_study.md, The tool's core against the hand core |
 
 ## Tools the project needs
