@@ -25,7 +25,8 @@ namespace eval ::wac::lna {
     # the IDD Monte Carlo estimate's sigmas
     variable mc_sigmas 3.0
     variable limits_path [file join $root signoff lna_core.limits.toml]
-    # IBIAS's trim at typ lands within this share of the request
+    # A lowered budget stays this share under the IDD rows' ratio, for the typ trim's error: IDD
+    # at typ lands 0.1% from the request at 3 mA and 0.3% at 5 mA; a miss left lowers it again.
     variable trim_accuracy 1e-3
 
     # The crossings that the check runs beside the locked corners (R30). Each takes its
@@ -311,7 +312,8 @@ proc ::wac::lna::SchematicParams {design} {
 
 # The schematic core in the bench network, IBIAS from a source, EN at VDD. A nodeset starts the
 # operating point: from zero, gmin stepping doubles the run. TRIM scales IBIAS for IDD = TRIM in
-# one step from a first operating point; the mirror is linear enough to land within 0.1%.
+# one step from a first operating point; the mirror is linear enough to land within 0.1% at 3 mA
+# and 0.3% at 5 mA.
 proc ::wac::lna::SchematicDeck {net spec designs dev {trim ""} {lg_grid {}}} {
     variable ports
     set first [lindex $designs 0]

@@ -10,8 +10,9 @@ below comes from one run unless it says otherwise:
 
 on a clean clone of commit 31d6e46 (the "study run"). Its printed report and the `sizing.json` it
 wrote are the sources; figures marked "hand" are worked out here from them. The corner check came
-later; its sections name a second run of the same command, on a clean clone of commit 7caf3d7
-(the "check run").
+later. Its sections name the runs of the same command that they come from: the "check run", on a
+clean clone of commit 5103400, the corner check with its crossings and walk as it stands, and the
+run on a clean clone of 7caf3d7, the first corner check, where an older figure is kept.
 
 ## What the tool simulates
 
@@ -159,73 +160,202 @@ Before anything is written, wac_lna simulates its designs on the schematic core:
 that `sizing.json` gives the schematic, the layout and LVS (M1 to M4, RB in rppd, Cin, Cex, Cout,
 the decoupling MIMs, the enable switch, its inverter and the pull-downs), each MIM with its
 bottom plate, in the bench network with IBIAS from a current source and EN at VDD. The check runs
-typ first and trims IBIAS there so that IDD, the current from VDD plus IBIAS, is the request; ff
-(cap bcs) and ss (cap wcs) follow with that IBIAS, as the sign-off benches hold it. Each design
-must hold S11 over f0·(1 ± 1.64%), NF and S21 at f0 at all three corners, against the rows of the
-locked limits file. Cex is picked again on the schematic, the least NF at ss among the seven grid
-points around step 4's pick that hold S11, and the window grows where the least lands on its edge.
-One deck a corner carries every design of a round, its sizes as parameters.
+typ first and trims IBIAS there so that IDD, the current from VDD plus IBIAS, is the budget; every
+other corner follows with that IBIAS, as the sign-off benches hold it. Cex is picked again on the
+schematic, the least NF at ss among the seven grid points around step 4's pick that hold S11 at
+typ, ff and ss, and the window grows where the least lands on its edge. One deck a corner carries
+every design of a round, its sizes as parameters.
+
+### Corners and crossings
+
+Each width's pick then runs at the three locked corners and at eight crossings of them. A
+crossing takes its process, supply, temperature and passive corners from the corners of the
+limits file, so the code holds no supply or temperature of its own:
+
+| crossing | devices | VDD at a 1.2 V request | temperature | rppd and MIM |
+|---|---|---|---|---|
+| ss_hot | ss | 1.14 V | 125 C (hot) | wcs |
+| ss_cold | ss | 1.14 V | -40 C | wcs |
+| ff_hot_low_vdd | ff | 1.14 V | 125 C | bcs |
+| ff_hot | ff | 1.26 V | 125 C | bcs |
+| ss_res_cap_bcs | ss | 1.14 V | 85 C | bcs |
+| ff_res_cap_wcs | ff | 1.26 V | -40 C | wcs |
+| typ_cap_bcs | tt | 1.20 V | 27 C | typ rppd, bcs MIM |
+| typ_cap_wcs | tt | 1.20 V | 27 C | typ rppd, wcs MIM |
+
+They hold the closure work's crossings and the ones that bound the review's extracted cores. All
+eleven run side by side for every width of the walk; none is left to a subset of the widths.
+
+The rows are S11 over f0·(1 ± 1.64%), NF and S21 at f0, and IDD, at every one of them, and IDD at
+typ plus three sigmas of the mirror's mismatch against the idd_mc row (design review R31). The
+smallest margin of a design is the least, over the S11, NF and S21 rows and every corner, of its
+distance inside the limit in dB.
+
+### LG on the corners' spread
+
+The chained solve of step 6 sets Im{ZIN} = 0 at f0 at typ. The MIMs at bcs move the input's
+resonance up and at wcs down, so the check then places LG for the largest smallest S11 margin over
+all eleven corners (design review R30); LS and the rest stay as solved. It needs no more
+simulation: each corner's sweep gives ZIN at the pad at the solved LG, and the impedance behind
+LG, Zb = 1/(1/ZIN - jw(Cpad + Cend)) - (jw·LG + R_LG), does not depend on LG, which carries no DC.
+S11 for LG scaled by any factor follows exactly, and we search 0.90-1.10 in 0.25% steps. NF and S21
+at the placed LG are interpolated on an 11-point grid (0.90-1.10 in 2% steps) that the same decks
+simulate with `alter`, which costs about 0.08 s a design and corner against the deck's 0.4 s of
+models and operating point. The kept design is then simulated once more at its placed LG at every
+corner. In the check run the placement's S11 lies within 0.01 dB of the decks' own S11 at all 121
+grid points, and the figures at the placed LG within 0.02 dB of the second run (`tests/lna.test`
+lna-place-1 and -2).
+
+For the user's request the spread is bound by the bcs and wcs passives against each other:
+ss_res_cap_bcs at -16.70 dB and ff_res_cap_wcs at -16.86 dB, and LG moves 1.5% down, from 8.35 to
+8.23 nH, for a smallest S11 margin of 6.70 dB.
+
+### The walk
+
+The return to step 4 runs for every request. M1 is made wider at the same current with M2 held,
+in sqrt(2) steps up to eight times its first width, three widths a round, and the walk goes on
+while the smallest margin grows by more than 0.01 dB, the report's resolution. It keeps the width
+of the largest smallest margin, the narrower of two within 0.01 dB. A dip of one row between two
+widths does not stop it, as it stopped the first check at 35 fingers, where S21 at ss fell 0.70
+dB while NF went on falling. A round can simulate up to two widths past the stop; the report
+prints them and never keeps them.
+
+For the user's request (check run):
+
+| M1 (x 1 um) | 21 (J_OPT) | 30 | 42 | 59 | 84 | 119 | 168 (kept) |
+|---|---|---|---|---|---|---|---|
+| J (mA/um) | 0.1364 | 0.0968 | 0.0682 | 0.0492 | 0.0341 | 0.0242 | 0.0170 |
+| mirror 1:N, M3 fingers | 21, 1 | 30, 1 | 21, 2 | 29.5, 2 | 21, 4 | 23.8, 5 | 21, 8 |
+| Cex (fF) | 251.7 | 251.7 | 317.7 | 317.7 | 317.7 | 317.7 | 251.7 |
+| LG solved, placed (nH) | 14.32, 14.32 | 13.75, 13.75 | 11.04, 11.02 | 10.39, 10.39 | 9.55, 9.53 | 8.58, 8.51 | 8.35, 8.23 |
+| IDD at typ + 3 sigma (mA) | 3.47 | 3.55 | 3.47 | 3.53 | 3.44 | 3.45 | 3.40 |
+| NF typ / ff / ss (dB) | 2.77 / 2.14 / 3.64 | 2.52 / 1.98 / 3.18 | 2.27 / 1.76 / 2.87 | 2.11 / 1.65 / 2.61 | 1.98 / 1.55 / 2.41 | 1.86 / 1.47 / 2.24 | 1.79 / 1.42 / 2.11 |
+| S21 typ / ff / ss (dB) | 15.73 / 16.60 / 13.41 | 17.03 / 17.75 / 15.11 | 16.56 / 17.11 / 15.00 | 17.08 / 17.55 / 15.80 | 17.17 / 17.61 / 16.10 | 16.96 / 17.33 / 16.08 | 17.03 / 17.33 / 16.38 |
+| S11 worst typ / ff / ss (dB) | -20.1 / -13.2 / -12.0 | -19.9 / -14.1 / -12.7 | -21.6 / -15.3 / -14.2 | -20.8 / -16.8 / -14.8 | -20.9 / -18.3 / -16.1 | -21.3 / -19.7 / -17.7 | -21.2 / -20.5 / -19.6 |
+| smallest margin (dB) | -0.54 | -0.02 | 0.32 | 0.61 | 0.83 | 1.02 | 1.16 |
+
+NF at ss_hot (ss, 1.14 V, 125 C) sets the smallest margin at every width: 4.04 dB with M1 at
+J_OPT, 3.52 dB at 30 fingers, 2.34 dB at 168. The margin still grows at eight times the first
+width, so the walk keeps the grid's widest, M1 168 x 1 um at 0.017 mA/um, with S21 at least
+16.00 dB (ss_hot) and S11 at most -16.70 dB (ss_res_cap_bcs) over the eleven corners. IDD is
+2.94-3.30 mA over them, the most at ff_hot, where the mirror's ratio moves most with the fixed
+IBIAS. Whether that core keeps its margin after extraction is the regenerate work's question
+(design review R29); the review's extracted 59- and 84-finger cores held NF at every crossing,
+and the 59-finger one held S11 there once its LG was placed.
+
+At 2 mA (the same command with `-idd 2e-3`, on the same clone) M1 at J_OPT is 14 x 1 um, and the
+walk again goes to eight times, 112 x 1 um, holding every row at every corner and crossing.
+
+### The IDD rows as a ceiling
+
+IDD at every corner and IDD + 3 sigma are rows like the others, and a budget that breaks either
+is lowered: by the worst ratio of limit to figure, 0.1% more, then sized again, until both hold.
+The report prints each step with the row that set it, and the request beside the budget used.
+On the same clone:
+
+| request | first sizing misses | lowered to | then | sized at | IDD + 3 sigma |
+|---|---|---|---|---|---|
+| 5 mA | IDD at every corner (5.50 mA at ff_hot), IDD + 3 sigma 5.54 mA | 3.608 mA | IDD + 3 sigma 4.05 mA | 3.556 mA | 3.99 mA |
+| 4 mA | IDD 4.41 mA at ff_hot and four more corners, IDD + 3 sigma 4.47 mA | 3.572 mA | IDD + 3 sigma 4.01 mA | 3.555 mA | 3.99 mA |
+
+The second step is needed because the narrower M1 of a smaller budget has a wider spread. Both
+requests end with M1 200 x 1 um, eight times the first width at 3.56 mA.
+
+A request that no width holds is refused in one line, after the designs tried are printed, with
+the least IDD that holds S11, NF and S21: steps 1-4 and the check run again as requests at the IDD
+row's limit of 4 mA and then at four halvings of the ratio between the last miss and the least
+hold. The IDD rows set the ceiling of that search, not its floor. At 0.6 mA (same clone) the
+probes read 0.761 and 0.856 mA missing NF at ss_hot and 0.964 mA holding, so the request is
+refused with "the least IDD that holds S11, NF and S21 is about 0.96 mA". The widths move in
+steps, so a budget above the least found need not hold as well.
+
+### The mirror
 
 The bias mirror is drawn per design. M3 takes the most whole fingers of M1's width that keep
 N = W1/W3 at 20 or more, so the core keeps at least 95% of the budget (design review R16), and M4
-the fingers nearest W2/N. The report prints, beside IDD at each corner, IDD at typ with three
-sigmas of the core current's mismatch, estimated from the kit's mismatch terms of M1 and M3 (VT
+the fingers nearest W2/N. IDD + 3 sigma comes from the kit's mismatch terms of M1 and M3 (VT
 through gm/ID, the mobility factor, L and W). `tests/mirror.test` holds that estimate against a
 30-sample ngspice Monte Carlo of the mirror and core: 6.68% against 6.87% simulated for the
-check run's core, 4.06% against 4.00% for the first cut's mirror.
-
-Where NF or S21 misses a row with M1 at J_OPT, step 4 runs again with M1 wider at the same
-current and M2 as it was: 1.41, 2, 2.83 and 4 times M1's fingers, then once more at the geometric
-means beside the best. The walk goes from the narrowest M1 and stops where NF at ss stops falling
-or S21 at ss starts to (R16). For the user's request (check run):
-
-| | M1 at J_OPT | x1.19 | x1.43 | x1.67 (kept) | x2.00 | x2.81 | x4.00 |
-|---|---|---|---|---|---|---|---|
-| M1 (x 1 um) | 21 | 25 | 30 | 35 | 42 | 59 | 84 |
-| J (mA/um) | 0.1364 | 0.1154 | 0.0968 | 0.0833 | 0.0682 | 0.0492 | 0.0341 |
-| mirror 1:N, M3 fingers | 21, 1 | 25, 1 | 30, 1 | 35, 1 | 21, 2 | 29.5, 2 | 21, 4 |
-| Cex (fF) | 251.7 | 251.7 | 251.7 | 251.7 | 317.7 | 317.7 | 317.7 |
-| core current at typ (mA) | 2.861 | 2.883 | 2.900 | 2.915 | 2.860 | 2.897 | 2.859 |
-| IDD at typ + 3 sigma (mA) | 3.47 | 3.51 | 3.55 | 3.59 | 3.47 | 3.53 | 3.44 |
-| NF typ / ff / ss (dB) | 2.77 / 2.14 / 3.64 | 2.64 / 2.06 / 3.40 | 2.52 / 1.98 / 3.18 | 2.43 / 1.92 / 3.03 | 2.27 / 1.76 / 2.87 | 2.11 / 1.65 / 2.61 | 1.98 / 1.56 / 2.41 |
-| S21 typ / ff / ss (dB) | 15.73 / 16.60 / 13.41 | 16.43 / 17.21 / 14.31 | 17.03 / 17.75 / 15.11 | 17.45 / 18.11 / 15.69 | 16.55 / 17.11 / 14.99 | 17.08 / 17.55 / 15.80 | 17.16 / 17.61 / 16.09 |
-| S11 worst typ / ff / ss (dB) | -20.1 / -13.2 / -12.0 | -20.0 / -13.6 / -12.3 | -19.9 / -14.1 / -12.7 | -19.7 / -14.6 / -13.0 | -21.2 / -15.5 / -14.0 | -20.8 / -16.8 / -14.8 | -20.6 / -18.6 / -15.9 |
-
-IDD reads 3.00 mA at every corner of every design (3.01 mA at ff for the widest). M1 at J_OPT
-misses NF by 0.14 dB at ss. The walk keeps M1 35 x 1 um at 0.083 mA/um, NF 3.03 dB at ss: at 42
-fingers S21 at ss falls by 0.70 dB, because the least NF there sits one Cex grid step higher and
-the mirror drops to 1:21. The wider M1 goes on lowering NF, to 2.41 dB at 84 fingers, and S21
-rises again; the rule as written stops at the first fall, and the tool follows it. The hand cut's
-40 x 1 um at 0.074 mA/um sits between the kept width and the next.
-
-At 2 mA (the same command with `-idd 2e-3`, check run) M1 at J_OPT, 14 x 1 um, misses NF at ss
-by 0.70 dB; NF keeps falling over the whole grid, and the walk keeps the widest, 56 x 1 um at
-0.0345 mA/um: NF 2.78 dB and S21 15.51 dB at ss. At 1.2 mA (a working-tree run after 7caf3d7)
-the walk stopped on an S21 dip at 21 x 1 um, still 0.25 dB over the NF row, while 36 x 1 um,
-tried on the way, held every row; the tool now keeps such a width and says why, the holding
-design of least NF at ss.
-
-A request that no width holds is refused in one line, after the designs tried are printed, with
-the least IDD that holds the rows: steps 1-4 and the check run again as requests at the IDD row's
-limit of 4 mA and then at four halvings of the ratio between the last miss and the least hold.
-At 0.6 mA (a working-tree run after 7caf3d7) the probes read 0.964 mA missing NF by 0.09 dB and
-1.085 mA holding, so the request is refused with "the least IDD that holds them is about
-1.09 mA". The widths move in steps, so a budget above the least found need not hold as well.
+35-finger core of the 7caf3d7 run, 4.06% against 4.00% for the first cut's mirror.
 
 ### What the check changed
 
 - **More Cex (design review R2).** At `-q 60` the least NF at ss of step 4's grid lies at 200.2 fF,
   whose S11 reads -7.81 dB at ff; on the schematic the least is at 317.7 fF with -8.82 dB at ff.
-  The check takes 800.6 fF and says so in a note on each design (check run). With Q = 10 the least
-  NF holds S11 and no Cex is added.
+  The check takes 800.6 fF and says so in a note on each design (run of 7caf3d7). With Q = 10 the
+  least NF holds S11 and no Cex is added.
 - **CDCAS follows M2.** With the first cut's 25 um decoupling MIM on VCAS, the 50 mA request's
   M2 of 1790 fingers saw a cascode gate of about 70 ohm at f0, and its S11 read -6.1 dB at typ on
   the schematic while step 4's decks, with VCAS ideal, held it (a working-tree run before
   e1b3906). CDCAS is now ten times M2's gate capacitance, and no smaller than 25 um: the 50 mA
-  request's is 124.2 um square, and its S11 reads -15.6 dB at worst (check run).
-- **The start-up window.** The check run's core needs one tau of its gate node before M1
+  request's was 124.2 um square, and its S11 read -15.6 dB at worst (run of 7caf3d7, before the
+  IDD rows lowered that request).
+- **The start-up window.** The 7caf3d7 run's core needs one tau of its gate node before M1
   conducts, and the tran bench's five-tau window left it marginal at ss (t_en read 2 us, "not
   settled"); the window is now six taus (design review N5), and the core reads 0.073 us at ss.
+- **The solved LG tunes the output's last solve.** The chained solve ended with the output solved
+  once more after LG; through Cgd of the 168-finger M1 that left 3e-4 ohm of Im{ZIN} at f0. LG now
+  tunes out Im{ZIN} against the output as finally solved.
+
+### The check's S11 against the sign-off bench (design review R32)
+
+The check and `signoff sim --schematic` simulate the same schematic core in the same bench
+network, yet they disagreed on S11 by up to 1.8 dB, in opposite senses at ff and ss. To name the
+terms we run the sign-off's sp, noise and op decks on the xschem netlist of the tool's core in
+plain ngspice at typ, ff and ss: first as signoff runs them (the script requires them to match
+`signoff sim`'s own run within 0.01 dB before anything is compared), then with each part that the
+check's decks add, alone and then one after the other, beside the check's own figures from
+`sizing.json`:
+
+    tclsh scripts/wac_lna.tcl -f0 2.44e9 -vdd 1.2 -idd 3e-3 -z0 50
+    bash scripts/check_bench_terms.sh lna_core terms
+
+on a clean clone of 5103400 (the check run's core, M1 168 x 1 um). S11 is the worst point over
+2.40-2.48 GHz; NF and S21 are at 2.44 GHz; the cumulative rows read as the last one.
+
+| step | S11 typ / ff / ss (dB) | NF typ / ff / ss (dB) | S21 typ / ff / ss (dB) |
+|---|---|---|---|
+| `signoff sim --schematic` | -23.09 / -20.20 / -21.11 | 1.780 / 1.419 / 2.097 | 17.09 / 17.40 / 16.43 |
+| the bench in plain ngspice | -23.09 / -20.20 / -21.11 | 1.781 / 1.419 / 2.097 | 17.09 / 17.40 / 16.42 |
+| alone: CIN's plate on G1, 15.3 fF | -21.21 / -20.54 / -19.66 | 1.786 / 1.421 / 2.109 | 17.03 / 17.34 / 16.36 |
+| alone: CEX's plate on SRC, 2.6 fF | -23.10 / -20.21 / -21.11 | as the bench | 17.08 / 17.40 / 16.42 |
+| alone: COUT's plate on RFOUT, 2.7 fF | -23.09 / -20.19 / -21.10 | as the bench | as the bench |
+| alone: the check's grid, 9 points over f0·(1 ± 1.64%) | as the bench | as the bench | as the bench |
+| alone: the check's IBIAS, 138.68 uA at every corner | as the bench | as the bench | as the bench |
+| alone: the check's nodeset | -23.09 / -20.20 / -21.06 | 1.780 / 1.419 / 2.095 | 17.09 / 17.40 / 16.44 |
+| all six, one after the other | -21.21 / -20.53 / -19.63 | 1.786 / 1.421 / 2.107 | 17.03 / 17.33 / 16.38 |
+| the check | -21.21 / -20.53 / -19.63 | 1.786 / 1.421 / 2.107 | 17.03 / 17.33 / 16.38 |
+
+IDD reads 2.997, 3.040 and 2.981 mA at typ, ff and ss in every row and in the check. Several parts
+are the same in both decks and have no row: the model sections, the temperature, VDD, RG of
+equation (1), the inductor losses at Q = 10, the pad and end capacitances, NF referred to 290 K.
+
+**One term: CIN's bottom plate.** The check adds each MIM's Metal5 plate to substrate on its
+bottom net; the xschem netlist has none, because the kit's cap_cmim has no bottom plate. Step 6
+sizes LG and LS with CIN's plate on G1 in place, so the bench without it has less input
+capacitance and resonates higher. For the 35-finger core of 082cb5a (10.6 fF) that read 1.8 dB
+worse at ff, where the resonance already lay above the band, and 1.7 dB better at ss, where it lay
+below; for the check run's core, whose LG is placed on the corners' spread, it reads 1.88 dB
+better at typ, 1.48 dB better at ss and 0.33 dB worse at ff. The plate also takes part of the
+input current past Cgs: NF rises by up to 0.012 dB and S21 falls by up to 0.07 dB. The other
+plates move no figure by more than 0.01 dB, and the nodeset moves S11 at ss by 0.05 dB, which we
+did not look into further.
+
+**The extracted core has the plates.** On a second clean clone of 082cb5a with the 35-finger
+sizing copied in, we ran `make schematic netlist layout` and `signoff extract
+signoff/lna_core.toml`, then widened each MIM, extracted again and summed each net's capacitance
+to VSS:
+
+| net | MIM, side drawn and widened (um) | extracted change (fF) | the check's plate formula (fF) |
+|---|---|---|---|
+| G1 | CIN, 31.6 and 45 | +9.05 | +8.80 |
+| SRC | CEX, 12.9 and 25 | +4.52 | +4.60 |
+| RFOUT | COUT, 12.35 and 25 | +5.09 | +4.76 |
+
+So the check is the closer to the extracted core, and it stays as it is. S11 figures from `signoff
+sim --schematic` carry the offset above, the -12.80 dB at ff of the next section among them. The
+same extraction put 15.5 fF more on G1 than the plate, which neither the check nor the schematic
+bench has: that is step 5 after extraction's work (design review R29).
 
 ## The tool's core against the hand core
 
@@ -233,7 +363,8 @@ We ran both cores through the sign-off's own benches on the schematic with
 
     bash scripts/tool_core_compare.sh build/tool_core
 
-on a clean clone of commit 7caf3d7: the user's request through wac_lna into a folder, its
+on a clean clone of commit 7caf3d7, whose check kept M1 35 x 1 um (the check run's core, 168 x
+1 um, has not been through this script): the user's request through wac_lna into a folder, its
 schematic netlisted by xschem, and `signoff sim --schematic` on a copy of the sign-off
 configuration that points at that folder, beside the same benches on the committed core. The
 committed core's inductors were tuned on its extracted netlist, so its own sign-off figures after
@@ -506,7 +637,7 @@ user's request:
 | cascode fT (step 3) | the cascode's small-signal model from the per-J table | above the model, within 20% |
 | S21 change with LM (step 3) | the AC run of the same decks | 0.002 dB |
 | M1's VDS at ss (headroom) | the whole circuit's operating point, with the DC drops of LS and LD; VDS1 - VDSsat1 there | 10 mV; 50 mV or more |
-| S11 held at every corner | the rule recomputed from each grid design's stored S11 band; the rule alone at -10.01 and -9.99 dB | exact |
+| S11 held at every corner | the rule recomputed from each grid design's complex S11 over the sweep, read back through ZIN, against its band's dB figures; the rule alone at -10.01 and -9.99 dB, and -10.0, -9.99 and -10.01 dB at typ, ff and ss | 0.001 dB; exact |
 | LG and LS of the matched input | S11 at f0 at typ in the whole circuit's sp analysis | -20 dB or less |
 | step 5's lumped LS and LG | the closed form LS = (Z0 - RS - RG - 1/(Q·w0·C))/w_T, w_T and C worked out in the test from the per-um figures | 1e-6 |
 | step 7's lumped LD and Cout | C_DRN = C0 + Qm·C_DRN/Q solved by bisection in the test | 1e-6 |
@@ -525,30 +656,30 @@ user's request:
 | the corner check's core | the xschem netlist of the schematic that wac_lna writes (`tests/lna.test` lna-check-4) | every device line, sizes included |
 | IDD and the mirror ratio at typ (corner check) | the sign-off's op bench in plain ngspice on the written netlist and bench values (lna-check-5) | 0.5% |
 | IDD under mismatch, the 3-sigma estimate | a 30-sample ngspice Monte Carlo of the mirror and core, at the check run's core and the first cut's mirror (`tests/mirror.test`) | sigma within 35% |
-| the rows, the walk, the mirror, the Cex window, the least IDD | rows at and just past each limit, NaN; NF and S21 in both orders, the best width at either end, an S21 dip; 19 and 20 fingers of M1; a least on the window's edge either side and on the grid's end; probes that miss and hold in turn (`tests/check.test`) | exact |
+| the rows, the walk, the mirror, the Cex window, the least IDD | rows at and just past each limit, NaN, IDD and IDD + 3 sigma at 4.000 and 4.001 mA; margins set by each row with corners in both orders; margins in both orders, just inside and just past the 0.01 dB tie, an S21 dip while the margin grows; 19 and 20 fingers of M1; a least on the window's edge either side and on the grid's end; probes that miss and hold in turn (`tests/check.test`) | exact |
+| IDD + 3 sigma and the lowered budget | 0.1 + 2.9·(1 + 3·0.05) = 3.435 mA by hand; 5 mA scaled by 4/5.8 less 0.1% = 3.444 mA, with the two IDD rows in both orders (check-idd-3, check-budget-1) | exact |
+| LG's placement | the decks' own S11 at each of the 11 grid factors at every corner (lna-place-1); the kept design simulated again at its placed LG (lna-place-2) | 0.01 dB; 0.02 dB |
+| the crossings' conditions | the limits file's corners, written out at 1.2 V and 1.3 V (check-corners-1) | exact |
+| the tests themselves | four deliberate test bugs (`tests/mutations/`: S11's limit as a miss, the margin read at ff, IDD - 3 sigma, the two-nets check probing one end), each applied to a copy by `tests/py/test_mutations.py`, whose named test must fail | each fails |
 
 ## Run time
 
-Whole-process figures of the study command with the corner check, median of three runs, on a
-clean clone of 7caf3d7, on this machine's 8 cores and pinned to processors 0 and 1
-(`taskset -c 0,1`), with nothing else running; CPU is user plus system time. "First" runs begin
-with an empty `-out`, so the tool characterises sg13_lv_nmos at typ and 2.44 GHz three times: at
-M1's 0.50 V for both finger widths, and at M2's 0.70 V; "again" runs find those in `-out`'s
-`char/` folder.
+Whole-process figures of the study command, median of three runs pinned to processors 0 and 1
+(`taskset -c 0,1`) with nothing else running, each beginning with an empty `-out`, so that the
+tool characterises sg13_lv_nmos at typ and 2.44 GHz three times (M1's 0.50 V for both finger
+widths and M2's 0.70 V):
 
-| run | cores | wall | CPU |
+| clean clone | the check | wall on 2 cores | spread of the three |
 |---|---|---|---|
-| first | 8 | 30.3 s | 41.6 s |
-| again | 8 | 25.4 s | 36.3 s |
-| first | 2 | 27.2 s | 36.8 s |
-| again | 2 | 22.1 s | 31.3 s |
+| 082cb5a | typ, ff and ss; the walk only where NF or S21 missed | 35.6 s | 35.1-36.1 s |
+| 5103400 | eleven corners, LG placed, the walk for every request | 52.9 s | 51.6-53.7 s |
 
-The three runs of each kind spread by up to 25% (23.96 to 31.71 s for the first run on 8
-cores), more than the two core counts differ. The stages run one after another, and only the
-decks of a stage's corners run side by side, so two cores cost little; the budget for a request
-is 45 s on 2 cores (design review R15). Before the corner check the same command took 17.4 s
-first and 12.0 s again on 2 cores (a clean clone of 31d6e46). The corner check's rounds are
-the first width's seven Cex, the four coarse widths and the two refinements, each with a typ
-deck that trims IBIAS and the ff and ss decks after it. A request refused for its budget runs
-the whole sizing five more times for the least IDD: 0.6 mA took 118 s on 8 cores (a
-working-tree run after 7caf3d7).
+The repair of the corner check (design review R30) asks for under a minute a request on 2 cores,
+which holds; the plan's 45 s (*wacsizer: architecture*, section 8) is not met, and signoff/pending
+says so under `review:R15`. The walk of
+the user's request takes two rounds of three widths; each round is a typ deck that trims IBIAS,
+the ff and ss decks, and eleven decks with the LG grid side by side, and the kept design's eleven
+decks follow. Two earlier forms of the change were slower, a second run of eleven decks a round at
+the placed LG and two widths a round (working-tree runs, not repeated here). A request that the IDD rows lower is sized twice or three times: 5 mA took
+129 s on 8 cores beside three other requests (same clone). A request refused for its budget runs
+the whole sizing five more times for the least IDD.
