@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
-# The corner check's S11 against the sign-off benches (design review R32), a study run outside CI:
-# the sp, noise and op benches on a wac_lna core's schematic netlist at typ, ff and ss, as signoff
-# runs them and with each part that the check's deck adds, beside the check's own figures.
+# The corner check against the sign-off's sp, noise and op benches on one schematic (design
+# review R32), each part that the check's deck adds put in alone and in turn; outside CI.
 # usage: bash scripts/check_bench_terms.sh WAC_LNA_OUT OUT   (JOBS=N ngspice runs at once, default 4)
 set -euo pipefail
 

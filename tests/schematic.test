@@ -740,8 +740,8 @@ proc card_mismatches {netlist expected} {
     return $problems
 }
 
-# The values of tests/cases/sizing_ok.json written out by hand, not derived from the sizing
-# dict: a MOS w is the finger width times the fingers (M1 20 x 1 um, MP1 3 x 0.5 um).
+# The values of tests/cases/sizing_ok.json written out here, not derived from the sizing dict:
+# a MOS w is the finger width times the fingers (M1 20 x 1 um, MP1 3 x 0.5 um).
 test schematic-netlist-3 {every device of the test case, with its nets and sizes as written here} -body {
     card_mismatches [lindex $tiny 3] {
         XM1  {{DRN G1 VSS VSS} sg13_lv_nmos {w 20e-6 l 0.13e-6 ng 20 m 1}}

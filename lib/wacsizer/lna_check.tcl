@@ -678,10 +678,9 @@ proc ::wac::lna::Widen {ctx first centre tag} {
 
 # ---- LG placed on the corners' spread ----
 
-# Each DESIGN (corner-checked at typ, ff and ss at its solved LG, IBIAS trimmed) is run at every
-# corner and crossing with the LG grid, and LG is placed for the largest smallest S11 margin over
-# them (PlaceLg). At the placed LG, S11 is PlaceLg's and NF and S21 are interpolated on the grid;
-# the margin and the IDD rows follow. The figures at the solved LG stay as corner_solved.
+# Each DESIGN (corner-checked, IBIAS trimmed) at every corner and crossing with the LG grid, LG
+# placed by PlaceLg; at the placed LG, S11 is PlaceLg's and NF and S21 are interpolated on the
+# grid. The figures at the solved LG stay as corner_solved.
 proc ::wac::lna::Place {ctx designs tag} {
     if {![llength $designs]} {return {}}
     set net [dict get $ctx net]
