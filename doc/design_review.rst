@@ -501,7 +501,7 @@ will build it:
        largest smallest margin; LG is placed for the largest smallest S11 margin over every
        corner
      - ``tests/check.test`` check-walk-1 to -5, check-margin-1 and -2, check-corners-1 and -2,
-       check-widths-1; ``tests/lna.test`` lna-check-2, lna-place-1 and -2; the extracted pass
+       check-widths-1, check-place-1; ``tests/lna.test`` lna-check-2, lna-place-1 and -2; the extracted pass
        with the same rule: ``review:R29``
      - built
    * - R31

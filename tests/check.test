@@ -222,6 +222,29 @@ test check-sigma-1 {the mirror's spread: VT through gm/ID, mobility, L and W} -b
     list [format %.6f $hand] [expr {abs([::wac::lna::MirrorSigma $d $at 0.13] / $hand - 1) < 1e-9}]
 } -result {0.060793 1}
 
+# ---- LG's placement ----
+
+# No pad or end capacitance and a lossless LG (Q 1e12): ZIN = Zb + jw*LG*factor. Corner a's Zb
+# is 50 - jw*LG*A, so LG scaled by A tunes it out; with A = 1.04 and B = 0.98 the largest
+# smallest S11 margin lies halfway, at 1.01, whichever corner comes first. 1.15 and 1.13 ask
+# for more than the span's 1.10, which is then kept and named its edge.
+proc placed {a b} {
+    set net [dict create f0 2.44e9 w0 [expr {2 * acos(-1.0) * 2.44e9}] q 1e12 c_pad 0.0 c_end 0.0 z0 50.0]
+    set lg 10e-9
+    set corner [dict create]
+    foreach {name factor} [list one $a two $b] {
+        set zin [lmap f [::wac::lna::SweepFreqs 2.44e9] {::wac::lna::Cx 50.0 [expr {2 * acos(-1.0) * $f * $lg * (1.0 - $factor)}]}]
+        dict set corner $name [dict create zin $zin]
+    }
+    set p [::wac::lna::PlaceLg [dict create lg $lg corner $corner] $net [::wac::lna::Limits]]
+    list [format %.4f [dict get $p factor]] [dict get $p edge] \
+        [expr {abs([dict get $p s11_db one] - [dict get $p s11_db two]) < 1e-6}]
+}
+
+test check-place-1 {LG placed halfway between two corners' tunings, in both orders; beyond the span, on its edge} -body {
+    list [placed 1.04 0.98] [placed 0.98 1.04] [placed 1.15 1.13]
+} -result {{1.0100 0 1} {1.0100 0 1} {1.1000 1 0}}
+
 # ---- the Cex window on the schematic ----
 
 # The sizing and the corner check stand in for their simulations: NF at ss falls to its least

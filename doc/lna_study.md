@@ -658,7 +658,7 @@ user's request:
 | IDD under mismatch, the 3-sigma estimate | a 30-sample ngspice Monte Carlo of the mirror and core, at the check run's core and the first cut's mirror (`tests/mirror.test`) | sigma within 35% |
 | the rows, the walk, the mirror, the Cex window, the least IDD | rows at and just past each limit, NaN, IDD and IDD + 3 sigma at 4.000 and 4.001 mA; margins set by each row with corners in both orders; margins in both orders, just inside and just past the 0.01 dB tie, an S21 dip while the margin grows; 19 and 20 fingers of M1; a least on the window's edge either side and on the grid's end; probes that miss and hold in turn (`tests/check.test`) | exact |
 | IDD + 3 sigma and the lowered budget | 0.1 + 2.9·(1 + 3·0.05) = 3.435 mA worked out in the test; 5 mA scaled by 4/5.8 less 0.1% = 3.444 mA, with the two IDD rows in both orders (check-idd-3, check-budget-1) | exact |
-| LG's placement | the decks' own S11 at each of the 11 grid factors at every corner (lna-place-1); the kept design simulated again at its placed LG (lna-place-2) | 0.01 dB; 0.02 dB |
+| LG's placement | the decks' own S11 at each of the 11 grid factors at every corner (lna-place-1); the kept design simulated again at its placed LG (lna-place-2); two corners tuned by 1.04 and 0.98 times LG, in both orders, placed at 1.01, and two past the span on its edge (check-place-1) | 0.01 dB; 0.02 dB; exact |
 | the crossings' conditions | the limits file's corners, written out at 1.2 V and 1.3 V (check-corners-1) | exact |
 | the tests themselves | four deliberate test bugs (`tests/mutations/`: S11's limit as a miss, the margin read at ff, IDD - 3 sigma, the two-nets check probing one end), each applied to a copy by `tests/py/test_mutations.py`, whose named test must fail | each fails |
 
