@@ -641,7 +641,7 @@ user's request:
 | LG and LS of the matched input | S11 at f0 at typ in the whole circuit's sp analysis | -20 dB or less |
 | step 5's lumped LS and LG | the closed form LS = (Z0 - RS - RG - 1/(Q·w0·C))/w_T, w_T and C worked out in the test from the per-um figures | 1e-6 |
 | step 7's lumped LD and Cout | C_DRN = C0 + Qm·C_DRN/Q solved by bisection in the test | 1e-6 |
-| predicted ZIN and the Im{ZIN} = 0 crossing (steps 5-7) | the tool's sp analysis at typ, at 2.44 GHz and at 6 GHz | 1.5% and 0.15%, the figures claimed above; with M2 read at M1's VDS (31d6e46 undone) the 6 GHz request reads 2.2% and 0.17% and fails |
+| predicted ZIN and the Im{ZIN} = 0 crossing (steps 5-7) | the tool's sp analysis at typ, at 2.44 GHz and at 6 GHz | 1.5% and 0.15%, the figures claimed above; with M2 read at M1's VDS (31d6e46 undone) the 6 GHz request reads 2.2% and 0.17% and fails; since the walk keeps M1 88 x 1 um at 6 GHz, its crossing lies 0.34% off, a listed miss (signoff/pending, `misses:step6_f0_6ghz`) |
 | step 5's equation (5) | the paper's worked example (section III-B: 30 x 1 um, RG 3.3 ohm, RS 200 ohm·um/30 um, fT 87 GHz, a 40 ohm match): (40 - 6.667 - 3.3)/(2·pi·87 GHz) = 54.94 pH; the paper sized 60 pH | 0.1% of 54.94 pH |
 | the written LG, LS, LD and Cout | the same network solved on the core's ngspice Y parameters | 3% (LG, LS), 5% (LD, Cout) |
 | the S21 peak (step 7) | the sp analysis at typ | within 5% of f0 |
