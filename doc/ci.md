@@ -7,6 +7,29 @@ once four blocks sign off). CPU time is user plus system time of the whole proce
 prints it for the sign-off step with bash's `time` keyword. Every ngspice run has `set
 num_threads=1` (design review R9).
 
+## Runs of commits 92f1b3a and 0676986
+
+These commits gave the corner check its crossings, LG's placement, the walk for every request
+and the IDD rows (design review R30, R31). `tests/lna.test` now sizes thirteen requests, 5 mA and
+4 mA being new, at most half the cores' count of them at a time, and most requests walk to eight
+times their first width over eleven corners; the IDD rows size 5 mA and 4 mA two or three times.
+`tests/py/test_mutations.py` applies four deliberate test bugs to copies. The two commits differ
+only in comments and documents. Both runs were on clean clones in /tmp with an empty HOME and
+nothing else on the machine.
+
+| run | cores | wall | CPU | result |
+|---|---|---|---|---|
+| `.ci/run` at 92f1b3a | 8 | 11 min 35 s (695 s) | | exit 0, SIGNOFF PASS |
+| its `make test` step | 8 | 548 s | | tcltest 377 passed, 1 skipped (the listed miss), pytest 194 passed in 107 s |
+| its `signoff run` step | 8 | 2 min 2 s (122 s) | 10 min 9 s (609 s) | |
+| `.ci/run` at 0676986 under `taskset -c 0,1` | 2 | 26 min 0 s (1560 s) | | exit 0, SIGNOFF PASS |
+| its `make test` step | 2 | 1040 s | | tcltest 377 passed, 1 skipped, in about 900 s; pytest 194 passed in 131 s |
+| its `signoff run` step | 2 | 7 min 58 s (478 s) | 12 min 24 s (744 s) | spec 269 s, faults 207 s |
+
+`make test` on 2 cores grew from 370 s to 1040 s; `.ci/run` stays under its 45 minutes there.
+
+    git clone -q /work/main /tmp/ci2 && cd /tmp/ci2 && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+
 ## Runs of commit 19012d2
 
 Commit 19012d2 added wac_lna's corner check: `make test` now sizes eleven requests side by side in

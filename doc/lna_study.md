@@ -246,6 +246,14 @@ and the 59-finger one held S11 there once its LG was placed.
 At 2 mA (the same command with `-idd 2e-3`, on the same clone) M1 at J_OPT is 14 x 1 um, and the
 walk again goes to eight times, 112 x 1 um, holding every row at every corner and crossing.
 
+Over the ranges we ran 16 requests, f0 of 1, 2.44, 4.2 and 6 GHz at 1.1 and 1.3 V and 2 and 5 mA,
+each `scripts/wac_lna.tcl` from its own folder, four at a time on 8 cores, at d3f802a. All 16 were
+sized; none was refused or stopped. The kept core's smallest margin runs from 0.01 dB (6 GHz,
+1.1 V, 2 mA, M1 40 x 1 um) to 1.40 dB, set by NF at ss_hot in 11 requests, by NF at
+ff_hot_low_vdd in 4 and by S21 at ss_hot in one (6 GHz, 1.3 V, 2 mA). Below 6 GHz every walk
+reached eight times its first width; at 6 GHz it stopped at 40-100 fingers. LG moved from -2.75%
+to +1.0% of its solved value, never to the span's edge. Each request took 43-176 s there.
+
 ### The IDD rows as a ceiling
 
 IDD at every corner and IDD + 3 sigma are rows like the others, and a budget that breaks either
@@ -259,7 +267,8 @@ On the same clone:
 | 4 mA | IDD 4.41 mA at ff_hot and four more corners, IDD + 3 sigma 4.47 mA | 3.572 mA | IDD + 3 sigma 4.01 mA | 3.555 mA | 3.99 mA |
 
 The second step is needed because the narrower M1 of a smaller budget has a wider spread. Both
-requests end with M1 200 x 1 um, eight times the first width at 3.56 mA.
+requests end with M1 200 x 1 um, eight times the first width at 3.56 mA. The eight 5 mA requests
+of the sweep above end at 3.48-3.58 mA, IDD + 3 sigma at 4.00 mA or under.
 
 A request that no width holds is refused in one line, after the designs tried are printed, with
 the least IDD that holds S11, NF and S21: steps 1-4 and the check run again as requests at the IDD
