@@ -9,7 +9,10 @@ sg13_lv_nmos at each corner; the second, `wac_lna`, sizes the LNA core by the pa
 (bias, finger width, LM, the devices under the current budget, then LS, LG, LD and Cout). The first
 block is `lna_core`, an inductively degenerated cascode LNA core at 2.44 GHz with its power-down.
 Its sizing file `designs/lna_core/sizing.json` is the one source of every view: the xschem
-schematic, the benches and the KLayout layout.
+schematic, the benches and the KLayout layout. The bias mirror takes a reference current at IBIAS,
+which must be switched off with EN: while EN is low, MNBIAS ties IBIAS to VSS and sinks the whole
+reference, so the power-down row holds only with the reference off. The rows are met with the
+reference at exactly its sized value at every corner; its tolerance is not covered.
 
 ## The flow
 

@@ -239,9 +239,11 @@ J_OPT, 3.52 dB at 30 fingers, 2.34 dB at 168. The margin still grows at eight ti
 width, so the walk keeps the grid's widest, M1 168 x 1 um at 0.017 mA/um, with S21 at least
 16.00 dB (ss_hot) and S11 at most -16.70 dB (ss_res_cap_bcs) over the eleven corners. IDD is
 2.94-3.30 mA over them, the most at ff_hot, where the mirror's ratio moves most with the fixed
-IBIAS. Whether that core keeps its margin after extraction is the regenerate work's question
-(design review R29); the review's extracted 59- and 84-finger cores held NF at every crossing,
-and the 59-finger one held S11 there once its LG was placed.
+IBIAS. Laid out and extracted as sized, that core holds every row at typ, ff and ss but fails S21
+at the crossings ss, 1.14 V, 125 C and ff, 1.26 V, 125 C with res and cap wcs; step 5 after
+extraction is the regenerate work's (design review R29). The review's extracted 59- and
+84-finger cores held NF at every crossing, and the 59-finger one held S11 there once its LG was
+placed.
 
 At 2 mA (the same command with `-idd 2e-3`, on the same clone) M1 at J_OPT is 14 x 1 um, and the
 walk again goes to eight times, 112 x 1 um, holding every row at every corner and crossing.
